@@ -1,0 +1,33 @@
+# Gaurel build and test
+
+CELLS := bias ldo vco pfd charge_pump loop_filter div2_cml div2_tspc div6_tspc out_buffer
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists test loop clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and runs started together
+# share undo files unless undo stays in memory
+.SECONDEXPANSION:
+build/netlist/%.spice: circuits/$$*/$$*.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@
+
+# the loop at typical, with its figures and the lock transient
+loop: netlists
+	signoff sim signoff/gaurel.toml loop --corner tt
+	python3 doc/plots.py lock build/signoff/gaurel.sim.loop/spec/loop/tt doc/lock_transient_tt.png
+
+# what CI runs
+test: netlists
+	python3 -m pytest -q tests
+	signoff run signoff/gaurel.toml
+
+clean:
+	rm -rf build
