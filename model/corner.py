@@ -268,12 +268,10 @@ xvco vreg 0 vtune v035 0 0 0 0 0 0 vco
 
 
 def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save):
-    # a stand-in oscillator needs no kick, and ngspice 45 crashes on .ic at its driven tank
-    kick = "" if "vco" in corner.behavioural else " v(xgaurel.tank_p)=0.05 v(xgaurel.tank_n)=-0.05"
     return f"""* Gaurel whole loop on transistors at {corner.name}
 {corner.includes()}
 {top(corner, band, 8, f"pulse(0 {corner.vdd} {pfd_on:.6e} 100p 100p 1 2)", ref_delay)}
-.ic v(xgaurel.vtune)={vtune:.5f}{kick}
+.ic v(xgaurel.vtune)={vtune:.5f} v(xgaurel.tank_p)=0.05 v(xgaurel.tank_n)=-0.05
 .save {' '.join(save)}
 .options method=trap
 .tran 4p {stop:.6e} 0 4p
@@ -300,8 +298,8 @@ def loop(corner, split=False):
             print(f"fit_kv_mhz_per_v = {slope / 1e6:.3f}")
     else:
         # no oscillator cell yet: a nominal stand-in, preset 0.1% away from lock
-        corner.oscillator_fit = (24 * corner.fref, 55e6)
-        band, vtune = 8, 0.8 + 24 * corner.fref * 1e-3 / 55e6
+        corner.oscillator_fit = (24 * corner.fref, -55e6)
+        band, vtune = 8, 0.8 - 24 * corner.fref * 1e-3 / 55e6
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
 

@@ -17,8 +17,10 @@ xdiv2_tspc VDD VSS div2 div_rst div4 div2_tspc
 xdiv6_tspc VDD VSS div4 div_rst fcnt fdiv div6_tspc
 
 * phase detector, pump and filter
-xpfd VDD VSS REF fdiv pfd_en up upb dn dnb pfd
-xcharge_pump VDD VSS VBG ib_cp ib_rep v04 v08 up upb dn dnb icp0 icp1 icp2 icp3
+* The varactors lower the frequency as vtune rises, so a late divider edge (pfd up) must discharge vtune: the
+* detector's up pulse drives the pump's down branch.
+xpfd VDD VSS REF fdiv pfd_en late lateb early earlyb pfd
+xcharge_pump VDD VSS VBG ib_cp ib_rep v04 v08 early earlyb late lateb icp0 icp1 icp2 icp3
 + cal_en cal_level0 cal_level1 vtune charge_pump
 xloop_filter vtune VSS loop_filter
 
