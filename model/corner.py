@@ -150,14 +150,14 @@ wrdata {data} {' '.join(signals)}
     return waveform.read_wrdata(data, signals)
 
 
-def oscillator_points(corner, points, stop=16e-9, cycles=12):
+def oscillator_points(corner, points, step=2e-12, stop=12e-9, cycles=12):
     """Oscillator frequency at each (band, vtune), with the LDO, bias, coil and the tank's loads on transistors.
 
     One ngspice session runs every point, so that the kit is read once."""
     steps = []
     for number, (band, vtune) in enumerate(points):
         levels = [f"alter vband{bit} dc = {corner.vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
-        steps.append("\n".join([*levels, f"alter vtune dc = {vtune:.4f}", f"tran 2p {stop:.4e} 0 2p",
+        steps.append("\n".join([*levels, f"alter vtune dc = {vtune:.4f}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
                                  f"wrdata {corner.folder}/oscillator_{number:03d}.dat v(tank_p) v(tank_n)", "destroy all"]))
     text = f"""* Gaurel oscillator at {corner.name}
 {corner.includes()}
