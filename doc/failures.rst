@@ -13,6 +13,147 @@ Loop
    planned the loop would have run away. The analog top now drives the pump's down branch from the detector's up
    output. Run: the loop bench's oscillator points at tt (schematic).
 
+``bypass-resistor``
+   With 15 Ohm in series with the 1 nF bypass, the LDO kept only 58.7 degrees at ff_cold and 6 mA, and 20 Ohm gave
+   40 degrees, because at 6 mA the loop crosses at 30 to 50 MHz where its gain flattens at the resistor. The VCO cell
+   now has 12 resistors in parallel, 10 Ohm. Run: LDO block bench at ff_cold (schematic).
+
+Oscillator
+----------
+
+``pair-threshold``
+   A pfet_01v8 pair of W 30u barely conducted with the tank at 0 V (28 uA), since |Vth| is about 0.7 V at L 0.15 and
+   1 V at L 0.25 and above. The pair is now W 240u at L 0.15. Run: VCO block bench at tt.
+
+``tank-tuning``
+   The first tank ran at 6.5 GHz, because the devices put only 0.3 pF across it against the 2.2 pF that 2 nH needs.
+   A fixed 1.42 pF MIM was added. Run: VCO block bench at tt.
+
+``start-up-margin``
+   Oscillation died at band 0 at tt and at bands 13 to 15 at ss_hot with a narrower pair, because the coil's parallel
+   resistance falls with frequency and gm Rp / 2 fell below 1. Fixed by the W 240u pair. Run: VCO block bench.
+
+``bypass-width``
+   One nfet of W 12000u as the bypass capacitor has no model bin (the bins stop near 1010 um). It is now 13 devices of
+   W 1000u L 10u, 1.01 nF. Run: VCO block bench.
+
+``tail-saturation``
+   With its gate at v035 the tail sat in saturation at Vsg = vreg - 0.35 V and pushed the tank by 73 MHz/V from vreg.
+   The tail gate is now at VSS, in triode. Run: VCO block bench at tt.
+
+``corner-coverage``
+   The planned 2.26 to 2.60 GHz at tt left ff_cold's lowest band at 2.398 GHz, because MIM at 11% moves the tank by
+   5.5%. The tt span is now 2.21 to 2.60 GHz, so the top band steps are 28 MHz, above the 23 MHz budget. Run: VCO
+   block bench at ff_cold and ss_hot.
+
+``gate-lag``
+   With 2.5 kOhm gate resistors the varactor lag at 2 MHz was 3.3 degrees at ss_hot. They are now 2 kOhm.
+
+``local-gain``
+   The local gain departs from its 0.4 to 1.2 V chord by 35 to 45% between 0.45 and 1.15 V, because the two varactor
+   sections' C-V steps are only 0.43 V apart (near 0.5 and 0.93 V). Not fixed; it is open in ``signoff/pending``.
+
+LDO and bias
+------------
+
+``lvt-analog-pmos``
+   pfet_01v8 has |Vth| near 1.0 V at L 0.5 and above, so the bias diodes needed 1.5 V and the pass device would not
+   turn on at 1.71 V. The analog PMOS devices are pfet_01v8_lvt. Run: LDO and bias block benches at ss_hot.
+
+``pass-width``
+   One pass device of W 1600u has no model bin. It is two devices of W 700u L 0.75. Run: LDO block bench.
+
+``ldo-oscillation``
+   The first LDO loop crossed at 90 to 100 MHz with 195 degrees of lag, since 1 nF against 30 to 40 mS of pass gm
+   leaves a high crossover. An 18 kOhm and 50 pF network on the amplifier output, and an 8.4 kOhm and 0.8 pF branch
+   that cuts the gain above 24 MHz, give 64 to 77 degrees. Run: LDO block bench at every corner.
+
+``ldo-noise``
+   Output noise was 37 nV/rtHz at 1 MHz, from the bias cell's noise through the follower's current-source load and
+   from input-pair flicker. The follower load is now a resistor and the input pair W 160u L 2u (14 nV/rtHz at tt).
+
+``loop-gain-method``
+   Reading loop gain as fb/VBG overstated the 6 mA margin by about 10 degrees, since only the fb input passes the
+   amplifier's mirror pole. The LDO bench injects in series at the vreg pin. Run: LDO block bench.
+
+``cold-headroom``
+   At ss, -40 C and 1.71 V, vreg fell to 1.328 V with -17 dB DC rejection, because an L 1 pass device needed 0.95 V of
+   gate drive. The pass device is now L 0.75 with a wider follower.
+
+``vbg-over-r``
+   The first VBG/R loop, an NMOS-input amplifier at 0.4 V, had no tail headroom and started at zero current. It now
+   holds v08 across 40 kOhm with an lvt-input amplifier and a PMOS source, so ib_cp is (2/3) VBG/R.
+
+``hot-fast-rejection``
+   At ff, 110 C and 1.71 V the LDO's rejection at 10 MHz is -24.3 dB against -26 dB, because the amplifier output
+   sits near its top with about 0.3 V across its folding source and cascode. Four cascode and sizing changes each
+   broke the slow, cold case. Not fixed; it is open in ``signoff/pending``.
+
+Divider
+-------
+
+``cml-hold-gain``
+   CML latches driven straight from the coupling capacitors sat at their balanced point and never divided. A preamp
+   of gain 3 and wider latch devices fixed it. Run: divider block bench at tt.
+
+``cml-start``
+   At ff, 110 C and 1.71 V the divider stayed balanced, with latch gain near 1. The cross pair is now W 12u with
+   1.92 kOhm loads (0.58 V swing).
+
+``cml-input-capacitance``
+   With 100 fF coupling the input capacitance moved 1.2 fF per volt of rail, from the preamp's Miller capacitance. The
+   coupling is now 32 fF with W 4u neutralising devices (0.15 fF/V or less at 300 mVpp).
+
+``cml-to-cmos``
+   The first CML-to-CMOS inverter had gain below 1 at 1.5 GHz at ss, -40 C, 1.71 V. It is now n 1u, p 2u.
+
+Phase detector and pump
+-----------------------
+
+``reset-symmetry``
+   With the set inputs at unequal places in the reset NAND, reset began 18 ps later when fdiv came last. Two mirrored
+   stacks, driven from buffered copies of the set nodes, fixed it and brought the gain at 10 ps from 1.24 to 1.09.
+   Run: PFD block bench at tt.
+
+``pad-edge-offset``
+   A small first receiver stage on the 0.5 ns pad edge gave 55 to 68 ps of ref-to-fdiv offset and 335 ps of reset at
+   ss_hot. The first stage is now Wn 3u, Wp 1.5u (offset 2 to 15 ps).
+
+``pump-buffer``
+   The replica buffer's output device (220/0.5) let the dump node sag 150 mV at vtune 1.3 V, and a weak up source
+   drove the matching amplifier to its floor (11% mismatch). Both were widened. Run: pump block bench at tt.
+
+``pump-finger-binning``
+   The kit picks the model bin by total width, so narrow fingers with nf above 1 scaled current by 0.5 to 2 and hit a
+   fatal model error at ss_hot. Switches are drawn with nf=1.
+
+``pump-matching``
+   A single-stage matching amplifier lost gain at both ends of vtune (3.5 to 3.8% mismatch), and a replica resistor
+   tied to the dump node carried the buffer's error (4 to 7%). A folded cascode with both input pairs and the replica
+   tied to vtune give 0.11 to 0.43%.
+
+``pump-charge``
+   Down pulses carried 8 to 15% less charge than up at 150 ps. Stronger down-switch drivers leave about 2 fC.
+
+Output buffer
+-------------
+
+``duty-tracking``
+   A single-ended chain after a self-biased inverter gave 47.9 to 54.6% over corners. Two matched sides joined by
+   cross-coupled pairs give 48.8 to 50.6%. Run: output buffer block bench.
+
+``duty-loop``
+   A duty-correction loop on the output's average limit-cycled between 0 and 100%, having three close poles and too
+   much gain. It was dropped.
+
+``buffer-relaxation``
+   At ss, -40 C and 1.71 V with 0.3 V input, a cross-coupled pair on stage 1 and the self-bias resistors formed a
+   relaxation oscillator. The pair was removed and stage 1 widened.
+
+``buffer-enable``
+   A PMOS enable switch between the bias diode and ib_buf could not conduct with the diode near 0.6 V. An ideal sink in
+   the bench had hidden it by pulling the node to -9.6 V. The switch is an nfet and the bench sink is a transistor.
+
 Behavioural stand-ins
 ---------------------
 

@@ -30,6 +30,9 @@ PHASE_ERROR = 0.5e-9
 LOOP_TIME = 2.5e-6
 JUDGED_CYCLES = 20
 PRESET_TIME = 40e-9
+# The loop's maximum step. Trap integration at 52 steps a cycle reads the tank about 0.1% low, so the preset
+# oscillator runs use the same step.
+LOOP_STEP = 8e-12
 VTUNE_POINTS = (0.6, 0.8, 1.0)
 TUNING_POINTS = (0.4, 0.6, 0.8, 1.0, 1.2)
 
@@ -193,17 +196,17 @@ set wr_vecnames
     return found
 
 
-def oscillator(corner, band, vtune):
-    return oscillator_points(corner, [(band, vtune)])[0]
+def oscillator(corner, band, vtune, step=LOOP_STEP):
+    return oscillator_points(corner, [(band, vtune)], step)[0]
 
 
 def preset(corner):
     """The band whose 0.8 V frequency lies nearest 24 x fref, and the vtune that puts it there."""
     target = 24 * corner.fref
-    middle = dict(enumerate(oscillator_points(corner, [(band, 0.8) for band in range(16)])))
+    middle = dict(enumerate(oscillator_points(corner, [(band, 0.8) for band in range(16)], LOOP_STEP)))
     band = min(middle, key=lambda b: abs(middle[b] - target))
     others = [v for v in VTUNE_POINTS if v != 0.8]
-    points = sorted([(0.8, middle[band]), *zip(others, oscillator_points(corner, [(band, v) for v in others]))])
+    points = sorted([(0.8, middle[band]), *zip(others, oscillator_points(corner, [(band, v) for v in others], LOOP_STEP))])
     for (v_low, f_low), (v_high, f_high) in zip(points, points[1:]):
         if min(f_low, f_high) <= target <= max(f_low, f_high):
             return band, v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low), middle
@@ -274,7 +277,7 @@ def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save):
 .ic v(xgaurel.vtune)={vtune:.5f} v(xgaurel.tank_p)=0.05 v(xgaurel.tank_n)=-0.05
 .save {' '.join(save)}
 .options method=trap
-.tran 4p {stop:.6e} 0 4p
+.tran {LOOP_STEP:.3e} {stop:.6e} 0 {LOOP_STEP:.3e}
 """
 
 
