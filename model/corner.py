@@ -33,7 +33,7 @@ PRESET_TIME = 40e-9
 # The loop's maximum step. Trap integration at 52 steps a cycle reads the tank about 0.1% low, so the preset
 # oscillator runs use the same step.
 LOOP_STEP = 8e-12
-VTUNE_POINTS = (0.6, 0.8, 1.0)
+VTUNE_POINTS = (0.35, 0.5, 0.65, 0.8, 0.95, 1.1, 1.3)
 TUNING_POINTS = (0.4, 0.6, 0.8, 1.0, 1.2)
 
 
@@ -174,7 +174,7 @@ xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
 xvco vreg 0 vtune v035 band0 band1 band2 band3 tank_p tank_n vco
 xcoil tank_p tank_n 0 coil
 xdiv2_cml vdd 0 vbg ib_cml tank_p tank_n div2 div2_cml
-xdiv2_tspc vdd 0 div2 vdd div4 div2_tspc
+xdiv2_tspc vdd 0 div2 0 div4 div2_tspc
 xout_buffer vdd 0 vbg ib_buf out_en tank_p tank_n clkout out_buffer
 cclkout clkout 0 200f
 .ic v(tank_p)=0.05 v(tank_n)=-0.05

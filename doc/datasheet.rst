@@ -1,0 +1,95 @@
+Gaurel datasheet
+================
+
+Gaurel multiplies a 98 to 102 MHz reference by 24 into the 2.4 GS/s ADC's clock pin. The loop is a type II, third
+order charge-pump PLL. The PFD compares the reference with fvco/24, the pump steers 29 uA x (16 + icp) into a passive
+filter, and the filter's voltage tunes nfet varactors on a PMOS cross-coupled LC tank. A 4-bit MIM bank sets the band.
+The tank runs from its own 1.35 V LDO, whose error amplifier and bypass series resistor keep the frequency flat against
+the 1.8 V rail. Figures below are from schematic simulations, and each names its run.
+
+Analog top ports (gaurel_analog)
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Port
+     - Direction
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.8 V rail within 5%
+   * - VBG
+     - in
+     - 1.2 V from the chip's bandgap
+   * - REF
+     - in
+     - reference, CMOS from a 50 Ohm source with 0.5 ns edges, 45 to 55% duty, 2 pF of pad
+   * - CLKOUT
+     - out
+     - ADC clock into 200 fF
+   * - ldo_en, bias_en, out_en
+     - in
+     - enables from the logic, active high
+   * - band[3:0]
+     - in
+     - capacitor units switched into the tank, so band 0 is the highest band
+   * - icp[3:0]
+     - in
+     - pump current 29 uA x (16 + icp)
+   * - cal_en, cal_level[1:0]
+     - in
+     - hold vtune at 0.4 (00), 0.8 (01) or 1.2 V (10) through the replica buffer instead of the pump
+   * - pfd_en, div_rst
+     - in
+     - close the loop, restart the dividers
+   * - fdiv, fcnt
+     - out
+     - fvco/24 and fvco/8 to the logic
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Cell
+     - Design
+   * - vco
+     - PMOS pair W 240u L 0.15 with a triode PMOS tail from vreg (3.7 mA), 1.42 pF fixed MIM, two varactor sections
+       (diffusions at VSS and at v035) behind 1 pF MIM and 2 kOhm gate resistors, a binary bank of 92 fF units, and the
+       LDO's 1 nF bypass in series with 10 Ohm.
+   * - coil
+     - SPICE pi model, 1 nH a side with the centre tap at VSS, Q 10 at 2.4 GHz. It stays outside the drawn cell.
+   * - ldo
+     - folded-cascode amplifier with NMOS inputs, an lvt PMOS source follower on the pass gate, two lvt pass devices of
+       W 700u L 0.75, and a 1:8 resistive divider for 1.35 V.
+   * - bias
+     - constant-gm core with start-up and enable, 20 uA sinks, a (2/3) VBG/R sink for the pump, and a ladder of 24 units
+       on VBG for 0.35, 0.4 and 0.8 V.
+   * - charge_pump
+     - current-steering pump of 31 units of 29 uA, a matching amplifier that keeps up and down equal at vtune, and a
+       two-stage replica buffer that also forces the calibration levels.
+   * - loop_filter
+     - 8 kOhm res_high_po, 47 pF MIM to the zero, 0.25 pF MIM on vtune. The varactors add 2.4 to 3.2 pF on vtune.
+   * - pfd
+     - nine-NAND tri-state PFD with mirrored reset detection, matched three-inverter receivers, a reset path of 160 to
+       290 ps over corners.
+   * - div2_cml
+     - AC-coupled CML divider with a preamp of gain 3, input common mode from VBG, and a CML-to-CMOS converter.
+   * - div2_tspc, div6_tspc
+     - TSPC divide-by-2, and divide-by-2 (fcnt) then divide-by-3 (fdiv), with reset.
+   * - out_buffer
+     - AC-coupled CML stage from VBG, self-biased CML-to-CMOS converters on both sides, and a tapered chain joined by
+       cross-coupled pairs into 200 fF.
+
+Loop
+----
+
+With R = 8 kOhm, C1 = 47 pF and about 3 pF on vtune, a linear calculation at 55 MHz/V and 696 uA gives a crossover of
+1.89 MHz and 61 degrees of margin, with 2.5 ns of loop delay. The gain trim moves the pump current by 6.25% a code at
+most. The real-number model that fits these figures at each corner is not built yet.
+
+@@LOOP@@
