@@ -4,7 +4,7 @@ CELLS := bias ldo vco pfd charge_pump loop_filter div2_cml div2_tspc div6_tspc o
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test loop clean
+.PHONY: all netlists test loop push-transients clean
 
 all: netlists
 
@@ -23,6 +23,10 @@ build/netlist/%.spice: circuits/$$*/$$*.sch
 loop: netlists
 	signoff sim signoff/gaurel.toml loop --corner tt
 	python3 doc/plots.py lock build/signoff/gaurel.sim.loop/spec/loop/tt doc/lock_transient_tt.png
+
+# the 100 kHz and 1 MHz rail ripples as transients at typical, hours long; the log is recorded in the README
+push-transients: netlists
+	GAUREL_PUSH_TRANSIENTS=1 signoff sim signoff/gaurel.toml push --corner tt
 
 # what CI runs
 test: netlists

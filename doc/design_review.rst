@@ -94,9 +94,10 @@ the case stands in ``signoff/pending`` until that part lands.
      - The varactors load vtune with about 2 pF, so a drawn C2 of 1.1 pF is impossible. With 2.1 pF the pole falls
        to 4.3 MHz, the crossover to 1.79 MHz and the margin to about 46 degrees after gate lag and PFD delay.
      - serious
-     - The filter is scaled down: R = 8 kOhm, C1 = 40 pF, 2.75 pF in all on vtune, Icp = 29 uA x (16 + code).
-       By a linear calculation that is 1.91 MHz and 61 degrees at 55 MHz/V. The model must take C2 as the drawn
-       capacitor plus the vtune capacitance measured on the VCO and pump.
+     - The filter is scaled down: R = 8 kOhm, C1 = 47 pF, Icp = 29 uA x (16 + code). The varactors measured 2.4 to
+       3.2 pF on vtune, more than the case assumed, so the drawn C2 is only 0.25 pF. By a linear calculation that is
+       1.89 MHz and 61 degrees at 55 MHz/V. The model must take C2 as the drawn capacitor plus the vtune capacitance
+       measured on the VCO and pump.
      - The loop bench (transistors) and ``bandwidth_*``, ``phase_margin`` (model, not built yet).
    * - R14
      - A target midway between two bands at 45 MHz/V locks 0.26 V from 0.8 V. Calibrated cold at 0.54 V and then

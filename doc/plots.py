@@ -37,13 +37,23 @@ def tuning(folder, output):
 
 def lock(folder, output):
     data = Path(folder) / "loop.dat"
-    time, signals = waveform.read_wrdata(data, ["v(xgaurel.vtune)"])
-    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    axes.plot(time * 1e6, signals["v(xgaurel.vtune)"], linewidth=0.8)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("vtune (V)")
-    axes.set_title("Lock from a 0.5 ns phase error, typical (schematic, loop bench)", fontsize=10)
-    axes.grid(alpha=0.3)
+    time, signals = waveform.read_wrdata(data, ["v(ref)", "v(fdiv)", "v(xgaurel.vtune)"])
+    level = max(signals["v(ref)"]) / 2
+    references = waveform.crossings(time, signals["v(ref)"], level, "rise")
+    divided = waveform.crossings(time, signals["v(fdiv)"], level, "rise")
+    offsets = [(edge, divided[abs(divided - edge).argmin()] - edge) for edge in references[1:-1]]
+    vtune = signals["v(xgaurel.vtune)"]
+    means = [(start, vtune[(time >= start) & (time < stop)].mean()) for start, stop in zip(references, references[1:])]
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    upper.plot([t * 1e6 for t, _ in offsets], [o * 1e12 for _, o in offsets], marker=".", markersize=3, linewidth=0.8)
+    upper.set_ylabel("fdiv - REF (ps)")
+    upper.set_title("Lock from a 0.5 ns phase error, typical (schematic, loop bench)", fontsize=10)
+    lower.plot([t * 1e6 for t, _ in means], [v for _, v in means], linewidth=0.8)
+    lower.set_ylabel("vtune, cycle mean (V)")
+    lower.set_xlabel("time (us)")
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
 

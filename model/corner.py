@@ -27,9 +27,10 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE
 
 # Loop run
 PHASE_ERROR = 0.5e-9
-LOOP_TIME = 2.5e-6
+LOOP_TIME = 2.0e-6
 JUDGED_CYCLES = 20
-PRESET_TIME = 40e-9
+PRESET_TIME = 45e-9
+QUIET_TIME = 20e-9
 # The loop's maximum step. Trap integration at 52 steps a cycle reads the tank about 0.1% low, so the preset
 # oscillator runs use the same step.
 LOOP_STEP = 8e-12
@@ -306,16 +307,17 @@ def loop(corner, split=False):
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
 
-    # free-running divider edges, to place the reference edge 0.5 ns ahead of one of them
-    time, signals = simulate(corner, "loop_preset", loop_deck(corner, band, vtune, 1.0, 0, PRESET_TIME, ["v(fdiv)"]),
-                             ["v(fdiv)"])
+    # Free-running divider edges, to place a reference edge 0.5 ns ahead of one of them. Both runs are identical
+    # until the first reference edge, after the oscillator's start-up, whose phase hangs on every step it takes.
+    time, signals = simulate(corner, "loop_preset", loop_deck(corner, band, vtune, 1.0, PRESET_TIME, PRESET_TIME,
+                                                              ["v(fdiv)"]), ["v(fdiv)"])
     edges = waveform.crossings(time, signals["v(fdiv)"], corner.vdd / 2, "rise")
-    edges = [edge for edge in edges if edge > PRESET_TIME - 1.5 * period]
+    edges = [edge for edge in edges if edge > QUIET_TIME + period + PHASE_ERROR]
     if not edges:
         raise Failure("the divider gave no edge while the loop was open")
-    first = edges[0] - PHASE_ERROR
-    ref_delay = first % period
-    pfd_on = first - period / 2
+    # the pad's mid-edge comes half the 0.5 ns edge plus the 50 Ohm and 2 pF time constant after the source starts
+    ref_delay = edges[0] - PHASE_ERROR - period - (0.25e-9 + 50 * 2e-12)
+    pfd_on = ref_delay + period / 2
 
     stop = pfd_on + LOOP_TIME
     signals_saved = ["v(ref)", "v(fdiv)", "v(clkout)", "v(xgaurel.vtune)", "i(vdd)"]
@@ -329,6 +331,10 @@ def loop(corner, split=False):
     offsets = waveform.edge_offsets(time, signals["v(ref)"], signals["v(fdiv)"], corner.vdd / 2, JUDGED_CYCLES)
     print(f"phase_wander_ps = {waveform.peak_to_peak(offsets) * 1e12:.3f}")
     print(f"phase_offset_ps = {sum(offsets) / len(offsets) * 1e12:.3f}")
+    references = waveform.crossings(time, signals["v(ref)"], corner.vdd / 2, "rise")
+    divided = waveform.crossings(time, signals["v(fdiv)"], corner.vdd / 2, "rise")
+    start = references[references > pfd_on][0]
+    print(f"initial_error_ps = {(divided[abs(divided - start).argmin()] - start) * 1e12:.1f}")
     power = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vtune_final_v = {signals['v(xgaurel.vtune)'][-1]:.4f}")

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -428,7 +429,8 @@ def main():
         band, vtune = preset(corner, arguments.band)
         print(f"preset_band = {band}")
         print(f"preset_vtune_v = {vtune:.4f}")
-        if arguments.transients:
+        # make push-transients reaches this through signoff sim, which passes the environment on
+        if arguments.transients or os.environ.get("GAUREL_PUSH_TRANSIENTS") == "1":
             with ThreadPoolExecutor(max_workers=2) as pool:
                 runs = {label: pool.submit(ripple, corner, band, vtune, frequency)
                         for label, frequency in (("100k", 100e3), ("1m", 1e6))}
