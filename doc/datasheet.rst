@@ -58,9 +58,9 @@ Blocks
    * - Cell
      - Design
    * - vco
-     - PMOS pair W 240u L 0.15 with a triode PMOS tail from vreg (3.7 mA), 1.42 pF fixed MIM, two varactor sections
-       (diffusions at VSS and at v035) behind 1 pF MIM and 2 kOhm gate resistors, a binary bank of 92 fF units, and the
-       LDO's 1 nF bypass in series with 10 Ohm.
+     - PMOS pair W 240u L 0.15 with a triode PMOS tail from vreg (3.7 mA), 1.47 pF fixed MIM, two varactor sections
+       (diffusions at VSS and at v035) behind 1 pF MIM and 2 kOhm gate resistors, a binary bank of 92 fF units whose
+       switches are driven from vreg, and the LDO's 1 nF bypass in series with 10 Ohm.
    * - coil
      - SPICE pi model, 1 nH a side with the centre tap at VSS, Q 10 at 2.4 GHz. It stays outside the drawn cell.
    * - ldo
@@ -92,4 +92,7 @@ With R = 8 kOhm, C1 = 47 pF and about 3 pF on vtune, a linear calculation at 55 
 1.89 MHz and 61 degrees of margin, with 2.5 ns of loop delay. The gain trim moves the pump current by 6.25% a code at
 most. The real-number model that fits these figures at each corner is not built yet.
 
-@@LOOP@@
+On transistors (loop bench, schematic, 2 us from a 0.5 ns phase error) the loop locks at every corner: the output
+frequency over the last 20 reference cycles is within 1.0 ppm at tt, 3.5 ppm at ss_hot and 0.07 ppm at ff_cold, with
+the reference-to-feedback spread under 0.7 ps, and the phase error settles within about 0.7 us (see the lock transient plot in the README).
+Power in lock at tt is 20.7 mW from the 1.8 V rail, output buffer into 200 fF and LDO included.

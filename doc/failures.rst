@@ -13,6 +13,17 @@ Loop
    planned the loop would have run away. The analog top now drives the pump's down branch from the detector's up
    output. Run: the loop bench's oscillator points at tt (schematic).
 
+``preset-range``
+   The loop bench at ss_hot and ff_cold stopped before closing the loop, because its preset searched vtune only from
+   0.6 to 1.0 V and the lock points lie at 0.51 V (ss_hot, band 0) and 0.87 to 1.2 V (ff_cold, band 15). The preset
+   now measures the chosen band over the pump's whole range, 0.35 to 1.3 V. Run: loop bench at ss_hot and ff_cold.
+
+``initial-phase``
+   The first loop runs started 150 ps from lock instead of 500 ps, because the reference's mid-edge at the pad comes
+   0.35 ns after its source starts (half the 0.5 ns edge and the 50 Ohm and 2 pF pad). The bench now places the
+   source that much earlier and prints the phase error it measures at the first compared edge (502.6 ps at every
+   corner). Run: loop bench.
+
 ``bypass-resistor``
    With 15 Ohm in series with the 1 nF bypass, the LDO kept only 58.7 degrees at ff_cold and 6 mA, and 20 Ohm gave
    40 degrees, because at 6 mA the loop crosses at 30 to 50 MHz where its gain flattens at the resistor. The VCO cell
@@ -45,6 +56,18 @@ Oscillator
    The planned 2.26 to 2.60 GHz at tt left ff_cold's lowest band at 2.398 GHz, because MIM at 11% moves the tank by
    5.5%. The tt span is now 2.21 to 2.60 GHz, so the top band steps are 28 MHz, above the 23 MHz budget. Run: VCO
    block bench at ff_cold and ss_hot.
+
+``real-tank-loads``
+   With the divider and output buffer in place of the 100 fF a side that the VCO bench had assumed, the tank ran about
+   25 MHz higher, and ff_cold's lowest band reached only 2.356 GHz at vtune 1.3 V against the 2.352 GHz that a 98 MHz
+   reference needs. The fixed tank capacitor went from 1.42 to 1.47 pF, so ff_cold's lowest band reaches 2.337 GHz
+   and ss_hot's highest 2.456 GHz. Run: loop and vco benches at ff_cold (schematic).
+
+``band-switch-rail``
+   The bank switches' gates sat at the band bits' 1.8 V logic level, so a 10 MHz rail ripple pushed the tank by 5.0
+   MHz/V at ff_cold with vreg held, around the LDO. Each gate now comes from two inverters on vreg, and the bank
+   nodes of a switched-in unit are tied to VSS so that the lower gate drive keeps its Q (31 at tt). The same path
+   now gives 0.27 MHz/V. Run: VCO block bench with vreg held, ff_cold and ss_hot.
 
 ``gate-lag``
    With 2.5 kOhm gate resistors the varactor lag at 2 MHz was 3.3 degrees at ss_hot. They are now 2 kOhm.
