@@ -92,7 +92,8 @@ With R = 8 kOhm, C1 = 47 pF and about 3 pF on vtune, a linear calculation at 55 
 1.89 MHz and 61 degrees of margin, with 2.5 ns of loop delay. The gain trim moves the pump current by 6.25% a code at
 most. The real-number model that fits these figures at each corner is not built yet.
 
-On transistors (loop bench, schematic, 2 us from a 0.5 ns phase error) the loop locks at every corner: the output
-frequency over the last 20 reference cycles is within 1.0 ppm at tt, 3.5 ppm at ss_hot and 0.07 ppm at ff_cold, with
-the reference-to-feedback spread under 0.7 ps, and the phase error settles within about 0.7 us (see the lock transient plot in the README).
-Power in lock at tt is 20.7 mW from the 1.8 V rail, output buffer into 200 fF and LDO included.
+On transistors (loop bench in the sign-off run, schematic, 2 us from a 0.5 ns phase error) the loop locks at every
+corner: the output frequency over the last 20 reference cycles is within 0.55 ppm at tt, 4.0 ppm at ss_hot and
+0.37 ppm at ff_cold, with the reference-to-feedback spread under 0.7 ps, and the phase error settles within about
+0.7 us (see the lock transient plot in the README). Power in lock at tt is 20.3 mW from the 1.8 V rail, output buffer
+into 200 fF and LDO included.

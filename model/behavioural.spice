@@ -1,8 +1,4 @@
-* Gaurel behavioural stand-ins, with the ports of the cells they replace
-*
-* These close the loop before a block's transistors exist and serve the split loop run, where the oscillator and
-* dividers are fitted to their benches at the corner (f0 and kv at the preset band, delay of the divider chain).
-* They are never part of the IP.
+* Gaurel behavioural stand-ins, with the ports of the cells they replace; never part of the IP
 
 .subckt bias_behavioural VDD VSS VBG bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08
 bib_ldo ib_ldo VSS i = 20u * tanh(v(ib_ldo, VSS) / 0.05)

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Gaurel's block measurements and whole-loop transistor run at one corner.
-
-Sign-off runs this as a command bench. It writes plain ngspice decks that include the corner's header and the cells'
-netlists ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), runs them in $SIGNOFF_DIR and prints each figure as `name = number`.
-The loop run first measures the oscillator at this corner to pick its preset band and vtune, then closes the loop on
-transistors from that preset with a phase error and judges the last 20 reference cycles.
-"""
+"""Gaurel's oscillator sweep and whole-loop transistor run at one corner, as sign-off command benches."""
 
 import argparse
 import os
@@ -64,9 +58,11 @@ class Corner:
         self.behavioural = tuple(behavioural)
         self.oscillator_fit = None
 
-    def includes(self):
-        """The corner, the cells, the coil and the analog top, with any stand-ins swapped into the top."""
+    def includes(self, top=False):
+        """The corner, the cells and the coil, and the analog top with any stand-ins swapped into it."""
         above = [self.header, self.netlist, COIL]
+        if not top:
+            return "\n".join(f".include {path}" for path in above)
         if not self.behavioural:
             return "\n".join(f".include {path}" for path in [*above, TOP])
         text = TOP.read_text()
@@ -197,10 +193,6 @@ set wr_vecnames
     return found
 
 
-def oscillator(corner, band, vtune, step=LOOP_STEP):
-    return oscillator_points(corner, [(band, vtune)], step)[0]
-
-
 def preset(corner):
     """The band whose 0.8 V frequency lies nearest 24 x fref, and the vtune that puts it there."""
     target = 24 * corner.fref
@@ -272,8 +264,8 @@ xvco vreg 0 vtune v035 0 0 0 0 0 0 vco
 
 
 def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save):
-    return f"""* Gaurel whole loop on transistors at {corner.name}
-{corner.includes()}
+    return f"""* Gaurel whole loop at {corner.name}
+{corner.includes(top=True)}
 {top(corner, band, 8, f"pulse(0 {corner.vdd} {pfd_on:.6e} 100p 100p 1 2)", ref_delay)}
 .ic v(xgaurel.vtune)={vtune:.5f} v(xgaurel.tank_p)=0.05 v(xgaurel.tank_n)=-0.05
 .save {' '.join(save)}
@@ -282,7 +274,7 @@ def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save):
 """
 
 
-def loop(corner, split=False):
+def loop(corner):
     began = resource.getrusage(resource.RUSAGE_CHILDREN)
     period = 1 / corner.fref
 
@@ -292,14 +284,10 @@ def loop(corner, split=False):
         print(f"startup_us = {bias_to_vreg:.3f}")
         print(f"ldo_startup_us = {ldo_to_vreg:.3f}")
 
-    if "vco" not in corner.behavioural or split:
+    if "vco" not in corner.behavioural:
         band, vtune, middle = preset(corner)
         for number, frequency in middle.items():
             print(f"f_band{number:02d}_ghz = {frequency / 1e9:.5f}")
-        if split:
-            slope = (oscillator(corner, band, vtune + 0.05) - oscillator(corner, band, vtune - 0.05)) / 0.1
-            corner.oscillator_fit = (24 * corner.fref - slope * (vtune - 0.8), slope)
-            print(f"fit_kv_mhz_per_v = {slope / 1e6:.3f}")
     else:
         # no oscillator cell yet: a nominal stand-in, preset 0.1% away from lock
         corner.oscillator_fit = (24 * corner.fref, -55e6)
@@ -345,17 +333,13 @@ def loop(corner, split=False):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("what", choices=["loop", "vco"])
-    parser.add_argument("--split", action="store_true",
-                        help="the settling run with a behavioural oscillator and dividers fitted at this corner")
     parser.add_argument("--behavioural", default="", help="blocks, separated by commas, to run as stand-ins")
     arguments = parser.parse_args()
     behavioural = [name for name in arguments.behavioural.split(",") if name]
-    if arguments.split:
-        behavioural += ["vco", "div2_cml", "div2_tspc", "div6_tspc"]
     try:
         corner = Corner(behavioural)
         if arguments.what == "loop":
-            loop(corner, arguments.split)
+            loop(corner)
         elif arguments.what == "vco":
             tuning(corner)
     except (Failure, waveform.WaveformError) as error:

@@ -16,9 +16,6 @@ import corner as corners  # noqa: E402
 import waveform  # noqa: E402
 from corner import Failure, oscillator_points, run_deck  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-COIL = ROOT / "circuits/coil/coil.spice"
-
 # Preset
 VTUNE = 0.8
 
@@ -142,10 +139,6 @@ def figure(figures, name, deck):
 
 # Decks
 
-def includes(corner):
-    return "\n".join(f".include {path}" for path in (corner.header, corner.netlist, COIL))
-
-
 def band_levels(band):
     # the logic's outputs ride on the same rail, through its output resistance
     lines = []
@@ -159,7 +152,7 @@ def common(corner, band, vtune, supply, vreg_source=None):
     """Bias, LDO (or a forced vreg), VCO with its coil, and the tank's loads, all on one rail."""
     regulator = (f"vvreg vreg 0 {vreg_source}\nxldo_pins ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1"
                  if vreg_source is not None else "xldo vdd 0 vbg ib_ldo ldo_en vreg ldo")
-    return f"""{includes(corner)}
+    return f"""{corner.includes()}
 vdd vdd 0 {supply}
 vvbg vbg_source 0 {corner.vbg}
 rvbg vbg_source vbg 100
@@ -274,7 +267,7 @@ def transfer(corner, band, vtune, load):
     to bring its supply current and conductance to the averages measured while it oscillates."""
     extra_g = load["g_osc"] - load["g_dc"]
     extra_i = load["i_osc"] - load["i_dc"] - extra_g * VREG_NOMINAL
-    lines = [f"* Gaurel push: rail to vreg at {corner.name}", includes(corner)]
+    lines = [f"* Gaurel push: rail to vreg at {corner.name}", corner.includes()]
     lines.append(f"""vdd vdd 0 dc {corner.vdd} ac 1
 vvbg vbg_source 0 {corner.vbg}
 rvbg vbg_source vbg 100
@@ -319,7 +312,7 @@ let magnitude = mag(gain)
 let phase = 180/pi*cph(gain)
 wrdata {data} magnitude phase""")
     text = f"""* Gaurel push: LDO loop gain at {corner.name}
-{includes(corner)}
+{corner.includes()}
 vdd vdd 0 {corner.vdd}
 vvbg vbg_source 0 {corner.vbg}
 rvbg vbg_source vbg 100

@@ -1,10 +1,4 @@
-"""Measurements on ngspice transient waveforms for the Gaurel benches.
-
-Reads the ASCII files that ngspice `wrdata` writes and reduces a waveform to
-numbers: frequency, duty, edge offsets between two clocks and average supply
-power. Anything the data cannot support raises WaveformError rather than
-yield a number, and the command line turns that into a non-zero exit.
-"""
+"""Measurements on ngspice transient waveforms for the Gaurel benches."""
 
 import argparse
 import math
