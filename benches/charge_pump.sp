@@ -4,7 +4,7 @@ Vsense vpump vtune 0
 Xlf vtune 0 loop_filter
 
 * varactor load of the VCO, about 2 pF
-XCvco vtune 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+XCvco vtune 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 
 * supplies and bias cell outputs
 * ib_cp is a fixed 20 uA sink here, so Icp does not follow the VBG/R of the bias cell over the resistor corner

@@ -24,6 +24,7 @@ XLDO VDDL 0 VBG ib_ldo ldo_en vpin ldo
 Vinj vpin vreg 0 ac 0
 
 * bypass network as wanted in the vco cell: 1 nF MIM and 10 Ohm res_high_po
+* m= on these kit devices was measured to act in ngspice 45 (1.01 nF and 10.3 Ohm)
 XCbyp vreg byp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=556
 XRbyp byp 0 0 sky130_fd_pr__res_high_po W=5.73 L=2 m=18
 
