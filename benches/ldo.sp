@@ -23,10 +23,32 @@ XLDO VDDL 0 VBG ib_ldo ldo_en vpin ldo
 * crossover, so T = -v(vreg)/v(vpin) holds there within about 1%
 Vinj vpin vreg 0 ac 0
 
-* bypass network as wanted in the vco cell: 1 nF MIM and 10 Ohm res_high_po
-* m= on these kit devices was measured to act in ngspice 45 (1.01 nF and 10.3 Ohm)
-XCbyp vreg byp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=556
-XRbyp byp 0 0 sky130_fd_pr__res_high_po W=5.73 L=2 m=18
+* the vco cell's bypass network as drawn there: 13 MOS capacitors of 78 pF and 12 resistors of 121 Ohm
+XCbyp0 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XCbyp1 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XCbyp2 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XCbyp3 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XCbyp4 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XCbyp5 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XCbyp6 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XCbyp7 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XCbyp8 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XCbyp9 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XCbyp10 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XCbyp11 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XCbyp12 0 byp 0 0 sky130_fd_pr__nfet_01v8 W=1000 L=10 nf=100
+XRbyp0 vreg byp 0 sky130_fd_pr__res_high_po W=5.73 L=0.85
+XRbyp1 vreg byp 0 sky130_fd_pr__res_high_po W=5.73 L=0.85
+XRbyp2 vreg byp 0 sky130_fd_pr__res_high_po W=5.73 L=0.85
+XRbyp3 vreg byp 0 sky130_fd_pr__res_high_po W=5.73 L=0.85
+XRbyp4 vreg byp 0 sky130_fd_pr__res_high_po W=5.73 L=0.85
+XRbyp5 vreg byp 0 sky130_fd_pr__res_high_po W=5.73 L=0.85
+XRbyp6 vreg byp 0 sky130_fd_pr__res_high_po W=5.73 L=0.85
+XRbyp7 vreg byp 0 sky130_fd_pr__res_high_po W=5.73 L=0.85
+XRbyp8 vreg byp 0 sky130_fd_pr__res_high_po W=5.73 L=0.85
+XRbyp9 vreg byp 0 sky130_fd_pr__res_high_po W=5.73 L=0.85
+XRbyp10 vreg byp 0 sky130_fd_pr__res_high_po W=5.73 L=0.85
+XRbyp11 vreg byp 0 sky130_fd_pr__res_high_po W=5.73 L=0.85
 
 * load: NMOS mirror of 20 from a bench reference
 Iref VDD nref 150u
@@ -34,7 +56,7 @@ XMref nref nref 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1
 Rfl nref nrefl 1meg
 Cfl nrefl 0 1n
 Vmld vreg vld 0
-XMld vld nrefl 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 m=20
+XMld vld nrefl 0 0 sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=20
 
 .control
 set num_threads=1

@@ -148,24 +148,26 @@ def band_levels(band):
     return "\n".join(lines)
 
 
+def reference(corner, pins):
+    """VBG, the enables and the bias cell, with a receiving diode on each bias output that no cell here takes."""
+    widths = {"ib_cp": 4, "ib_rep": 4, "ib_cml": 2, "ib_buf": 4}
+    diodes = [f"x{name[3:]}_pins {name} {name} vdd vdd sky130_fd_pr__pfet_01v8 w={widths[name]} l=1" for name in pins]
+    return "\n".join([f"vvbg vbg_source 0 {corner.vbg}", "rvbg vbg_source vbg 100", "rbias_en vdd bias_en 1k",
+                      "rldo_en vdd ldo_en 1k",
+                      "xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias", *diodes])
+
+
 def common(corner, band, vtune, supply, vreg_source=None):
     """Bias, LDO (or a forced vreg), VCO with its coil, and the tank's loads, all on one rail."""
     regulator = (f"vvreg vreg 0 {vreg_source}\nxldo_pins ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1"
                  if vreg_source is not None else "xldo vdd 0 vbg ib_ldo ldo_en vreg ldo")
     return f"""{corner.includes()}
 vdd vdd 0 {supply}
-vvbg vbg_source 0 {corner.vbg}
-rvbg vbg_source vbg 100
-rbias_en vdd bias_en 1k
-rldo_en vdd ldo_en 1k
+{reference(corner, ["ib_cp", "ib_rep"])}
 rout_en vdd out_en 1k
 rdiv_rst div_rst 0 1k
 {band_levels(band)}
 vtune vtune 0 {vtune:.4f}
-xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
-* the pump's input diodes
-xcp_pins ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
-xrep_pins ib_rep ib_rep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 {regulator}
 xvco vreg 0 vtune v035 band0 band1 band2 band3 tank_p tank_n vco
 xcoil tank_p tank_n 0 coil
@@ -269,17 +271,9 @@ def transfer(corner, band, vtune, load):
     extra_i = load["i_osc"] - load["i_dc"] - extra_g * VREG_NOMINAL
     lines = [f"* Gaurel push: rail to vreg at {corner.name}", corner.includes()]
     lines.append(f"""vdd vdd 0 dc {corner.vdd} ac 1
-vvbg vbg_source 0 {corner.vbg}
-rvbg vbg_source vbg 100
-rbias_en vdd bias_en 1k
-rldo_en vdd ldo_en 1k
+{reference(corner, ["ib_cp", "ib_rep", "ib_cml", "ib_buf"])}
 {band_levels(band)}
 vtune vtune 0 {vtune:.4f}
-xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
-xcp_pins ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
-xrep_pins ib_rep ib_rep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
-xcml_pins ib_cml ib_cml vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-xbuf_pins ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
 xvco vreg 0 vtune v035 band0 band1 band2 band3 tank_p tank_n vco
 xcoil tank_p tank_n 0 coil
@@ -299,6 +293,12 @@ print vreg_op""")
         label: figure(figures, f"h_{label}", "push_transfer") for label in TRANSFER_POINTS}
 
 
+def bypass_network():
+    capacitors = [f"xbypass{number} 0 bypass 0 0 sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=100" for number in range(13)]
+    resistors = [f"xesr{number} vreg bypass 0 sky130_fd_pr__res_high_po w=5.73 l=0.85" for number in range(12)]
+    return "\n".join(capacitors + resistors)
+
+
 def loop_gain(corner):
     """LDO loop broken by series injection between the cell's vreg pin and its load."""
     sweeps = []
@@ -314,20 +314,11 @@ wrdata {data} magnitude phase""")
     text = f"""* Gaurel push: LDO loop gain at {corner.name}
 {corner.includes()}
 vdd vdd 0 {corner.vdd}
-vvbg vbg_source 0 {corner.vbg}
-rvbg vbg_source vbg 100
-rbias_en vdd bias_en 1k
-rldo_en vdd ldo_en 1k
-xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
-xcp_pins ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
-xrep_pins ib_rep ib_rep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
-xcml_pins ib_cml ib_cml vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-xbuf_pins ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+{reference(corner, ["ib_cp", "ib_rep", "ib_cml", "ib_buf"])}
 xldo vdd 0 vbg ib_ldo ldo_en vpin ldo
 vinj vpin vreg 0 ac 1
-* bypass network of the vco cell's values, 1 nF and 10 Ohm, in kit devices
-xbypass vreg bypass sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=556
-xesr bypass 0 0 sky130_fd_pr__res_high_po w=5.73 l=2 m=18
+* the vco cell's bypass network, drawn as in the cell: 13 MOS capacitors and 12 resistors in parallel
+{bypass_network()}
 iload vreg 0 {LOOP_LOADS['0m5']}
 .control
 set num_threads=1

@@ -65,6 +65,11 @@ Other figures of the same run:
 | phase error at the first compared edge (ps) | 502.5 | 502.6 | 502.6 |
 | loop bench CPU time (minutes) | 27.7 | 26.7 | 30.5 |
 
+In that run the LDO's loop margins were taken with a 1 nF MIM and 10 Ohm standing in for the VCO cell's bypass
+network. The push bench now draws the cell's own network (13 MOS capacitors and 12 resistors), and its loop-gain
+step alone, run outside CI on the same netlists, gives 73.2 and 68.6 degrees at tt, 71.2 and 71.5 at ss_hot, and
+75.3 and 66.9 at ff_cold.
+
 The loop run starts from the band and vtune that its own oscillator runs pick, with the reference edge 0.5 ns ahead
 of the divider's, and runs 2 us on transistors with a fixed 8 ps maximum step. Its CPU time includes those oscillator
 runs and the start-up run. At ff_cold it went past the 30 minutes after which the specification's split run serves,
