@@ -3,7 +3,7 @@ Xcp VDD 0 VBG ib_cp ib_rep v04 v08 up upb dn dnb icp0 icp1 icp2 icp3 cal_en cal_
 Vsense vpump vtune 0
 Xlf vtune 0 loop_filter
 
-* varactor load of the VCO, about 2 pF
+* varactor load of the VCO: 2 pF, a little under the 2.4 to 3.2 pF that the VCO measured on vtune
 XCvco vtune 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 
 * supplies and bias cell outputs
