@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-MODEL = Path(__file__).resolve().parents[1] / "model"
+MODEL = Path(__file__).resolve().parents[1] / "benches"
 sys.path.insert(0, str(MODEL))
 spec = importlib.util.spec_from_file_location("push", MODEL / "push.py")
 push = importlib.util.module_from_spec(spec)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "model" / "waveform.py"
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "waveform.py"
 spec = importlib.util.spec_from_file_location("waveform", SCRIPT)
 waveform = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(waveform)

@@ -12,9 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import corner as corners  # noqa: E402
 import waveform  # noqa: E402
-from corner import Failure, oscillator_points, run_deck  # noqa: E402
+from common import Corner, Failure, oscillator_points, run_deck  # noqa: E402
 
 # Preset
 VTUNE = 0.8
@@ -407,7 +406,7 @@ def main():
                         help="preset this band instead of the one nearest 24 x fref at vtune 0.8 V")
     arguments = parser.parse_args()
     try:
-        corner = corners.Corner()
+        corner = Corner()
         corner.folder.mkdir(parents=True, exist_ok=True)
         began = cpu_seconds()
         band, vtune = preset(corner, arguments.band)

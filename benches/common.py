@@ -1,0 +1,183 @@
+"""Corner set-up, deck runs and oscillator measurements shared by the Gaurel bench scripts."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waveform  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+COIL = ROOT / "circuits/coil/coil.spice"
+TOP = ROOT / "circuits/gaurel_analog/gaurel_analog.spice"
+BEHAVIOURAL = ROOT / "benches/behavioural.spice"
+BLOCKS = ("bias", "ldo", "vco", "div2_cml", "div2_tspc", "div6_tspc", "pfd", "charge_pump", "out_buffer")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+class Failure(Exception):
+    pass
+
+
+class Corner:
+    def __init__(self, behavioural=()):
+        names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "VBG", "FREF", "TEMP")
+        missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
+        if missing:
+            raise Failure("not set: " + ", ".join("SIGNOFF_" + name for name in missing))
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vbg = float(os.environ["SIGNOFF_VBG"])
+        self.fref = float(os.environ["SIGNOFF_FREF"])
+        for path in (self.header, self.netlist, COIL, TOP, BEHAVIOURAL):
+            if not path.is_file():
+                raise Failure(f"missing file {path}")
+        unknown = set(behavioural) - set(BLOCKS)
+        if unknown:
+            raise Failure("no behavioural stand-in for " + ", ".join(sorted(unknown)))
+        self.behavioural = tuple(behavioural)
+        self.oscillator_fit = None
+
+    def includes(self, top=False):
+        """The corner, the cells and the coil, and the analog top with any stand-ins swapped into it."""
+        above = [self.header, self.netlist, COIL]
+        if not top:
+            return "\n".join(f".include {path}" for path in above)
+        if not self.behavioural:
+            return "\n".join(f".include {path}" for path in [*above, TOP])
+        text = TOP.read_text()
+        for block in self.behavioural:
+            if block == "vco":
+                f0, kv = self.oscillator_fit
+                settings = f" f0={f0:.6e} kv={kv:.6e}"
+            else:
+                settings = f" vdd={self.vdd}" if block not in ("bias", "ldo") else ""
+            text, count = re.subn(rf"^(.*\S) {block}$", rf"\1 {block}_behavioural{settings}", text, flags=re.M)
+            if count != 1:
+                raise Failure(f"{TOP} has {count} instances of {block}")
+        swapped = self.folder / "gaurel_analog_swapped.spice"
+        swapped.write_text(text)
+        return "\n".join(f".include {path}" for path in [*above, BEHAVIOURAL, swapped])
+
+
+def run_deck(corner, name, text):
+    """Run one deck in the corner's folder; return its printed figures. Any ngspice error fails the run."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=corner.folder,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace") if log.is_file() else ""
+    trouble = [line for line in output.splitlines()
+               if re.search(r"\berror\b|singular matrix|timestep too small|aborted", line, re.I)
+               and not line.lstrip().startswith("*")]
+    if done.returncode != 0 or trouble:
+        detail = trouble[0] if trouble else f"exit {done.returncode}"
+        raise Failure(f"{name}: ngspice failed ({detail}); see {log}")
+    figures = {}
+    for line in output.splitlines():
+        if match := FIGURE.match(line):
+            figures[match[1].lower()] = float(match[2])
+    return figures
+
+
+def controls(corner, band, icp=8, pfd_en="0", cal_en=0):
+    """Logic outputs into the analog top, each through the logic's output resistance."""
+    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    levels |= {f"icp{bit}": (icp >> bit) & 1 for bit in range(4)}
+    levels |= {"ldo_en": 1, "bias_en": 1, "out_en": 1, "cal_en": cal_en, "cal_level0": 0, "cal_level1": 0}
+    lines = [f"v{name} {name}_drive 0 {corner.vdd * value:.4f}\nr{name} {name}_drive {name} 1k" for name, value in levels.items()]
+    lines.append(f"vpfd_en pfd_en_drive 0 {pfd_en}\nrpfd_en pfd_en_drive pfd_en 1k")
+    return "\n".join(lines)
+
+
+def simulate(corner, name, text, signals):
+    """Run a deck that ends in a transient and return its saved signals, as time and a dict."""
+    data = corner.folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    control = f"""
+.control
+set wr_vecnames
+run
+wrdata {data} {' '.join(signals)}
+.endc
+.end
+"""
+    run_deck(corner, name, text + control)
+    return waveform.read_wrdata(data, signals)
+
+
+def oscillator_points(corner, points, step=2e-12, stop=12e-9, cycles=12):
+    """Oscillator frequency at each (band, vtune), with the LDO, bias, coil and the tank's loads on transistors.
+
+    One ngspice session runs every point, so that the kit is read once."""
+    steps = []
+    for number, (band, vtune) in enumerate(points):
+        levels = [f"alter vband{bit} dc = {corner.vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
+        steps.append("\n".join([*levels, f"alter vtune dc = {vtune:.4f}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+                                 f"wrdata {corner.folder}/oscillator_{number:03d}.dat v(tank_p) v(tank_n)", "destroy all"]))
+    text = f"""* Gaurel oscillator at {corner.name}
+{corner.includes()}
+{controls(corner, 0)}
+vdd vdd 0 {corner.vdd}
+vvbg vbg_source 0 {corner.vbg}
+rvbg vbg_source vbg 100
+vtune vtune 0 0.8
+xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
+xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
+xvco vreg 0 vtune v035 band0 band1 band2 band3 tank_p tank_n vco
+xcoil tank_p tank_n 0 coil
+xdiv2_cml vdd 0 vbg ib_cml tank_p tank_n div2 div2_cml
+xdiv2_tspc vdd 0 div2 0 div4 div2_tspc
+xout_buffer vdd 0 vbg ib_buf out_en tank_p tank_n clkout out_buffer
+cclkout clkout 0 200f
+.ic v(tank_p)=0.05 v(tank_n)=-0.05
+.save v(tank_p) v(tank_n)
+.options method=trap
+.control
+set wr_vecnames
+{chr(10).join(steps)}
+.endc
+.end
+"""
+    for number in range(len(points)):
+        (corner.folder / f"oscillator_{number:03d}.dat").unlink(missing_ok=True)
+    run_deck(corner, "oscillator", text)
+    found = []
+    for number in range(len(points)):
+        time, signals = waveform.read_wrdata(corner.folder / f"oscillator_{number:03d}.dat", ["v(tank_p)", "v(tank_n)"])
+        found.append(waveform.frequency(time, signals["v(tank_p)"] - signals["v(tank_n)"], 0.0, cycles))
+    return found
+
+
+def startup(corner):
+    """Bias and LDO from enable to vreg within 1%, loaded by the oscillator cell with its tank held at ground."""
+    bias_on, ldo_on, stop = 10e-9, 2.01e-6, 7e-6
+    text = f"""* Gaurel bias and LDO start-up at {corner.name}
+{corner.includes()}
+vdd vdd 0 {corner.vdd}
+vvbg vbg_source 0 {corner.vbg}
+rvbg vbg_source vbg 100
+vbias_en bias_en_drive 0 pulse(0 {corner.vdd} {bias_on} 100p 100p 1 2)
+rbias_en bias_en_drive bias_en 1k
+vldo_en ldo_en_drive 0 pulse(0 {corner.vdd} {ldo_on} 100p 100p 1 2)
+rldo_en ldo_en_drive ldo_en 1k
+vtune vtune 0 0.8
+xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
+xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
+xvco vreg 0 vtune v035 0 0 0 0 0 0 vco
+.save v(vreg)
+.options method=gear
+.tran 1n {stop:.3e} 0 5n
+"""
+    time, signals = simulate(corner, "startup", text, ["v(vreg)"])
+    vreg = signals["v(vreg)"]
+    final = vreg[-1]
+    outside = [t for t, v in zip(time, vreg) if abs(v - final) > 0.01 * final]
+    if not outside or final < 1.0:
+        raise Failure(f"vreg did not start: {final:.3f} V at {stop * 1e6:.1f} us")
+    return final, (outside[-1] - bias_on) * 1e6, (outside[-1] - ldo_on) * 1e6

@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Gaurel loop bench: the whole loop on transistors at one corner, from a preset band and vtune with a phase error."""
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waveform  # noqa: E402
+from common import Corner, Failure, controls, oscillator_points, simulate, startup  # noqa: E402
+
+# Loop run
+PHASE_ERROR = 0.5e-9
+LOOP_TIME = 2.0e-6
+JUDGED_CYCLES = 20
+PRESET_TIME = 45e-9
+QUIET_TIME = 20e-9
+# The loop's maximum step. Trap integration at 52 steps a cycle reads the tank about 0.1% low, so the preset
+# oscillator runs use the same step.
+LOOP_STEP = 8e-12
+VTUNE_POINTS = (0.35, 0.5, 0.65, 0.8, 0.95, 1.1, 1.3)
+
+
+def top(corner, band, icp, pfd_en, ref_delay, div_release=5e-9):
+    period = 1 / corner.fref
+    return f"""{controls(corner, band, icp, pfd_en)}
+vdd vdd 0 {corner.vdd}
+vvbg vbg_source 0 {corner.vbg}
+rvbg vbg_source vbg 100
+vref ref_source 0 pulse(0 {corner.vdd} {ref_delay:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})
+rref ref_source ref 50
+cpad ref 0 2p
+vdiv_rst div_rst_drive 0 pulse({corner.vdd} 0 {div_release:.3e} 100p 100p 1 2)
+rdiv_rst div_rst_drive div_rst 1k
+xgaurel vdd 0 vbg ref clkout ldo_en bias_en out_en band0 band1 band2 band3 icp0 icp1 icp2 icp3
++ cal_en cal_level0 cal_level1 pfd_en div_rst fdiv fcnt gaurel_analog
+cclkout clkout 0 200f
+xfdiv_load vdd 0 fdiv fdiv_load logic_input
+xfcnt_load vdd 0 fcnt fcnt_load logic_input
+.subckt logic_input vdd vss a y
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+"""
+
+
+def preset(corner):
+    """The band whose 0.8 V frequency lies nearest 24 x fref, and the vtune that puts it there."""
+    target = 24 * corner.fref
+    middle = dict(enumerate(oscillator_points(corner, [(band, 0.8) for band in range(16)], LOOP_STEP)))
+    band = min(middle, key=lambda b: abs(middle[b] - target))
+    others = [v for v in VTUNE_POINTS if v != 0.8]
+    points = sorted([(0.8, middle[band]), *zip(others, oscillator_points(corner, [(band, v) for v in others], LOOP_STEP))])
+    for (v_low, f_low), (v_high, f_high) in zip(points, points[1:]):
+        if min(f_low, f_high) <= target <= max(f_low, f_high):
+            return band, v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low), middle
+    raise Failure(f"band {band} does not reach {target / 1e9:.4f} GHz between vtune "
+                  f"{points[0][0]} and {points[-1][0]} V ({points[0][1] / 1e9:.4f} to {points[-1][1] / 1e9:.4f} GHz)")
+
+
+def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save):
+    return f"""* Gaurel whole loop at {corner.name}
+{corner.includes(top=True)}
+{top(corner, band, 8, f"pulse(0 {corner.vdd} {pfd_on:.6e} 100p 100p 1 2)", ref_delay)}
+.ic v(xgaurel.vtune)={vtune:.5f} v(xgaurel.tank_p)=0.05 v(xgaurel.tank_n)=-0.05
+.save {' '.join(save)}
+.options method=trap
+.tran {LOOP_STEP:.3e} {stop:.6e} 0 {LOOP_STEP:.3e}
+"""
+
+
+def loop(corner):
+    began = resource.getrusage(resource.RUSAGE_CHILDREN)
+    period = 1 / corner.fref
+
+    if not {"bias", "ldo"} & set(corner.behavioural):
+        final, bias_to_vreg, ldo_to_vreg = startup(corner)
+        print(f"vreg_v = {final:.4f}")
+        print(f"startup_us = {bias_to_vreg:.3f}")
+        print(f"ldo_startup_us = {ldo_to_vreg:.3f}")
+
+    if "vco" not in corner.behavioural:
+        band, vtune, middle = preset(corner)
+        for number, frequency in middle.items():
+            print(f"f_band{number:02d}_ghz = {frequency / 1e9:.5f}")
+    else:
+        # no oscillator cell yet: a nominal stand-in, preset 0.1% away from lock
+        corner.oscillator_fit = (24 * corner.fref, -55e6)
+        band, vtune = 8, 0.8 - 24 * corner.fref * 1e-3 / 55e6
+    print(f"preset_band = {band}")
+    print(f"preset_vtune_v = {vtune:.4f}")
+
+    # Free-running divider edges, to place a reference edge 0.5 ns ahead of one of them. Both runs are identical
+    # until the first reference edge, after the oscillator's start-up, whose phase hangs on every step it takes.
+    time, signals = simulate(corner, "loop_preset", loop_deck(corner, band, vtune, 1.0, PRESET_TIME, PRESET_TIME,
+                                                              ["v(fdiv)"]), ["v(fdiv)"])
+    edges = waveform.crossings(time, signals["v(fdiv)"], corner.vdd / 2, "rise")
+    edges = [edge for edge in edges if edge > QUIET_TIME + period + PHASE_ERROR]
+    if not edges:
+        raise Failure("the divider gave no edge while the loop was open")
+    # the pad's mid-edge comes half the 0.5 ns edge plus the 50 Ohm and 2 pF time constant after the source starts
+    ref_delay = edges[0] - PHASE_ERROR - period - (0.25e-9 + 50 * 2e-12)
+    pfd_on = ref_delay + period / 2
+
+    stop = pfd_on + LOOP_TIME
+    signals_saved = ["v(ref)", "v(fdiv)", "v(clkout)", "v(xgaurel.vtune)", "i(vdd)"]
+    time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, signals_saved),
+                             signals_saved)
+
+    window = (time[-1] - JUDGED_CYCLES * period, time[-1])
+    judged = time >= window[0]
+    clock = waveform.frequency(time[judged], signals["v(clkout)"][judged], corner.vdd / 2, 24 * JUDGED_CYCLES - 2)
+    print(f"freq_error_ppm = {abs(waveform.freq_error_ppm(clock, 24 * corner.fref)):.4f}")
+    offsets = waveform.edge_offsets(time, signals["v(ref)"], signals["v(fdiv)"], corner.vdd / 2, JUDGED_CYCLES)
+    print(f"phase_wander_ps = {waveform.peak_to_peak(offsets) * 1e12:.3f}")
+    print(f"phase_offset_ps = {sum(offsets) / len(offsets) * 1e12:.3f}")
+    references = waveform.crossings(time, signals["v(ref)"], corner.vdd / 2, "rise")
+    divided = waveform.crossings(time, signals["v(fdiv)"], corner.vdd / 2, "rise")
+    start = references[references > pfd_on][0]
+    print(f"initial_error_ps = {(divided[abs(divided - start).argmin()] - start) * 1e12:.1f}")
+    power = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"vtune_final_v = {signals['v(xgaurel.vtune)'][-1]:.4f}")
+
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {ended.ru_utime + ended.ru_stime - began.ru_utime - began.ru_stime:.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--behavioural", default="", help="blocks, separated by commas, to run as stand-ins")
+    arguments = parser.parse_args()
+    behavioural = [name for name in arguments.behavioural.split(",") if name]
+    try:
+        loop(Corner(behavioural))
+    except (Failure, waveform.WaveformError) as error:
+        print(f"loop.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -98,8 +98,7 @@ each with its reason.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one folder a block: its xschem schematic, the coil's SPICE model and the analog top `gaurel_analog` |
-| `benches/` | ngspice decks of the blocks |
-| `model/` | the loop and oscillator bench script (`corner.py`), waveform measurements and behavioural stand-ins |
+| `benches/` | ngspice decks of the blocks, the scripts of the vco, push and loop benches, waveform measurements and behavioural stand-ins |
 | `signoff/` | the sign-off configuration, its locked limits and the open items |
 | `doc/` | datasheet, design review, design failures, plots |
 | `tests/` | unit tests of the measurement code |
