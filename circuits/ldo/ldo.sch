@@ -119,29 +119,29 @@ C {lab_pin.sym} 1980 480 0 0 {name=l70 lab=ncas}
 C {lab_pin.sym} 2020 510 0 0 {name=l71 lab=mirc2}
 C {lab_pin.sym} 2020 480 0 0 {name=l72 lab=VSS}
 T {matches M17} 2060 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=M19 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=M19 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 690 0 0 {name=l73 lab=mirc1}
 C {lab_pin.sym} -20 720 0 0 {name=l74 lab=mir}
 C {lab_pin.sym} 20 750 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 20 720 0 0 {name=l76 lab=VSS}
-T {W 2u L 2u: small Cgs, the loop passes this mirror} 60 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 720 0 0 {name=M20 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 6u L 2u: 0.1 V of saturation, so amp_out reaches 0.3 V at ss and cold} 60 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 720 0 0 {name=M20 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 690 0 0 {name=l77 lab=mirc2}
 C {lab_pin.sym} 380 720 0 0 {name=l78 lab=mir}
 C {lab_pin.sym} 420 750 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 420 720 0 0 {name=l80 lab=VSS}
 T {matches M19} 460 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 720 0 0 {name=R11 W=1 L=8.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 720 0 0 {name=R11 W=1 L=9.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 690 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 800 750 0 0 {name=l82 lab=pgate}
 C {lab_pin.sym} 780 720 0 0 {name=l83 lab=VSS}
-T {L 8.5u, 3 kOhm: 230 to 300 uA follower load; a resistor adds no bias noise} 860 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 720 0 0 {name=M22 L=0.35 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L 9.5u, 3.1 kOhm: 140 to 330 uA follower load, under 0.6 mA quiescent at ss cold with low resistors; a resistor adds no bias noise} 860 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 720 0 0 {name=M22 L=0.35 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 690 0 0 {name=l84 lab=pgate}
 C {lab_pin.sym} 1180 720 0 0 {name=l85 lab=amp_out}
 C {lab_pin.sym} 1220 750 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1220 720 0 0 {name=l87 lab=pgate}
-T {W 160u lvt: low Vsg for the gate drive at ss cold; 1/gm sets the gate pole} 1260 760 0 0 0.2 0.2 {}
+T {W 320u lvt: low Vsg for the gate drive at ss and cold; 1/gm sets the gate pole} 1260 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 720 0 0 {name=M23 L=0.75 W=700 nf=70 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 690 0 0 {name=l88 lab=VDD}
 C {lab_pin.sym} 1580 720 0 0 {name=l89 lab=pgate}
