@@ -1,46 +1,85 @@
-out_buffer duty, edges and power into the ADC clock pin
+out_buffer duty, edges and power into the ADC clock pin, from the bias cell
 
-* supplies, bias sink and enable
+.param fin={24*fref} vdiff=0.3
+
+* The tank as a source at 24 x fref behind 150 Ohm a side, half the parallel resistance of the 2 nH, Q 10 coil.
+* Runs at 300 mVpp differential, the VCO's smallest swing, and at 1.2 and 2.0 Vpp, its range in lock.
+VTP tank_p_src 0 sin(0 {vdiff/4} {fin})
+VTN tank_n_src 0 sin(0 {-vdiff/4} {fin})
+RTP tank_p_src in_p 150
+RTN tank_n_src in_n 150
+
+* supplies, enables from the logic
 Vdd vdd 0 {vdd}
-Vbg vbg 0 {vbg}
-Ven out_en 0 {vdd}
+Vdd_buf vdd_buf 0 {vdd}
+Vbg vbg_src 0 {vbg}
+Rbg vbg_src vbg 100
+Ven en_src 0 {vdd}
+Ren en_src enable 1k
 
-* bias output stand-in, an nfet sink of 20 uA as the bias cell has it
-Iref vdd sink_gate 20u
-Xsink_ref sink_gate sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
-Xsink ib_buf sink_gate 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+* bias cell; outputs other than ib_buf into their receivers' diodes
+Xbias vdd 0 vbg enable ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
+Xd_ldo ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1
+Xd_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
+Xd_rep ib_rep ib_rep vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
+Xd_cml ib_cml ib_cml vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
+Cl1 v035 0 100f
+Cl2 v04 0 100f
+Cl3 v08 0 100f
 
-* tank stand-in, 0.4 V peak a side at 2.4 GHz through 50 Ohm
-Vtank_p tank_p 0 sin(0 0.4 2.4g)
-Vtank_n tank_n 0 sin(0 -0.4 2.4g)
-Rtank_p tank_p in_p 50
-Rtank_n tank_n in_n 50
-
-Xbuf vdd 0 vbg ib_buf out_en in_p in_n clkout out_buffer
+Xbuf vdd_buf 0 vbg ib_buf enable in_p in_n clkout out_buffer
 Cadc clkout 0 200f
 
-.tran 1p 13n 0 1p
+.csparam period_in = {1/fin}
+.csparam rail = {vdd}
 
-* ten cycles from 8 ns, duty from two successive high pulses
-.meas tran t_rise1 when v(clkout)={0.5*vdd} rise=1 td=8n
-.meas tran t_rise2 when v(clkout)={0.5*vdd} rise=2 td=8n
-.meas tran t_rise11 when v(clkout)={0.5*vdd} rise=11 td=8n
-.meas tran t_fall1 when v(clkout)={0.5*vdd} fall=1 td=8n
-.meas tran t_fall2 when v(clkout)={0.5*vdd} fall=2 td=8n
-.meas tran t_fall3 when v(clkout)={0.5*vdd} fall=3 td=8n
-.meas tran high_time param='t_fall1 > t_rise1 ? t_fall2-t_rise2+t_fall1-t_rise1 : t_fall3-t_rise2+t_fall2-t_rise1'
-.meas tran duty_pct param='100*high_time/2/((t_rise11-t_rise1)/10)'
-.meas tran t_low_rise when v(clkout)={0.2*vdd} rise=1 td=8n
-.meas tran t_high_rise1 when v(clkout)={0.8*vdd} rise=1 td=8n
-.meas tran t_high_rise2 when v(clkout)={0.8*vdd} rise=2 td=8n
-.meas tran t_high_fall when v(clkout)={0.8*vdd} fall=1 td=8n
-.meas tran t_low_fall1 when v(clkout)={0.2*vdd} fall=1 td=8n
-.meas tran t_low_fall2 when v(clkout)={0.2*vdd} fall=2 td=8n
-.meas tran rise_time param='t_high_rise1 > t_low_rise ? t_high_rise1-t_low_rise : t_high_rise2-t_low_rise'
-.meas tran fall_time param='t_low_fall1 > t_high_fall ? t_low_fall1-t_high_fall : t_low_fall2-t_high_fall'
-.meas tran rise_ps param='rise_time*1e12'
-.meas tran fall_ps param='fall_time*1e12'
-.meas tran supply_current avg i(Vdd) from=8n to=12.1667n
-.meas tran power_mw param='(-supply_current-20u)*vdd*1e3'
+.control
+set num_threads=1
+let level_mid = 0.5 * rail
+let level_low = 0.2 * rail
+let level_high = 0.8 * rail
 
+* ten cycles from 8 ns at each swing
+foreach swing_text 0.3 1.2 2.0
+  alterparam vdiff = $swing_text
+  reset
+  tran 1p 13n 0 1p
+  let tag = $swing_text * 1000
+  * a failed meas keeps its old value, so each one starts from zero
+  let t_rise1 = 0
+  let t_rise11 = 0
+  let t_fall1 = 0
+  let t_rise2 = 0
+  let t_fall2 = 0
+  let t_low_rise = 0
+  let t_high_rise = 0
+  let t_high_fall = 0
+  let t_low_fall = 0
+  meas tran t_rise1 when v(clkout)=$&level_mid rise=1 td=8n
+  meas tran t_rise11 when v(clkout)=$&level_mid rise=11 td=8n
+  meas tran t_fall1 when v(clkout)=$&level_mid fall=1 td=$&t_rise1
+  meas tran t_rise2 when v(clkout)=$&level_mid rise=2 td=8n
+  meas tran t_fall2 when v(clkout)=$&level_mid fall=1 td=$&t_rise2
+  let period = (t_rise11 - t_rise1) / 10
+  let duty_pct = 100 * ((t_fall1 - t_rise1) + (t_fall2 - t_rise2)) / 2 / period
+  let f_ratio = period / period_in
+  meas tran t_low_rise when v(clkout)=$&level_low rise=1 td=8n
+  meas tran t_high_rise when v(clkout)=$&level_high rise=1 td=$&t_low_rise
+  meas tran t_high_fall when v(clkout)=$&level_high fall=1 td=8n
+  meas tran t_low_fall when v(clkout)=$&level_low fall=1 td=$&t_high_fall
+  let rise_ps = 1e12 * (t_high_rise - t_low_rise)
+  let fall_ps = 1e12 * (t_low_fall - t_high_fall)
+  meas tran buffer_current avg i(vdd_buf) from=$&t_rise1 to=$&t_rise11
+  let power_mw = -buffer_current * rail * 1e3
+  meas tran vin_max max v(in_p) from=8n
+  meas tran vin_min min v(in_p) from=8n
+  let input_mvpp = 2e3 * (vin_max - vin_min)
+  echo "input_mvpp_$&tag = $&input_mvpp"
+  echo "period_ratio_$&tag = $&f_ratio"
+  echo "duty_pct_$&tag = $&duty_pct"
+  echo "rise_ps_$&tag = $&rise_ps"
+  echo "fall_ps_$&tag = $&fall_ps"
+  echo "power_mw_$&tag = $&power_mw"
+end
+.endc
 .end

@@ -135,7 +135,7 @@ C {sky130_fd_pr/res_high_po.sym} 800 720 0 0 {name=R11 W=1 L=9.5 model=res_high_
 C {lab_pin.sym} 800 690 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 800 750 0 0 {name=l82 lab=pgate}
 C {lab_pin.sym} 780 720 0 0 {name=l83 lab=VSS}
-T {L 9.5u, 3.1 kOhm: 140 to 330 uA follower load, under 0.6 mA quiescent at ss cold with low resistors; a resistor adds no bias noise} 860 760 0 0 0.2 0.2 {}
+T {L 9.5u, 3.1 kOhm: 130 to 320 uA follower load, under 0.6 mA quiescent at ss cold with low resistors; a resistor adds no bias noise} 860 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 720 0 0 {name=M22 L=0.35 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 690 0 0 {name=l84 lab=pgate}
 C {lab_pin.sym} 1180 720 0 0 {name=l85 lab=amp_out}
