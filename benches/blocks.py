@@ -12,7 +12,8 @@ from common import Corner, Failure, simulate  # noqa: E402
 
 # half the parallel resistance of the 2 nH, Q 10 coil at 2.4 GHz
 TANK_SOURCE_OHM = 150
-TANK_SWING_VPP = 0.6
+# the VCO's differential swing in lock at typical, band 8
+TANK_SWING_VPP = 1.2
 SETTLE_S = 15e-9
 
 
@@ -41,6 +42,17 @@ def chain_delay(time, stages, after):
             moment = earlier[-1]
         delays.append(start - moment)
     return float(np.mean(delays))
+
+
+def first_edge(time, values, level, after):
+    """Time of the first rising crossing after `after`."""
+    if not np.all(np.isfinite(values)):
+        raise waveform.WaveformError("the signal holds values that are not finite")
+    rises = waveform.crossings(time, values, level, "rise")
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise waveform.WaveformError(f"no rising edge after {after:.3g} s")
+    return float(rises[0])
 
 
 def first_pulse(time, values, level, after):
@@ -152,14 +164,14 @@ def pfd_reset(corner):
     half = corner.vdd / 2
     names = ["v(ref)", "v(fdiv)", "v(late)", "v(early)"]
     time, signals = simulate(corner, "pfd_align", pfd_deck(corner, 0.0, 3e-9), names)
-    ref_edge, _ = first_pulse(time, signals["v(ref)"], half, 1e-9)
-    fdiv_edge, _ = first_pulse(time, signals["v(fdiv)"], half, 1e-9)
+    ref_edge = first_edge(time, signals["v(ref)"], half, 1e-9)
+    fdiv_edge = first_edge(time, signals["v(fdiv)"], half, 1e-9)
 
     # the second cycle is judged, after the pump has seen one compare
     window = 1.5e-9 + 1 / corner.fref - 0.5e-9
     time, signals = simulate(corner, "pfd_reset", pfd_deck(corner, ref_edge - fdiv_edge, window + 2e-9), names)
-    ref_edge, _ = first_pulse(time, signals["v(ref)"], half, window)
-    fdiv_edge, _ = first_pulse(time, signals["v(fdiv)"], half, window)
+    ref_edge = first_edge(time, signals["v(ref)"], half, window)
+    fdiv_edge = first_edge(time, signals["v(fdiv)"], half, window)
     if abs(ref_edge - fdiv_edge) > 2e-12:
         raise Failure(f"REF and fdiv are {(ref_edge - fdiv_edge) * 1e12:.1f} ps apart at the PFD")
     widths = [first_pulse(time, signals[name], half, window)[1] for name in ("v(late)", "v(early)")]

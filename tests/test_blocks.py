@@ -112,3 +112,15 @@ def test_first_pulse_fails_without_a_pulse():
     signal[100] = np.inf
     with pytest.raises(WaveformError):
         blocks.first_pulse(TIME, signal, 0.9, 0.0)
+
+
+def test_first_edge_takes_the_first_rise_after_the_start():
+    signal = square([2e-9, 3e-9], [2.5e-9, 3.5e-9])
+    assert blocks.first_edge(TIME, signal, 0.9, 1e-9) == pytest.approx(2e-9, abs=0.2e-12)
+    assert blocks.first_edge(TIME, signal, 0.9, 2.2e-9) == pytest.approx(3e-9, abs=0.2e-12)
+
+
+def test_first_edge_ignores_falling_edges_and_fails_without_a_rise():
+    signal = square([2e-9], [5e-9])
+    with pytest.raises(WaveformError):
+        blocks.first_edge(TIME, signal, 0.9, 3e-9)
