@@ -234,10 +234,10 @@ C {lab_pin.sym} 800 1410 0 0 {name=l143 lab=amp_out}
 C {lab_pin.sym} 800 1470 0 0 {name=l144 lab=ccmid}
 C {lab_pin.sym} 780 1440 0 0 {name=l145 lab=VSS}
 T {L 55u, 18 kOhm: mid-band gain of the amplifier} 860 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1440 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=40 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1440 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=20 spiceprefix=X}
 C {lab_pin.sym} 1200 1410 0 0 {name=l146 lab=ccmid}
 C {lab_pin.sym} 1200 1470 0 0 {name=l147 lab=VDD}
-T {40 x 1.25 pF: zero near 175 kHz; to VDD so the pass gate follows the rail} 1260 1480 0 0 0.2 0.2 {}
+T {20 x 1.25 pF: zero near 350 kHz; to VDD so the pass gate follows the rail; with R10 it sets the slew and settling at start-up} 1260 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1440 0 0 {name=R12 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1410 0 0 {name=l148 lab=amp_out}
 C {lab_pin.sym} 1600 1470 0 0 {name=l149 lab=lagmid}
