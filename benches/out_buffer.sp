@@ -81,5 +81,40 @@ foreach swing_text 0.3 1.2 2.0
   echo "fall_ps_$&tag = $&fall_ps"
   echo "power_mw_$&tag = $&power_mw"
 end
+
+* input capacitance a side at 1.2 Vpp, from the fundamental of the tank current, in three short runs with the rail
+* (bias cell and buffer) at its low, nominal and high values
+alterparam vdiff = 1.2
+reset
+foreach step -1 0 1
+  let rail_v = rail + 0.09 * $step
+  alter Vdd dc = $&rail_v
+  alter Vdd_buf dc = $&rail_v
+  tran 1p 16n 0 2p
+  let w = 2 * 3.14159265358979 / period_in
+  let t_end = 6e-9 + floor(10e-9 / period_in) * period_in
+  let vc = v(in_p) * cos(w * time)
+  let vs = v(in_p) * sin(w * time)
+  let ic = -i(VTP) * cos(w * time)
+  let is = -i(VTP) * sin(w * time)
+  meas tran vre integ vc from=6n to=$&t_end
+  meas tran vim integ vs from=6n to=$&t_end
+  meas tran ire integ ic from=6n to=$&t_end
+  meas tran iim integ is from=6n to=$&t_end
+  let cin = (ire * vim - iim * vre) / (vre^2 + vim^2) / w * 1e15
+  if $step < 0
+    set cin_low = "$&cin"
+  end
+  if $step = 0
+    set cin_mid = "$&cin"
+  end
+  if $step > 0
+    set cin_high = "$&cin"
+  end
+end
+let cin_ff = $cin_mid
+let cin_slope_ff_per_v = ($cin_high - $cin_low) / 0.18
+echo "cin_ff = $&cin_ff"
+echo "cin_slope_ff_per_v = $&cin_slope_ff_per_v"
 .endc
 .end
