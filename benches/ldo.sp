@@ -3,14 +3,15 @@
 * supplies and enables
 Vdd VDD 0 {vdd}
 Vdl VDD VDDL 0
-Vbg VBG 0 {vbg}
+Vbg vbg_src 0 {vbg}
+Rbg vbg_src VBG 100
 Vben ben_drive 0 dc {vdd} pulse(0 {vdd} 100n 1n 1n 1 2)
 Rben ben_drive bias_en 1k
 Vlen len_drive 0 dc {vdd} pulse(0 {vdd} 2.5u 1n 1n 1 2)
 Rlen len_drive ldo_en 1k
 
 * bias cell, its other outputs into the receivers' diodes
-XB VDD 0 VBG bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
+xbias VDD 0 VBG bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
 XD1 ib_cp ib_cp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
 XD2 ib_rep ib_rep VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
 XD3 ib_cml ib_cml VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
