@@ -3,7 +3,7 @@ out_buffer duty, edges and power into the ADC clock pin, from the bias cell
 .param fin={24*fref} vdiff=0.3
 
 * The tank as a source at 24 x fref behind 150 Ohm a side, half the parallel resistance of the 2 nH, Q 10 coil.
-* Runs at 300 mVpp differential, the VCO's smallest swing, and at 1.2 and 2.0 Vpp, its range in lock.
+* Runs at 300 mVpp differential, the VCO's smallest swing over its bands, and at 1.2 and 2.0 Vpp, its range in lock.
 VTP tank_p_src 0 sin(0 {vdiff/4} {fin})
 VTN tank_n_src 0 sin(0 {-vdiff/4} {fin})
 RTP tank_p_src in_p 150
