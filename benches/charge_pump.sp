@@ -1,10 +1,11 @@
-* charge pump with loop filter: currents, mismatch, trim, calibration levels
+* charge pump with loop filter: currents over vtune, matching, replica buffer, charge per pulse, calibration levels
 Xcp VDD 0 VBG ib_cp ib_rep v04 v08 up upb dn dnb icp0 icp1 icp2 icp3 cal_en cal_level0 cal_level1 vpump charge_pump
 Vsense vpump vtune 0
 Xlf vtune 0 loop_filter
 
-* varactor load of the VCO: 2 pF, a little under the 2.4 to 3.2 pF that the VCO measured on vtune
-XCvco vtune 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
+* VCO load on vtune: varactors behind their gate resistors, 2.4 pF at the low end of what the VCO measured
+XRvco vtune vvar 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
+XCvco vvar 0 sky130_fd_pr__cap_mim_m3_1 W=34.6 L=34.6 MF=1
 
 * supplies and bias cell outputs
 * ib_cp is a fixed 20 uA sink here, so Icp does not follow the VBG/R of the bias cell over the resistor corner
@@ -37,9 +38,9 @@ Rcal cal_ens cal_en 1k
 Rl0 cal_level0s cal_level0 1k
 Rl1 cal_level1s cal_level1 1k
 
-* vtune held by the bench for the current sweeps, released for the calibration run
-* Rhold holds vtune in op, dc and ac, since ngspice leaves the switch open in ac. It is opened before
-* the transient, in which the switch holds vtune at 1.3 V until 50 ns.
+* vtune held by the bench for the current sweeps and the charge runs, released for the calibration run
+* Rhold holds vtune in op, dc and ac, since ngspice leaves the switch open in ac. It is opened before the
+* calibration transient, in which the switch holds vtune at 1.3 V until 50 ns.
 Vvt vhold 0 0.8 ac 1
 Rhold vhold vtune 1m
 Shold vhold vtune hold 0 bench_switch
@@ -59,9 +60,17 @@ ac lin 1 10e6 10e6
 let cpump = -imag(i(Vsense))/(2*pi*10e6)*1e15
 echo "pump_vtune_cap_ff = $&cpump"
 
-* up and dn currents over vtune 0.35 to 1.30 V at every code
-set mmax = 0
-set stepmax = 0
+* up and down currents over vtune 0.27 to 1.33 V at every code, 10 mV a point
+* Indices: 15 is 0.42 V, 53 is 0.80 V, 91 is 1.18 V. Every current is judged against the mean of up and down at
+* 0.8 V, so the range figures hold both the drift with vtune and the mismatch.
+set inner_max = 0
+set outer_max = 0
+set mismatch_inner_max = 0
+set mismatch_outer_max = 0
+set dump_max = 0
+set replica_max = 0
+set step_max = 0
+set step_min = 100
 set monotonic = 1
 set iprev = 0
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
@@ -82,42 +91,89 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alter Vupb dc = 0
   alter Vdn dc = 0
   alter Vdnb dc = $vh
-  dc Vvt 0.35 1.3 0.05
+  dc Vvt 0.27 1.33 0.01
+  if length(i(Vsense)) <> 107
+    echo "error: the vtune sweep has the wrong number of points"
+  end
   let iup = i(Vsense)*1e6
+  let dump_up = abs(v(xcp.dump) - v(vtune))*1e3
+  let replica_up = abs(v(xcp.vx) - v(vtune))*1e3
   set upplot = $curplot
   alter Vup dc = 0
   alter Vupb dc = $vh
   alter Vdn dc = $vh
   alter Vdnb dc = 0
-  dc Vvt 0.35 1.3 0.05
+  dc Vvt 0.27 1.33 0.01
   let idn = -i(Vsense)*1e6
+  let dump_dn = abs(v(xcp.dump) - v(vtune))*1e3
+  let replica_dn = abs(v(xcp.vx) - v(vtune))*1e3
   let iup = {$upplot}.iup
+  let dump_up = {$upplot}.dump_up
+  let replica_up = {$upplot}.replica_up
+  let imid = (iup[53] + idn[53])/2
+  let up_rel = 100*(iup/imid - 1)
+  let dn_rel = 100*(idn/imid - 1)
   let mm = 200*(iup - idn)/(iup + idn)
-  let mabs = vecmax(abs(mm))
-  let imid = (iup[9] + idn[9])/2
+  let inner = max(vecmax(abs(up_rel[15,91])), vecmax(abs(dn_rel[15,91])))
+  let outer = max(vecmax(abs(up_rel)), vecmax(abs(dn_rel)))
+  let mm_inner = vecmax(abs(mm[15,91]))
+  let mm_outer = vecmax(abs(mm))
+  let dump_err = max(vecmax(dump_up), vecmax(dump_dn))
+  let replica_err = max(vecmax(replica_up), vecmax(replica_dn))
   if $code = 0 | $code = 8 | $code = 15
     let u1 = iup[0]
-    let u2 = iup[9]
-    let u3 = iup[19]
+    let u2 = iup[15]
+    let u3 = iup[53]
+    let u4 = iup[91]
+    let u5 = iup[106]
     let d1 = idn[0]
-    let d2 = idn[9]
-    let d3 = idn[19]
-    echo "icp_up_c{$code}_v035_ua = $&u1"
-    echo "icp_up_c{$code}_v080_ua = $&u2"
-    echo "icp_up_c{$code}_v130_ua = $&u3"
-    echo "icp_dn_c{$code}_v035_ua = $&d1"
-    echo "icp_dn_c{$code}_v080_ua = $&d2"
-    echo "icp_dn_c{$code}_v130_ua = $&d3"
-    echo "mismatch_c{$code}_pct = $&mabs"
+    let d2 = idn[15]
+    let d3 = idn[53]
+    let d4 = idn[91]
+    let d5 = idn[106]
+    echo "icp_up_c{$code}_v027_ua = $&u1"
+    echo "icp_up_c{$code}_v042_ua = $&u2"
+    echo "icp_up_c{$code}_v080_ua = $&u3"
+    echo "icp_up_c{$code}_v118_ua = $&u4"
+    echo "icp_up_c{$code}_v133_ua = $&u5"
+    echo "icp_dn_c{$code}_v027_ua = $&d1"
+    echo "icp_dn_c{$code}_v042_ua = $&d2"
+    echo "icp_dn_c{$code}_v080_ua = $&d3"
+    echo "icp_dn_c{$code}_v118_ua = $&d4"
+    echo "icp_dn_c{$code}_v133_ua = $&d5"
+    echo "range_inner_c{$code}_pct = $&inner"
+    echo "range_outer_c{$code}_pct = $&outer"
   end
   echo "icp_c{$code}_v080_ua = $&imid"
-  if mabs > $mmax
-    set mmax = "$&mabs"
+  if inner > $inner_max
+    set inner_max = "$&inner"
+  end
+  if outer > $outer_max
+    set outer_max = "$&outer"
+  end
+  if mm_inner > $mismatch_inner_max
+    set mismatch_inner_max = "$&mm_inner"
+  end
+  if mm_outer > $mismatch_outer_max
+    set mismatch_outer_max = "$&mm_outer"
+  end
+  if dump_err > $dump_max
+    set dump_max = "$&dump_err"
+  end
+  if replica_err > $replica_max
+    set replica_max = "$&replica_err"
+  end
+  if $code = 0
+    let first = imid
+    set ifirst = "$&first"
   end
   if $code > 0
     let step = 100*(imid - $iprev)/$iprev
-    if step > $stepmax
-      set stepmax = "$&step"
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    if step < $step_min
+      set step_min = "$&step"
     end
     if step <= 0
       set monotonic = 0
@@ -127,19 +183,96 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alter Vdn dc = 0
   alter Vdnb dc = $vh
 end
-echo "mismatch_max_pct = $mmax"
-echo "icp_step_max_pct = $stepmax"
+let unit = ($iprev - $ifirst)/15
+echo "icp_unit_ua = $&unit"
+echo "range_inner_max_pct = $inner_max"
+echo "range_outer_max_pct = $outer_max"
+echo "mismatch_inner_max_pct = $mismatch_inner_max"
+echo "mismatch_outer_max_pct = $mismatch_outer_max"
+echo "dump_error_max_mv = $dump_max"
+echo "replica_error_max_mv = $replica_max"
+echo "icp_step_max_pct = $step_max"
+echo "icp_step_min_pct = $step_min"
 echo "icp_monotonic = $monotonic"
+
+* charge per pulse with vtune held: up and down alone for 200 and 400 ps, then both together for 200 ps, as the
+* detector's reset pulse gives in lock. The part of the charge that does not scale with the width is the switches'
+* feedthrough and injection.
+set charge_diff_max = 0
+set charge_both_max = 0
+set offset_diff_max = 0
+foreach case c15v042 c15v080 c15v118 c00v080
+  strcmp lowcode $case c00v080
+  if $lowcode = 0
+    alter Vicp0 dc = 0
+    alter Vicp1 dc = 0
+    alter Vicp2 dc = 0
+    alter Vicp3 dc = 0
+  else
+    alter Vicp0 dc = $vh
+    alter Vicp1 dc = $vh
+    alter Vicp2 dc = $vh
+    alter Vicp3 dc = $vh
+  end
+  alter Vvt dc = 0.8
+  strcmp low $case c15v042
+  if $low = 0
+    alter Vvt dc = 0.42
+  end
+  strcmp high $case c15v118
+  if $high = 0
+    alter Vvt dc = 1.18
+  end
+  alter @Vup[pwl] = [ 0 0 5n 0 5.03n $vh 5.2n $vh 5.23n 0 15n 0 15.03n $vh 15.4n $vh 15.43n 0 45n 0 45.03n $vh 45.2n $vh 45.23n 0 ]
+  alter @Vupb[pwl] = [ 0 $vh 5n $vh 5.03n 0 5.2n 0 5.23n $vh 15n $vh 15.03n 0 15.4n 0 15.43n $vh 45n $vh 45.03n 0 45.2n 0 45.23n $vh ]
+  alter @Vdn[pwl] = [ 0 0 25n 0 25.03n $vh 25.2n $vh 25.23n 0 35n 0 35.03n $vh 35.4n $vh 35.43n 0 45n 0 45.03n $vh 45.2n $vh 45.23n 0 ]
+  alter @Vdnb[pwl] = [ 0 $vh 25n $vh 25.03n 0 25.2n 0 25.23n $vh 35n $vh 35.03n 0 35.4n 0 35.43n $vh 45n $vh 45.03n 0 45.2n 0 45.23n $vh ]
+  tran 5p 54n 0 5p
+  let ipump = i(Vsense)
+  meas tran base avg ipump from=3n to=4.5n
+  let inet = ipump - base
+  meas tran qup2 integ inet from=4.5n to=13n
+  meas tran qup4 integ inet from=14.5n to=23n
+  meas tran qdn2 integ inet from=24.5n to=33n
+  meas tran qdn4 integ inet from=34.5n to=43n
+  meas tran qboth integ inet from=44.5n to=53n
+  let up200 = qup2*1e15
+  let dn200 = -qdn2*1e15
+  let both = qboth*1e15
+  let offset_up = (2*qup2 - qup4)*1e15
+  let offset_dn = -(2*qdn2 - qdn4)*1e15
+  let diff = abs(up200 - dn200)
+  let both_abs = abs(both)
+  let offset_diff = abs(offset_up - offset_dn)
+  echo "charge_up_{$case}_fc = $&up200"
+  echo "charge_dn_{$case}_fc = $&dn200"
+  echo "charge_both_{$case}_fc = $&both"
+  echo "offset_up_{$case}_fc = $&offset_up"
+  echo "offset_dn_{$case}_fc = $&offset_dn"
+  if diff > $charge_diff_max
+    set charge_diff_max = "$&diff"
+  end
+  if both_abs > $charge_both_max
+    set charge_both_max = "$&both_abs"
+  end
+  if offset_diff > $offset_diff_max
+    set offset_diff_max = "$&offset_diff"
+  end
+  destroy $curplot
+end
+echo "charge_difference_max_fc = $charge_diff_max"
+echo "charge_both_max_fc = $charge_both_max"
+echo "feedthrough_imbalance_max_fc = $offset_diff_max"
 
 * calibration levels forced onto the filter, vtune released by the bench from 1.3 V at 50 ns
 alter Vicp0 dc = 0
 alter Vicp1 dc = 0
 alter Vicp2 dc = 0
 alter Vicp3 dc = $vh
-alter Vup dc = 0
-alter Vupb dc = $vh
-alter Vdn dc = 0
-alter Vdnb dc = $vh
+alter @Vup[pwl] = [ 0 0 1 0 ]
+alter @Vupb[pwl] = [ 0 $vh 1 $vh ]
+alter @Vdn[pwl] = [ 0 0 1 0 ]
+alter @Vdnb[pwl] = [ 0 $vh 1 $vh ]
 alter Vvt dc = 1.3
 alter Rhold resistance = 1e15
 alter @Vhold[pwl] = [ 0 1 50n 1 51n 0 ]
