@@ -60,21 +60,12 @@ ac lin 1 10e6 10e6
 let cpump = -imag(i(Vsense))/(2*pi*10e6)*1e15
 echo "pump_vtune_cap_ff = $&cpump"
 
-* up and down currents over vtune 0.27 to 1.33 V at every code, 10 mV a point
-* Indices: 15 is 0.42 V, 53 is 0.80 V, 91 is 1.18 V. Every current is judged against the mean of up and down at
-* 0.8 V, so the range figures hold both the drift with vtune and the mismatch.
-set inner_max = 0
-set outer_max = 0
-set mismatch_inner_max = 0
-set mismatch_outer_max = 0
-set dump_max = 0
-set replica_max = 0
+* up and down currents at vtune 0.8 V, every code
 set step_max = 0
 set step_min = 100
 set monotonic = 1
 set iprev = 0
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  op
   let b0 = $code - 2*floor($code/2)
   let b1 = floor($code/2) - 2*floor($code/4)
   let b2 = floor($code/4) - 2*floor($code/8)
@@ -91,8 +82,71 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alter Vupb dc = 0
   alter Vdn dc = 0
   alter Vdnb dc = $vh
-  dc Vvt 0.27 1.33 0.01
-  if length(i(Vsense)) <> 107
+  op
+  let iup = i(Vsense)*1e6
+  set upplot = $curplot
+  alter Vup dc = 0
+  alter Vupb dc = $vh
+  alter Vdn dc = $vh
+  alter Vdnb dc = 0
+  op
+  let idn = -i(Vsense)*1e6
+  let iup = {$upplot}.iup
+  let imid = (iup + idn)/2
+  echo "icp_up_c{$code}_v080_ua = $&iup"
+  echo "icp_dn_c{$code}_v080_ua = $&idn"
+  if $code = 0
+    let first = imid
+    set ifirst = "$&first"
+  end
+  if $code > 0
+    let step = 100*(imid - $iprev)/$iprev
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    if step < $step_min
+      set step_min = "$&step"
+    end
+    if step <= 0
+      set monotonic = 0
+    end
+  end
+  set iprev = "$&imid"
+end
+let unit = ($iprev - $ifirst)/15
+echo "icp_unit_ua = $&unit"
+echo "icp_step_max_pct = $step_max"
+echo "icp_step_min_pct = $step_min"
+echo "icp_monotonic = $monotonic"
+
+* up and down over vtune 0.26 to 1.34 V, 20 mV a point, at codes that turn every branch on and off
+* Indices: 8 is 0.42 V, 27 is 0.80 V, 46 is 1.18 V. Every current is judged against the mean of up and down at
+* 0.8 V, so the range figures hold both the drift with vtune and the mismatch.
+set inner_max = 0
+set outer_max = 0
+set mismatch_inner_max = 0
+set mismatch_outer_max = 0
+set dump_max = 0
+set replica_max = 0
+foreach code 00 05 10 15
+  let b0 = $code - 2*floor($code/2)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b3 = floor($code/8)
+  set s0 = "$&b0"
+  set s1 = "$&b1"
+  set s2 = "$&b2"
+  set s3 = "$&b3"
+  alter Vicp0 dc = $s0*$vh
+  alter Vicp1 dc = $s1*$vh
+  alter Vicp2 dc = $s2*$vh
+  alter Vicp3 dc = $s3*$vh
+  alter Vup dc = $vh
+  alter Vupb dc = 0
+  alter Vdn dc = 0
+  alter Vdnb dc = $vh
+  dc Vvt 0.26 1.34 0.02
+  if length(i(Vsense)) <> 55
     echo "error: the vtune sweep has the wrong number of points"
   end
   let iup = i(Vsense)*1e6
@@ -103,48 +157,41 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alter Vupb dc = $vh
   alter Vdn dc = $vh
   alter Vdnb dc = 0
-  dc Vvt 0.27 1.33 0.01
+  dc Vvt 0.26 1.34 0.02
   let idn = -i(Vsense)*1e6
   let dump_dn = abs(v(xcp.dump) - v(vtune))*1e3
   let replica_dn = abs(v(xcp.vx) - v(vtune))*1e3
   let iup = {$upplot}.iup
   let dump_up = {$upplot}.dump_up
   let replica_up = {$upplot}.replica_up
-  let imid = (iup[53] + idn[53])/2
+  let imid = (iup[27] + idn[27])/2
   let up_rel = 100*(iup/imid - 1)
   let dn_rel = 100*(idn/imid - 1)
   let mm = 200*(iup - idn)/(iup + idn)
-  let inner = max(vecmax(abs(up_rel[15,91])), vecmax(abs(dn_rel[15,91])))
+  let inner = max(vecmax(abs(up_rel[8,46])), vecmax(abs(dn_rel[8,46])))
   let outer = max(vecmax(abs(up_rel)), vecmax(abs(dn_rel)))
-  let mm_inner = vecmax(abs(mm[15,91]))
+  let mm_inner = vecmax(abs(mm[8,46]))
   let mm_outer = vecmax(abs(mm))
   let dump_err = max(vecmax(dump_up), vecmax(dump_dn))
   let replica_err = max(vecmax(replica_up), vecmax(replica_dn))
-  if $code = 0 | $code = 8 | $code = 15
-    let u1 = iup[0]
-    let u2 = iup[15]
-    let u3 = iup[53]
-    let u4 = iup[91]
-    let u5 = iup[106]
-    let d1 = idn[0]
-    let d2 = idn[15]
-    let d3 = idn[53]
-    let d4 = idn[91]
-    let d5 = idn[106]
-    echo "icp_up_c{$code}_v027_ua = $&u1"
-    echo "icp_up_c{$code}_v042_ua = $&u2"
-    echo "icp_up_c{$code}_v080_ua = $&u3"
-    echo "icp_up_c{$code}_v118_ua = $&u4"
-    echo "icp_up_c{$code}_v133_ua = $&u5"
-    echo "icp_dn_c{$code}_v027_ua = $&d1"
-    echo "icp_dn_c{$code}_v042_ua = $&d2"
-    echo "icp_dn_c{$code}_v080_ua = $&d3"
-    echo "icp_dn_c{$code}_v118_ua = $&d4"
-    echo "icp_dn_c{$code}_v133_ua = $&d5"
-    echo "range_inner_c{$code}_pct = $&inner"
-    echo "range_outer_c{$code}_pct = $&outer"
-  end
-  echo "icp_c{$code}_v080_ua = $&imid"
+  let u1 = iup[0]
+  let u2 = iup[8]
+  let u4 = iup[46]
+  let u5 = iup[54]
+  let d1 = idn[0]
+  let d2 = idn[8]
+  let d4 = idn[46]
+  let d5 = idn[54]
+  echo "icp_up_c{$code}_v026_ua = $&u1"
+  echo "icp_up_c{$code}_v042_ua = $&u2"
+  echo "icp_up_c{$code}_v118_ua = $&u4"
+  echo "icp_up_c{$code}_v134_ua = $&u5"
+  echo "icp_dn_c{$code}_v026_ua = $&d1"
+  echo "icp_dn_c{$code}_v042_ua = $&d2"
+  echo "icp_dn_c{$code}_v118_ua = $&d4"
+  echo "icp_dn_c{$code}_v134_ua = $&d5"
+  echo "range_inner_c{$code}_pct = $&inner"
+  echo "range_outer_c{$code}_pct = $&outer"
   if inner > $inner_max
     set inner_max = "$&inner"
   end
@@ -163,37 +210,15 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   if replica_err > $replica_max
     set replica_max = "$&replica_err"
   end
-  if $code = 0
-    let first = imid
-    set ifirst = "$&first"
-  end
-  if $code > 0
-    let step = 100*(imid - $iprev)/$iprev
-    if step > $step_max
-      set step_max = "$&step"
-    end
-    if step < $step_min
-      set step_min = "$&step"
-    end
-    if step <= 0
-      set monotonic = 0
-    end
-  end
-  set iprev = "$&imid"
-  alter Vdn dc = 0
-  alter Vdnb dc = $vh
 end
-let unit = ($iprev - $ifirst)/15
-echo "icp_unit_ua = $&unit"
+alter Vdn dc = 0
+alter Vdnb dc = $vh
 echo "range_inner_max_pct = $inner_max"
 echo "range_outer_max_pct = $outer_max"
 echo "mismatch_inner_max_pct = $mismatch_inner_max"
 echo "mismatch_outer_max_pct = $mismatch_outer_max"
 echo "dump_error_max_mv = $dump_max"
 echo "replica_error_max_mv = $replica_max"
-echo "icp_step_max_pct = $step_max"
-echo "icp_step_min_pct = $step_min"
-echo "icp_monotonic = $monotonic"
 
 * charge per pulse with vtune held: up and down alone for 200 and 400 ps, then both together for 200 ps, as the
 * detector's reset pulse gives in lock. The part of the charge that does not scale with the width is the switches'
