@@ -5,6 +5,8 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
 from common import TOP, Corner, Failure, run_deck  # noqa: E402
@@ -18,10 +20,10 @@ PUMP_PORTS = ("VDD VSS VBG ib_cp ib_rep v04 v08 up upb dn dnb icp0 icp1 icp2 icp
               "vpump")
 
 
-def top_instances(names):
+def top_instances(names, text=None):
     """Instance lines of the analog top, continuations joined, so that benches wire the blocks as the top does."""
     lines = []
-    for line in TOP.read_text().splitlines():
+    for line in (TOP.read_text() if text is None else text).splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
@@ -97,27 +99,38 @@ def pump_parameters(corner):
     for state in ("up", "down"):
         (corner.folder / f"pump_{state}.dat").unlink(missing_ok=True)
     figures = run_deck(corner, "pump", pump_deck(corner))
+    sweeps = {}
+    for state in ("up", "down"):
+        vtune, signals = waveform.read_wrdata(corner.folder / f"pump_{state}.dat", ["i(vsense)"])
+        sweeps[state] = signals["i(vsense)"]
+    return assemble(figures, vtune, sweeps["up"], sweeps["down"])
+
+
+def assemble(figures, vtune, up_sweep, down_sweep):
+    """The model's pump parameters from the printed currents per code and the two vtune sweeps."""
     result = {"step_a": STEP_A}
     for state, key in (("up", "up_a"), ("down", "down_a")):
         names = [f"{state}_c{code:02d}_a" for code in CODES]
         missing = [name for name in names if name not in figures]
         if missing:
             raise Failure(f"pump deck printed no {missing[0]}")
-        result[key] = [figures[name] for name in names]
-        if min(result[key]) <= 0 or any(b <= a for a, b in zip(result[key], result[key][1:])):
-            raise Failure(f"{state} current does not rise with the code: {result[key]}")
-    sweeps = {}
-    for state in ("up", "down"):
-        vtune, signals = waveform.read_wrdata(corner.folder / f"pump_{state}.dat", ["i(vsense)"])
-        sweeps[state] = abs(signals["i(vsense)"])
+        values = [figures[name] for name in names]
+        if not all(np.isfinite(values)) or min(values) <= 0 or any(b <= a for a, b in zip(values, values[1:])):
+            raise Failure(f"{state} current does not rise with the code: {values}")
+        result[key] = values
+
+    vtune = np.asarray(vtune, dtype=float)
     start, stop, step = SWEEP
     expected = int(round((stop - start) / step)) + 1
     if len(vtune) != expected or abs(vtune[0] - start) > 1e-6 or abs(vtune[-1] - stop) > 1e-6:
-        raise Failure(f"vtune sweep has {len(vtune)} points from {vtune[0]} to {vtune[-1]} V")
+        raise Failure(f"vtune sweep has {len(vtune)} points from {vtune[0] if len(vtune) else None} V")
     middle = int(abs(vtune - LOCK_V).argmin())
     result["vtune_v"] = [round(float(v), 4) for v in vtune]
-    result["up_scale"] = [float(i / sweeps["up"][middle]) for i in sweeps["up"]]
-    result["down_scale"] = [float(i / sweeps["down"][middle]) for i in sweeps["down"]]
+    for state, sweep in (("up", up_sweep), ("down", down_sweep)):
+        current = np.abs(np.asarray(sweep, dtype=float))
+        if current.shape != vtune.shape or not np.isfinite(current).all() or current.min() <= 0:
+            raise Failure(f"{state} sweep is missing points or has a current that is not positive")
+        result[f"{state}_scale"] = [float(value) for value in current / current[middle]]
     return result
 
 
