@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the requirements.
 Each fault below came with a failing case, and the plan was changed as the fix column says. No limit was eased. Cases
-R13 and R14 came from a second reading of the plan. Where the covering run belongs to a part that is not built yet,
+R13 and R14 came from a second reading of the plan, R15 to R21 from a review of the first loop that ran
+every block on transistors, and R22 to R28 from one more reading of the revised plan. Where the covering run belongs to a part that is not built yet,
 the case stands in ``signoff/pending`` until that part lands.
 
 .. list-table::
@@ -104,6 +105,100 @@ the case stands in ``signoff/pending`` until that part lands.
        heated, vtune follows the threshold down to 0.39 V, 0.04 V from the pump's limit and outside the window where
        the local gain is held.
      - serious
-     - Open. The lock point needs a budget of 0.8 +/- 0.45 V with the pump and local-gain ranges widened to match,
-       and the temperature case must run at references midway between bands, both ways.
-     - Listed in ``signoff/pending`` until the model and logic carry that case.
+     - Taken up by R24. The pump sources and sinks within 10% from 0.27 to 1.33 V, and loss of lock starts a
+       recalibration when it is enabled.
+     - The logic bench's temperature cases at references midway between bands, both ways.
+   * - R15
+     - A loop preset on frequency passed the lock rows with the loop open. At tt with pfd_en held low for 290 ns the
+       bench read 36 ppm and 6.9 ps of spread, with the mean offset still 279 ps.
+     - serious
+     - The loop bench prints the magnitude of the mean reference-to-feedback offset over the judged cycles (row
+       ``lock_offset``, 20 ps) and the time after which the offset stays within 5 ps of its final mean.
+     - ``lock_offset`` at every corner, and the offset measurement's tests, an open-loop waveform among them.
+   * - R16
+     - At ss_hot the top band reached 2.4563 GHz against the 2.448 GHz that 24 x 102 MHz needs, and 40 fF more a side
+       gave 2.4445 GHz. The MIM model has no bottom plate and the tank's routing was not in the schematic.
+     - serious
+     - The schematic carries bottom-plate and routing estimates as wire loads, vtune included, and the bank is wider:
+       at least 2.50 GHz at the top and at most 2.34 GHz at the bottom at every corner and crossing, with 10 MHz of
+       overlap.
+     - The vco bench at every corner and at the crossings (see the crossings table).
+   * - R17
+     - Two varactor sections with C-V steps 0.43 V apart made the local gain depart from its chord by 25 to 33%, which
+       alone breaks the bandwidth window after a chord-based trim.
+     - serious
+     - Four or more sections with diffusion levels from the VBG ladder spread over the lock window, and the local gain
+       within 8% of the trim's measured gain from 0.42 to 1.18 V.
+     - The vco bench's local gain from 20 mV pairs, ``bandwidth_low`` and ``bandwidth_high``.
+   * - R18
+     - With its gate at VSS the tail saturated while the tank swung (|Vds| 0.55 to 0.68 V against Vdsat 0.54 V at
+       ss_hot), so the tank was current-limited.
+     - serious
+     - The tail's gate comes from a bias voltage that keeps |Vds| between 0.6 and 0.95 of Vdsat over the cycle.
+     - The vco bench prints the tail's range at every corner, and the push bench was run again.
+   * - R19
+     - The loop bench took 26.7 to 30.5 CPU minutes a corner and CI 36 minutes, past the 30 minutes after which the
+       split run serves.
+     - serious
+     - The run length follows the measured settling plus the judged cycles, 20 CPU minutes a corner at most, and the
+       split run where a corner still takes over 30.
+     - The loop bench's ``cpu_s`` at every corner.
+   * - R20
+     - The 42 mV peak-to-peak ripple on vtune was taken for a spur. It is a 1 ns doublet at each reference edge, whose
+       component at fref is 0.31 mV at tt, about -81 dBc.
+     - minor
+     - The spur comes from the Fourier components of vtune at fref and 2 fref in lock, with the VCO's gain at the lock
+       point.
+     - ``reference_spur`` in the model bench, and the spur arithmetic's tests.
+   * - R21
+     - The divider bench ran the CML stage from an ideal 20 uA sink and an ideal tank, so the constant-gm core's -36%
+       to +44% at the crossings never reached it, nor the LDO or the buffer.
+     - serious
+     - The divider, LDO and buffer benches run from the real bias cell, and each consumer is mended to meet its budget
+       at the crossings.
+     - The crossings table.
+   * - R22
+     - The 16 codes spanned 464 to 899 uA, so the trim constant that covers 38 to 74 MHz/V gave 1.70 MHz, and the worst
+       case fell to 1.31 MHz.
+     - serious
+     - The pump's step rises so that the trimmed loop centres on 2.0 MHz, with the margin checked where C2 is 3.5 pF,
+       and the trim counts 1024 cycles a level.
+     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at every corner.
+   * - R23
+     - No diffusion sits below VSS, so the lowest C-V step is near the nfet threshold and the local gain falls to 0.6
+       of the chord at 0.35 V, where the ss_hot top band would lock after extraction.
+     - serious
+     - The window of the bandwidth rows is 0.42 to 1.18 V, the range margin of R16 keeps the extreme bands' lock points
+       inside it, and the trim may measure a half chord that brackets the predicted lock point.
+     - The vco bench's local gain at the lock points, and the model bench at band midpoints.
+   * - R24
+     - A 10 MHz overlap at 38 MHz/V, a one-count band error and the temperature drift move the lock point 0.51 V,
+       outside a 0.35 to 1.25 V pump.
+     - serious
+     - The bandwidth window is 0.8 +/- 0.38 V, the pump holds its currents within 10% from 0.27 to 1.33 V, and beyond
+       that loss of lock is flagged and recalibration picks the neighbouring band when enabled.
+     - The pump bench's current over vtune, and the logic bench's temperature cases both ways at midpoint references.
+   * - R25
+     - Points 0.2 V apart keep only 11 to 30% of a gain ripple of 0.25 V period, so a model built from them would hide
+       a +/-25% ripple from the bandwidth rows.
+     - minor
+     - The vco bench reads the local gain from 20 mV pairs at ten or more points on every band that can lock at the
+       corner, and the model takes its gain from them.
+     - The vco bench and the model bench's tables.
+   * - R26
+     - The 38 to 74 MHz/V gain range was applied to every band, though gain scales with the cube of frequency across
+       the bank.
+     - minor
+     - The range applies to the bands that can lock at the corner.
+     - The vco bench's gain figures.
+   * - R27
+     - In lock a sample of the Gray bus can fall within Tref/12 (0.82 ns) of an fcnt edge, not Tref/6.
+     - minor
+     - The Gray code keeps such a sample to one count of error, and loss of lock needs accumulated drift.
+     - The logic bench's cases at 45% and 55% reference duty with the fcnt phase swept.
+   * - R28
+     - The replica buffer must follow vtune over the pump's whole range at 1.71 V and ss, beyond what one input pair
+       type can do.
+     - minor
+     - The replica buffer covers 0.27 to 1.33 V at 1.71 V.
+     - The pump bench at every corner.

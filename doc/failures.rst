@@ -108,9 +108,33 @@ LDO and bias
    holds v08 across 40 kOhm with an lvt-input amplifier and a PMOS source, so ib_cp is (2/3) VBG/R.
 
 ``hot-fast-rejection``
-   At ff, 110 C and 1.71 V the LDO's rejection at 10 MHz is -24.3 dB against -26 dB, because the amplifier output
-   sits near its top with about 0.3 V across its folding source and cascode. Four cascode and sizing changes each
-   broke the slow, cold case. Not fixed; it is open in ``signoff/pending``.
+   At ff, 110 C and 1.71 V the LDO's rejection at 10 MHz is -24.3 dB against -26 dB, because vreg sits at 1.37 V
+   there and the pass device runs 0.34 V from the rail, near its Vdsat, while the follower's resistor load carries
+   little current and the gate pole is lowest. Attempts: four cascode and sizing changes broke the slow, cold case. A
+   third 700 um pass device gained 0.6 dB but took the 6 mA crossover past the bypass zero (42 degrees at
+   ff_cold_rchigh). A smaller follower resistor was worse. More loop gain at 10 MHz (0.5 pF in the amplifier)
+   met ff_hot at -26.08 dB but left 47 degrees at ff_cold_rchigh. Best: -25.1 dB at ff_hot and -24.4 dB at
+   ff_hot_rchigh. Not fixed, and open in ``signoff/pending``. Runs: LDO block bench at the crossings.
+
+``cold-saturation``
+   At ss and -40 C the pass device needs 0.88 V of gate drive at 3 mA, and the follower's 0.64 V left the folded
+   cascode's output at 0.17 to 0.20 V, where its NMOS cascode mirror left saturation. Rejection fell to -24.2 dB at DC
+   (ss_cold_rclow). A follower of twice the width and an NMOS mirror of three times the width put the amplifier output
+   at 0.27 to 0.29 V and the rejection at -39.0 dB. Run: LDO block bench at ss_cold_rclow.
+
+``quiescent-low-resistors``
+   With resistors low at ss and -40 C the follower's resistor load carried 0.37 mA and the quiescent current reached
+   0.601 mA against 0.6 mA. A 12% longer resistor gives 0.570 mA. Run: LDO block bench at ss_cold_rclow.
+
+``start-up-slew``
+   With the VCO cell as load, the LDO took about 4.7 us from ldo_en to vreg at ss_cold, past its 4 us, because the
+   50 pF compensation capacitor slewed slowly. Half that capacitor gives 0.8 to 2.3 us at every crossing and 2 to 3 dB
+   more rejection at 100 kHz. Run: ``common.startup`` at the crossings.
+
+``ideal-bias-benches``
+   The divider and output buffer benches ran from ideal 20 uA references, with a 50 Ohm tank source, so the bias
+   spread at the crossings never reached them. Both now run from the bias cell with the tank behind 150 Ohm a side.
+   The divider needed no change at any crossing.
 
 Divider
 -------

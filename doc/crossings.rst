@@ -1,0 +1,105 @@
+Crossings
+=========
+
+The sign-off corners pair slow with hot and fast with cold, each with the reference that is hardest for the tank
+there. Each block's shortest bench was also run once, outside CI, at the crossings that the specification's ranges
+allow. All runs are schematic simulations of the committed netlists (``make netlists``), one ngspice process a run.
+
+.. list-table:: Conditions
+   :header-rows: 1
+   :widths: 20 12 10 10 18 30
+
+   * - Condition
+     - Process
+     - Rail (V)
+     - Temp (C)
+     - Resistors, capacitors
+     - Note
+   * - tt, ss_hot, ff_cold
+     - tt, ss, ff
+     - 1.8, 1.71, 1.89
+     - 25, 110, -40
+     - nominal, high, low
+     - the sign-off corners
+   * - ss_cold
+     - ss
+     - 1.71
+     - -40
+     - high
+     - slow and cold
+   * - ff_hot
+     - ff
+     - 1.71
+     - 110
+     - low
+     - fast and hot at low supply
+   * - ss_hot_rclow, ss_cold_rclow
+     - ss
+     - 1.71
+     - 110, -40
+     - low
+     - passives against transistors
+   * - ff_cold_rchigh, ff_hot_rchigh
+     - ff
+     - 1.89, 1.71
+     - -40, 110
+     - high
+     - passives against transistors
+
+Every run is made by ``benches/crossing.py``, which writes the corner's header and the cells into a run folder and
+sets the environment of a sign-off bench. For example::
+
+    python3 benches/crossing.py ss_cold build/xing/ldo_ss_cold --deck benches/ldo.sp
+    python3 benches/crossing.py ff_hot build/xing/vco_ff_hot python3 benches/vco.py
+
+``make crossings`` runs the block benches below at all nine conditions, each in its own folder under
+``build/xing``.
+
+Results
+-------
+
+The constant-gm core moves its 20 uA outputs from 12.75 uA (ss_cold, -36%) to 28.90 uA (ff_hot, +44%) at the crossings,
+though they hold within 3% at the three sign-off corners. Its consumers were made to meet their budgets with that
+spread, so the core was left as it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 12 44
+
+   * - Block
+     - Bench
+     - Met at
+     - Worst figure against its budget
+   * - bias
+     - ``benches/bias.sp``
+     - 9 of 9
+     - settles within 0.27 us (ss_cold) against 2 us
+   * - ldo
+     - ``benches/ldo.sp`` (real bias cell, 3 mA load, the VCO cell's bypass network)
+     - 7 of 9
+     - rejection at 10 MHz -25.1 dB (ff_hot) and -24.4 dB (ff_hot_rchigh) against -26 dB, not met. Everywhere
+       else at least -26.3 dB at 10 MHz and -35.3 dB at DC, quiescent at most 0.570 mA, loop margin at least 60.4
+       degrees at 0.5 and 6 mA, start-up at most 2.27 us from ldo_en, noise at most 19.6 nV/rtHz at 1 MHz
+   * - bias and ldo start-up
+     - ``common.startup`` with the VCO cell as load
+     - 9 of 9
+     - 4.28 us from bias_en and 2.28 us from ldo_en to vreg within 1% (ss_cold), against 4 us after the bias
+   * - div2_cml, div2_tspc, div6_tspc
+     - ``benches/divider.sp`` (real bias cell, tank behind 150 Ohm a side, fdiv into the PFD)
+     - 9 of 9
+     - divides by 24 and 8 at 1.9, 2.4 and 3.0 GHz from 300 mVpp at every condition; chain delay 959 ps at
+       ss_cold; input capacitance moves at most 0.59 fF per volt of rail
+   * - out_buffer
+     - ``benches/out_buffer.sp`` (real bias cell, tank at 24 x fref, 200 fF)
+     - 9 of 9
+     - duty 48.90 to 51.55% at the lock swings (1.2 and 2.0 Vpp), edges 46.4 ps at ss_cold and 43.2 ps at ss_hot,
+       at most 7.56 mW, input capacitance moves at most 0.75 fF per volt of rail
+   * - pfd
+     - ``benches/pfd.sp``
+     - 9 of 9
+     - reset pulse 158.2 ps (ff_cold) to 287.4 ps (ss_hot), dead-zone error at most 1.25 ps
+
+The output buffer gives no full-swing output from a 300 mVpp tank at the four ss conditions. No budget asks for
+it, since the VCO swings 1.0 to 1.9 Vpp in lock, so the buffer was left as it is. The LDO's 10 MHz rejection at ff, 110 C
+and 1.71 V stays listed in ``signoff/pending``. Its cause and the attempts are in the design failures document
+(LDO and bias). The pushing_10m row itself is met with wide margin at the sign-off corners.
