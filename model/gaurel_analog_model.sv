@@ -1,0 +1,644 @@
+// Real-number model of gaurel_analog with its reference source
+//
+// One process moves the analog state from event to event: reference edges, the logic's outputs settling after
+// them, tank edges at the divider's boundaries, divider outputs after their delay, and the PFD's reset. Between
+// events the pump current is constant, so the filter is solved exactly and the tank's phase is the integral of
+// its frequency over the filter's trajectory. The reference source sits here because the event loop must know
+// its edges ahead.
+`timescale 1ps / 1fs
+
+module gaurel_analog_model (
+  output logic       ref_clk,
+  output logic       fcnt,
+  output logic       fdiv,
+  input  logic       rst_n,
+  input  logic       bias_en,
+  input  logic       ldo_en,
+  input  logic       out_en,
+  input  logic [3:0] band,
+  input  logic [3:0] icp,
+  input  logic       cal_en,
+  input  logic [1:0] cal_level,
+  input  logic       pfd_en,
+  input  logic       div_rst,
+  input  logic       lock
+);
+  localparam int BANDS = 16;
+  localparam int CODES = 16;
+  localparam int MAX_POINTS = 512;
+  localparam real NEVER = 1.0e9;
+
+  // The logic's outputs are read this long after each reference edge, as their clock-to-output delay.
+  localparam real LOGIC_DELAY = 1.0e-12;
+  // Lock is flagged as false when the last compared edges are further apart than this.
+  localparam real LOCK_PHASE_LIMIT = 100.0e-12;
+  localparam real VTUNE_LOW = 0.27;
+  localparam real VTUNE_HIGH = 1.33;
+  // Half a period of fcnt is 4 tank cycles, and fdiv rises every 6 of those.
+  localparam int TANK_CYCLES_PER_HALF = 4;
+  localparam int HALVES_PER_FDIV = 6;
+
+  // Parameters
+  real fref, ref_duty, duration;
+  real resistance, c1, c2, cvtune;
+  real reset_delay, divider_delay, vreg_delay, ldo_delay;
+  real cal_levels [3];
+  real up_current [CODES];
+  real down_current [CODES];
+  int  pump_points;
+  real pump_vtune [MAX_POINTS];
+  real up_scale [MAX_POINTS];
+  real down_scale [MAX_POINTS];
+  int  band_points [2][BANDS];
+  real band_vtune [2][BANDS][MAX_POINTS];
+  real band_frequency [2][BANDS][MAX_POINTS];
+  real swap_time, swap_ramp;
+  real vtune_start, phase_error_start;
+  int  manual_band, manual_icp, mode_manual, autorecal, half_chord;
+  real fcnt_offset;
+  int  phase_preset;
+  bit  loaded = 0;
+
+  // Analog state at time now
+  real now;
+  real vtune, vc1;
+  real phase;
+  real pump;
+  bit  ref_flag, div_flag;
+  real ref_flag_time, div_flag_time;
+  bit  running;
+  real vreg_time, bias_time, ldo_time;
+  bit  bias_seen, ldo_seen;
+
+  // Divider
+  bit  divider_held;
+  real divider_origin;
+  int  halves;
+  real output_time [4];
+  int  output_half [4];
+  int  outputs_pending;
+
+  // Schedule
+  real next_ref_rise, next_ref_fall, next_sample, next_reset;
+  bit  ref_level;
+
+  // Sampled logic outputs
+  logic [3:0] band_now, icp_now;
+  logic       cal_now, pfd_now, div_rst_now, bias_now, ldo_now, lock_now, rst_now;
+  logic [1:0] level_now;
+
+  // Records
+  int  results;
+  real last_cycle_time, last_cycle_phase;
+  real last_phase_error;
+  int  assertion_count;
+  bit  vtune_outside, unknown_seen;
+
+  // Parameter file
+
+  function automatic void fail(string message);
+    $display("gaurel_analog_model: %s", message);
+    $fatal(1, message);
+  endfunction
+
+  task automatic read_parameters(string path);
+    int fd, code, count, band_index, set_index;
+    string key;
+    real value;
+    real values [2 * MAX_POINTS + 2];
+    bit ended;
+    int seen;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) fail({"cannot open parameter file ", path});
+    code = $fscanf(fd, " %s %d", key, count);
+    if (code != 2 || key != "gaurel_model_parameters" || count != 1) fail("parameter file lacks its title line");
+    ended = 0;
+    seen = 0;
+    for (int s = 0; s < 2; s++) for (int b = 0; b < BANDS; b++) band_points[s][b] = 0;
+    swap_time = NEVER;
+    swap_ramp = 0.0;
+    phase_preset = 0;
+    vtune_start = 0.8;
+    fcnt_offset = 0.0;
+    while (!ended) begin
+      code = $fscanf(fd, " %s %d", key, count);
+      if (code != 2) fail("unreadable line in the parameter file");
+      if (count < 0 || count > 2 * MAX_POINTS + 2) fail({"bad value count for ", key});
+      for (int i = 0; i < count; i++) begin
+        code = $fscanf(fd, " %f", value);
+        if (code != 1) fail({"unreadable value for ", key});
+        values[i] = value;
+      end
+      seen++;
+      case (key)
+        "end": ended = 1;
+        "fref_hz": fref = single(key, count, values[0]);
+        "ref_duty": ref_duty = single(key, count, values[0]);
+        "duration_s": duration = single(key, count, values[0]);
+        "r_ohm": resistance = single(key, count, values[0]);
+        "c1_f": c1 = single(key, count, values[0]);
+        "c2_f": c2 = single(key, count, values[0]);
+        "cvtune_f": cvtune = single(key, count, values[0]);
+        "reset_s": reset_delay = single(key, count, values[0]);
+        "divider_delay_s": divider_delay = single(key, count, values[0]);
+        "vreg_s": vreg_delay = single(key, count, values[0]);
+        "ldo_s": ldo_delay = single(key, count, values[0]);
+        "swap_time_s": swap_time = single(key, count, values[0]);
+        "swap_ramp_s": swap_ramp = single(key, count, values[0]);
+        "vtune0_v": vtune_start = single(key, count, values[0]);
+        "fcnt_offset_s": fcnt_offset = single(key, count, values[0]);
+        "phase_error_s": begin
+          phase_error_start = single(key, count, values[0]);
+          phase_preset = 1;
+        end
+        "manual": mode_manual = int'(single(key, count, values[0]));
+        "band": manual_band = int'(single(key, count, values[0]));
+        "icp": manual_icp = int'(single(key, count, values[0]));
+        "autorecal": autorecal = int'(single(key, count, values[0]));
+        "half_chord": half_chord = int'(single(key, count, values[0]));
+        "cal_levels_v": begin
+          if (count != 3) fail("cal_levels_v needs 3 values");
+          for (int i = 0; i < 3; i++) cal_levels[i] = values[i];
+        end
+        "up_a", "down_a": begin
+          if (count != CODES) fail({key, " needs 16 values"});
+          for (int i = 0; i < CODES; i++)
+            if (key == "up_a") up_current[i] = values[i]; else down_current[i] = values[i];
+        end
+        "pump_scale": begin
+          // vtune, up scale, down scale, point after point
+          if (count < 6 || count % 3 != 0) fail("pump_scale needs triples");
+          pump_points = count / 3;
+          for (int i = 0; i < pump_points; i++) begin
+            pump_vtune[i] = values[3 * i];
+            up_scale[i] = values[3 * i + 1];
+            down_scale[i] = values[3 * i + 2];
+          end
+        end
+        "vco_band", "swap_band": begin
+          // band, then vtune and frequency pairs
+          set_index = (key == "vco_band") ? 0 : 1;
+          if (count < 5 || count % 2 != 1) fail({key, " needs a band and pairs"});
+          band_index = int'(values[0]);
+          if (band_index < 0 || band_index >= BANDS) fail({key, " has a band out of range"});
+          band_points[set_index][band_index] = (count - 1) / 2;
+          for (int i = 0; i < (count - 1) / 2; i++) begin
+            band_vtune[set_index][band_index][i] = values[1 + 2 * i];
+            band_frequency[set_index][band_index][i] = values[2 + 2 * i];
+            if (i > 0 && band_vtune[set_index][band_index][i] <= band_vtune[set_index][band_index][i - 1])
+              fail({key, " points are not sorted by vtune"});
+          end
+        end
+        default: fail({"unknown key in the parameter file: ", key});
+      endcase
+    end
+    $fclose(fd);
+
+    for (int b = 0; b < BANDS; b++)
+      if (band_points[0][b] < 2) fail("a band table is missing");
+    if (swap_time < NEVER)
+      for (int b = 0; b < BANDS; b++)
+        if (band_points[1][b] < 2) fail("a band of the swapped tables is missing");
+    if (!(fref > 50e6 && fref < 200e6)) fail("fref_hz missing or out of range");
+    if (!(ref_duty > 0.2 && ref_duty < 0.8)) fail("ref_duty missing or out of range");
+    if (!(duration > 0.0)) fail("duration_s missing");
+    if (!(resistance > 0.0 && c1 > 0.0 && c2 >= 0.0 && cvtune >= 0.0 && c2 + cvtune > 0.0))
+      fail("filter values missing");
+    if (!(reset_delay > 0.0 && divider_delay >= 0.0)) fail("PFD or divider delay missing");
+    if (!(vreg_delay > 0.0)) fail("vreg_s missing");
+    if (!(pump_points >= 2)) fail("pump_scale missing");
+    for (int i = 0; i < CODES; i++)
+      if (!(up_current[i] > 0.0 && down_current[i] > 0.0)) fail("pump currents missing");
+  endtask
+
+  function automatic real single(string key, int count, real value);
+    if (count != 1) fail({key, " needs one value"});
+    return value;
+  endfunction
+
+  // Tables
+
+  function automatic real interpolate_band(int set_index, int b, real v);
+    int n, i;
+    n = band_points[set_index][b];
+    i = 0;
+    while (i < n - 2 && v > band_vtune[set_index][b][i + 1]) i++;
+    return band_frequency[set_index][b][i] + (v - band_vtune[set_index][b][i])
+           * (band_frequency[set_index][b][i + 1] - band_frequency[set_index][b][i])
+           / (band_vtune[set_index][b][i + 1] - band_vtune[set_index][b][i]);
+  endfunction
+
+  function automatic real tank_frequency(real v, real t);
+    real weight, f;
+    if (!running) return 0.0;
+    f = interpolate_band(0, int'(band_now), v);
+    if (t >= swap_time) begin
+      weight = (swap_ramp > 0.0) ? (t - swap_time) / swap_ramp : 1.0;
+      if (weight > 1.0) weight = 1.0;
+      f = (1.0 - weight) * f + weight * interpolate_band(1, int'(band_now), v);
+    end
+    return f > 0.0 ? f : 0.0;
+  endfunction
+
+  function automatic real pump_scale_at(bit up, real v);
+    int i;
+    if (v <= pump_vtune[0]) return up ? up_scale[0] : down_scale[0];
+    if (v >= pump_vtune[pump_points - 1]) return up ? up_scale[pump_points - 1] : down_scale[pump_points - 1];
+    i = 0;
+    while (v > pump_vtune[i + 1]) i++;
+    if (up)
+      return up_scale[i] + (v - pump_vtune[i]) * (up_scale[i + 1] - up_scale[i]) / (pump_vtune[i + 1] - pump_vtune[i]);
+    return down_scale[i] + (v - pump_vtune[i]) * (down_scale[i + 1] - down_scale[i]) / (pump_vtune[i + 1] - pump_vtune[i]);
+  endfunction
+
+  // Pump and PFD
+  // A reference edge ahead of the divider means the tank is slow, so that flag sinks current from vtune
+  // (frequency falls as vtune rises).
+
+  function automatic real pump_current();
+    real i;
+    i = 0.0;
+    if (!pfd_now || cal_now) return 0.0;
+    if (div_flag) i += up_current[icp_now] * pump_scale_at(1, vtune);
+    if (ref_flag) i -= down_current[icp_now] * pump_scale_at(0, vtune);
+    return i;
+  endfunction
+
+  // Filter
+  // vtune is the node of C2 and the varactors; C1 hangs behind R. With a constant current i the charge
+  // C2 v + C1 vc1 ramps, and the difference v - vc1 settles towards i R C1 / (C1 + C2) with tau = R Cs.
+
+  function automatic real c2_total();
+    return c2 + cvtune;
+  endfunction
+
+  function automatic real filter_tau();
+    return resistance * c1 * c2_total() / (c1 + c2_total());
+  endfunction
+
+  function automatic void filter_at(input real h, output real v, output real v1);
+    real charge, difference, settled, total, level;
+    total = c1 + c2_total();
+    if (cal_now) begin
+      level = cal_levels[cal_level_index()];
+      v = level;
+      v1 = level + (vc1 - level) * $exp(-h / (resistance * c1));
+      return;
+    end
+    charge = c2_total() * vtune + c1 * vc1 + pump * h;
+    settled = pump * resistance * c1 / total;
+    difference = settled + (vtune - vc1 - settled) * $exp(-h / filter_tau());
+    v = (charge + c1 * difference) / total;
+    v1 = v - difference;
+  endfunction
+
+  function automatic int cal_level_index();
+    return (level_now > 2'd2) ? 2 : int'(level_now);
+  endfunction
+
+  function automatic real frequency_after(real h);
+    real v, v1;
+    filter_at(h, v, v1);
+    return tank_frequency(v, now + h);
+  endfunction
+
+  // Tank phase in cycles gained over h, by Simpson's rule on the filter's exact trajectory
+  function automatic real phase_gained(real h);
+    localparam int PANELS = 8;
+    real sum, step;
+    if (h <= 0.0) return 0.0;
+    step = h / PANELS;
+    sum = frequency_after(0.0) + frequency_after(h);
+    for (int k = 1; k < PANELS; k++) sum += ((k % 2 == 1) ? 4.0 : 2.0) * frequency_after(k * step);
+    return sum * step / 3.0;
+  endfunction
+
+  // Time from now at which the tank reaches the given phase, or NEVER
+  function automatic real time_to_phase(real target, real horizon);
+    real h, gained, f;
+    if (!running || tank_frequency(vtune, now) <= 0.0) return NEVER;
+    if (phase + phase_gained(horizon) < target) return NEVER;
+    h = (target - phase) / tank_frequency(vtune, now);
+    if (h > horizon) h = horizon;
+    for (int k = 0; k < 20; k++) begin
+      gained = phase_gained(h);
+      f = frequency_after(h);
+      if (f <= 0.0) break;
+      h += (target - phase - gained) / f;
+      if (h < 0.0) h = 0.0;
+      if ((target - phase - gained) < 1e-9 && (target - phase - gained) > -1e-9) break;
+    end
+    return h;
+  endfunction
+
+  task automatic advance(real h);
+    real v, v1;
+    if (h <= 0.0) return;
+    phase += phase_gained(h);
+    filter_at(h, v, v1);
+    vtune = v;
+    vc1 = v1;
+    now += h;
+  endtask
+
+  // Divider
+
+  function automatic real next_boundary();
+    return divider_origin + TANK_CYCLES_PER_HALF * (halves + 1);
+  endfunction
+
+  task automatic release_divider();
+    divider_held = 0;
+    divider_origin = $ceil(phase);
+    halves = 0;
+  endtask
+
+  // Places the divider so that its next fdiv edge lands phase_error after the next reference edge.
+  task automatic preset_divider_phase();
+    real edge_time, edge_phase;
+    int target_half;
+    edge_time = next_ref_rise + phase_error_start - divider_delay;
+    if (edge_time <= now) edge_time += 1.0 / fref;
+    edge_phase = phase + phase_gained(edge_time - now);
+    target_half = ((halves / HALVES_PER_FDIV) + 1) * HALVES_PER_FDIV;
+    divider_origin = edge_phase - TANK_CYCLES_PER_HALF * target_half;
+    while (next_boundary() <= phase) halves++;
+    if (halves >= target_half) fail("divider preset passed its own edge");
+  endtask
+
+  // Records
+
+  function automatic void record_event(string name, real value);
+    $fdisplay(results, "event %s %.12e %.9e", name, now, value);
+  endfunction
+
+  function automatic void record_assertion(string name, real value);
+    assertion_count++;
+    $fdisplay(results, "assert %s %.12e %.9e", name, now, value);
+  endfunction
+
+  function automatic void record_register(string name, int value);
+    $fdisplay(results, "register %s %0d", name, value);
+  endfunction
+
+  function automatic void finish_records();
+    $fdisplay(results, "done %.12e %0d", now, assertion_count);
+    $fclose(results);
+  endfunction
+
+  // Event handlers
+
+  task automatic reference_rise();
+    ref_level = 1;
+    ref_clk <= 1'b1;
+    $fdisplay(results, "cycle %.12e %.9e %.9e %.9e", now, vtune, vc1,
+              (now > last_cycle_time) ? (phase - last_cycle_phase) / (now - last_cycle_time) : 0.0);
+    last_cycle_time = now;
+    last_cycle_phase = phase;
+    if (pfd_now) begin
+      ref_flag = 1;
+      ref_flag_time = now;
+      if (div_flag) compare_edges();
+    end
+    next_ref_rise = now + 1.0 / fref;
+    next_ref_fall = now + ref_duty / fref;
+    next_sample = now + LOGIC_DELAY;
+  endtask
+
+  task automatic reference_fall();
+    ref_level = 0;
+    ref_clk <= 1'b0;
+    next_ref_fall = NEVER;
+    next_sample = now + LOGIC_DELAY;
+  endtask
+
+  task automatic divider_rise();
+    if (pfd_now) begin
+      div_flag = 1;
+      div_flag_time = now;
+      if (ref_flag) compare_edges();
+    end
+  endtask
+
+  task automatic compare_edges();
+    last_phase_error = div_flag_time - ref_flag_time;
+    $fdisplay(results, "phase %.12e %.9e", ref_flag_time, last_phase_error);
+    next_reset = now + reset_delay;
+  endtask
+
+  task automatic pfd_reset();
+    ref_flag = 0;
+    div_flag = 0;
+    next_reset = NEVER;
+  endtask
+
+  task automatic tank_boundary();
+    halves++;
+    output_time[outputs_pending] = now + divider_delay;
+    output_half[outputs_pending] = halves;
+    outputs_pending++;
+    if (outputs_pending > 3) fail("divider output queue overflow");
+  endtask
+
+  task automatic divider_output();
+    int h;
+    h = output_half[0];
+    for (int k = 1; k < outputs_pending; k++) begin
+      output_time[k - 1] = output_time[k];
+      output_half[k - 1] = output_half[k];
+    end
+    outputs_pending--;
+    if (divider_held) return;
+    fcnt <= h[0];
+    if (h % HALVES_PER_FDIV == 0) begin
+      fdiv <= 1'b1;
+      divider_rise();
+    end else if (h % HALVES_PER_FDIV == 2) begin
+      fdiv <= 1'b0;
+    end
+  endtask
+
+  task automatic sample_logic();
+    bit pfd_rose, rst_rose;
+    next_sample = NEVER;
+
+    if (rst_n !== rst_now) begin
+      rst_rose = (rst_n === 1'b1);
+      rst_now = rst_n;
+      if (rst_rose) record_event("reset_release", 1);
+    end
+
+    if (bias_en === 1'b1 && !bias_seen) begin
+      bias_seen = 1;
+      bias_time = now;
+    end
+    if (ldo_en === 1'b1 && !ldo_seen) begin
+      ldo_seen = 1;
+      ldo_time = now;
+    end
+    if (bias_en !== 1'b1 || ldo_en !== 1'b1) begin
+      bias_seen = (bias_en === 1'b1) && bias_seen;
+      ldo_seen = (ldo_en === 1'b1) && ldo_seen;
+      if (running) record_event("vreg_down", 0);
+      running = 0;
+    end
+    vreg_time = bias_time + vreg_delay;
+    if (ldo_delay > 0.0 && ldo_time + ldo_delay > vreg_time) vreg_time = ldo_time + ldo_delay;
+
+    if (pfd_now === 1'b1 && !cal_now && band !== band_now) record_assertion("band_change_while_closed", band);
+    if (band !== band_now) record_event("band", band);
+    if (icp !== icp_now) record_event("icp", icp);
+    if (cal_en !== cal_now) record_event("cal_en", cal_en);
+    if (cal_level !== level_now) record_event("cal_level", cal_level);
+    pfd_rose = (pfd_en === 1'b1) && (pfd_now !== 1'b1);
+    if (pfd_en !== pfd_now) record_event("pfd_en", pfd_en);
+    if (lock !== lock_now) begin
+      record_event("lock", lock);
+      if (lock === 1'b1 && (last_phase_error > LOCK_PHASE_LIMIT || last_phase_error < -LOCK_PHASE_LIMIT))
+        record_assertion("lock_with_phase_error", last_phase_error);
+    end
+
+    if ($isunknown({band, icp, cal_en, cal_level, pfd_en, div_rst, bias_en, ldo_en}) && rst_n === 1'b1) begin
+      if (!unknown_seen) record_assertion("unknown_control", 0);
+      unknown_seen = 1;
+    end
+
+    band_now = band;
+    icp_now = icp;
+    cal_now = cal_en;
+    level_now = cal_level;
+    pfd_now = pfd_en;
+    lock_now = lock;
+    bias_now = bias_en;
+    ldo_now = ldo_en;
+
+    if (div_rst === 1'b1 && !divider_held) begin
+      divider_held = 1;
+      outputs_pending = 0;
+      fcnt <= 1'b0;
+      fdiv <= 1'b0;
+    end else if (div_rst !== 1'b1 && divider_held) begin
+      release_divider();
+    end
+    div_rst_now = div_rst;
+
+    if (pfd_now !== 1'b1 || cal_now === 1'b1) begin
+      ref_flag = 0;
+      div_flag = 0;
+      next_reset = NEVER;
+    end
+    if (pfd_rose && phase_preset != 0 && mode_manual != 0) begin
+      if (!running) fail("loop closed before vreg is valid");
+      preset_divider_phase();
+    end
+  endtask
+
+  // Event loop
+
+  initial begin
+    string parameter_path, results_path;
+    real t_other, h, t_next;
+    int kind;
+
+    ref_clk = 0;
+    fcnt = 0;
+    fdiv = 0;
+    if (!$value$plusargs("parameters=%s", parameter_path)) fail("no +parameters= given");
+    if (!$value$plusargs("results=%s", results_path)) fail("no +results= given");
+    read_parameters(parameter_path);
+    results = $fopen(results_path, "w");
+    if (results == 0) fail({"cannot write ", results_path});
+
+    now = 0.0;
+    vtune = vtune_start;
+    vc1 = vtune_start;
+    phase = 0.0;
+    pump = 0.0;
+    running = 0;
+    bias_seen = 0;
+    ldo_seen = 0;
+    bias_time = NEVER;
+    ldo_time = NEVER;
+    vreg_time = NEVER;
+    divider_held = 1;
+    halves = 0;
+    outputs_pending = 0;
+    ref_flag = 0;
+    div_flag = 0;
+    band_now = 0;
+    icp_now = 0;
+    cal_now = 0;
+    level_now = 0;
+    pfd_now = 0;
+    lock_now = 0;
+    rst_now = 0;
+    div_rst_now = 1;
+    last_cycle_time = 0.0;
+    last_cycle_phase = 0.0;
+    last_phase_error = 0.0;
+    assertion_count = 0;
+    vtune_outside = 0;
+    unknown_seen = 0;
+    next_ref_rise = 1.0 / fref + fcnt_offset;
+    next_ref_fall = NEVER;
+    next_sample = NEVER;
+    next_reset = NEVER;
+    loaded = 1;
+
+    forever begin
+      // earliest event other than a tank boundary
+      t_other = next_ref_rise;
+      kind = 0;
+      if (next_ref_fall < t_other) begin t_other = next_ref_fall; kind = 1; end
+      if (next_sample < t_other) begin t_other = next_sample; kind = 2; end
+      if (next_reset < t_other) begin t_other = next_reset; kind = 3; end
+      if (outputs_pending > 0 && output_time[0] < t_other) begin t_other = output_time[0]; kind = 4; end
+      if (!running && bias_seen && ldo_seen && vreg_time > now && vreg_time < t_other) begin
+        t_other = vreg_time;
+        kind = 5;
+      end
+
+      pump = pump_current();
+      t_next = t_other;
+      if (!divider_held && running) begin
+        h = time_to_phase(next_boundary(), t_other - now);
+        if (h < NEVER && now + h < t_other) begin
+          t_next = now + h;
+          kind = 6;
+        end
+      end
+
+      advance(t_next - now);
+      #((t_next * 1.0e12) - $realtime);
+
+      case (kind)
+        0: reference_rise();
+        1: reference_fall();
+        2: sample_logic();
+        3: pfd_reset();
+        4: divider_output();
+        5: begin
+          running = 1;
+          record_event("vreg_valid", vreg_time);
+        end
+        6: tank_boundary();
+        default: ;
+      endcase
+
+      if (!running && bias_seen && ldo_seen && now >= vreg_time) begin
+        running = 1;
+        record_event("vreg_valid", vreg_time);
+      end
+      if (kind == 0) begin
+        if (pfd_now === 1'b1 && !cal_now && (vtune < VTUNE_LOW || vtune > VTUNE_HIGH)) begin
+          if (!vtune_outside) record_assertion("vtune_out_of_range", vtune);
+          vtune_outside = 1;
+        end else begin
+          vtune_outside = 0;
+        end
+      end
+    end
+  end
+
+endmodule
