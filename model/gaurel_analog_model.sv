@@ -472,10 +472,12 @@ module gaurel_analog_model (
     if (bias_en === 1'b1 && !bias_seen) begin
       bias_seen = 1;
       bias_time = now;
+      record_event("bias_en", 1);
     end
     if (ldo_en === 1'b1 && !ldo_seen) begin
       ldo_seen = 1;
       ldo_time = now;
+      record_event("ldo_en", 1);
     end
     if (bias_en !== 1'b1 || ldo_en !== 1'b1) begin
       bias_seen = (bias_en === 1'b1) && bias_seen;

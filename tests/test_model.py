@@ -1,0 +1,134 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import simulate  # noqa: E402
+
+FREF = 100e6
+STEP_HZ = 20e6
+GAIN = 50e6
+
+
+def band_frequency(band, vtune):
+    return 2.56e9 - STEP_HZ * band - GAIN * (vtune - 0.8)
+
+
+def formula_parameters(c2=0.25e-12, cvtune=3e-12, up_scale=1.0):
+    """Straight-line bands 20 MHz apart at 50 MHz/V (band 8 gives 2.4 GHz at 0.8 V) and a flat pump."""
+    grid = [0.2 + 0.05 * step for step in range(25)]
+    return {
+        "corner": "formula",
+        "fref_hz": FREF,
+        "vco": {"bands": [[[v, band_frequency(band, v)] for v in grid] for band in range(16)]},
+        "pump": {"step_a": 34.5e-6, "up_a": [34.5e-6 * up_scale * (16 + code) for code in range(16)],
+                 "down_a": [34.5e-6 * (16 + code) for code in range(16)],
+                 "vtune_v": [0.2, 0.8, 1.4], "up_scale": [1.0, 1.0, 1.0], "down_scale": [1.0, 1.0, 1.0]},
+        "filter": {"r_ohm": 8e3, "c1_f": 47e-12, "c2_f": c2, "cvtune_f": cvtune},
+        "pfd": {"reset_s": 200e-12},
+        "divider": {"delay_s": 150e-12},
+        "startup": {"vreg_s": 6e-6},
+        "cal_levels_v": [0.4, 0.8, 1.2],
+    }
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    return simulate.build(tmp_path_factory.mktemp("manual_build"), controller="manual_driver")
+
+
+def manual_case(**changes):
+    case = {"fref_hz": FREF, "mode": "manual", "band": 8, "icp": 8, "vtune0_v": 0.8, "phase_error_s": 0.5e-9,
+            "duration_s": 10e-6}
+    case.update(changes)
+    return case
+
+
+def second_order_error(time, theta, icp, c_total, r=8e3, c1=47e-12):
+    """Phase step response of L = K (1 + s R C1) / s^2 with K = icp gain / (24 C), overdamped."""
+    k = icp * GAIN / (24 * c_total)
+    natural = math.sqrt(k)
+    damping = k * r * c1 / (2 * natural)
+    spread = natural * math.sqrt(damping ** 2 - 1)
+    return theta * math.exp(-damping * natural * time) * (
+        math.cosh(spread * time) - damping * natural / spread * math.sinh(spread * time))
+
+
+def test_phase_step_follows_the_linear_loop(binary, tmp_path):
+    # C2 small, so the loop is close to second order: zeta 1.1, zero crossing near 160 ns
+    result = simulate.run(formula_parameters(c2=0.25e-12, cvtune=0.0), manual_case(), tmp_path, binary)
+    errors = result["phase_error_s"]
+    times = [time - result["phase_time_s"][0] for time in result["phase_time_s"]]
+    # the first down pulse already speeds the tank before its divider edge
+    assert errors[0] == pytest.approx(0.5e-9, abs=10e-12)
+    icp = 34.5e-6 * 24
+    worst = max(abs(error - second_order_error(time, 0.5e-9, icp, 47.25e-12))
+                for time, error in zip(times[:80], errors[:80]))
+    assert worst < 0.05 * 0.5e-9
+    crossing = next(time for time, error in zip(times, errors) if error < 0)
+    assert 120e-9 < crossing < 200e-9
+    assert abs(errors[-1]) < 1e-12
+    assert result["assertions"] == [] or all(a["name"] == "vtune_out_of_range" for a in result["assertions"])
+
+
+def test_open_tank_runs_at_its_table_frequency(binary, tmp_path):
+    case = manual_case(vtune0_v=0.85, duration_s=8e-6)
+    case.pop("phase_error_s")
+    parameters = formula_parameters()
+    parameters["startup"]["vreg_s"] = 5.5e-6
+    result = simulate.run(parameters, case, tmp_path, binary)
+    valid = next(value for name, _, value in result["events"] if name == "vreg_valid")
+    bias = next(time for name, time, _ in result["events"] if name == "bias_en")
+    closed = next(time for name, time, _ in result["events"] if name == "pfd_en")
+    assert valid == pytest.approx(bias + 5.5e-6, abs=1e-12)
+    running = [(time, f) for time, f in zip(result["cycle_time_s"], result["frequency_hz"])
+               if valid + 11e-9 < time < closed]
+    assert len(running) > 50 and all(f == pytest.approx(band_frequency(8, 0.85), rel=1e-9) for _, f in running)
+    assert all(f == 0 for time, f in zip(result["cycle_time_s"], result["frequency_hz"]) if time < valid)
+
+
+def test_pump_mismatch_leaves_a_static_offset_of_the_right_sign(binary, tmp_path):
+    # 10% more up than down: the net charge is zero when the down pulse is longer, so REF leads (positive error)
+    result = simulate.run(formula_parameters(up_scale=1.1), manual_case(duration_s=12e-6), tmp_path, binary)
+    final = result["phase_error_s"][-1]
+    assert final == pytest.approx(0.1 * 200e-12, rel=0.1)
+
+
+def test_garbled_parameter_file_fails(binary, tmp_path):
+    text = simulate.parameter_text(formula_parameters(), manual_case())
+    for number_, garbled in enumerate([text.replace("r_ohm 1 8000", "r_ohm 1 eight"),
+                                       text.replace("end 0\n", ""),
+                                       text.replace("c1_f 1", "c1_farad 1"),
+                                       "\n".join(line for line in text.splitlines() if not line.startswith("up_a"))]):
+        folder = tmp_path / f"garbled{number_}"
+        folder.mkdir()
+        (folder / "parameters.txt").write_text(garbled)
+        done = subprocess.run([str(binary), f"+parameters={folder / 'parameters.txt'}",
+                               f"+results={folder / 'results.txt'}"], capture_output=True)
+        assert done.returncode != 0, garbled[:80]
+
+
+def test_missing_parameter_fails_before_the_run(tmp_path):
+    parameters = formula_parameters()
+    del parameters["filter"]["cvtune_f"]
+    with pytest.raises(simulate.ModelError, match="cvtune"):
+        simulate.parameter_text(parameters, manual_case())
+    parameters = formula_parameters()
+    parameters["vco"]["bands"][3] = parameters["vco"]["bands"][3][::-1]
+    with pytest.raises(simulate.ModelError, match="sorted"):
+        simulate.parameter_text(parameters, manual_case())
+
+
+def test_coldstart_takes_the_last_entry_and_needs_a_hold():
+    target = 2.4e9
+    times = [1e-6 * k for k in range(10)]
+    inside, outside = target * (1 + 50e-6), target * (1 + 150e-6)
+    late = [outside, inside, outside, outside, inside, inside, inside, inside, inside, inside]
+    assert simulate.coldstart(times, late, target, 0.0, 2e-6) == pytest.approx(4e-6)
+    low = [target * (1 - 150e-6)] * 3 + [inside] * 7
+    assert simulate.coldstart(times, low, target, 0.5e-6, 2e-6) == pytest.approx(2.5e-6)
+    assert simulate.coldstart(times, [inside] * 8 + [outside, inside], target, 0.0, 2e-6) is None
+    assert simulate.coldstart([], [], target, 0.0, 2e-6) is None
