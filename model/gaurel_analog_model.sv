@@ -92,7 +92,7 @@ module gaurel_analog_model (
   real last_cycle_time, last_cycle_phase;
   real last_phase_error;
   int  assertion_count;
-  bit  vtune_outside, unknown_seen;
+  bit  vtune_outside, phase_outside, unknown_seen;
 
   // Parameter file
 
@@ -374,6 +374,7 @@ module gaurel_analog_model (
   endfunction
 
   function automatic void record_assertion(string name, real value);
+    $display("%m: %s at %.6f us (%g)", name, now * 1e6, value);
     assertion_count++;
     $fdisplay(results, "assert %s %.12e %.9e", name, now, value);
   endfunction
@@ -425,7 +426,18 @@ module gaurel_analog_model (
     last_phase_error = div_flag_time - ref_flag_time;
     $fdisplay(results, "phase %.12e %.9e", ref_flag_time, last_phase_error);
     next_reset = now + reset_delay;
+    lock_in_phase: assert (lock_now !== 1'b1 || magnitude(last_phase_error) <= LOCK_PHASE_LIMIT)
+      else if (!phase_outside) record_assertion("lock_with_phase_error", last_phase_error);
+    phase_outside = lock_now === 1'b1 && magnitude(last_phase_error) > LOCK_PHASE_LIMIT;
   endtask
+
+  function automatic real magnitude(real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  function automatic bit loop_closed();
+    return pfd_now === 1'b1 && cal_now !== 1'b1;
+  endfunction
 
   task automatic pfd_reset();
     ref_flag = 0;
@@ -488,18 +500,15 @@ module gaurel_analog_model (
     vreg_time = bias_time + vreg_delay;
     if (ldo_delay > 0.0 && ldo_time + ldo_delay > vreg_time) vreg_time = ldo_time + ldo_delay;
 
-    if (pfd_now === 1'b1 && !cal_now && band !== band_now) record_assertion("band_change_while_closed", band);
+    band_held: assert (!(loop_closed() && band !== band_now))
+      else record_assertion("band_change_while_closed", band);
     if (band !== band_now) record_event("band", band);
     if (icp !== icp_now) record_event("icp", icp);
     if (cal_en !== cal_now) record_event("cal_en", cal_en);
     if (cal_level !== level_now) record_event("cal_level", cal_level);
     pfd_rose = (pfd_en === 1'b1) && (pfd_now !== 1'b1);
     if (pfd_en !== pfd_now) record_event("pfd_en", pfd_en);
-    if (lock !== lock_now) begin
-      record_event("lock", lock);
-      if (lock === 1'b1 && (last_phase_error > LOCK_PHASE_LIMIT || last_phase_error < -LOCK_PHASE_LIMIT))
-        record_assertion("lock_with_phase_error", last_phase_error);
-    end
+    if (lock !== lock_now) record_event("lock", lock);
 
     if ($isunknown({band, icp, cal_en, cal_level, pfd_en, div_rst, bias_en, ldo_en}) && rst_n === 1'b1) begin
       if (!unknown_seen) record_assertion("unknown_control", 0);
@@ -581,6 +590,7 @@ module gaurel_analog_model (
     last_phase_error = 0.0;
     assertion_count = 0;
     vtune_outside = 0;
+    phase_outside = 0;
     unknown_seen = 0;
     next_ref_rise = 1.0 / fref + fcnt_offset;
     next_ref_fall = NEVER;
@@ -633,12 +643,9 @@ module gaurel_analog_model (
         record_event("vreg_valid", vreg_time);
       end
       if (kind == 0) begin
-        if (pfd_now === 1'b1 && !cal_now && (vtune < VTUNE_LOW || vtune > VTUNE_HIGH)) begin
-          if (!vtune_outside) record_assertion("vtune_out_of_range", vtune);
-          vtune_outside = 1;
-        end else begin
-          vtune_outside = 0;
-        end
+        vtune_in_range: assert (!loop_closed() || (vtune >= VTUNE_LOW && vtune <= VTUNE_HIGH))
+          else if (!vtune_outside) record_assertion("vtune_out_of_range", vtune);
+        vtune_outside = loop_closed() && (vtune < VTUNE_LOW || vtune > VTUNE_HIGH);
       end
     end
   end

@@ -35,7 +35,7 @@ def build(folder, controller="gaurel_ctrl"):
     folder.mkdir(parents=True, exist_ok=True)
     objects = folder / "obj"
     sources = [*MODEL_SOURCES, *controller_sources(controller)]
-    command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "--top-module", "gaurel_model",
+    command = ["verilator", "--binary", "--timing", "--assert", "--build-jobs", "1", "--top-module", "gaurel_model",
                "-Wno-fatal", f"-DGAUREL_CONTROLLER={controller}", "-Mdir", str(objects),
                *[str(path) for path in sources]]
     log = folder / "build.log"

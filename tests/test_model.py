@@ -132,3 +132,12 @@ def test_coldstart_takes_the_last_entry_and_needs_a_hold():
     assert simulate.coldstart(times, low, target, 0.5e-6, 2e-6) == pytest.approx(2.5e-6)
     assert simulate.coldstart(times, [inside] * 8 + [outside, inside], target, 0.0, 2e-6) is None
     assert simulate.coldstart([], [], target, 0.0, 2e-6) is None
+
+
+def test_vtune_leaving_the_pump_range_is_flagged(binary, tmp_path):
+    # band 2 sits 120 MHz above 2.4 GHz, so the loop drives vtune far past 1.33 V
+    result = simulate.run(formula_parameters(), manual_case(band=2, duration_s=9e-6), tmp_path, binary)
+    names = [assertion["name"] for assertion in result["assertions"]]
+    assert "vtune_out_of_range" in names
+    flagged = next(a for a in result["assertions"] if a["name"] == "vtune_out_of_range")
+    assert flagged["value"] > 1.33
