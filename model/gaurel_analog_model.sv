@@ -179,7 +179,7 @@ module gaurel_analog_model (
         "vco_band", "swap_band": begin
           // band, then vtune and frequency pairs
           set_index = (key == "vco_band") ? 0 : 1;
-          if (count < 5 || count % 2 != 1) fail({key, " needs a band and pairs"});
+          if (count < 3 || count % 2 != 1) fail({key, " needs a band and pairs"});
           band_index = int'(values[0]);
           if (band_index < 0 || band_index >= BANDS) fail({key, " has a band out of range"});
           band_points[set_index][band_index] = (count - 1) / 2;
@@ -196,10 +196,10 @@ module gaurel_analog_model (
     $fclose(fd);
 
     for (int b = 0; b < BANDS; b++)
-      if (band_points[0][b] < 2) fail("a band table is missing");
+      if (band_points[0][b] < 1) fail("a band table is missing");
     if (swap_time < NEVER)
       for (int b = 0; b < BANDS; b++)
-        if (band_points[1][b] < 2) fail("a band of the swapped tables is missing");
+        if (band_points[1][b] < 1) fail("a band of the swapped tables is missing");
     if (!(fref > 50e6 && fref < 200e6)) fail("fref_hz missing or out of range");
     if (!(ref_duty > 0.2 && ref_duty < 0.8)) fail("ref_duty missing or out of range");
     if (!(duration > 0.0)) fail("duration_s missing");
@@ -222,6 +222,7 @@ module gaurel_analog_model (
   function automatic real interpolate_band(int set_index, int b, real v);
     int n, i;
     n = band_points[set_index][b];
+    if (n == 1) return band_frequency[set_index][b][0];
     i = 0;
     while (i < n - 2 && v > band_vtune[set_index][b][i + 1]) i++;
     return band_frequency[set_index][b][i] + (v - band_vtune[set_index][b][i])

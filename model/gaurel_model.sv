@@ -74,11 +74,14 @@ module gaurel_model;
       apb_write(CTRL, 8'h01 | (analog.autorecal != 0 ? 8'h04 : 8'h00) | (analog.half_chord != 0 ? 8'h10 : 8'h00));
     end
 
-    cycles = longint'(analog.duration * analog.fref);
-    while (analog.now < analog.duration - 24.0 / analog.fref && cycles > 0) begin
-      @(posedge ref_clk);
-      cycles--;
+    // A manual run lasts its duration from the loop closing, an automatic one from time zero.
+    if (analog.mode_manual != 0) begin
+      while (analog.pfd_now !== 1'b1) @(posedge ref_clk);
+      cycles = longint'(analog.duration * analog.fref);
+    end else begin
+      cycles = longint'(analog.duration * analog.fref - analog.now * analog.fref) - 24;
     end
+    repeat (cycles) @(posedge ref_clk);
 
     apb_read(STATUS, status);
     apb_read(BAND, band_read);

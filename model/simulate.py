@@ -79,8 +79,8 @@ def band_lines(key, bands):
         raise ModelError(f"{key}: need {BANDS} band tables")
     lines = []
     for index, points in enumerate(bands):
-        if not isinstance(points, (list, tuple)) or len(points) < 2:
-            raise ModelError(f"{key}: band {index} has fewer than two points")
+        if not isinstance(points, (list, tuple)) or not points:
+            raise ModelError(f"{key}: band {index} has no points")
         flat = []
         for point in points:
             vtune, frequency = numbers(point, f"{key} band {index}", 2)
@@ -239,7 +239,10 @@ def summarise(records, fref):
 
 
 def run(parameters, case, folder, binary=None, controller="gaurel_ctrl"):
-    """Run one case; return the registers, events, assertions and per-cycle trajectories."""
+    """Run one case; return the registers, events, assertions and per-cycle trajectories.
+
+    A manual case lasts duration_s from the loop closing (after the logic's start-up waits), an automatic case
+    from time zero. A band given by one point runs at that frequency whatever vtune is."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if binary is None:

@@ -42,7 +42,7 @@ def binary(tmp_path_factory):
 
 def manual_case(**changes):
     case = {"fref_hz": FREF, "mode": "manual", "band": 8, "icp": 8, "vtune0_v": 0.8, "phase_error_s": 0.5e-9,
-            "duration_s": 10e-6}
+            "duration_s": 3e-6}
     case.update(changes)
     return case
 
@@ -75,7 +75,7 @@ def test_phase_step_follows_the_linear_loop(binary, tmp_path):
 
 
 def test_open_tank_runs_at_its_table_frequency(binary, tmp_path):
-    case = manual_case(vtune0_v=0.85, duration_s=8e-6)
+    case = manual_case(vtune0_v=0.85, duration_s=1e-6)
     case.pop("phase_error_s")
     parameters = formula_parameters()
     parameters["startup"]["vreg_s"] = 5.5e-6
@@ -92,7 +92,7 @@ def test_open_tank_runs_at_its_table_frequency(binary, tmp_path):
 
 def test_pump_mismatch_leaves_a_static_offset_of_the_right_sign(binary, tmp_path):
     # 10% more up than down: the net charge is zero when the down pulse is longer, so REF leads (positive error)
-    result = simulate.run(formula_parameters(up_scale=1.1), manual_case(duration_s=12e-6), tmp_path, binary)
+    result = simulate.run(formula_parameters(up_scale=1.1), manual_case(duration_s=5e-6), tmp_path, binary)
     final = result["phase_error_s"][-1]
     assert final == pytest.approx(0.1 * 200e-12, rel=0.1)
 
@@ -136,7 +136,7 @@ def test_coldstart_takes_the_last_entry_and_needs_a_hold():
 
 def test_vtune_leaving_the_pump_range_is_flagged(binary, tmp_path):
     # band 2 sits 120 MHz above 2.4 GHz, so the loop drives vtune far past 1.33 V
-    result = simulate.run(formula_parameters(), manual_case(band=2, duration_s=9e-6), tmp_path, binary)
+    result = simulate.run(formula_parameters(), manual_case(band=2, duration_s=2e-6), tmp_path, binary)
     names = [assertion["name"] for assertion in result["assertions"]]
     assert "vtune_out_of_range" in names
     flagged = next(a for a in result["assertions"] if a["name"] == "vtune_out_of_range")
