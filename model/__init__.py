@@ -1,0 +1,1 @@
+"""Gaurel real-number model, its runner and the linear loop response."""
