@@ -35,8 +35,11 @@ def build(folder, controller="gaurel_ctrl"):
     folder.mkdir(parents=True, exist_ok=True)
     objects = folder / "obj"
     sources = [*MODEL_SOURCES, *controller_sources(controller)]
+    # The model drives the logic's clocks and inputs with non-blocking assignments from its event loop, on
+    # purpose, so INITIALDLY is off; the loop's delays are computed, hence ZERODLY.
     command = ["verilator", "--binary", "--timing", "--assert", "--build-jobs", "1", "--top-module", "gaurel_model",
-               "-Wno-fatal", f"-DGAUREL_CONTROLLER={controller}", "-Mdir", str(objects),
+               "-Wno-fatal", "-Wno-INITIALDLY", "-Wno-ZERODLY", f"-DGAUREL_CONTROLLER={controller}",
+               "-Mdir", str(objects),
                *[str(path) for path in sources]]
     log = folder / "build.log"
     with open(log, "w") as stream:
