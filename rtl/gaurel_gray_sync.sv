@@ -24,9 +24,9 @@ module gaurel_gray_sync #(
     end
   end
 
-  always_comb begin
-    decoded[WIDTH-1] = second[WIDTH-1];
-    for (int i = WIDTH - 2; i >= 0; i--) decoded[i] = decoded[i+1] ^ second[i];
+  assign decoded[WIDTH-1] = second[WIDTH-1];
+  for (genvar i = WIDTH - 2; i >= 0; i--) begin : g_decode
+    assign decoded[i] = decoded[i+1] ^ second[i];
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

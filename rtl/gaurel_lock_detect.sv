@@ -21,17 +21,20 @@ module gaurel_lock_detect (
   logic [2:0]        good_windows;
 
   logic signed [13:0] full_error;
+  logic signed [7:0]  small_error;
   logic signed [7:0]  error;
   logic signed [9:0]  drift;
   logic               window_good;
   logic               drifting;
 
+  assign full_error = signed'({1'b0, count}) - TARGET;
+  assign small_error = full_error[7:0];
+
   // errors are clipped, which keeps the sum's width small and changes no decision
   always_comb begin
-    full_error = signed'({1'b0, count}) - TARGET;
     if (full_error > 14'(ERROR_LIMIT)) error = ERROR_LIMIT;
     else if (full_error < -14'(ERROR_LIMIT)) error = -ERROR_LIMIT;
-    else error = full_error[7:0];
+    else error = small_error;
 
     drift = 10'(error) + 10'(history[0]) + 10'(history[1]) + 10'(history[2]);
     window_good = (error >= -8'sd1) && (error <= 8'sd1);
@@ -40,14 +43,14 @@ module gaurel_lock_detect (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history      <= '{default: '0};
+      for (int i = 0; i < 3; i++) history[i] <= '0;
       good_windows <= '0;
       lock         <= 1'b0;
       lost         <= 1'b0;
     end else begin
       lost <= 1'b0;
       if (!enable) begin
-        history      <= '{default: '0};
+        for (int i = 0; i < 3; i++) history[i] <= '0;
         good_windows <= '0;
         lock         <= 1'b0;
       end else if (count_valid) begin

@@ -39,10 +39,18 @@ module gaurel_registers (
   localparam logic [3:0] ADDR_COUNT_H = 4'h7;
 
   logic lost;
+  logic unused;
   logic write;
   logic unused_address;
   logic [7:0] read_value;
+  logic [7:0] gain_low, gain_high, count_low, count_high;
 
+  assign gain_low   = gain[7:0];
+  assign gain_high  = gain[15:8];
+  assign count_low  = count[7:0];
+  assign count_high = {3'b000, count[12:8]};
+
+  assign unused         = &{1'b0, pwdata[7:5]};
   assign pready         = 1'b1;
   assign unused_address = paddr[3];
   assign pslverr        = psel && penable && unused_address;
@@ -84,17 +92,14 @@ module gaurel_registers (
       ADDR_STATUS:  read_value = {busy, code, failed, done, lost, lock};
       ADDR_BAND:    read_value = {4'h0, band};
       ADDR_ICP:     read_value = {4'h0, icp};
-      ADDR_GAIN_L:  read_value = gain[7:0];
-      ADDR_GAIN_H:  read_value = gain[15:8];
-      ADDR_COUNT_L: read_value = count[7:0];
-      ADDR_COUNT_H: read_value = {3'b000, count[12:8]};
+      ADDR_GAIN_L:  read_value = gain_low;
+      ADDR_GAIN_H:  read_value = gain_high;
+      ADDR_COUNT_L: read_value = count_low;
+      ADDR_COUNT_H: read_value = count_high;
       default:      read_value = 8'h00;
     endcase
   end
 
   assign prdata = psel ? read_value : 8'h00;
-
-  logic unused;
-  assign unused = &{1'b0, pwdata[7:5]};
 
 endmodule

@@ -62,25 +62,34 @@ module gaurel_sequencer #(
   logic       powered;
   logic       cal_next;
   logic       open_next;
+  state_t     calibrate;
 
   assign wait_over = (wait_count == '0);
   assign powered   = (state != OFF) && (state != BIAS) && (state != LDO);
+
+  // manual mode takes its codes from the registers and closes the loop at once
+  always_comb begin
+    if (manual) calibrate = CLOSE;
+    else calibrate = SEARCH;
+  end
 
   always_comb begin
     next_state = state;
     case (state)
       OFF:    if (start) next_state = BIAS;
       BIAS:   if (wait_over) next_state = LDO;
-      LDO:    if (wait_over) next_state = manual ? CLOSE : SEARCH;
-      SEARCH: if (search_done) next_state = search_failed ? FAILED : TRIM;
-      TRIM:   if (trim_done) next_state = trim_failed ? FAILED : PARK;
+      LDO:    if (wait_over) next_state = calibrate;
+      SEARCH: if (search_done && search_failed) next_state = FAILED;
+              else if (search_done) next_state = TRIM;
+      TRIM:   if (trim_done && trim_failed) next_state = FAILED;
+              else if (trim_done) next_state = PARK;
       PARK:   if (wait_over) next_state = CLOSE;
       CLOSE:  next_state = CLOSED;
       CLOSED: if (lost_event && autorecal && !manual) next_state = SEARCH;
       default: ;
     endcase
 
-    if (powered && start) next_state = manual ? CLOSE : SEARCH;
+    if (powered && start) next_state = calibrate;
     if (power_down) next_state = OFF;
   end
 
