@@ -80,11 +80,10 @@ module gaurel_analog_model (
 
   // Schedule
   real next_ref_rise, next_ref_fall, next_sample, next_reset;
-  bit  ref_level;
 
   // Sampled logic outputs
   logic [3:0] band_now, icp_now;
-  logic       cal_now, pfd_now, div_rst_now, bias_now, ldo_now, lock_now, rst_now;
+  logic       cal_now, pfd_now, lock_now, rst_now;
   logic [1:0] level_now;
 
   // Records
@@ -107,14 +106,12 @@ module gaurel_analog_model (
     real value;
     real values [2 * MAX_POINTS + 2];
     bit ended;
-    int seen;
 
     fd = $fopen(path, "r");
     if (fd == 0) fail({"cannot open parameter file ", path});
     code = $fscanf(fd, " %s %d", key, count);
     if (code != 2 || key != "gaurel_model_parameters" || count != 1) fail("parameter file lacks its title line");
     ended = 0;
-    seen = 0;
     for (int s = 0; s < 2; s++) for (int b = 0; b < BANDS; b++) band_points[s][b] = 0;
     swap_time = NEVER;
     swap_ramp = 0.0;
@@ -130,7 +127,6 @@ module gaurel_analog_model (
         if (code != 1) fail({"unreadable value for ", key});
         values[i] = value;
       end
-      seen++;
       case (key)
         "end": ended = 1;
         "fref_hz": fref = single(key, count, values[0]);
@@ -392,13 +388,12 @@ module gaurel_analog_model (
   // Event handlers
 
   task automatic reference_rise();
-    ref_level = 1;
     ref_clk <= 1'b1;
     $fdisplay(results, "cycle %.12e %.9e %.9e %.9e", now, vtune, vc1,
               (now > last_cycle_time) ? (phase - last_cycle_phase) / (now - last_cycle_time) : 0.0);
     last_cycle_time = now;
     last_cycle_phase = phase;
-    if (pfd_now) begin
+    if (pfd_now && !ref_flag) begin
       ref_flag = 1;
       ref_flag_time = now;
       if (div_flag) compare_edges();
@@ -409,14 +404,13 @@ module gaurel_analog_model (
   endtask
 
   task automatic reference_fall();
-    ref_level = 0;
     ref_clk <= 1'b0;
     next_ref_fall = NEVER;
     next_sample = now + LOGIC_DELAY;
   endtask
 
   task automatic divider_rise();
-    if (pfd_now) begin
+    if (pfd_now && !div_flag) begin
       div_flag = 1;
       div_flag_time = now;
       if (ref_flag) compare_edges();
@@ -522,8 +516,6 @@ module gaurel_analog_model (
     level_now = cal_level;
     pfd_now = pfd_en;
     lock_now = lock;
-    bias_now = bias_en;
-    ldo_now = ldo_en;
 
     if (div_rst === 1'b1 && !divider_held) begin
       divider_held = 1;
@@ -533,7 +525,6 @@ module gaurel_analog_model (
     end else if (div_rst !== 1'b1 && divider_held) begin
       release_divider();
     end
-    div_rst_now = div_rst;
 
     if (pfd_now !== 1'b1 || cal_now === 1'b1) begin
       ref_flag = 0;
@@ -585,7 +576,6 @@ module gaurel_analog_model (
     pfd_now = 0;
     lock_now = 0;
     rst_now = 0;
-    div_rst_now = 1;
     last_cycle_time = 0.0;
     last_cycle_phase = 0.0;
     last_phase_error = 0.0;
