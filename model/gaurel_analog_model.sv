@@ -30,7 +30,7 @@ module gaurel_analog_model (
 
   // The logic's outputs are read this long after each reference edge, as their clock-to-output delay.
   localparam real LOGIC_DELAY = 1.0e-12;
-  // Lock is flagged as false when the last compared edges are further apart than this.
+  // Lock is flagged as false when it is declared with the last compared edges further apart than this.
   localparam real LOCK_PHASE_LIMIT = 100.0e-12;
   localparam real VTUNE_LOW = 0.27;
   localparam real VTUNE_HIGH = 1.33;
@@ -74,9 +74,13 @@ module gaurel_analog_model (
   bit  divider_held;
   real divider_origin;
   int  halves;
-  real output_time [4];
-  int  output_half [4];
-  int  outputs_pending;
+  localparam int QUEUE = 8;
+  real fcnt_time [QUEUE];
+  bit  fcnt_level [QUEUE];
+  int  fcnt_pending;
+  real fdiv_time [QUEUE];
+  bit  fdiv_level [QUEUE];
+  int  fdiv_pending;
 
   // Schedule
   real next_ref_rise, next_ref_fall, next_sample, next_reset;
@@ -91,7 +95,7 @@ module gaurel_analog_model (
   real last_cycle_time, last_cycle_phase;
   real last_phase_error;
   int  assertion_count;
-  bit  vtune_outside, phase_outside, unknown_seen;
+  bit  vtune_outside, unknown_seen;
 
   // Parameter file
 
@@ -202,6 +206,7 @@ module gaurel_analog_model (
     if (!(resistance > 0.0 && c1 > 0.0 && c2 >= 0.0 && cvtune >= 0.0 && c2 + cvtune > 0.0))
       fail("filter values missing");
     if (!(reset_delay > 0.0 && divider_delay >= 0.0)) fail("PFD or divider delay missing");
+    if (divider_delay + fcnt_offset < 0.0) fail("fcnt_offset_s would put fcnt ahead of its tank edge");
     if (!(vreg_delay > 0.0)) fail("vreg_s missing");
     if (!(pump_points >= 2)) fail("pump_scale missing");
     for (int i = 0; i < CODES; i++)
@@ -421,9 +426,6 @@ module gaurel_analog_model (
     last_phase_error = div_flag_time - ref_flag_time;
     $fdisplay(results, "phase %.12e %.9e", ref_flag_time, last_phase_error);
     next_reset = now + reset_delay;
-    lock_in_phase: assert (lock_now !== 1'b1 || magnitude(last_phase_error) <= LOCK_PHASE_LIMIT)
-      else if (!phase_outside) record_assertion("lock_with_phase_error", last_phase_error);
-    phase_outside = lock_now === 1'b1 && magnitude(last_phase_error) > LOCK_PHASE_LIMIT;
   endtask
 
   function automatic real magnitude(real x);
@@ -440,30 +442,39 @@ module gaurel_analog_model (
     next_reset = NEVER;
   endtask
 
+  // fcnt may be skewed against fdiv by fcnt_offset, which sets where its edges sit against REF in lock.
   task automatic tank_boundary();
     halves++;
-    output_time[outputs_pending] = now + divider_delay;
-    output_half[outputs_pending] = halves;
-    outputs_pending++;
-    if (outputs_pending > 3) fail("divider output queue overflow");
+    if (fcnt_pending == QUEUE || fdiv_pending == QUEUE) fail("divider output queue overflow");
+    fcnt_time[fcnt_pending] = now + divider_delay + fcnt_offset;
+    fcnt_level[fcnt_pending] = halves[0];
+    fcnt_pending++;
+    if (halves % HALVES_PER_FDIV == 0 || halves % HALVES_PER_FDIV == 2) begin
+      fdiv_time[fdiv_pending] = now + divider_delay;
+      fdiv_level[fdiv_pending] = halves % HALVES_PER_FDIV == 0;
+      fdiv_pending++;
+    end
   endtask
 
-  task automatic divider_output();
-    int h;
-    h = output_half[0];
-    for (int k = 1; k < outputs_pending; k++) begin
-      output_time[k - 1] = output_time[k];
-      output_half[k - 1] = output_half[k];
+  task automatic fcnt_output();
+    fcnt <= fcnt_level[0];
+    for (int k = 1; k < fcnt_pending; k++) begin
+      fcnt_time[k - 1] = fcnt_time[k];
+      fcnt_level[k - 1] = fcnt_level[k];
     end
-    outputs_pending--;
-    if (divider_held) return;
-    fcnt <= h[0];
-    if (h % HALVES_PER_FDIV == 0) begin
-      fdiv <= 1'b1;
-      divider_rise();
-    end else if (h % HALVES_PER_FDIV == 2) begin
-      fdiv <= 1'b0;
+    fcnt_pending--;
+  endtask
+
+  task automatic fdiv_output();
+    bit level;
+    level = fdiv_level[0];
+    for (int k = 1; k < fdiv_pending; k++) begin
+      fdiv_time[k - 1] = fdiv_time[k];
+      fdiv_level[k - 1] = fdiv_level[k];
     end
+    fdiv_pending--;
+    fdiv <= level;
+    if (level) divider_rise();
   endtask
 
   task automatic sample_logic();
@@ -504,6 +515,8 @@ module gaurel_analog_model (
     pfd_rose = (pfd_en === 1'b1) && (pfd_now !== 1'b1);
     if (pfd_en !== pfd_now) record_event("pfd_en", pfd_en);
     if (lock !== lock_now) record_event("lock", lock);
+    lock_in_phase: assert (!(lock === 1'b1 && lock_now !== 1'b1) || magnitude(last_phase_error) <= LOCK_PHASE_LIMIT)
+      else record_assertion("lock_with_phase_error", last_phase_error);
 
     if ($isunknown({band, icp, cal_en, cal_level, pfd_en, div_rst, bias_en, ldo_en}) && rst_n === 1'b1) begin
       if (!unknown_seen) record_assertion("unknown_control", 0);
@@ -519,7 +532,8 @@ module gaurel_analog_model (
 
     if (div_rst === 1'b1 && !divider_held) begin
       divider_held = 1;
-      outputs_pending = 0;
+      fcnt_pending = 0;
+      fdiv_pending = 0;
       fcnt <= 1'b0;
       fdiv <= 1'b0;
     end else if (div_rst !== 1'b1 && divider_held) begin
@@ -566,7 +580,8 @@ module gaurel_analog_model (
     vreg_time = NEVER;
     divider_held = 1;
     halves = 0;
-    outputs_pending = 0;
+    fcnt_pending = 0;
+    fdiv_pending = 0;
     ref_flag = 0;
     div_flag = 0;
     band_now = 0;
@@ -581,9 +596,8 @@ module gaurel_analog_model (
     last_phase_error = 0.0;
     assertion_count = 0;
     vtune_outside = 0;
-    phase_outside = 0;
     unknown_seen = 0;
-    next_ref_rise = 1.0 / fref + fcnt_offset;
+    next_ref_rise = 1.0 / fref;
     next_ref_fall = NEVER;
     next_sample = NEVER;
     next_reset = NEVER;
@@ -596,7 +610,8 @@ module gaurel_analog_model (
       if (next_ref_fall < t_other) begin t_other = next_ref_fall; kind = 1; end
       if (next_sample < t_other) begin t_other = next_sample; kind = 2; end
       if (next_reset < t_other) begin t_other = next_reset; kind = 3; end
-      if (outputs_pending > 0 && output_time[0] < t_other) begin t_other = output_time[0]; kind = 4; end
+      if (fcnt_pending > 0 && fcnt_time[0] < t_other) begin t_other = fcnt_time[0]; kind = 4; end
+      if (fdiv_pending > 0 && fdiv_time[0] < t_other) begin t_other = fdiv_time[0]; kind = 7; end
       if (!running && bias_seen && ldo_seen && vreg_time > now && vreg_time < t_other) begin
         t_other = vreg_time;
         kind = 5;
@@ -620,7 +635,8 @@ module gaurel_analog_model (
         1: reference_fall();
         2: sample_logic();
         3: pfd_reset();
-        4: divider_output();
+        4: fcnt_output();
+        7: fdiv_output();
         5: begin
           running = 1;
           record_event("vreg_valid", vreg_time);

@@ -37,3 +37,12 @@ def test_reference_above_the_bank_fails_with_code_1(binary, tmp_path):
     result = simulate.run(formula_parameters(), {"fref_hz": 110e6, "duration_s": 40e-6}, tmp_path, binary)
     assert result["failed"] and result["failure_code"] == 1
     assert not result["locked"] and result["coldstart_s"] is None
+
+
+def test_fcnt_skew_keeps_the_count_and_a_negative_skew_past_the_delay_fails(binary, tmp_path):
+    result = simulate.run(formula_parameters(), {"fref_hz": 100e6, "fcnt_offset_s": 0.8e-9, "duration_s": 70e-6},
+                          tmp_path / "skewed", binary)
+    assert result["locked"] and result["band"] == 8 and result["count"] == 1536
+    with pytest.raises(simulate.ModelError):
+        simulate.run(formula_parameters(), {"fref_hz": 100e6, "fcnt_offset_s": -0.2e-9, "duration_s": 10e-6},
+                     tmp_path / "ahead", binary)
