@@ -1,10 +1,13 @@
 """Corner set-up, deck runs and oscillator measurements shared by the Gaurel bench scripts."""
 
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
@@ -111,15 +114,29 @@ wrdata {data} {' '.join(signals)}
     return waveform.read_wrdata(data, signals)
 
 
-def oscillator_points(corner, points, step=2e-12, stop=12e-9, cycles=12):
-    """Oscillator frequency at each (band, vtune), with the LDO, bias, coil and the tank's loads on transistors.
+TAIL = "@m.xvco.xm3.msky130_fd_pr__pfet_01v8_lvt"
 
-    One ngspice session runs every point, so that the kit is read once."""
+
+def trapezoid_correction(frequency, step):
+    """Undo the trapezoidal rule's frequency warping at a fixed step: f_num = atan(pi f h) / (pi h)."""
+    if frequency <= 0 or step <= 0 or frequency * step >= 0.5:
+        raise Failure(f"no correction for {frequency:.4g} Hz at a {step:.3g} s step")
+    x = math.pi * frequency * step
+    return frequency * math.tan(x) / x
+
+
+def oscillator_runs(corner, points, step=2e-12, stop=12e-9, cycles=12, ic=0.05, tail=False, name="oscillator"):
+    """Oscillator transient at each (band, vtune), with the LDO, bias, coil and the tank's loads on transistors.
+
+    Returns one dict a point: the numerical frequency over the last cycles, the differential amplitude there and,
+    with tail, the tail device's |Vds| and Vdsat over the same cycles. One ngspice session runs every point, so
+    that the kit is read once."""
+    vectors = ["v(tank_p)", "v(tank_n)"] + ([f"{TAIL}[vds]", f"{TAIL}[vdsat]"] if tail else [])
     steps = []
     for number, (band, vtune) in enumerate(points):
         levels = [f"alter vband{bit} dc = {corner.vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
         steps.append("\n".join([*levels, f"alter vtune dc = {vtune:.4f}", f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-                                 f"wrdata {corner.folder}/oscillator_{number:03d}.dat v(tank_p) v(tank_n)", "destroy all"]))
+                                 f"wrdata {corner.folder}/{name}_{number:03d}.dat {' '.join(vectors)}", "destroy all"]))
     text = f"""* Gaurel oscillator at {corner.name}
 {corner.includes()}
 {controls(corner, 0)}
@@ -127,16 +144,16 @@ vdd vdd 0 {corner.vdd}
 vvbg vbg_source 0 {corner.vbg}
 rvbg vbg_source vbg 100
 vtune vtune 0 0.8
-xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
+xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias
 xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
-xvco vreg 0 vtune v035 band0 band1 band2 band3 tank_p tank_n vco
+xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco
 xcoil tank_p tank_n 0 coil
 xdiv2_cml vdd 0 vbg ib_cml tank_p tank_n div2 div2_cml
 xdiv2_tspc vdd 0 div2 0 div4 div2_tspc
 xout_buffer vdd 0 vbg ib_buf out_en tank_p tank_n clkout out_buffer
 cclkout clkout 0 200f
-.ic v(tank_p)=0.05 v(tank_n)=-0.05
-.save v(tank_p) v(tank_n)
+.ic v(tank_p)={ic} v(tank_n)={-ic}
+.save {' '.join(vectors)}
 .options method=trap
 .control
 set wr_vecnames
@@ -145,13 +162,34 @@ set wr_vecnames
 .end
 """
     for number in range(len(points)):
-        (corner.folder / f"oscillator_{number:03d}.dat").unlink(missing_ok=True)
-    run_deck(corner, "oscillator", text)
+        (corner.folder / f"{name}_{number:03d}.dat").unlink(missing_ok=True)
+    run_deck(corner, name, text)
     found = []
     for number in range(len(points)):
-        time, signals = waveform.read_wrdata(corner.folder / f"oscillator_{number:03d}.dat", ["v(tank_p)", "v(tank_n)"])
-        found.append(waveform.frequency(time, signals["v(tank_p)"] - signals["v(tank_n)"], 0.0, cycles))
+        time, signals = waveform.read_wrdata(corner.folder / f"{name}_{number:03d}.dat", vectors)
+        difference = signals["v(tank_p)"] - signals["v(tank_n)"]
+        frequency = waveform.frequency(time, difference, 0.0, cycles)
+        late = time >= time[-1] - cycles / frequency
+        run = {"frequency": frequency, "amplitude": float(np.max(np.abs(difference[late])))}
+        if tail:
+            run["tail_ratio"] = saturation_ratios(signals[f"{TAIL}[vds]"][late], signals[f"{TAIL}[vdsat]"][late])
+        found.append(run)
     return found
+
+
+def saturation_ratios(vds, vdsat):
+    """Smallest and largest |Vds| / |Vdsat| over a record."""
+    vds = np.abs(np.asarray(vds, dtype=float))
+    vdsat = np.abs(np.asarray(vdsat, dtype=float))
+    if vds.size == 0 or vds.shape != vdsat.shape or not np.all(np.isfinite(vds)) or not np.all(vdsat > 0):
+        raise Failure("tail record is empty, unequal or not finite")
+    ratio = vds / vdsat
+    return float(ratio.min()), float(ratio.max())
+
+
+def oscillator_points(corner, points, step=2e-12, stop=12e-9, cycles=12, ic=0.05):
+    """Numerical oscillator frequency at each (band, vtune), uncorrected, to match a transient at the same step."""
+    return [run["frequency"] for run in oscillator_runs(corner, points, step, stop, cycles, ic)]
 
 
 def startup(corner):
@@ -167,9 +205,9 @@ rbias_en bias_en_drive bias_en 1k
 vldo_en ldo_en_drive 0 pulse(0 {corner.vdd} {ldo_on} 100p 100p 1 2)
 rldo_en ldo_en_drive ldo_en 1k
 vtune vtune 0 0.8
-xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
+xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias
 xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
-xvco vreg 0 vtune v035 0 0 0 0 0 0 vco
+xvco vreg 0 vtune vladder 0 0 0 0 0 0 vco
 .save v(vreg)
 .options method=gear
 .tran 1n {stop:.3e} 0 5n

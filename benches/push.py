@@ -153,7 +153,7 @@ def reference(corner, pins):
     diodes = [f"x{name[3:]}_pins {name} {name} vdd vdd sky130_fd_pr__pfet_01v8 w={widths[name]} l=1" for name in pins]
     return "\n".join([f"vvbg vbg_source 0 {corner.vbg}", "rvbg vbg_source vbg 100", "rbias_en vdd bias_en 1k",
                       "rldo_en vdd ldo_en 1k",
-                      "xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias", *diodes])
+                      "xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias", *diodes])
 
 
 def common(corner, band, vtune, supply, vreg_source=None):
@@ -168,7 +168,7 @@ rdiv_rst div_rst 0 1k
 {band_levels(band)}
 vtune vtune 0 {vtune:.4f}
 {regulator}
-xvco vreg 0 vtune v035 band0 band1 band2 band3 tank_p tank_n vco
+xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco
 xcoil tank_p tank_n 0 coil
 xdiv2_cml vdd 0 vbg ib_cml tank_p tank_n div2 div2_cml
 xdiv2_tspc vdd 0 div2 div_rst div4 div2_tspc
@@ -274,7 +274,7 @@ def transfer(corner, band, vtune, load):
 {band_levels(band)}
 vtune vtune 0 {vtune:.4f}
 xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
-xvco vreg 0 vtune v035 band0 band1 band2 band3 tank_p tank_n vco
+xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco
 xcoil tank_p tank_n 0 coil
 * oscillating supply current and conductance, less the operating point's own
 goscillation vreg 0 vreg 0 {extra_g:.6e}

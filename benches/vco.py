@@ -1,49 +1,230 @@
 #!/usr/bin/env python3
-"""Gaurel vco bench: every band over the tuning range at one corner."""
+"""Gaurel vco bench: every band over the tuning range at one corner, with local gain and the tail's region."""
 
+import math
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
-from common import Corner, Failure, oscillator_points  # noqa: E402
+from common import Corner, Failure, oscillator_runs, run_deck, trapezoid_correction  # noqa: E402
 
-TUNING_POINTS = (0.4, 0.6, 0.8, 1.0, 1.2)
+TRIM_LEVELS = (0.4, 0.8, 1.2)
+PAIR_CENTRES = tuple(round(0.44 + 0.08 * k, 2) for k in range(10))
+PAIR_HALF_SPAN = 0.01
+LOCK_WINDOW = (0.42, 1.18)
+DIVIDE_RATIO = 24
+REFERENCE_RANGE = (98e6, 102e6)
+BANDS = 16
+
+# A 4 ps step is corrected for the trapezoidal rule's warping; against 1 ps runs the corrected frequency
+# moves by under 10 kHz. The .ic starts the tank near its final energy, so 8 ns settle it well enough.
+STEP = 4e-12
+STOP = 8e-9
+CYCLES = 8
+INITIAL = 0.03
+GAIN_FREQUENCY = 2e6
 
 
-def tuning(corner):
-    """Every band at five vtune points: range, overlap of adjacent bands, gain and its linearity."""
-    table = oscillator_points(corner, [(band, v) for band in range(16) for v in TUNING_POINTS])
-    bands = [table[band * len(TUNING_POINTS):(band + 1) * len(TUNING_POINTS)] for band in range(16)]
-    for band, row in enumerate(bands):
-        for v, f in zip(TUNING_POINTS, row):
-            print(f"f_b{band:02d}_v{v * 1000:04.0f}_ghz = {f / 1e9:.5f}")
-    spans = [(min(row), max(row)) for row in bands]
+def chord(table, low, high):
+    """Falling gain in Hz/V between two tuning voltages of one band's {vtune: f} table."""
+    return (table[low] - table[high]) / (high - low)
+
+
+def span(table, levels=TRIM_LEVELS):
+    values = [table[v] for v in levels]
+    return min(values), max(values)
+
+
+def overlaps(spans):
+    """Overlap of each pair of adjacent bands, from their (lowest, highest) frequencies."""
+    return [min(a[1], b[1]) - max(a[0], b[0]) for a, b in zip(spans, spans[1:])]
+
+
+def can_lock(band_span, output_range):
+    low, high = band_span
+    return high >= output_range[0] and low <= output_range[1]
+
+
+def local_gains(table, centres, half_span=PAIR_HALF_SPAN):
+    """Falling gain from the pair of points half_span either side of each centre."""
+    gains = {}
+    for centre in centres:
+        low, high = round(centre - half_span, 4), round(centre + half_span, 4)
+        if low not in table or high not in table:
+            raise Failure(f"no pair of points around {centre} V")
+        gains[centre] = (table[low] - table[high]) / (high - low)
+    return gains
+
+
+def trim_gain(table, centre, half):
+    """The gain that the trim measures for a lock point: the full chord, or the half chord that brackets it."""
+    if not half:
+        return chord(table, 0.4, 1.2)
+    return chord(table, 0.4, 0.8) if centre < 0.8 else chord(table, 0.8, 1.2)
+
+
+def interpolate_frequency(table, vtune):
+    levels = sorted(table)
+    return float(np.interp(vtune, levels, [table[v] for v in levels]))
+
+
+def departures(table, gains, half, output_range, window=LOCK_WINDOW):
+    """|local / trim - 1| at each pair centre inside the window whose frequency the loop can lock to."""
+    found = {}
+    for centre, gain in gains.items():
+        if not window[0] <= centre <= window[1]:
+            continue
+        if not output_range[0] <= interpolate_frequency(table, centre) <= output_range[1]:
+            continue
+        reference = trim_gain(table, centre, half)
+        if reference <= 0:
+            raise Failure(f"trim gain {reference:.4g} Hz/V is not positive")
+        found[centre] = abs(gain / reference - 1)
+    return found
+
+
+def capacitance_from_current(current_imaginary, frequency):
+    """Small-signal capacitance of a node driven by a 1 V ac source, from the source's imaginary current."""
+    if frequency <= 0:
+        raise Failure("frequency must be positive")
+    return -current_imaginary / (2 * math.pi * frequency)
+
+
+def vtune_ac(corner, band, levels=TRIM_LEVELS):
+    """vtune's capacitance and the varactor gates' lag behind vtune at 2 MHz, at the DC operating point."""
+    lines = [f"* Gaurel vtune load at {corner.name}", corner.includes(),
+             *(f"vband{bit} band{bit} 0 {corner.vdd * ((band >> bit) & 1):.4f}" for bit in range(4)),
+             f"vdd vdd 0 {corner.vdd}", f"vvbg vbg_source 0 {corner.vbg}", "rvbg vbg_source vbg 100",
+             "vtune vtune 0 dc 0.8 ac 1",
+             "vbias_en bias_en 0 {0}".format(corner.vdd), "vldo_en ldo_en 0 {0}".format(corner.vdd),
+             "vout_en out_en 0 {0}".format(corner.vdd),
+             "xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias",
+             "xldo vdd 0 vbg ib_ldo ldo_en vreg ldo",
+             "xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco",
+             "xcoil tank_p tank_n 0 coil",
+             "xdiv2_cml vdd 0 vbg ib_cml tank_p tank_n div2 div2_cml",
+             "xdiv2_tspc vdd 0 div2 0 div4 div2_tspc",
+             "xout_buffer vdd 0 vbg ib_buf out_en tank_p tank_n clkout out_buffer",
+             "cclkout clkout 0 200f", ".control"]
+    for level in levels:
+        tag = f"{level * 1000:04.0f}"
+        lines += [f"alter vtune dc = {level}", f"ac lin 1 {GAIN_FREQUENCY} {GAIN_FREQUENCY}",
+                  f"let current_{tag} = imag(i(vtune))", f"let lag_{tag} = -180/pi*cph(v(xvco.gate_p))",
+                  f"echo current_{tag} = $&current_{tag}", f"echo lag_{tag} = $&lag_{tag}", "destroy all"]
+    lines += [".endc", ".end"]
+    figures = run_deck(corner, "vtune_ac", "\n".join(lines))
+    found = {}
+    for level in levels:
+        tag = f"{level * 1000:04.0f}"
+        if f"current_{tag}" not in figures or f"lag_{tag}" not in figures:
+            raise Failure(f"vtune_ac printed no figures for {level} V")
+        found[level] = (capacitance_from_current(figures[f"current_{tag}"], GAIN_FREQUENCY), figures[f"lag_{tag}"])
+    return found
+
+
+def run_split(corner, points, tail, name):
+    """The points in two ngspice sessions at once."""
+    halves = [points[0::2], points[1::2]]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(oscillator_runs, corner, half, STEP, STOP, CYCLES, INITIAL, tail, f"{name}_{k}")
+                for k, half in enumerate(halves) if half]
+        results = [job.result() for job in jobs]
+    merged = [None] * len(points)
+    for k, result in enumerate(results):
+        merged[k::2] = result
+    for run in merged:
+        run["frequency"] = trapezoid_correction(run["frequency"], STEP)
+    return merged
+
+
+def measure(corner):
+    output_range = tuple(DIVIDE_RATIO * f for f in REFERENCE_RANGE)
+
+    # every band at the trim's levels
+    points = [(band, v) for band in range(BANDS) for v in TRIM_LEVELS]
+    runs = run_split(corner, points, True, "trim")
+    tables = [{} for _ in range(BANDS)]
+    for (band, v), run in zip(points, runs):
+        tables[band][v] = run["frequency"]
+    spans = [span(table) for table in tables]
+    lockable = [band for band in range(BANDS) if can_lock(spans[band], output_range)]
+    if not lockable:
+        raise Failure("no band covers any of the output range")
+
+    # 20 mV pairs on the bands that can lock
+    pairs = [(band, round(c + side * PAIR_HALF_SPAN, 4)) for band in lockable for c in PAIR_CENTRES for side in (-1, 1)]
+    for (band, v), run in zip(pairs, run_split(corner, pairs, False, "pairs")):
+        tables[band][v] = run["frequency"]
+
+    loads = vtune_ac(corner, lockable[len(lockable) // 2])
+    return tables, spans, lockable, runs, loads, output_range
+
+
+def report(corner, tables, spans, lockable, runs, loads, output_range):
+    for band, table in enumerate(tables):
+        for v in TRIM_LEVELS:
+            print(f"f_b{band:02d}_v{v * 1000:04.0f}_ghz = {table[v] / 1e9:.6f}")
     print(f"fmin_ghz = {min(low for low, high in spans) / 1e9:.5f}")
     print(f"fmax_ghz = {max(high for low, high in spans) / 1e9:.5f}")
-    overlaps = [min(a[1], b[1]) - max(a[0], b[0]) for a, b in zip(spans, spans[1:])]
-    print(f"overlap_min_mhz = {min(overlaps) / 1e6:.3f}")
+    print(f"overlap_min_mhz = {min(overlaps(spans)) / 1e6:.3f}")
     print(f"step_max_mhz = {max(abs(a[1] - b[1]) for a, b in zip(spans, spans[1:])) / 1e6:.3f}")
-    gains, departures = [], []
-    for band, row in enumerate(bands):
-        chord = (row[-1] - row[0]) / (TUNING_POINTS[-1] - TUNING_POINTS[0])
-        local = [(f2 - f1) / (v2 - v1) for v1, v2, f1, f2 in zip(TUNING_POINTS, TUNING_POINTS[1:], row, row[1:])]
-        departure = max(abs(g / chord - 1) for g in local) * 100
-        gains.append(abs(chord))
-        departures.append(departure)
-        print(f"gain_b{band:02d}_mhz_per_v = {abs(chord) / 1e6:.3f}")
-        print(f"departure_b{band:02d}_pct = {departure:.2f}")
-    print(f"gain_min_mhz_per_v = {min(gains) / 1e6:.3f}")
-    print(f"gain_max_mhz_per_v = {max(gains) / 1e6:.3f}")
-    print(f"departure_max_pct = {max(departures):.2f}")
+    print(f"lockable_band_first = {lockable[0]}")
+    print(f"lockable_band_last = {lockable[-1]}")
+
+    chords, local, worst = [], [], {False: 0.0, True: 0.0}
+    for band in lockable:
+        table = tables[band]
+        gains = local_gains(table, PAIR_CENTRES)
+        chords.append(chord(table, 0.4, 1.2))
+        local += list(gains.values())
+        for half in (False, True):
+            found = departures(table, gains, half, output_range)
+            if found:
+                worst[half] = max(worst[half], max(found.values()))
+        print(f"gain_b{band:02d}_mhz_per_v = {chord(table, 0.4, 1.2) / 1e6:.3f}")
+        for centre, gain in gains.items():
+            print(f"gain_b{band:02d}_v{centre * 1000:04.0f}_mhz_per_v = {gain / 1e6:.3f}")
+    print(f"gain_min_mhz_per_v = {min(chords) / 1e6:.3f}")
+    print(f"gain_max_mhz_per_v = {max(chords) / 1e6:.3f}")
+    print(f"gain_local_min_mhz_per_v = {min(local) / 1e6:.3f}")
+    print(f"gain_local_max_mhz_per_v = {max(local) / 1e6:.3f}")
+    print(f"gain_local_departure_full_pct = {worst[False] * 100:.2f}")
+    print(f"gain_local_departure_half_pct = {worst[True] * 100:.2f}")
+    print(f"gain_local_departure_max_pct = {min(worst.values()) * 100:.2f}")
+
+    ratios = [run["tail_ratio"] for run in runs]
+    print(f"tail_vds_ratio_min = {min(low for low, high in ratios):.4f}")
+    print(f"tail_vds_ratio_max = {max(high for low, high in ratios):.4f}")
+    print(f"amplitude_min_v = {min(run['amplitude'] for run in runs):.4f}")
+    print(f"amplitude_max_v = {max(run['amplitude'] for run in runs):.4f}")
+    for level, (capacitance, lag) in loads.items():
+        print(f"cvtune_pf_v{level * 1000:04.0f} = {capacitance * 1e12:.4f}")
+        print(f"gate_lag_deg_v{level * 1000:04.0f} = {lag:.4f}")
+    print(f"cvtune_pf_max = {max(c for c, lag in loads.values()) * 1e12:.4f}")
+    print(f"gate_lag_deg_max = {max(lag for c, lag in loads.values()):.4f}")
+
+
+def tables(corner):
+    """Band tables (band 0 highest, points sorted by vtune, the 20 mV pairs included) and vtune's capacitance."""
+    found, spans, lockable, runs, loads, output_range = measure(corner)
+    bands = [[[v, table[v]] for v in sorted(table)] for table in found]
+    return {"bands": bands, "cvtune_f": loads[0.8][0]}
 
 
 def main():
     try:
-        tuning(Corner())
+        corner = Corner()
+        report(corner, *measure(corner))
     except (Failure, waveform.WaveformError) as error:
         print(f"vco.py: {error}", file=sys.stderr)
         return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -14,7 +14,7 @@ C {opin.sym} -400 -100 0 0 {name=p6 lab=ib_cp}
 C {opin.sym} -400 -80 0 0 {name=p7 lab=ib_rep}
 C {opin.sym} -400 -60 0 0 {name=p8 lab=ib_cml}
 C {opin.sym} -400 -40 0 0 {name=p9 lab=ib_buf}
-C {opin.sym} -400 -20 0 0 {name=p10 lab=v035}
+C {opin.sym} -400 -20 0 0 {name=p10 lab=vladder}
 C {opin.sym} -400 0 0 0 {name=p11 lab=v04}
 C {opin.sym} -400 20 0 0 {name=p12 lab=v08}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -224,13 +224,13 @@ C {lab_pin.sym} 2000 1230 0 0 {name=l133 lab=lad5}
 C {lab_pin.sym} 1980 1200 0 0 {name=l134 lab=VSS}
 T {ladder unit, 10 kOhm: 5 uA from VBG} 2060 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1440 0 0 {name=R9 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1410 0 0 {name=l135 lab=v035}
+C {lab_pin.sym} 0 1410 0 0 {name=l135 lab=lad7}
 C {lab_pin.sym} 0 1470 0 0 {name=l136 lab=lad6}
 C {lab_pin.sym} -20 1440 0 0 {name=l137 lab=VSS}
 T {ladder unit, 10 kOhm: 5 uA from VBG} 60 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 1440 0 0 {name=R10 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1410 0 0 {name=l138 lab=v04}
-C {lab_pin.sym} 400 1470 0 0 {name=l139 lab=v035}
+C {lab_pin.sym} 400 1470 0 0 {name=l139 lab=lad7}
 C {lab_pin.sym} 380 1440 0 0 {name=l140 lab=VSS}
 T {ladder unit, 10 kOhm: 5 uA from VBG} 460 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 1440 0 0 {name=R11 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
@@ -327,3 +327,50 @@ C {capa.sym} 800 2160 0 0 {name=C3 m=1 value=20f footprint=1206 device="wire loa
 C {lab_pin.sym} 800 2130 0 0 {name=l195 lab=pb}
 C {lab_pin.sym} 800 2190 0 0 {name=l196 lab=VSS}
 T {wire load} 860 2200 0 0 0.2 0.2 {}
+T {Varactor and tail string, upper part: the lower 16 units sit in the vco cell} -400 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2480 0 0 {name=M29 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2450 0 0 {name=l701 lab=VBG}
+C {lab_pin.sym} 20 2510 0 0 {name=l702 lab=string_top}
+C {lab_pin.sym} -20 2480 0 0 {name=l703 lab=en_b}
+C {lab_pin.sym} 20 2480 0 0 {name=l704 lab=VBG}
+T {W 4u: cuts the string when disabled, under 0.3% level error} 60 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2480 0 0 {name=R27 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2450 0 0 {name=l705 lab=string_top}
+C {lab_pin.sym} 400 2510 0 0 {name=l706 lab=string_upper1}
+C {lab_pin.sym} 380 2480 0 0 {name=l707 lab=VSS}
+T {string unit, 25k: 50 mV of VBG} 460 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 2480 0 0 {name=R28 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2450 0 0 {name=l708 lab=string_upper1}
+C {lab_pin.sym} 800 2510 0 0 {name=l709 lab=string_upper2}
+C {lab_pin.sym} 780 2480 0 0 {name=l710 lab=VSS}
+T {string unit, 25k: 50 mV of VBG} 860 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2480 0 0 {name=R29 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2450 0 0 {name=l711 lab=string_upper2}
+C {lab_pin.sym} 1200 2510 0 0 {name=l712 lab=string_upper3}
+C {lab_pin.sym} 1180 2480 0 0 {name=l713 lab=VSS}
+T {string unit, 25k: 50 mV of VBG} 1260 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 2480 0 0 {name=R30 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2450 0 0 {name=l714 lab=string_upper3}
+C {lab_pin.sym} 1600 2510 0 0 {name=l715 lab=string_upper4}
+C {lab_pin.sym} 1580 2480 0 0 {name=l716 lab=VSS}
+T {string unit, 25k: 50 mV of VBG} 1660 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 2480 0 0 {name=R31 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2450 0 0 {name=l717 lab=string_upper4}
+C {lab_pin.sym} 2000 2510 0 0 {name=l718 lab=string_upper5}
+C {lab_pin.sym} 1980 2480 0 0 {name=l719 lab=VSS}
+T {string unit, 25k: 50 mV of VBG} 2060 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 2480 0 0 {name=R32 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 2450 0 0 {name=l720 lab=string_upper5}
+C {lab_pin.sym} 2400 2510 0 0 {name=l721 lab=string_upper6}
+C {lab_pin.sym} 2380 2480 0 0 {name=l722 lab=VSS}
+T {string unit, 25k: 50 mV of VBG} 2460 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 2480 0 0 {name=R33 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 2450 0 0 {name=l723 lab=string_upper6}
+C {lab_pin.sym} 2800 2510 0 0 {name=l724 lab=string_upper7}
+C {lab_pin.sym} 2780 2480 0 0 {name=l725 lab=VSS}
+T {string unit, 25k: 50 mV of VBG} 2860 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 2480 0 0 {name=R34 W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3200 2450 0 0 {name=l726 lab=string_upper7}
+C {lab_pin.sym} 3200 2510 0 0 {name=l727 lab=vladder}
+C {lab_pin.sym} 3180 2480 0 0 {name=l728 lab=VSS}
+T {string unit, 25k: 50 mV of VBG} 3260 2520 0 0 0.2 0.2 {}

@@ -4,11 +4,11 @@
 + icp0 icp1 icp2 icp3 cal_en cal_level0 cal_level1 pfd_en div_rst fdiv fcnt
 
 * references and supply
-xbias VDD VSS VBG bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
+xbias VDD VSS VBG bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias
 xldo VDD VSS VBG ib_ldo ldo_en vreg ldo
 
 * oscillator
-xvco vreg VSS vtune v035 band0 band1 band2 band3 tank_p tank_n vco
+xvco vreg VSS vtune vladder band0 band1 band2 band3 tank_p tank_n vco
 xcoil tank_p tank_n VSS coil
 
 * feedback divider
