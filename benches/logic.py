@@ -59,7 +59,7 @@ def load_tables(path=TABLES):
     for key in ("pump", "filter", "pfd", "divider", "startup", "cal_levels_v"):
         if key not in tables.get("common", {}):
             raise BenchError(f"{path}: common.{key} is missing")
-    for name in ("nominal", "cold", "hot", "low_gain", "high_gain"):
+    for name in ("nominal", "cold", "hot", "shift_600mv", "low_gain", "high_gain"):
         bands = tables.get("vco", {}).get(name)
         if not isinstance(bands, list) or len(bands) != 16:
             raise BenchError(f"{path}: vco.{name} needs 16 bands")
@@ -121,9 +121,10 @@ def reference(fvco):
     return fvco / 24
 
 
-def midpoint_reference(bands, band):
-    """Reference whose target lies midway between two bands' frequencies at 0.8 V."""
-    return reference((frequency(bands[band], LOCK_POINT_V) + frequency(bands[band + 1], LOCK_POINT_V)) / 2)
+def midpoint_reference(bands, band, fraction=0.5):
+    """Reference whose target lies between two bands' frequencies at 0.8 V (midway by default)."""
+    low, high = frequency(bands[band], LOCK_POINT_V), frequency(bands[band + 1], LOCK_POINT_V)
+    return reference(low + fraction * (high - low))
 
 
 def count_offset_reference(bands, band, counts):
@@ -202,6 +203,34 @@ def temperature_outcome(result):
     return "lost and regained" if result["lost_events"] else "held"
 
 
+def judge_recalibration(result, first_band, autorecal):
+    """A lock point pushed past the pump's range: lock lost, then regained on another band only with autorecal.
+
+    Here the loop slips slowly once vtune leaves the pump's range, and the phase error passes the model's lock
+    limit (100 ps) well before the count-based loss rule can see it (two counts are 3.3 ns of slip). Those two
+    assertions are what the case provokes; any other fails it."""
+    expected = ("vtune_out_of_range", "lock_with_phase_error")
+    found = [f"assertion {item['name']}" for item in result["assertions"] if item["name"] not in expected]
+    if not result["lost_events"]:
+        found.append("lock never lost")
+    elif autorecal:
+        if not [time for time in result["regained_events"] if time > result["lost_events"][-1]]:
+            found.append("lock not regained")
+        if not result["locked"] or not result["done"] or result["band"] == first_band:
+            found.append(f"recalibration ended on band {result['band']}, status 0x{result['status']:02x}")
+    elif result["locked"] or not result["lost"]:
+        found.append(f"without autorecal, status 0x{result['status']:02x} instead of lost and unlocked")
+    return found
+
+
+def details(result):
+    vtune = result["vtune_final_v"]
+    lock = result["lock_time_s"]
+    return (f"band {result['band']}, icp {result['icp']}, gain count {result['gain_count']}, "
+            f"code {result['failure_code']}, vtune {'-' if vtune is None else f'{vtune:.3f} V'}, "
+            f"lock {'-' if lock is None else f'{lock * 1e6:.1f} us'}")
+
+
 # Cases
 
 def cases(tables):
@@ -257,6 +286,17 @@ def cases(tables):
                          "autorecal": True,
                          "swap": {"time_s": SWAP_S, "ramp_s": SWAP_RAMP_S, "vco": {"bands": tables["vco"][end]}}},
                         judge_temperature))
+
+    # a lock point pushed past the pump's range, with and without autorecal
+    band = in_range[len(in_range) // 2 - 1]
+    fref = midpoint_reference(nominal, band, 0.375)
+    first = expected_band(nominal, fref)
+    for autorecal in (True, False):
+        out.append((f"pump_range_{'autorecal' if autorecal else 'no_autorecal'}", "nominal",
+                    {"fref_hz": fref, "duration_s": SWAP_DURATION_S,
+                     "autorecal": autorecal,
+                     "swap": {"time_s": SWAP_S, "ramp_s": SWAP_RAMP_S, "vco": {"bands": tables["vco"]["shift_600mv"]}}},
+                    lambda result, autorecal=autorecal: judge_recalibration(result, first, autorecal)))
 
     # manual codes through the registers
     manual_band = expected_band(nominal, 100e6)
@@ -339,8 +379,9 @@ def main():
             outcomes[name] = [f"model run failed: {error}".splitlines()[0]]
             continue
         outcomes[name] = judge(result)
+        notes[name] = details(result)
         if name.startswith("temperature"):
-            notes[name] = temperature_outcome(result)
+            notes[name] = temperature_outcome(result) + ", " + notes[name]
 
     failed = sorted(name for name, why in outcomes.items() if why)
     for name, why in outcomes.items():

@@ -9,17 +9,21 @@ OUTPUT = Path(__file__).resolve().parent / "logic_tables.txt"
 
 # Band centres at vtune 0.8 V fall 22 MHz a band from 2.62 GHz, and each band's gain is 55 MHz/V at 2.4 GHz,
 # scaled with the cube of its frequency. A temperature end moves the varactor's C-V curve by 75 mV, so the two
-# ends are 0.15 V apart. The trim's range ends are probed by two tables of flat gain (25 and 100 MHz/V).
+# ends are 0.15 V apart; one more set moves it by 0.6 V, which takes a lock point out of the pump's range.
+# The trim's range ends are probed by two tables of flat gain (25 and 100 MHz/V).
 TOP_HZ = 2.620e9
 STEP_HZ = 22e6
 GAIN_HZ_PER_V = 55e6
 GAIN_FREQUENCY_HZ = 2.4e9
-SHIFT_V = {"nominal": 0.0, "cold": -0.075, "hot": 0.075}
+SHIFT_V = {"nominal": 0.0, "cold": -0.075, "hot": 0.075, "shift_600mv": -0.6}
 FLAT_GAIN_HZ_PER_V = {"low_gain": 25e6, "high_gain": 100e6}
 VTUNE_V = [round(0.05 * step, 2) for step in range(33)]
 
-# Pump 34.5 uA x (16 + code), matched and flat in vtune; loop filter and delays as planned
+# Pump 34.5 uA x (16 + code), matched, flat over 0.27 to 1.33 V and fading to nothing 0.1 V beyond;
+# loop filter and delays as planned
 STEP_A = 34.5e-6
+PUMP_VTUNE_V = [0.17, 0.27, 1.33, 1.43]
+PUMP_SCALE = [0.0, 1.0, 1.0, 0.0]
 
 
 def centre(band):
@@ -45,7 +49,7 @@ def tables():
         "pump": {"step_a": STEP_A,
                  "up_a": [round(STEP_A * (16 + code), 10) for code in range(16)],
                  "down_a": [round(STEP_A * (16 + code), 10) for code in range(16)],
-                 "vtune_v": [0.0, 1.8], "up_scale": [1.0, 1.0], "down_scale": [1.0, 1.0]},
+                 "vtune_v": PUMP_VTUNE_V, "up_scale": PUMP_SCALE, "down_scale": PUMP_SCALE},
         "filter": {"r_ohm": 8e3, "c1_f": 47e-12, "c2_f": 0.25e-12, "cvtune_f": 3.0e-12},
         "pfd": {"reset_s": 200e-12},
         "divider": {"delay_s": 150e-12},
