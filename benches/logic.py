@@ -128,7 +128,7 @@ def midpoint_reference(bands, band, fraction=0.5):
 
 
 def count_offset_reference(bands, band, counts):
-    """Reference whose 256-cycle target is `counts` counts above the band's 0.8 V count (one count is 4 fref / 256)."""
+    """Reference at which the band's 256-cycle count at 0.8 V is `counts` below target (a count is 4 fref / 256)."""
     return frequency(bands[band], LOCK_POINT_V) / (24 - counts * 4 / LOCK_WINDOW)
 
 
@@ -138,8 +138,13 @@ def bands_in_range(bands, low=REFERENCES[0], high=REFERENCES[-1]):
 
 # Judging one model run
 
+def assertions(result, expected=()):
+    names = [item["name"] for item in result["assertions"] if item["name"] not in expected]
+    return [f"assertion {name} x{names.count(name)}" for name in sorted(set(names))]
+
+
 def problems(result, lock=True):
-    found = [f"assertion {item['name']}" for item in result["assertions"]]
+    found = assertions(result)
     if lock:
         if not result["locked"]:
             found.append("not locked")
@@ -209,8 +214,7 @@ def judge_recalibration(result, first_band, autorecal):
     Here the loop slips slowly once vtune leaves the pump's range, and the phase error passes the model's lock
     limit (100 ps) well before the count-based loss rule can see it (two counts are 3.3 ns of slip). Those two
     assertions are what the case provokes; any other fails it."""
-    expected = ("vtune_out_of_range", "lock_with_phase_error")
-    found = [f"assertion {item['name']}" for item in result["assertions"] if item["name"] not in expected]
+    found = assertions(result, expected=("vtune_out_of_range", "lock_with_phase_error"))
     if not result["lost_events"]:
         found.append("lock never lost")
     elif autorecal:
