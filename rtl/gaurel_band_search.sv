@@ -38,8 +38,11 @@ module gaurel_band_search (
   logic [3:0]  best_band;
   logic [12:0] best_error;
 
-  // candidate from the count just in
+  // count and its distance from target, registered before any decision
+  logic        sample_valid;
+  logic [12:0] sample;
   logic [12:0] error;
+
   logic        nearer;
   logic [3:0]  next_best;
   logic [12:0] next_best_count;
@@ -47,13 +50,25 @@ module gaurel_band_search (
   logic        probe_upper;
   logic [15:0] measured_now;
 
-  assign error = (count >= TARGET_LONG) ? count - TARGET_LONG : TARGET_LONG - count;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sample_valid <= 1'b0;
+      sample       <= '0;
+      error        <= '0;
+    end else begin
+      sample_valid <= count_valid && !start;
+      if (count_valid) begin
+        sample <= count;
+        error  <= (count >= TARGET_LONG) ? count - TARGET_LONG : TARGET_LONG - count;
+      end
+    end
+  end
 
   always_comb begin
     measured_now    = measured | (16'd1 << band);
     nearer          = (state == BINARY) || (error < best_error);
     next_best       = nearer ? band : best_band;
-    next_best_count = nearer ? count : best_count;
+    next_best_count = nearer ? sample : best_count;
     probe_lower     = (next_best != 4'd0) && !measured_now[next_best - 4'd1];
     probe_upper     = (next_best != 4'd15) && !measured_now[next_best + 4'd1];
   end
@@ -87,11 +102,11 @@ module gaurel_band_search (
         window    <= WINDOW_SHORT;
         failed    <= 1'b0;
         code      <= '0;
-      end else if (count_valid) begin
+      end else if (sample_valid) begin
         case (state)
           BINARY: begin
             if (bit_index != 2'd0) begin
-              if (count < TARGET_SHORT) band[bit_index] <= 1'b0;
+              if (sample < TARGET_SHORT) band[bit_index] <= 1'b0;
               band[bit_index - 2'd1] <= 1'b1;
               bit_index <= bit_index - 2'd1;
               window    <= (bit_index == 2'd1) ? WINDOW_LONG : WINDOW_SHORT;
@@ -101,7 +116,7 @@ module gaurel_band_search (
               measured   <= measured_now;
               best_band  <= band;
               best_error <= error;
-              best_count <= count;
+              best_count <= sample;
               band       <= band - 4'd1;
               window     <= WINDOW_LONG;
               measure    <= 1'b1;
@@ -138,10 +153,10 @@ module gaurel_band_search (
             level <= LEVEL_MID;
             done  <= 1'b1;
             state <= IDLE;
-            if (band == 4'd0 && count < TARGET_LONG) begin
+            if (band == 4'd0 && sample < TARGET_LONG) begin
               failed <= 1'b1;
               code   <= 3'd1;
-            end else if (band == 4'd15 && count > TARGET_LONG) begin
+            end else if (band == 4'd15 && sample > TARGET_LONG) begin
               failed <= 1'b1;
               code   <= 3'd2;
             end

@@ -28,7 +28,9 @@ module gaurel_ctrl #(
   output logic       lock
 );
 
-  localparam int COUNTER_WIDTH = 12;
+  // A reference cycle holds under four edges of each counter (fvco/8 over
+  // fref is at most about 3.5), so 4-bit counters never alias between samples.
+  localparam int COUNTER_WIDTH = 4;
   localparam logic [1:0] WINDOW_LONG  = 2'd1;
   localparam logic [1:0] WINDOW_TRIM  = 2'd2;
 

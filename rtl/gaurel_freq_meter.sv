@@ -1,11 +1,12 @@
 // Window counter of fcnt edges against REF.
-// A start request waits out a short settle time (when asked), takes the two
-// synchronised edge counts as a baseline and, after 64, 256 or 1024 reference
-// cycles, reports the sum of both counters' advances as one count. With
-// chain set, the end sample of one window is the baseline of the next, so no
-// edge is lost or counted twice between back-to-back windows.
+// Every reference cycle the advance of each synchronised edge counter since
+// the cycle before (at most a few edges, so a 4-bit difference holds it) is
+// added into an accumulator. A start request waits out a short settle time
+// (when asked), then counts 64, 256 or 1024 cycles of advances and reports
+// the sum. With chain set the next window starts on the following cycle, so
+// back-to-back windows neither drop nor repeat an edge.
 module gaurel_freq_meter #(
-  parameter int WIDTH = 12,
+  parameter int WIDTH = 4,
   parameter int SETTLE_CYCLES = 32
 ) (
   input  logic             clk,
@@ -17,7 +18,7 @@ module gaurel_freq_meter #(
   input  logic             settle,
   input  logic [1:0]       window,   // 0: 64, 1: 256, 2: 1024 cycles
   input  logic             chain,
-  output logic [WIDTH:0]   count,
+  output logic [12:0]      count,
   output logic             valid
 );
 
@@ -26,10 +27,12 @@ module gaurel_freq_meter #(
   state_t           state;
   logic [9:0]       remaining;
   logic [9:0]       window_last;
-  logic [WIDTH-1:0] rising_base;
-  logic [WIDTH-1:0] falling_base;
-  logic [WIDTH-1:0] rising_advance;
-  logic [WIDTH-1:0] falling_advance;
+  logic             first_cycle;
+  logic [WIDTH-1:0] rising_last;
+  logic [WIDTH-1:0] falling_last;
+  logic [WIDTH:0]   advance;
+  logic [12:0]      total;
+  logic [12:0]      sum;
 
   always_comb begin
     case (window)
@@ -39,52 +42,61 @@ module gaurel_freq_meter #(
     endcase
   end
 
-  // each counter wraps on its own, so take the differences before adding
-  assign rising_advance  = rising_count - rising_base;
-  assign falling_advance = falling_count - falling_base;
+  assign sum = (first_cycle ? 13'd0 : total) + 13'(advance);
+
+  // edges per cycle, one register stage ahead of the accumulator
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rising_last  <= '0;
+      falling_last <= '0;
+      advance      <= '0;
+    end else begin
+      rising_last  <= rising_count;
+      falling_last <= falling_count;
+      advance      <= {1'b0, WIDTH'(rising_count - rising_last)} + {1'b0, WIDTH'(falling_count - falling_last)};
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state        <= IDLE;
-      remaining    <= '0;
-      rising_base  <= '0;
-      falling_base <= '0;
-      count        <= '0;
-      valid        <= 1'b0;
+      state       <= IDLE;
+      remaining   <= '0;
+      first_cycle <= 1'b0;
+      total       <= '0;
+      count       <= '0;
+      valid       <= 1'b0;
     end else begin
       valid <= 1'b0;
       if (!enable) begin
         state <= IDLE;
       end else if (start) begin
+        first_cycle <= 1'b1;
         if (settle) begin
           state     <= SETTLE;
           remaining <= 10'(SETTLE_CYCLES - 1);
         end else begin
-          state        <= COUNT;
-          remaining    <= window_last;
-          rising_base  <= rising_count;
-          falling_base <= falling_count;
+          state     <= COUNT;
+          remaining <= window_last;
         end
       end else begin
         case (state)
           SETTLE: begin
             if (remaining == '0) begin
-              state        <= COUNT;
-              remaining    <= window_last;
-              rising_base  <= rising_count;
-              falling_base <= falling_count;
+              state     <= COUNT;
+              remaining <= window_last;
             end else begin
               remaining <= remaining - 1'b1;
             end
           end
 
           COUNT: begin
+            first_cycle <= 1'b0;
+            total       <= sum;
             if (remaining == '0) begin
-              count        <= {1'b0, rising_advance} + {1'b0, falling_advance};
-              valid        <= 1'b1;
-              rising_base  <= rising_count;
-              falling_base <= falling_count;
-              remaining    <= window_last;
+              count       <= sum;
+              valid       <= 1'b1;
+              first_cycle <= 1'b1;
+              remaining   <= window_last;
               if (!chain) state <= IDLE;
             end else begin
               remaining <= remaining - 1'b1;

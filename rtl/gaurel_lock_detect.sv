@@ -14,49 +14,64 @@ module gaurel_lock_detect (
   output logic        lost
 );
 
-  localparam logic signed [13:0] TARGET = 14'sd1536;
-  localparam logic signed [7:0]  ERROR_LIMIT = 8'sd100;
+  localparam logic [12:0] TARGET = 13'd1536;
+  localparam int LIMIT = 15;
 
-  logic signed [7:0] history [3];
+  // Errors are clipped to +/-15 counts to keep the sum small. A clipped window
+  // also counts as drift on its own, because two large errors of opposite sign
+  // could otherwise cancel in the clipped sum.
+  logic              sample_valid;
+  logic signed [4:0] error;
+  logic              saturated;
+
+  logic signed [4:0] history [3];
+  logic [2:0]        saturated_history;
   logic [2:0]        good_windows;
+  logic signed [6:0] drift;
+  logic              window_good;
+  logic              drifting;
 
-  logic signed [13:0] full_error;
-  logic signed [7:0]  small_error;
-  logic signed [7:0]  error;
-  logic signed [9:0]  drift;
-  logic               window_good;
-  logic               drifting;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sample_valid <= 1'b0;
+      error        <= '0;
+      saturated    <= 1'b0;
+    end else begin
+      sample_valid <= count_valid;
+      if (count_valid) begin
+        saturated <= (count > TARGET + 13'(LIMIT)) || (count < TARGET - 13'(LIMIT));
+        if (count > TARGET + 13'(LIMIT)) error <= 5'sd15;
+        else if (count < TARGET - 13'(LIMIT)) error <= -5'sd15;
+        else error <= 5'(count - TARGET);
+      end
+    end
+  end
 
-  assign full_error = signed'({1'b0, count}) - TARGET;
-  assign small_error = full_error[7:0];
-
-  // errors are clipped, which keeps the sum's width small and changes no decision
   always_comb begin
-    if (full_error > 14'(ERROR_LIMIT)) error = ERROR_LIMIT;
-    else if (full_error < -14'(ERROR_LIMIT)) error = -ERROR_LIMIT;
-    else error = small_error;
-
-    drift = 10'(error) + 10'(history[0]) + 10'(history[1]) + 10'(history[2]);
-    window_good = (error >= -8'sd1) && (error <= 8'sd1);
-    drifting = (drift >= 10'sd2) || (drift <= -10'sd2);
+    drift       = 7'(error) + 7'(history[0]) + 7'(history[1]) + 7'(history[2]);
+    window_good = (error >= -5'sd1) && (error <= 5'sd1);
+    drifting    = (drift >= 7'sd2) || (drift <= -7'sd2) || saturated || (|saturated_history);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int i = 0; i < 3; i++) history[i] <= '0;
-      good_windows <= '0;
-      lock         <= 1'b0;
-      lost         <= 1'b0;
+      saturated_history <= '0;
+      good_windows      <= '0;
+      lock              <= 1'b0;
+      lost              <= 1'b0;
     end else begin
       lost <= 1'b0;
       if (!enable) begin
         for (int i = 0; i < 3; i++) history[i] <= '0;
-        good_windows <= '0;
-        lock         <= 1'b0;
-      end else if (count_valid) begin
-        history[2] <= history[1];
-        history[1] <= history[0];
-        history[0] <= error;
+        saturated_history <= '0;
+        good_windows      <= '0;
+        lock              <= 1'b0;
+      end else if (sample_valid) begin
+        history[2]        <= history[1];
+        history[1]        <= history[0];
+        history[0]        <= error;
+        saturated_history <= {saturated_history[1:0], saturated};
 
         if (lock) begin
           if (drifting) begin
