@@ -1,11 +1,9 @@
-// Band search with vtune held at 0.8 V.
-// A binary search sets the band bits from the top, keeping a bit when the
-// count is at or above target (band 0 is the fastest). The first three steps
-// count 64 cycles and the last 256. From the last band counted, both
-// neighbours of the best band so far are counted at 256 cycles until neither
-// is nearer the target, which also recovers a wrong early step. An end band
-// that still misses the target is counted again at 0.4 V or 1.2 V, and
-// calibration fails if the target is out of reach there too.
+// Band search with vtune held at 0.8 V (band 0 is the fastest).
+// A binary search sets the band bits from the top on 64-cycle counts, the last
+// bit on a 256-cycle count. The neighbours of the best band so far are then
+// counted at 256 cycles until neither is nearer the target, which also undoes
+// a wrong early step. An end band that still misses is counted once more at
+// 0.4 or 1.2 V, and the search fails if the target is out of reach there too.
 module gaurel_band_search (
   input  logic        clk,
   input  logic        rst_n,

@@ -1,9 +1,8 @@
 // Pump trim from the selected band's measured gain.
-// Two 1024-cycle counts at two calibration levels give the count difference D
-// over 0.8 V (0.4 and 1.2 V), or over the half chord on the side of the
-// predicted lock point, doubled. The pump code is then round(TRIM_PRODUCT / D)
-// - 16, clamped to 0..15, found by stepping through the 15 code thresholds
-// instead of dividing.
+// Two 1024-cycle counts give the count difference D over 0.4 to 1.2 V, or
+// twice the difference over the half chord on the side of the predicted lock
+// point. The pump code round(TRIM_PRODUCT / D) - 16, clamped to 0..15, is
+// found by stepping through the 15 code thresholds instead of dividing.
 module gaurel_gain_trim #(
   parameter int TRIM_PRODUCT = 2420,
   parameter int GAIN_MIN = 70,

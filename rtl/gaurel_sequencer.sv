@@ -1,10 +1,10 @@
 // Start-up and calibration sequencer.
-// A start powers up the bias and then the LDO, with both waits counted in
-// reference cycles, and releases the dividers. It then runs band search and
-// gain trim with vtune held by the replica buffer (or takes the register codes
-// in manual mode), parks vtune at 0.8 V, restarts the dividers and closes the
-// loop. A loss of lock in automatic mode with autorecal set runs the
-// calibration again from band search.
+// A start powers up the bias and then the LDO, both waits counted in reference
+// cycles, and releases the dividers. Band search and gain trim then run with
+// vtune held by the replica buffer (manual mode takes the register codes
+// instead), and the loop is closed after vtune is parked at 0.8 V and the
+// dividers are restarted. With autorecal, a loss of lock in automatic mode
+// runs the calibration again from band search.
 module gaurel_sequencer #(
   parameter int BIAS_WAIT = 204,
   parameter int LDO_WAIT = 510,
