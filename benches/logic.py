@@ -228,11 +228,13 @@ def judge_recalibration(result, first_band, autorecal):
 
 
 def details(result):
+    def microseconds(value):
+        return "-" if value is None else f"{value * 1e6:.1f} us"
+
     vtune = result["vtune_final_v"]
-    lock = result["lock_time_s"]
     return (f"band {result['band']}, icp {result['icp']}, gain count {result['gain_count']}, "
             f"code {result['failure_code']}, vtune {'-' if vtune is None else f'{vtune:.3f} V'}, "
-            f"lock {'-' if lock is None else f'{lock * 1e6:.1f} us'}")
+            f"100 ppm {microseconds(result['coldstart_s'])}, lock {microseconds(result['lock_time_s'])}")
 
 
 # Cases
@@ -272,13 +274,18 @@ def cases(tables):
                         {"fref_hz": count_offset_reference(nominal, band, counts), "duration_s": CALIBRATION_S},
                         lambda result, band=band: judge_lock_point(result, {band})))
 
-    # REF duty at both ends with the tank's starting phase stepped over an fcnt half period
+    # REF duty at both ends with the tank's starting phase stepped over an fcnt half period. In lock an fcnt
+    # edge meets REF's fall at 50% duty, so duty steps of 3 ps around it move the sampling edge across that one.
     for duty in (0.45, 0.55):
         for step in range(4):
             offset = step / (4 * 6 * 100e6)
             out.append((f"duty_{duty * 100:.0f}_phase_{step}", "nominal",
                         {"fref_hz": 100e6, "ref_duty": duty, "fcnt_offset_s": offset, "duration_s": 150e-6},
                         judge_held))
+    for step in range(-2, 3):
+        out.append((f"duty_50_edge_{step:+d}", "nominal",
+                    {"fref_hz": 100e6, "ref_duty": 0.5 + step * 3e-12 * 100e6, "duration_s": 150e-6},
+                    judge_held))
 
     # calibrated at one temperature end, moved to the other while locked
     for start, end in (("cold", "hot"), ("hot", "cold")):
