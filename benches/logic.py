@@ -19,6 +19,7 @@ TESTBENCHES = {
     "reset": ROOT / "tb/gaurel_ctrl_reset_tb.sv",
     "registers": ROOT / "tb/gaurel_ctrl_registers_tb.sv",
     "sampling": ROOT / "tb/gaurel_ctrl_sampling_tb.sv",
+    "restart": ROOT / "tb/gaurel_ctrl_restart_tb.sv",
 }
 
 # gaurel_ctrl's defaults
@@ -372,7 +373,7 @@ def main():
         raise BenchError(f"the reset test exited {code} with no unknown output reported")
     outcomes["reset"] = [] if unknown == 0 else [f"{unknown} unknown outputs after reset"]
 
-    for name in ("registers", "sampling"):
+    for name in ("registers", "sampling", "restart"):
         code, text = icarus(name, folder)
         results = testbench_failures(text)
         if code != 0 and not any(results.values()):

@@ -33,6 +33,11 @@ module gaurel_freq_meter #(
   logic [WIDTH:0]   advance;
   logic [12:0]      total;
   logic [12:0]      sum;
+  logic             reported;
+
+  // A window that ended just before a new request belongs to the old one, so
+  // its report is dropped in the cycle that the request arrives.
+  assign valid = reported && !start;
 
   always_comb begin
     case (window)
@@ -64,9 +69,9 @@ module gaurel_freq_meter #(
       first_cycle <= 1'b0;
       total       <= '0;
       count       <= '0;
-      valid       <= 1'b0;
+      reported    <= 1'b0;
     end else begin
-      valid <= 1'b0;
+      reported <= 1'b0;
       if (!enable) begin
         state <= IDLE;
       end else if (start) begin
@@ -94,7 +99,7 @@ module gaurel_freq_meter #(
             total       <= sum;
             if (remaining == '0) begin
               count       <= sum;
-              valid       <= 1'b1;
+              reported    <= 1'b1;
               first_cycle <= 1'b1;
               remaining   <= window_last;
               if (!chain) state <= IDLE;
