@@ -61,7 +61,7 @@ module gaurel_sequencer #(
   logic       wait_over;
   logic       powered;
   logic       cal_next;
-  logic       open_next;
+  logic       manual_codes;
   state_t     calibrate;
 
   assign wait_over = (wait_count == '0);
@@ -96,7 +96,8 @@ module gaurel_sequencer #(
   // outputs are registered from the next state, so none of them glitches
   assign cal_next  = (next_state == SEARCH) || (next_state == TRIM) || (next_state == PARK)
                   || (next_state == FAILED) || (next_state == CLOSE && !manual);
-  assign open_next = (next_state != CLOSED);
+  assign manual_codes = manual && (next_state != CLOSED) && (next_state != SEARCH) && (next_state != TRIM)
+                     && (next_state != PARK);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -147,8 +148,8 @@ module gaurel_sequencer #(
         default: cal_level <= LEVEL_MID;
       endcase
 
-      // codes: the band never moves while the loop is closed
-      if (manual && open_next) begin
+      // codes: the band never moves while the loop is closed or a calibration runs
+      if (manual_codes) begin
         band <= manual_band;
         icp  <= manual_icp;
       end else if (state == SEARCH || next_state == SEARCH) begin
