@@ -17,7 +17,7 @@ module gaurel_band_search (
   output logic        done,
   output logic        failed,
   output logic [2:0]  code,
-  output logic [12:0] best_count
+  output logic        lock_point_low
 );
 
   localparam logic [12:0] TARGET_SHORT = 13'd384;   // 6 x 64
@@ -36,14 +36,23 @@ module gaurel_band_search (
   logic [3:0]  best_band;
   logic [12:0] best_error;
 
-  // count and its distance from target, registered before any decision
+  // The count is registered with its distance from target and its side, the
+  // distance is then compared with the best so far, and only the third cycle
+  // decides, so each cycle holds one carry chain.
   logic        sample_valid;
-  logic [12:0] sample;
+  logic        compared;
   logic [12:0] error;
+  logic        slow;
+  logic        fast;
+  logic        short_slow;
+  logic        closer;
+  logic        best_slow;
+  logic        best_fast;
 
   logic        nearer;
   logic [3:0]  next_best;
-  logic [12:0] next_best_count;
+  logic        next_best_slow;
+  logic        next_best_fast;
   logic        probe_lower;
   logic        probe_upper;
   logic [15:0] measured_now;
@@ -51,25 +60,36 @@ module gaurel_band_search (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sample_valid <= 1'b0;
-      sample       <= '0;
+      compared     <= 1'b0;
       error        <= '0;
+      slow         <= 1'b0;
+      fast         <= 1'b0;
+      short_slow   <= 1'b0;
+      closer       <= 1'b0;
     end else begin
       sample_valid <= count_valid && !start;
+      compared     <= sample_valid && !start;
+      closer       <= error < best_error;
       if (count_valid) begin
-        sample <= count;
-        error  <= (count >= TARGET_LONG) ? count - TARGET_LONG : TARGET_LONG - count;
+        error      <= (count >= TARGET_LONG) ? count - TARGET_LONG : TARGET_LONG - count;
+        slow       <= count < TARGET_LONG;
+        fast       <= count > TARGET_LONG;
+        short_slow <= count < TARGET_SHORT;
       end
     end
   end
 
   always_comb begin
-    measured_now    = measured | (16'd1 << band);
-    nearer          = (state == BINARY) || (error < best_error);
-    next_best       = nearer ? band : best_band;
-    next_best_count = nearer ? sample : best_count;
-    probe_lower     = (next_best != 4'd0) && !measured_now[next_best - 4'd1];
-    probe_upper     = (next_best != 4'd15) && !measured_now[next_best + 4'd1];
+    measured_now   = measured | (16'd1 << band);
+    nearer         = (state == BINARY) || closer;
+    next_best      = nearer ? band : best_band;
+    next_best_slow = nearer ? slow : best_slow;
+    next_best_fast = nearer ? fast : best_fast;
+    probe_lower    = (next_best != 4'd0) && !measured_now[next_best - 4'd1];
+    probe_upper    = (next_best != 4'd15) && !measured_now[next_best + 4'd1];
   end
+
+  assign lock_point_low = best_slow;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -80,7 +100,8 @@ module gaurel_band_search (
       level      <= LEVEL_MID;
       best_band  <= '0;
       best_error <= '0;
-      best_count <= '0;
+      best_slow  <= 1'b0;
+      best_fast  <= 1'b0;
       measure    <= 1'b0;
       window     <= WINDOW_SHORT;
       done       <= 1'b0;
@@ -100,11 +121,11 @@ module gaurel_band_search (
         window    <= WINDOW_SHORT;
         failed    <= 1'b0;
         code      <= '0;
-      end else if (sample_valid) begin
+      end else if (compared) begin
         case (state)
           BINARY: begin
             if (bit_index != 2'd0) begin
-              if (sample < TARGET_SHORT) band[bit_index] <= 1'b0;
+              if (short_slow) band[bit_index] <= 1'b0;
               band[bit_index - 2'd1] <= 1'b1;
               bit_index <= bit_index - 2'd1;
               window    <= (bit_index == 2'd1) ? WINDOW_LONG : WINDOW_SHORT;
@@ -114,7 +135,8 @@ module gaurel_band_search (
               measured   <= measured_now;
               best_band  <= band;
               best_error <= error;
-              best_count <= sample;
+              best_slow  <= slow;
+              best_fast  <= fast;
               band       <= band - 4'd1;
               window     <= WINDOW_LONG;
               measure    <= 1'b1;
@@ -125,18 +147,19 @@ module gaurel_band_search (
           NEIGHBOUR: begin
             measured   <= measured_now;
             best_band  <= next_best;
-            best_count <= next_best_count;
+            best_slow  <= next_best_slow;
+            best_fast  <= next_best_fast;
             if (nearer) best_error <= error;
             if (probe_lower || probe_upper) begin
               band    <= probe_lower ? next_best - 4'd1 : next_best + 4'd1;
               measure <= 1'b1;
             end else begin
               band <= next_best;
-              if (next_best == 4'd0 && next_best_count < TARGET_LONG) begin
+              if (next_best == 4'd0 && next_best_slow) begin
                 level   <= LEVEL_LOW;
                 measure <= 1'b1;
                 state   <= END_CHECK;
-              end else if (next_best == 4'd15 && next_best_count > TARGET_LONG) begin
+              end else if (next_best == 4'd15 && next_best_fast) begin
                 level   <= LEVEL_HIGH;
                 measure <= 1'b1;
                 state   <= END_CHECK;
@@ -151,10 +174,10 @@ module gaurel_band_search (
             level <= LEVEL_MID;
             done  <= 1'b1;
             state <= IDLE;
-            if (band == 4'd0 && sample < TARGET_LONG) begin
+            if (band == 4'd0 && slow) begin
               failed <= 1'b1;
               code   <= 3'd1;
-            end else if (band == 4'd15 && sample > TARGET_LONG) begin
+            end else if (band == 4'd15 && fast) begin
               failed <= 1'b1;
               code   <= 3'd2;
             end

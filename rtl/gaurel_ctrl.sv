@@ -55,7 +55,7 @@ module gaurel_ctrl #(
   logic [1:0]  search_window, search_level;
   logic [3:0]  search_band;
   logic [2:0]  search_code;
-  logic [12:0] search_best_count;
+  logic        lock_point_low;
 
   logic        trim_start, trim_measure, trim_done, trim_failed;
   logic [1:0]  trim_level;
@@ -113,7 +113,7 @@ module gaurel_ctrl #(
     .measure(search_measure), .window(search_window),
     .band(search_band), .level(search_level),
     .done(search_done), .failed(search_failed), .code(search_code),
-    .best_count(search_best_count)
+    .lock_point_low
   );
 
   gaurel_gain_trim #(
@@ -121,7 +121,7 @@ module gaurel_ctrl #(
   ) gain_trim (
     .clk(ref_clk), .rst_n(reset_n),
     .start(trim_start), .half_chord,
-    .lock_point_low(search_best_count < 13'd1536),
+    .lock_point_low,
     .count, .count_valid(count_valid && trimming),
     .measure(trim_measure), .level(trim_level),
     .done(trim_done), .failed(trim_failed), .code(trim_code),

@@ -31,7 +31,7 @@ module gaurel_gain_trim #(
   localparam logic signed [15:0] DIFFERENCE_MAX = 16'(GAIN_MAX);
   localparam logic [15:0] DOUBLE_PRODUCT = 16'(2 * TRIM_PRODUCT);
 
-  typedef enum logic [2:0] {IDLE, FIRST, SECOND, CHECK, CODE} state_t;
+  typedef enum logic [2:0] {IDLE, FIRST, SECOND, UPPER, CHECK, CODE} state_t;
 
   state_t      state;
   logic        half;
@@ -40,15 +40,24 @@ module gaurel_gain_trim #(
   logic [15:0] step;
   logic [3:0]  steps_left;
 
+  // The subtraction is split over two cycles at bit 7, so no reference cycle
+  // carries a borrow through all 13 bits.
+  logic [5:0]  second_upper;
+  logic [7:0]  lower;
+  logic signed [8:0]  upper;
   logic signed [15:0] raw_difference;
 
-  assign raw_difference = 16'(signed'({3'b000, first_count})) - 16'(signed'({3'b000, count}));
+  assign upper          = signed'({3'b000, first_count[12:7]}) - signed'({3'b000, second_upper})
+                        - signed'({8'b0, lower[7]});
+  assign raw_difference = {upper, lower[6:0]};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= IDLE;
       half        <= 1'b0;
       first_count <= '0;
+      second_upper <= '0;
+      lower       <= '0;
       threshold   <= '0;
       step        <= '0;
       steps_left  <= '0;
@@ -81,8 +90,14 @@ module gaurel_gain_trim #(
           end
 
           SECOND: if (count_valid) begin
+            second_upper <= count[12:7];
+            lower        <= {1'b0, first_count[6:0]} - {1'b0, count[6:0]};
+            level        <= LEVEL_MID;
+            state        <= UPPER;
+          end
+
+          UPPER: begin
             difference <= half ? raw_difference <<< 1 : raw_difference;
-            level      <= LEVEL_MID;
             state      <= CHECK;
           end
 

@@ -64,7 +64,6 @@ module gaurel_sequencer #(
   logic       manual_codes;
   state_t     calibrate;
 
-  assign wait_over = (wait_count == '0);
   assign powered   = (state != OFF) && (state != BIAS) && (state != LDO);
 
   // manual mode takes its codes from the registers and closes the loop at once
@@ -103,6 +102,7 @@ module gaurel_sequencer #(
     if (!rst_n) begin
       state        <= OFF;
       wait_count   <= '0;
+      wait_over    <= 1'b0;
       search_start <= 1'b0;
       trim_start   <= 1'b0;
       bias_en      <= 1'b0;
@@ -121,15 +121,19 @@ module gaurel_sequencer #(
       search_start <= (next_state == SEARCH) && (state != SEARCH || start);
       trim_start   <= (next_state == TRIM) && (state != TRIM);
 
+      // waits of N cycles, with their end flagged a cycle ahead
       if (next_state != state) begin
+        wait_over <= 1'b0;
         case (next_state)
-          BIAS:    wait_count <= 10'(BIAS_WAIT - 1);
-          LDO:     wait_count <= 10'(LDO_WAIT - 1);
-          PARK:    wait_count <= 10'(PARK_WAIT - 1);
+          BIAS:    wait_count <= 10'(BIAS_WAIT - 2);
+          LDO:     wait_count <= 10'(LDO_WAIT - 2);
+          PARK:    wait_count <= 10'(PARK_WAIT - 2);
           default: wait_count <= '0;
         endcase
-      end else if (!wait_over) begin
+      end else if (wait_count != '0) begin
         wait_count <= wait_count - 1'b1;
+      end else begin
+        wait_over <= 1'b1;
       end
 
       // power and dividers
