@@ -212,10 +212,9 @@ def temperature_outcome(result):
 def judge_recalibration(result, first_band, autorecal):
     """A lock point pushed past the pump's range: lock lost, then regained on another band only with autorecal.
 
-    Here the loop slips slowly once vtune leaves the pump's range, and the phase error passes the model's lock
-    limit (100 ps) well before the count-based loss rule can see it (two counts are 3.3 ns of slip). Those two
-    assertions are what the case provokes; any other fails it."""
-    found = assertions(result, expected=("vtune_out_of_range", "lock_with_phase_error"))
+    vtune leaving the pump's range while the loop is closed is what the case provokes, so that assertion is
+    expected here; any other fails it."""
+    found = assertions(result, expected=("vtune_out_of_range",))
     if not result["lost_events"]:
         found.append("lock never lost")
     elif autorecal:
@@ -275,18 +274,16 @@ def cases(tables):
                         {"fref_hz": count_offset_reference(nominal, band, counts), "duration_s": CALIBRATION_S},
                         lambda result, band=band: judge_lock_point(result, {band})))
 
-    # REF duty at both ends with the tank's starting phase stepped over an fcnt half period. In lock an fcnt
-    # edge meets REF's fall at 50% duty, so duty steps of 3 ps around it move the sampling edge across that one.
+    # REF duty at both ends, with fcnt skewed against fdiv so that in lock one of its edges crosses REF's
+    # falling edge in 3 ps steps
+    period = 1 / 100e6
     for duty in (0.45, 0.55):
-        for step in range(4):
-            offset = step / (4 * 6 * 100e6)
-            out.append((f"duty_{duty * 100:.0f}_phase_{step}", "nominal",
-                        {"fref_hz": 100e6, "ref_duty": duty, "fcnt_offset_s": offset, "duration_s": 150e-6},
+        crossing = (duty * period) % (period / 6)
+        for step in range(-2, 3):
+            out.append((f"duty_{duty * 100:.0f}_edge_{step:+d}", "nominal",
+                        {"fref_hz": 100e6, "ref_duty": duty, "fcnt_offset_s": crossing + step * 3e-12,
+                         "duration_s": 150e-6},
                         judge_held))
-    for step in range(-2, 3):
-        out.append((f"duty_50_edge_{step:+d}", "nominal",
-                    {"fref_hz": 100e6, "ref_duty": 0.5 + step * 3e-12 * 100e6, "duration_s": 150e-6},
-                    judge_held))
 
     # calibrated at one temperature end, moved to the other while locked
     for start, end in (("cold", "hot"), ("hot", "cold")):
