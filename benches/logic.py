@@ -60,7 +60,7 @@ def load_tables(path=TABLES):
     for key in ("pump", "filter", "pfd", "divider", "startup", "cal_levels_v"):
         if key not in tables.get("common", {}):
             raise BenchError(f"{path}: common.{key} is missing")
-    for name in ("nominal", "cold", "hot", "shift_600mv", "low_gain", "high_gain"):
+    for name in ("nominal", "cold", "hot", "shift_600mv", "low_gain", "high_gain", "kinked"):
         bands = tables.get("vco", {}).get(name)
         if not isinstance(bands, list) or len(bands) != 16:
             raise BenchError(f"{path}: vco.{name} needs 16 bands")
@@ -108,14 +108,26 @@ def trim_code(difference):
     return min(max(math.floor(TRIM_PRODUCT / difference + 0.5) - 16, 0), CODES - 1)
 
 
-def expected_difference(bands, band, fref):
-    return count(bands[band], 0.4, fref, 1024) - count(bands[band], 1.2, fref, 1024)
+def expected_difference(bands, band, fref, half_chord=False):
+    """Gain count over 0.4 to 1.2 V, or twice that over the half chord on the lock point's side of 0.8 V."""
+    points = bands[band]
+    if not half_chord:
+        return count(points, 0.4, fref, 1024) - count(points, 1.2, fref, 1024)
+    if count(points, LOCK_POINT_V, fref, LOCK_WINDOW) < COUNTS_PER_CYCLE * LOCK_WINDOW:
+        return 2 * (count(points, 0.4, fref, 1024) - count(points, LOCK_POINT_V, fref, 1024))
+    return 2 * (count(points, LOCK_POINT_V, fref, 1024) - count(points, 1.2, fref, 1024))
 
 
-def expected_codes(bands, band, fref, spread=2):
-    """Pump codes that a gain count within `spread` counts of the exact difference can give."""
-    difference = expected_difference(bands, band, fref)
+def expected_codes(bands, band, fref, half_chord=False):
+    """Pump codes that a gain count within its counting error of the exact difference can give."""
+    difference = expected_difference(bands, band, fref, half_chord)
+    spread = gain_spread(half_chord)
     return {trim_code(difference - spread), trim_code(difference + spread)} | {trim_code(difference)}
+
+
+def gain_spread(half_chord):
+    """Two counts of sampling error on the difference, doubled with it over a half chord."""
+    return 4 if half_chord else 2
 
 
 def reference(fvco):
@@ -154,16 +166,16 @@ def problems(result, lock=True):
     return found
 
 
-def judge_normal(result, bands, fref):
+def judge_normal(result, bands, fref, half_chord=False):
     found = problems(result)
     band = expected_band(bands, fref)
     if result["band"] != band:
         found.append(f"band {result['band']}, expected {band}")
-    codes = expected_codes(bands, band, fref)
+    codes = expected_codes(bands, band, fref, half_chord)
     if result["icp"] not in codes:
         found.append(f"icp {result['icp']}, expected {sorted(codes)}")
-    difference = expected_difference(bands, band, fref)
-    if abs(result["gain_count"] - difference) > 2:
+    difference = expected_difference(bands, band, fref, half_chord)
+    if abs(result["gain_count"] - difference) > gain_spread(half_chord):
         found.append(f"gain count {result['gain_count']}, expected {difference:.1f}")
     if result["lost_events"]:
         found.append("lock lost")
@@ -248,9 +260,14 @@ def cases(tables):
     for fref in REFERENCES:
         out.append((f"normal_{fref / 1e6:.0f}mhz", "nominal", {"fref_hz": fref, "duration_s": CALIBRATION_S},
                     lambda result, fref=fref: judge_normal(result, nominal, fref)))
-    out.append(("normal_100mhz_half_chord", "nominal",
-                {"fref_hz": 100e6, "duration_s": CALIBRATION_S, "half_chord": True},
-                lambda result: judge_lock_point(result, {expected_band(nominal, 100e6)})))
+    # A gain that differs on the two sides of 0.8 V shows which half chord the trim measured. At 100 MHz the
+    # target sits on band 10's 0.8 V count, where either side is right, so only the full chord runs there.
+    kinked = tables["vco"]["kinked"]
+    for fref, half_chord in ((100e6, False), (98e6, True), (102e6, True)):
+        out.append((f"{'half' if half_chord else 'full'}_chord_{fref / 1e6:.0f}mhz", "kinked",
+                    {"fref_hz": fref, "duration_s": CALIBRATION_S, "half_chord": half_chord},
+                    lambda result, fref=fref, half_chord=half_chord:
+                        judge_normal(result, kinked, fref, half_chord=half_chord)))
 
     # references out of the bank's reach, and gains out of the trim's
     out.append(("unreachable_above", "nominal", {"fref_hz": reference(top) * 1.04, "duration_s": 40e-6},

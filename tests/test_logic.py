@@ -64,6 +64,14 @@ def test_expected_difference_counts_the_chord():
     assert logic.expected_codes(bands, 0, 100e6) == {7, 8}
 
 
+@pytest.mark.parametrize("centre, expected", [(2.39e9, 153.6), (2.41e9, 51.2)])
+def test_half_chord_takes_the_lock_point_side(centre, expected):
+    # 30 MHz from 0.4 to 0.8 V, 10 MHz from 0.8 to 1.2 V; a band slow at 0.8 V locks below it
+    bands = [[[0.4, centre + 30e6], [0.8, centre], [1.2, centre - 10e6]]]
+    assert logic.expected_difference(bands, 0, 100e6) == pytest.approx(102.4)
+    assert logic.expected_difference(bands, 0, 100e6, half_chord=True) == pytest.approx(expected)
+
+
 def test_references_for_band_choice():
     bands = flat_bands([2.422e9, 2.400e9])
     assert logic.midpoint_reference(bands, 0) == pytest.approx(2.411e9 / 24)

@@ -10,13 +10,15 @@ OUTPUT = Path(__file__).resolve().parent / "logic_tables.txt"
 # Band centres at vtune 0.8 V fall 22 MHz a band from 2.62 GHz, and each band's gain is 55 MHz/V at 2.4 GHz,
 # scaled with the cube of its frequency. A temperature end moves the varactor's C-V curve by 75 mV, so the two
 # ends are 0.15 V apart; one more set moves it by 0.6 V, which takes a lock point out of the pump's range.
-# The trim's range ends are probed by two tables of flat gain (25 and 100 MHz/V).
+# The trim's range ends are probed by two tables of flat gain (25 and 100 MHz/V), and the half chord by a set
+# whose gain is 70 MHz/V below 0.8 V and 40 MHz/V above it.
 TOP_HZ = 2.620e9
 STEP_HZ = 22e6
 GAIN_HZ_PER_V = 55e6
 GAIN_FREQUENCY_HZ = 2.4e9
 SHIFT_V = {"nominal": 0.0, "cold": -0.075, "hot": 0.075, "shift_600mv": -0.6}
 FLAT_GAIN_HZ_PER_V = {"low_gain": 25e6, "high_gain": 100e6}
+KINKED_GAIN_HZ_PER_V = (70e6, 40e6)
 VTUNE_V = [round(0.05 * step, 2) for step in range(33)]
 
 # Pump 34.5 uA x (16 + code), matched, flat over 0.27 to 1.33 V and fading to nothing 0.1 V beyond;
@@ -42,9 +44,16 @@ def bands(shift_v=0.0, flat_gain=None):
     return tables
 
 
+def kinked_bands():
+    below, above = KINKED_GAIN_HZ_PER_V
+    return [[[v, round(centre(band) - (below if v < 0.8 else above) * (v - 0.8), 1)] for v in VTUNE_V]
+            for band in range(16)]
+
+
 def tables():
     vco = {name: bands(shift) for name, shift in SHIFT_V.items()}
     vco.update({name: bands(flat_gain=slope) for name, slope in FLAT_GAIN_HZ_PER_V.items()})
+    vco["kinked"] = kinked_bands()
     common = {
         "pump": {"step_a": STEP_A,
                  "up_a": [round(STEP_A * (16 + code), 10) for code in range(16)],
