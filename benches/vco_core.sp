@@ -7,9 +7,9 @@ Vdd vdd 0 {vdd}
 * regulator output, follows VBG as the LDO does
 Vreg vreg 0 {vreg_nominal}
 
-* ladder tap with its source resistance
-Vv035 v035_source 0 {vbg*0.35/1.2}
-Rv035 v035_source v035 20k
+* upper part of the varactor string, which sits in the bias cell: eight 25k units from VBG
+Vladder ladder_source 0 {vbg}
+Rladder ladder_source vladder 200k
 
 * tuning voltage from the pump output
 Vtune vtune_source 0 dc 0.8 ac 1
@@ -25,7 +25,7 @@ Rband1 band1_source band1 1k
 Rband2 band2_source band2 1k
 Rband3 band3_source band3 1k
 
-Xvco vreg 0 vtune v035 band0 band1 band2 band3 tank_p tank_n vco
+Xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco
 Xcoil tank_p tank_n 0 coil
 
 * stand-in for the divider and buffer inputs, 100 fF a side
