@@ -21,6 +21,12 @@ TESTBENCHES = {
     "sampling": ROOT / "tb/gaurel_ctrl_sampling_tb.sv",
     "restart": ROOT / "tb/gaurel_ctrl_restart_tb.sv",
 }
+TESTBENCH_CASES = {
+    "registers": ("reset_values", "unused_address", "ctrl_read_back", "manual_codes", "read_only", "start_sequence",
+                  "power_down"),
+    "sampling": ("duty_45_sweep", "duty_55_sweep", "drift_lost_and_cleared"),
+    "restart": ("same_calibration",),
+}
 
 # gaurel_ctrl's defaults
 TRIM_PRODUCT = 2420
@@ -360,15 +366,17 @@ def figure(text, name):
     return values[0]
 
 
-def testbench_failures(text):
-    """Lines 'case NAME pass' or 'case NAME FAIL: why' from an Icarus testbench."""
+def testbench_failures(text, expected):
+    """Lines 'case NAME pass' or 'case NAME FAIL: why' from an Icarus testbench; a case it never reports fails."""
     results = {}
     for line in text.splitlines():
         words = line.split(maxsplit=3)
         if len(words) >= 3 and words[0] == "case":
+            if words[1] not in expected or words[1] in results:
+                raise BenchError(f"unexpected case line {line!r}")
             results[words[1]] = [] if words[2] == "pass" else [line.split(":", 1)[-1].strip()]
-    if not results:
-        raise BenchError("the testbench reported no case")
+    for name in expected:
+        results.setdefault(name, ["not reported"])
     return results
 
 
@@ -389,7 +397,7 @@ def main():
 
     for name in ("registers", "sampling", "restart"):
         code, text = icarus(name, folder)
-        results = testbench_failures(text)
+        results = testbench_failures(text, TESTBENCH_CASES[name])
         if code != 0 and not any(results.values()):
             raise BenchError(f"the {name} testbench exited {code} with every case passed")
         outcomes.update({f"{name}_{case}": why for case, why in results.items()})

@@ -167,9 +167,12 @@ def test_figure_is_read_once():
 
 def test_testbench_cases():
     text = "case one pass\ncase two FAIL: 0x1 reads 0x00;\n$finish called\n"
-    assert logic.testbench_failures(text) == {"one": [], "two": ["0x1 reads 0x00;"]}
+    assert logic.testbench_failures(text, ("one", "two")) == {"one": [], "two": ["0x1 reads 0x00;"]}
+    assert logic.testbench_failures("$finish called\n", ("one",)) == {"one": ["not reported"]}
     with pytest.raises(logic.BenchError):
-        logic.testbench_failures("$finish called\n")
+        logic.testbench_failures("case three pass\n", ("one",))
+    with pytest.raises(logic.BenchError):
+        logic.testbench_failures("case one pass\ncase one pass\n", ("one",))
 
 
 # Reset test and fault, on copies
