@@ -3,7 +3,7 @@
 // cycles of fcnt, and the REF domain only ever sees a bus that changes one bit
 // per edge.
 module gaurel_edge_counter #(
-  parameter int WIDTH = 12,
+  parameter int WIDTH = 4,
   parameter bit FALLING = 1'b0
 ) (
   input  logic             fcnt,

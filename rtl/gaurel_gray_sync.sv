@@ -1,7 +1,7 @@
 // Two-flop synchroniser of an fcnt-domain Gray bus on REF's falling edge,
 // then Gray-to-binary conversion registered on the rising edge
 module gaurel_gray_sync #(
-  parameter int WIDTH = 12
+  parameter int WIDTH = 4
 ) (
   input  logic             clk,
   input  logic             rst_n,

@@ -1,16 +1,24 @@
+import importlib.util
 import json
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tests/cases"))
-import logic  # noqa: E402
-import logic_tables  # noqa: E402
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# loaded by path, so that benches/ never shadows the model package
+logic = load("logic_bench", ROOT / "benches/logic.py")
+logic_tables = load("logic_tables", ROOT / "tests/cases/logic_tables.py")
 
 
 def flat_bands(centres, gain=50e6):
