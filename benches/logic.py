@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -382,6 +383,12 @@ def testbench_failures(text, expected):
 
 # Bench
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -423,6 +430,7 @@ def main():
         print(f"case {name}: " + ("pass" if not why else "FAIL: " + "; ".join(why)) + extra)
     flagged = all(not outcomes[name] for name in ("unreachable_above", "unreachable_below"))
     print(f"failed cases: {', '.join(failed) if failed else 'none'}")
+    print(f"CPU time of the bench and its simulators: {cpu_seconds():.1f} s")
     print(f"failures = {len(failed)}")
     print(f"unreachable_band_flagged = {int(flagged)}")
     print(f"unknown_outputs_after_reset = {unknown}")
