@@ -264,9 +264,11 @@ def cases(tables):
     bottom = frequency(nominal[15], 1.2)
     out = []
 
+    # normal calibration
     for fref in REFERENCES:
         out.append((f"normal_{fref / 1e6:.0f}mhz", "nominal", {"fref_hz": fref, "duration_s": CALIBRATION_S},
                     lambda result, fref=fref: judge_normal(result, nominal, fref)))
+
     # A gain that differs on the two sides of 0.8 V shows which half chord the trim measured. At 100 MHz the
     # target sits on band 10's 0.8 V count, where either side is right, so only the full chord runs there.
     kinked = tables["vco"]["kinked"]
