@@ -1,5 +1,4 @@
-// Restart testbench of gaurel_ctrl: a start while locked, at every cycle around a lock window's end, must run
-// the same calibration
+// Restart testbench of gaurel_ctrl: a start while locked, at each cycle around a lock window's end
 `timescale 1ps / 1fs
 
 module gaurel_ctrl_restart_tb;

@@ -1,5 +1,4 @@
-// Sampling testbench of gaurel_ctrl: lock held while fcnt edges cross REF's falling edge, lock lost on a
-// small frequency error
+// Sampling testbench of gaurel_ctrl: fcnt edges across REF's falling edge, and a small frequency error
 `timescale 1ps / 1fs
 
 module gaurel_ctrl_sampling_tb;
