@@ -25,7 +25,7 @@ TESTBENCHES = {
 TESTBENCH_CASES = {
     "registers": ("reset_values", "unused_address", "ctrl_read_back", "manual_codes", "read_only", "start_sequence",
                   "power_down"),
-    "sampling": ("duty_45_sweep", "duty_55_sweep", "drift_lost_and_cleared"),
+    "sampling": ("duty_45_sweep", "duty_55_sweep", "drift_lost_and_cleared", "gray_single_bit"),
     "restart": ("same_calibration",),
 }
 

@@ -68,6 +68,31 @@ module gaurel_ctrl_sampling_tb;
     end
   end
 
+  // every change of a Gray bus that crosses to REF must flip exactly one bit
+  logic [3:0] rising_last = '0, falling_last = '0;
+  int         multi_bit_changes = 0;
+  int         gray_changes = 0;
+
+  function automatic bit one_bit(input logic [3:0] change);
+    return change != 4'd0 && (change & (change - 4'd1)) == 4'd0;
+  endfunction
+
+  always @(dut.rising_gray) begin
+    if (rst_n === 1'b1) begin
+      gray_changes++;
+      if (!one_bit(dut.rising_gray ^ rising_last)) multi_bit_changes++;
+    end
+    rising_last = dut.rising_gray;
+  end
+
+  always @(dut.falling_gray) begin
+    if (rst_n === 1'b1) begin
+      gray_changes++;
+      if (!one_bit(dut.falling_gray ^ falling_last)) multi_bit_changes++;
+    end
+    falling_last = dut.falling_gray;
+  end
+
   always @(negedge lock) if (pfd_en) losses++;
   always @(posedge dut.count_valid) if (dut.closed && dut.count != 13'd1536) off_windows++;
 
@@ -152,6 +177,11 @@ module gaurel_ctrl_sampling_tb;
     apb(1'b0, STATUS, 8'h00, value);
     if (value[1:0] !== 2'b01) problems = {problems, $sformatf(" STATUS 0x%02h after clearing lost;", value)};
     report("drift_lost_and_cleared");
+
+    if (gray_changes == 0 || multi_bit_changes != 0)
+      problems = {problems, $sformatf(" %0d of %0d Gray bus changes flipped more than one bit;", multi_bit_changes,
+                                      gray_changes)};
+    report("gray_single_bit");
 
     $finish;
   end
