@@ -530,6 +530,7 @@ module gaurel_analog_model (
     pfd_now = pfd_en;
     lock_now = lock;
 
+    if ((div_rst === 1'b1) != divider_held) record_event("div_rst", div_rst === 1'b1);
     if (div_rst === 1'b1 && !divider_held) begin
       divider_held = 1;
       fcnt_pending = 0;
