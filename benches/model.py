@@ -231,7 +231,7 @@ def main():
     locked = [record for record in records if "gain_hz_per_v" in record]
     if locked:
         worst = max(locked, key=lambda record: record["gain_hz_per_v"])
-        spur_dbc = producer("spur", "spur")(corner, worst["gain_hz_per_v"], worst["vtune_v"])
+        spur_dbc = producer("spur", "spur")(corner, worst["gain_hz_per_v"], worst["vtune_v"], icp=worst["icp"])
         print(f"spur_dbc = {spur_dbc:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
