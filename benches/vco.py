@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
-from common import Corner, Failure, oscillator_runs, run_deck, trapezoid_correction  # noqa: E402
+from common import Corner, Failure, controls, oscillator_runs, run_deck, trapezoid_correction  # noqa: E402
 
 TRIM_LEVELS = (0.4, 0.8, 1.2)
 PAIR_CENTRES = tuple(round(0.44 + 0.08 * k, 2) for k in range(10))
@@ -97,12 +97,9 @@ def capacitance_from_current(current_imaginary, frequency):
 
 def vtune_ac(corner, band, levels=TRIM_LEVELS):
     """vtune's capacitance and the varactor gates' lag behind vtune at 2 MHz, at the DC operating point."""
-    lines = [f"* Gaurel vtune load at {corner.name}", corner.includes(),
-             *(f"vband{bit} band{bit} 0 {corner.vdd * ((band >> bit) & 1):.4f}" for bit in range(4)),
+    lines = [f"* Gaurel vtune load at {corner.name}", corner.includes(), controls(corner, band),
              f"vdd vdd 0 {corner.vdd}", f"vvbg vbg_source 0 {corner.vbg}", "rvbg vbg_source vbg 100",
              "vtune vtune 0 dc 0.8 ac 1",
-             "vbias_en bias_en 0 {0}".format(corner.vdd), "vldo_en ldo_en 0 {0}".format(corner.vdd),
-             "vout_en out_en 0 {0}".format(corner.vdd),
              "xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias",
              "xldo vdd 0 vbg ib_ldo ldo_en vreg ldo",
              "xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco",
