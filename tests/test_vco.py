@@ -125,3 +125,23 @@ def test_capacitance_from_current():
     assert vco.capacitance_from_current(current, 2e6) == pytest.approx(3e-12)
     with pytest.raises(Failure):
         vco.capacitance_from_current(current, 0)
+
+
+def test_tables_shape(monkeypatch):
+    found = [band(50e6, offset=-20e6 * number) for number in range(vco.BANDS)]
+    for table in found[1:]:
+        for centre in vco.PAIR_CENTRES:
+            table.pop(round(centre - vco.PAIR_HALF_SPAN, 4))
+            table.pop(round(centre + vco.PAIR_HALF_SPAN, 4))
+    loads = {0.4: (3.1e-12, 1.8), 0.8: (3.5e-12, 2.0), 1.2: (3.8e-12, 2.2)}
+    monkeypatch.setattr(vco, "measure", lambda corner: (found, None, None, None, loads, None))
+    result = vco.tables(None)
+    assert result["cvtune_f"] == pytest.approx(3.5e-12)
+    assert len(result["bands"]) == 16
+    assert len(result["bands"][0]) == 3 + 2 * len(vco.PAIR_CENTRES)
+    assert len(result["bands"][5]) == 3
+    for points in result["bands"]:
+        voltages = [v for v, f in points]
+        assert voltages == sorted(voltages)
+    # band 0 highest
+    assert result["bands"][0][0][1] > result["bands"][15][0][1]
