@@ -173,7 +173,7 @@ def report(corner, tables, spans, lockable, runs, loads, output_range):
     print(f"lockable_band_first = {lockable[0]}")
     print(f"lockable_band_last = {lockable[-1]}")
 
-    chords, local, worst = [], [], {False: 0.0, True: 0.0}
+    chords, local, worst, judged = [], [], {False: 0.0, True: 0.0}, 0
     for band in lockable:
         table = tables[band]
         gains = local_gains(table, PAIR_CENTRES)
@@ -183,9 +183,13 @@ def report(corner, tables, spans, lockable, runs, loads, output_range):
             found = departures(table, gains, half, output_range)
             if found:
                 worst[half] = max(worst[half], max(found.values()))
+        judged += len(found)
         print(f"gain_b{band:02d}_mhz_per_v = {chord(table, 0.4, 1.2) / 1e6:.3f}")
         for centre, gain in gains.items():
             print(f"gain_b{band:02d}_v{centre * 1000:04.0f}_mhz_per_v = {gain / 1e6:.3f}")
+    if not judged:
+        raise Failure("no pair centre of a lockable band lies at a lock point")
+    print(f"lock_points_judged = {judged}")
     print(f"gain_min_mhz_per_v = {min(chords) / 1e6:.3f}")
     print(f"gain_max_mhz_per_v = {max(chords) / 1e6:.3f}")
     print(f"gain_local_min_mhz_per_v = {min(local) / 1e6:.3f}")

@@ -145,3 +145,17 @@ def test_tables_shape(monkeypatch):
         assert voltages == sorted(voltages)
     # band 0 highest
     assert result["bands"][0][0][1] > result["bands"][15][0][1]
+
+
+def test_report_fails_without_a_lock_point(capsys):
+    table = band(50e6)
+    tables = [table] * vco.BANDS
+    spans = [vco.span(t) for t in tables]
+    runs = [{"tail_ratio": (0.7, 0.8), "amplitude": 0.8}]
+    loads = {0.8: (3.5e-12, 2.0)}
+    # a lock range that only the band's 0.4 V end reaches: no pair centre lies at a lock point
+    top = table[0.4]
+    with pytest.raises(Failure):
+        vco.report(None, tables, spans, [0], runs, loads, (top - 1e6, top + 1e6))
+    vco.report(None, tables, spans, [0], runs, loads, (2.0e9, 3.0e9))
+    assert "lock_points_judged = 10" in capsys.readouterr().out
