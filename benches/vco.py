@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
-from common import Corner, Failure, oscillator_runs, run_deck, trapezoid_correction  # noqa: E402
+from common import Corner, Failure, controls, oscillator_runs, run_deck, trapezoid_correction  # noqa: E402
 
 TRIM_LEVELS = (0.4, 0.8, 1.2)
 PAIR_CENTRES = tuple(round(0.44 + 0.08 * k, 2) for k in range(10))
@@ -97,12 +97,9 @@ def capacitance_from_current(current_imaginary, frequency):
 
 def vtune_ac(corner, band, levels=TRIM_LEVELS):
     """vtune's capacitance and the varactor gates' lag behind vtune at 2 MHz, at the DC operating point."""
-    lines = [f"* Gaurel vtune load at {corner.name}", corner.includes(),
-             *(f"vband{bit} band{bit} 0 {corner.vdd * ((band >> bit) & 1):.4f}" for bit in range(4)),
+    lines = [f"* Gaurel vtune load at {corner.name}", corner.includes(), controls(corner, band),
              f"vdd vdd 0 {corner.vdd}", f"vvbg vbg_source 0 {corner.vbg}", "rvbg vbg_source vbg 100",
              "vtune vtune 0 dc 0.8 ac 1",
-             "vbias_en bias_en 0 {0}".format(corner.vdd), "vldo_en ldo_en 0 {0}".format(corner.vdd),
-             "vout_en out_en 0 {0}".format(corner.vdd),
              "xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias",
              "xldo vdd 0 vbg ib_ldo ldo_en vreg ldo",
              "xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco",
@@ -176,7 +173,7 @@ def report(corner, tables, spans, lockable, runs, loads, output_range):
     print(f"lockable_band_first = {lockable[0]}")
     print(f"lockable_band_last = {lockable[-1]}")
 
-    chords, local, worst = [], [], {False: 0.0, True: 0.0}
+    chords, local, worst, judged = [], [], {False: 0.0, True: 0.0}, 0
     for band in lockable:
         table = tables[band]
         gains = local_gains(table, PAIR_CENTRES)
@@ -186,9 +183,13 @@ def report(corner, tables, spans, lockable, runs, loads, output_range):
             found = departures(table, gains, half, output_range)
             if found:
                 worst[half] = max(worst[half], max(found.values()))
+        judged += len(found)
         print(f"gain_b{band:02d}_mhz_per_v = {chord(table, 0.4, 1.2) / 1e6:.3f}")
         for centre, gain in gains.items():
             print(f"gain_b{band:02d}_v{centre * 1000:04.0f}_mhz_per_v = {gain / 1e6:.3f}")
+    if not judged:
+        raise Failure("no pair centre of a lockable band lies at a lock point")
+    print(f"lock_points_judged = {judged}")
     print(f"gain_min_mhz_per_v = {min(chords) / 1e6:.3f}")
     print(f"gain_max_mhz_per_v = {max(chords) / 1e6:.3f}")
     print(f"gain_local_min_mhz_per_v = {min(local) / 1e6:.3f}")

@@ -125,3 +125,37 @@ def test_capacitance_from_current():
     assert vco.capacitance_from_current(current, 2e6) == pytest.approx(3e-12)
     with pytest.raises(Failure):
         vco.capacitance_from_current(current, 0)
+
+
+def test_tables_shape(monkeypatch):
+    found = [band(50e6, offset=-20e6 * number) for number in range(vco.BANDS)]
+    for table in found[1:]:
+        for centre in vco.PAIR_CENTRES:
+            table.pop(round(centre - vco.PAIR_HALF_SPAN, 4))
+            table.pop(round(centre + vco.PAIR_HALF_SPAN, 4))
+    loads = {0.4: (3.1e-12, 1.8), 0.8: (3.5e-12, 2.0), 1.2: (3.8e-12, 2.2)}
+    monkeypatch.setattr(vco, "measure", lambda corner: (found, None, None, None, loads, None))
+    result = vco.tables(None)
+    assert result["cvtune_f"] == pytest.approx(3.5e-12)
+    assert len(result["bands"]) == 16
+    assert len(result["bands"][0]) == 3 + 2 * len(vco.PAIR_CENTRES)
+    assert len(result["bands"][5]) == 3
+    for points in result["bands"]:
+        voltages = [v for v, f in points]
+        assert voltages == sorted(voltages)
+    # band 0 highest
+    assert result["bands"][0][0][1] > result["bands"][15][0][1]
+
+
+def test_report_fails_without_a_lock_point(capsys):
+    table = band(50e6)
+    tables = [table] * vco.BANDS
+    spans = [vco.span(t) for t in tables]
+    runs = [{"tail_ratio": (0.7, 0.8), "amplitude": 0.8}]
+    loads = {0.8: (3.5e-12, 2.0)}
+    # a lock range that only the band's 0.4 V end reaches: no pair centre lies at a lock point
+    top = table[0.4]
+    with pytest.raises(Failure):
+        vco.report(None, tables, spans, [0], runs, loads, (top - 1e6, top + 1e6))
+    vco.report(None, tables, spans, [0], runs, loads, (2.0e9, 3.0e9))
+    assert "lock_points_judged = 10" in capsys.readouterr().out
