@@ -4,9 +4,13 @@ CELLS := bias ldo vco pfd charge_pump loop_filter div2_cml div2_tspc div6_tspc o
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test loop push-transients clean
+.PHONY: all netlists rtl test loop logic model-tables crossings push-transients clean
 
-all: netlists
+RTL := $(sort $(wildcard rtl/*.sv))
+CONDITIONS := tt ss_hot ff_cold ss_cold ff_hot ss_hot_rclow ff_cold_rchigh ss_cold_rclow ff_hot_rchigh
+BLOCK_DECKS := bias ldo divider out_buffer pfd charge_pump
+
+all: netlists rtl
 
 netlists: $(NETLISTS)
 
@@ -19,6 +23,34 @@ build/netlist/%.spice: circuits/$$*/$$*.sch
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
+# the logic must read cleanly through read_slang, synthesise without latches and lint clean
+rtl: build/rtl/gaurel_ctrl.json
+
+RTL_SCRIPT := read_slang $(RTL) --top gaurel_ctrl; hierarchy -top gaurel_ctrl; proc; check -assert; \
+    synth -top gaurel_ctrl; select -assert-none t:$$dlatch t:$$_DLATCH_*
+
+build/rtl/gaurel_ctrl.json: $(RTL)
+	@mkdir -p $(@D)
+	verilator --lint-only -Wall --top-module gaurel_ctrl $(RTL)
+	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p '$(RTL_SCRIPT); write_json $@'
+
+# the logic bench on its own
+logic: rtl
+	signoff sim signoff/gaurel.toml logic
+
+# generated inputs of the logic bench
+model-tables:
+	python3 tests/cases/logic_tables.py
+
+# each block bench and the vco bench at the crossings, outside CI; figures go into doc/crossings.rst by hand
+crossings: netlists
+	for condition in $(CONDITIONS); do \
+	    for deck in $(BLOCK_DECKS); do \
+	        python3 benches/crossing.py $$condition build/xing/$${deck}_$$condition --deck benches/$$deck.sp || exit 1; \
+	    done; \
+	    python3 benches/crossing.py $$condition build/xing/vco_$$condition python3 benches/vco.py || exit 1; \
+	done
+
 # the loop at typical, with its figures and the lock transient
 loop: netlists
 	signoff sim signoff/gaurel.toml loop --corner tt
@@ -29,7 +61,7 @@ push-transients: netlists
 	GAUREL_PUSH_TRANSIENTS=1 signoff sim signoff/gaurel.toml push --corner tt
 
 # what CI runs
-test: netlists
+test: netlists rtl
 	python3 -m pytest -q tests
 	signoff run signoff/gaurel.toml
 

@@ -182,6 +182,28 @@ Phase detector and pump
 ``pump-charge``
    Down pulses carried 8 to 15% less charge than up at 150 ps. Stronger down-switch drivers leave about 2 fC.
 
+``pump-trim-centre``
+   With 29 uA steps the trim constant that serves 38 to 74 MHz/V (38 MHz/V x 31 units, 74 MHz/V x 16 units) gave a
+   crossover of 1.70 MHz. The step is now 34.5 uA (552 to 1070 uA), which by a linear calculation gives 1.96 to
+   2.03 MHz over 3.5 to 2.65 pF on vtune and 56.3 degrees with the sampling delay at 3.5 pF. R was kept, since a
+   larger R moves the zero and the C2 pole down together and costs margin.
+
+``pump-low-vtune``
+   L 1 sink units lost 7 to 14% of their current at vtune 0.27 V and 3 to 3.6% at 0.42 V, from their output
+   conductance and the merged switch's 100 mV drop. Units of W 60 L 4 and down switches twice as wide hold 2.2% over
+   0.42 to 1.18 V and 5.3% over 0.26 to 1.34 V at every corner. Run: pump block bench.
+
+``pump-drain-dip``
+   The long sinks' drain capacitance, with down-switch drivers too weak for the wider switches, cut a 200 ps down
+   pulse from 195 to 40 fC. Strong pull-ups and weak pull-downs on those drivers close the new switch before the old
+   one opens. Up and down charge then match within 1.2 fC at 0.8 V and tt, but not across vtune: 23 fC at tt, 34 fC at
+   ss_hot and 18 fC at ff_cold at the worst point, against 2 fC. Five driver sizings were tried. A sink with less
+   capacitance on the steered node and a second replica loop are left to try. Open in ``signoff/pending``.
+
+``replica-buffer-sink``
+   A 0.9 mA sink in the replica buffer could not take a code-15 current of 1.07 mA, and the dump node rose 0.8 V in
+   the down sweep. The sink is now 1.2 mA.
+
 Output buffer
 -------------
 
