@@ -73,8 +73,37 @@ Oscillator
    With 2.5 kOhm gate resistors the varactor lag at 2 MHz was 3.3 degrees at ss_hot. They are now 2 kOhm.
 
 ``local-gain``
-   The local gain departs from its 0.4 to 1.2 V chord by 35 to 45% between 0.45 and 1.15 V, because the two varactor
-   sections' C-V steps are only 0.43 V apart (near 0.5 and 0.93 V). Not fixed; it is open in ``signoff/pending``.
+   The local gain departed from its 0.4 to 1.2 V chord by 25 to 33%, because the two varactor sections' C-V steps
+   were only 0.43 V apart (near 0.5 and 0.93 V). Five sections a side now have their diffusions at 0, 0.2, 0.4, 0.6
+   and 0.8 V. Attempts: five equal sections gave -41 to +18% at tt and -67 to +29% at ff_cold. Larger coupling
+   capacitors for more gate swing did no better at the low end. A heavier section at VSS with levels up to 0.8 V
+   gave 25 to 40% at tt and 43 to 58% at ff_cold, and a fit over nine single-section probe runs found nothing under
+   about 39% at the worst corner. The chosen weights (80, 13, 40, 46, 46 um at L 0.5) give 16.4% at tt, 7.1% at
+   ss_hot and 37.6% at ff_cold against 8%. The lowest step cannot move below the nfet_01v8 threshold with its
+   diffusion at VSS (C-V midpoint 0.56 V at ff_cold), so the gain at 0.44 V stays 20 to 40% under the chord at tt
+   and cold. Open in ``signoff/pending``. Runs: vco bench at each corner (schematic).
+
+``tail-triode``
+   With its gate at VSS the pfet_01v8 tail ran at 0.98 to 1.20 of Vdsat at tt, in saturation while the tank swung. A
+   VBG-referred gate on the same device could not hold the ratio, because its Vdsat moved by a factor of 2 between
+   ss_hot and ff_cold with the threshold. The tail is now a pfet_01v8_lvt of 90/0.35 with its gate at 0.15 V from
+   the VBG string and 6 pF from its drain to vreg. The ratio stays 0.65 to 0.89 at every corner and crossing run, and
+   the VCO's own pushing from vreg fell from 55.5 to 8.5 MHz/V at tt. Runs: vco and push benches.
+
+``extraction-room``
+   The top band reached 2.456 GHz at ss_hot, with no room for the 2% that extraction may take. The MIM bottom plates
+   (37 fF a side, from area and perimeter with the kit's metal 3 to substrate figures), 20 fF of routing a side and
+   50 fF on vtune are now in the schematic. The fixed capacitor shrank and the bank grew by 1.21, so the top band
+   reaches 2.533 GHz at ss_hot and the bottom 2.321 GHz at ff_cold. Run: vco bench at each corner and crossing.
+
+``ladder-ports``
+   New tap ports on the bias and vco cells would have broken every deck that connects them by position. The bias
+   cell's tenth port carries the top of a second string on VBG instead (eight 25 kOhm units in the bias cell, sixteen
+   in the vco cell), whose taps give 0.15, 0.2, 0.4, 0.6 and 0.8 V as fixed fractions of VBG.
+
+``vtune-load``
+   The range asked for about 55 MHz/V at 2.4 GHz, so the varactors now put 2.9 to 4.2 pF on vtune against the 2.4 to
+   3.2 pF that the loop was planned with. The model takes the measured figure from the vco bench at each corner.
 
 LDO and bias
 ------------
