@@ -94,10 +94,23 @@ spread, so the core was left as it is.
      - 9 of 9
      - duty 48.90 to 51.55% at the lock swings (1.2 and 2.0 Vpp), edges 46.4 ps at ss_cold and 43.2 ps at ss_hot,
        at most 7.56 mW, input capacitance moves at most 0.75 fF per volt of rail
+   * - vco
+     - ``benches/vco.py`` (bias, LDO, coil, divider and buffer inputs)
+     - 8 of 9
+     - range and tail met everywhere: fmin at most 2.321 GHz, fmax at least 2.533 GHz, tail |Vds| 0.65 to 0.89 of
+       Vdsat. Band overlap 8.9 MHz at ff_cold_rchigh against 10 MHz, not met (10.2 at ff_hot_rchigh, 11.7 at
+       ss_hot). Local gain within 8% of the trim's gain only at ss_hot (7.1%), ss_hot_rclow (4.2%); 9.1% at
+       ff_hot, 12.7% at ff_hot_rchigh, 16.4% at tt, 26.8% at ss_cold_rclow, 30.1% at ss_cold, 37.6% at ff_cold and
+       42.9% at ff_cold_rchigh
    * - pfd
      - ``benches/pfd.sp``
      - 9 of 9
      - reset pulse 158.2 ps (ff_cold) to 287.4 ps (ss_hot), dead-zone error at most 1.25 ps
+
+The vco rows come from the vco bench of the sign-off corners (``signoff sim``) and from ``benches/crossing.py`` at
+the crossings. Its local gain at the cold corners stays out of reach, because the varactor section whose diffusion
+sits at VSS cannot place its C-V step below the nfet_01v8 threshold (see the design failures document,
+Oscillator). The charge pump and its spur bench were run at the three sign-off corners only, not at the crossings.
 
 The output buffer gives no full-swing output from a 300 mVpp tank at the four ss conditions. No budget asks for
 it, since the VCO swings 1.0 to 1.9 Vpp in lock, so the buffer was left as it is. The LDO's 10 MHz rejection at ff, 110 C

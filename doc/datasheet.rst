@@ -2,7 +2,7 @@ Gaurel datasheet
 ================
 
 Gaurel multiplies a 98 to 102 MHz reference by 24 into the 2.4 GS/s ADC's clock pin. The loop is a type II, third
-order charge-pump PLL. The PFD compares the reference with fvco/24, the pump steers 29 uA x (16 + icp) into a passive
+order charge-pump PLL. The PFD compares the reference with fvco/24, the pump steers 34.5 uA x (16 + icp) into a passive
 filter, and the filter's voltage tunes nfet varactors on a PMOS cross-coupled LC tank. A 4-bit MIM bank sets the band.
 The tank runs from its own 1.35 V LDO, whose error amplifier and bypass series resistor keep the frequency flat against
 the 1.8 V rail. Figures below are from schematic simulations, and each names its run.
@@ -37,7 +37,7 @@ Analog top ports (gaurel_analog)
      - capacitor units switched into the tank, so band 0 is the highest band
    * - icp[3:0]
      - in
-     - pump current 29 uA x (16 + icp)
+     - pump current 34.5 uA x (16 + icp)
    * - cal_en, cal_level[1:0]
      - in
      - hold vtune at 0.4 (00), 0.8 (01) or 1.2 V (10) through the replica buffer instead of the pump
@@ -58,22 +58,27 @@ Blocks
    * - Cell
      - Design
    * - vco
-     - PMOS pair W 240u L 0.15 with a triode PMOS tail from vreg (3.7 mA), 1.47 pF fixed MIM, two varactor sections
-       (diffusions at VSS and at v035) behind 1 pF MIM and 2 kOhm gate resistors, a binary bank of 92 fF units whose
-       switches are driven from vreg, and the LDO's 1 nF bypass in series with 10 Ohm.
+     - PMOS pair W 240u L 0.15 on a pfet_01v8_lvt tail of 90/0.35 whose gate sits at 0.15 V from the VBG string, so
+       that it stays in triode (|Vds| 0.65 to 0.89 of Vdsat over the cycle), with 6 pF from the tail node to vreg.
+       Five varactor sections a side (80, 13, 40, 46, 46 um at L 0.5) with diffusions at 0, 0.2, 0.4, 0.6 and 0.8 V,
+       behind 1.2 pF MIM and 1.5 kOhm gate resistors. A binary MIM bank with switches driven from vreg, the fixed
+       tank capacitor in two halves with swapped plates, bottom-plate and routing estimates as wire loads (37 and
+       20 fF a side, 50 fF on vtune), and the LDO's 1 nF bypass in series with 10 Ohm.
    * - coil
      - SPICE pi model, 1 nH a side with the centre tap at VSS, Q 10 at 2.4 GHz. It stays outside the drawn cell.
    * - ldo
      - folded-cascode amplifier with NMOS inputs, an lvt PMOS source follower on the pass gate, two lvt pass devices of
        W 700u L 0.75, and a 1:8 resistive divider for 1.35 V.
    * - bias
-     - constant-gm core with start-up and enable, 20 uA sinks, a (2/3) VBG/R sink for the pump, and a ladder of 24 units
-       on VBG for 0.35, 0.4 and 0.8 V.
+     - constant-gm core with start-up and enable, 20 uA sinks, a (2/3) VBG/R sink for the pump, a ladder of 24 units
+       on VBG for 0.4 and 0.8 V, and the top of a second VBG string (port ``vladder``) that the vco cell taps for
+       its varactor and tail levels.
    * - charge_pump
-     - current-steering pump of 31 units of 29 uA, a matching amplifier that keeps up and down equal at vtune, and a
-       two-stage replica buffer that also forces the calibration levels.
+     - current-steering pump of 31 sink units of 34.5 uA (W 60 L 4, so the current holds within 3% over vtune 0.42 to
+       1.18 V), a matching amplifier that keeps up and down equal at vtune, and a two-stage replica buffer that also
+       forces the calibration levels and sinks a full code-15 current.
    * - loop_filter
-     - 8 kOhm res_high_po, 47 pF MIM to the zero, 0.25 pF MIM on vtune. The varactors add 2.4 to 3.2 pF on vtune.
+     - 8 kOhm res_high_po, 47 pF MIM to the zero, 0.25 pF MIM on vtune. The varactors add 2.9 to 4.2 pF on vtune.
    * - pfd
      - nine-NAND tri-state PFD with mirrored reset detection, matched three-inverter receivers, a reset path of 160 to
        290 ps over corners.
