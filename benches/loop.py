@@ -12,8 +12,11 @@ from common import Corner, Failure, controls, oscillator_points, simulate, start
 
 # Loop run
 PHASE_ERROR = 0.5e-9
-LOOP_TIME = 2.0e-6
 JUDGED_CYCLES = 20
+# The 0.5 ns start settles within 5 ps of its final offset after 0.92 us at tt (2 us runs at every corner),
+# so the run stops a little after that plus the judged cycles.
+SETTLE_TIME = 1.0e-6
+SETTLE_TOLERANCE = 5e-12
 PRESET_TIME = 45e-9
 QUIET_TIME = 20e-9
 # The loop's maximum step. Trap integration at 52 steps a cycle reads the tank about 0.1% low, so the preset
@@ -103,28 +106,55 @@ def loop(corner):
     ref_delay = edges[0] - PHASE_ERROR - period - (0.25e-9 + 50 * 2e-12)
     pfd_on = ref_delay + period / 2
 
-    stop = pfd_on + LOOP_TIME
+    stop = pfd_on + SETTLE_TIME + JUDGED_CYCLES * period
     signals_saved = ["v(ref)", "v(fdiv)", "v(clkout)", "v(xgaurel.vtune)", "i(vdd)"]
+    preset_done = resource.getrusage(resource.RUSAGE_CHILDREN)
     time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, signals_saved),
                              signals_saved)
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    settled = measure(corner, time, signals, pfd_on)
+    print(f"loop_time_us = {(stop - pfd_on) * 1e6:.3f}")
+    print(f"cpu_preset_s = {cpu_seconds(began, preset_done):.1f}")
+    print(f"cpu_loop_s = {cpu_seconds(preset_done, ended):.1f}")
+    print(f"cpu_s = {cpu_seconds(began, ended):.1f}")
+    if not settled:
+        raise Failure("the offset is still settling in the judged cycles")
 
+
+def measure(corner, time, signals, pfd_on):
+    """Print the loop's figures; return whether the offset settled before the judged cycles."""
+    period = 1 / corner.fref
+
+    # judged window
     window = (time[-1] - JUDGED_CYCLES * period, time[-1])
     judged = time >= window[0]
     clock = waveform.frequency(time[judged], signals["v(clkout)"][judged], corner.vdd / 2, 24 * JUDGED_CYCLES - 2)
     print(f"freq_error_ppm = {abs(waveform.freq_error_ppm(clock, 24 * corner.fref)):.4f}")
-    offsets = waveform.edge_offsets(time, signals["v(ref)"], signals["v(fdiv)"], corner.vdd / 2, JUDGED_CYCLES)
-    print(f"phase_wander_ps = {waveform.peak_to_peak(offsets) * 1e12:.3f}")
-    print(f"phase_offset_ps = {sum(offsets) / len(offsets) * 1e12:.3f}")
-    references = waveform.crossings(time, signals["v(ref)"], corner.vdd / 2, "rise")
-    divided = waveform.crossings(time, signals["v(fdiv)"], corner.vdd / 2, "rise")
-    start = references[references > pfd_on][0]
-    print(f"initial_error_ps = {(divided[abs(divided - start).argmin()] - start) * 1e12:.1f}")
+    edges, offsets = waveform.offsets_from(time, signals["v(ref)"], signals["v(fdiv)"], corner.vdd / 2, pfd_on)
+    if len(offsets) < JUDGED_CYCLES + 1:
+        raise Failure(f"only {len(offsets)} reference edges after the loop closed")
+    last = offsets[-JUDGED_CYCLES:]
+    print(f"phase_wander_ps = {waveform.peak_to_peak(last) * 1e12:.3f}")
+    print(f"static_offset_ps = {waveform.static_offset(last) * 1e12:.3f}")
+    print(f"phase_offset_ps = {last.mean() * 1e12:.3f}")
     power = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vtune_final_v = {signals['v(xgaurel.vtune)'][-1]:.4f}")
 
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {ended.ru_utime + ended.ru_stime - began.ru_utime - began.ru_stime:.1f}")
+    # step response from the start
+    print(f"initial_error_ps = {offsets[0] * 1e12:.1f}")
+    print(f"undershoot_ps = {max(0.0, -offsets.min() if offsets[0] > 0 else offsets.max()) * 1e12:.1f}")
+    with open(corner.folder / "loop_offsets.csv", "w") as table:
+        table.write("cycle,time_s,offset_s\n")
+        for cycle, (edge, offset) in enumerate(zip(edges, offsets)):
+            table.write(f"{cycle},{edge:.6e},{offset:.6e}\n")
+    settle = waveform.settling_time(edges, offsets, last.mean(), SETTLE_TOLERANCE)
+    print(f"settle_us = {settle * 1e6:.3f}")
+    return edges[0] + settle <= window[0]
+
+
+def cpu_seconds(began, ended):
+    return ended.ru_utime + ended.ru_stime - began.ru_utime - began.ru_stime
 
 
 def main():

@@ -183,24 +183,12 @@ def freq_error_ppm(measured, target):
     return (measured - target) / target * 1e6
 
 
-def edge_offsets(t, ref, fb, level, cycles):
-    """Nearest fb rising edge minus ref rising edge, for the last cycles ref edges.
-
-    Positive means fb is late. When a nearer fb edge could fall outside the
-    record, the pairing is uncertain and the call raises.
-    """
-    check_cycles(cycles)
-    t, ref = check_signal(t, ref)
-    t, fb = check_signal(t, fb)
-    ref_edges = crossings(t, ref, level, "rise")
-    fb_edges = crossings(t, fb, level, "rise")
-    if len(ref_edges) < cycles:
-        raise WaveformError(
-            f"{cycles} cycles need {cycles} reference edges, found {len(ref_edges)}")
+def pair_edges(t, ref_edges, fb_edges):
+    """Nearest fb edge minus each ref edge; raises when a nearer fb edge could lie outside the record."""
     if len(fb_edges) == 0:
-        raise WaveformError(f"feedback never rises through {level}")
+        raise WaveformError("feedback never crosses the level")
     offsets = []
-    for edge in ref_edges[-cycles:]:
+    for edge in ref_edges:
         position = np.searchsorted(fb_edges, edge)
         candidates = fb_edges[max(position - 1, 0):position + 1]
         offset = candidates[np.argmin(np.abs(candidates - edge))] - edge
@@ -211,6 +199,89 @@ def edge_offsets(t, ref, fb, level, cycles):
                 " may lie outside the record")
         offsets.append(offset)
     return np.array(offsets)
+
+
+def edge_offsets(t, ref, fb, level, cycles):
+    """Nearest fb rising edge minus ref rising edge, for the last cycles ref edges.
+
+    Positive means fb is late. When a nearer fb edge could fall outside the
+    record, the pairing is uncertain and the call raises.
+    """
+    check_cycles(cycles)
+    t, ref = check_signal(t, ref)
+    t, fb = check_signal(t, fb)
+    ref_edges = crossings(t, ref, level, "rise")
+    if len(ref_edges) < cycles:
+        raise WaveformError(
+            f"{cycles} cycles need {cycles} reference edges, found {len(ref_edges)}")
+    return pair_edges(t, ref_edges[-cycles:], crossings(t, fb, level, "rise"))
+
+
+def offsets_from(t, ref, fb, level, start):
+    """Reference edges at or after start, and the edge offset at each, as in edge_offsets."""
+    t, ref = check_signal(t, ref)
+    t, fb = check_signal(t, fb)
+    ref_edges = crossings(t, ref, level, "rise")
+    ref_edges = ref_edges[ref_edges >= start]
+    if len(ref_edges) < 2:
+        raise WaveformError(f"fewer than two reference edges after {start:.6g} s")
+    return ref_edges, pair_edges(t, ref_edges, crossings(t, fb, level, "rise"))
+
+
+def check_values(values, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise WaveformError(f"need at least {least} values in one dimension, got shape {values.shape}")
+    if not np.isfinite(values).all():
+        raise WaveformError("values are not all finite")
+    return values
+
+
+def static_offset(offsets):
+    """Magnitude of the mean edge offset."""
+    return float(abs(check_values(offsets).mean()))
+
+
+def settling_time(times, offsets, final, tolerance):
+    """Time from the first edge until the offset enters final +/- tolerance for good.
+
+    The answer is the first edge of the last run of edges inside the band;
+    an offset whose last edge lies outside the band has not settled, and the
+    call raises.
+    """
+    times = check_values(times, 2)
+    offsets = check_values(offsets, 2)
+    if times.shape != offsets.shape:
+        raise WaveformError(f"{times.size} edge times for {offsets.size} offsets")
+    if np.any(np.diff(times) <= 0):
+        raise WaveformError("edge times do not increase")
+    if not (math.isfinite(final) and math.isfinite(tolerance) and tolerance > 0):
+        raise WaveformError(f"bad final value {final!r} or tolerance {tolerance!r}")
+    outside = np.flatnonzero(np.abs(offsets - final) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == offsets.size - 1:
+        raise WaveformError(
+            f"the offset at the last edge, {offsets[-1]:.4g} s, is more than {tolerance:.3g} s from {final:.4g} s")
+    return float(times[outside[-1] + 1] - times[0])
+
+
+def step_error_pct(measured, model):
+    """Largest difference between two phase-error trajectories after the first cycle, in percent of the first.
+
+    Both start at the same reference edge, one value a cycle; the first
+    value of measured is the initial error. The model must cover every cycle
+    of measured.
+    """
+    measured = check_values(measured, 2)
+    model = check_values(model, 2)
+    if model.size < measured.size:
+        raise WaveformError(f"the model gives {model.size} cycles, the transistors {measured.size}")
+    initial = measured[0]
+    if initial == 0:
+        raise WaveformError("initial error is zero")
+    difference = np.abs(measured[1:] - model[1:measured.size])
+    return float(difference.max() / abs(initial) * 100)
 
 
 def peak_to_peak(values):

@@ -228,6 +228,156 @@ def test_peak_to_peak_of_nothing_raises():
         waveform.peak_to_peak([])
 
 
+# offsets from the start, static offset and settling
+
+def clocks_with_offsets(offsets, delay=1e-9, seed=21):
+    """Reference at 100 MHz, and feedback whose rising edge sits offsets[k] after reference edge k."""
+    offsets = np.asarray(offsets, dtype=float)
+    rises = delay + PERIOD * np.arange(offsets.size)
+    stop = rises[-1] + 0.6 * PERIOD
+    t_ref, ref = clock(rises, rises + 0.5 * PERIOD, stop, seed=seed)
+    t_fb, fb = clock(rises + offsets, rises + offsets + 0.5 * PERIOD, stop, seed=seed + 1)
+    t = np.unique(np.concatenate((t_ref, t_fb)))
+    return t, sample_on(t, t_ref, ref), sample_on(t, t_fb, fb), rises + RAMP / 2
+
+
+def open_loop_offsets(count, offset):
+    # a preset on frequency with a dead detector: the start stays, with a few ps of wander
+    wander = 3.45e-12 * np.sin(2 * np.pi * np.arange(count) / 7)
+    return offset + wander
+
+
+@pytest.mark.parametrize("offset", [279e-12, -279e-12])
+def test_open_loop_keeps_its_offset(offset):
+    t, ref, fb, edges = clocks_with_offsets(open_loop_offsets(60, offset))
+    times, offsets = waveform.offsets_from(t, ref, fb, LEVEL, edges[10] - 1e-12)
+    assert times == pytest.approx(edges[10:], abs=1e-15)
+    assert waveform.static_offset(offsets[-20:]) == pytest.approx(279e-12, abs=0.5e-12)
+    assert waveform.static_offset(offsets[-20:]) > 20e-12  # the lock_offset row's limit
+    assert waveform.peak_to_peak(offsets[-20:]) < 7e-12
+    assert waveform.settling_time(times, offsets, offsets[-20:].mean(), 5e-12) == 0.0
+
+
+def settling_offsets(excursion):
+    """500 ps start, undershoot, then within 3 ps of 6 ps from edge 12 on, after an excursion at edge 11."""
+    start = [500e-12, 320e-12, 150e-12, 20e-12, -74e-12, -60e-12, -35e-12, -10e-12, 2e-12, 30e-12, -15e-12]
+    tail = 6e-12 + 3e-12 * np.array([1, -1] * 15)
+    return np.concatenate((start, [6e-12 + excursion], tail))
+
+
+@pytest.mark.parametrize("excursion", [20e-12, -20e-12])
+def test_settling_time_of_a_closed_loop_start(excursion):
+    t, ref, fb, edges = clocks_with_offsets(settling_offsets(excursion))
+    times, offsets = waveform.offsets_from(t, ref, fb, LEVEL, edges[0] - 1e-12)
+    assert offsets[0] == pytest.approx(500e-12, abs=1e-15)
+    final = offsets[-20:].mean()
+    assert final == pytest.approx(6e-12, abs=1e-15)
+    assert waveform.static_offset(offsets[-20:]) == pytest.approx(6e-12, abs=1e-15)
+    assert waveform.settling_time(times, offsets, final, 5e-12) == pytest.approx(12 * PERIOD, abs=1e-15)
+
+
+@pytest.mark.parametrize("late", [4, 20])
+def test_settling_time_takes_the_last_excursion(late):
+    offsets = np.full(30, 6e-12)
+    offsets[0] = 500e-12
+    offsets[late] = 12e-12
+    times = PERIOD * np.arange(30)
+    assert waveform.settling_time(times, offsets, 6e-12, 5e-12) == pytest.approx((late + 1) * PERIOD)
+    assert waveform.settling_time(times, offsets, 6e-12, 7e-12) == pytest.approx(PERIOD)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([270e-12, 288e-12], 279e-12),
+    ([288e-12, 270e-12], 279e-12),
+    ([-4e-12, 10e-12, 0.0], 2e-12),
+    ([4e-12, -10e-12, 0.0], 2e-12),
+])
+def test_static_offset_is_the_magnitude_of_the_mean(values, expected):
+    assert waveform.static_offset(values) == pytest.approx(expected)
+
+
+def test_unsettled_offset_raises():
+    offsets = np.concatenate((np.full(20, 6e-12), [30e-12]))
+    with pytest.raises(waveform.WaveformError):
+        waveform.settling_time(PERIOD * np.arange(21), offsets, 6e-12, 5e-12)
+
+
+@pytest.mark.parametrize("times, offsets", [
+    ([0.0, 1e-8], [1e-12]),
+    ([0.0, 1e-8, 1e-8], [1e-12, 2e-12, 3e-12]),
+    ([0.0, 1e-8, 2e-8], [1e-12, float("nan"), 3e-12]),
+    ([0.0], [1e-12]),
+])
+def test_settling_time_refuses_garbled_input(times, offsets):
+    with pytest.raises(waveform.WaveformError):
+        waveform.settling_time(times, offsets, 1e-12, 5e-12)
+
+
+@pytest.mark.parametrize("values", [[], [1e-12, float("nan")], [[1e-12, 2e-12]]])
+def test_static_offset_refuses_garbled_input(values):
+    with pytest.raises(waveform.WaveformError):
+        waveform.static_offset(values)
+
+
+def test_offsets_from_need_a_live_feedback_and_edges_after_the_start():
+    t, ref, fb, edges = clocks_with_offsets(np.full(10, 50e-12))
+    with pytest.raises(waveform.WaveformError):
+        waveform.offsets_from(t, ref, np.zeros_like(ref), LEVEL, edges[0] - 1e-12)
+    with pytest.raises(waveform.WaveformError):
+        waveform.offsets_from(t, ref, fb, LEVEL, edges[-1] + 1e-12)
+
+
+# step response against the model
+
+def ringing_step(count=60, initial=500e-12):
+    cycles = np.arange(count)
+    return initial * np.exp(-cycles / 12) * np.cos(2 * np.pi * cycles / 40)
+
+
+def test_identical_trajectories_agree():
+    measured = ringing_step()
+    assert waveform.step_error_pct(measured, measured.copy()) == 0.0
+
+
+@pytest.mark.parametrize("early, late, expected", [(60e-12, 30e-12, 12.0), (30e-12, 60e-12, 12.0),
+                                                   (-60e-12, 30e-12, 12.0), (30e-12, -60e-12, 12.0)])
+def test_step_error_is_the_largest_difference(early, late, expected):
+    measured = ringing_step()
+    model = measured.copy()
+    model[1] += early
+    model[50] += late
+    assert waveform.step_error_pct(measured, model) == pytest.approx(expected)
+
+
+def test_step_error_catches_scale_sign_and_shift():
+    measured = ringing_step()
+    doubled = waveform.step_error_pct(measured, 2 * measured)
+    assert doubled == pytest.approx(np.abs(measured[1:]).max() / measured[0] * 100)
+    assert doubled > 90
+    assert waveform.step_error_pct(measured, -measured) > 180
+    shifted = np.concatenate(([measured[0]], measured[:-1]))
+    assert waveform.step_error_pct(measured, shifted) > 5
+
+
+def test_step_error_uses_the_magnitude_of_the_start_and_ignores_extra_model_cycles():
+    measured = -ringing_step()
+    model = np.concatenate((measured + 10e-12, np.full(20, 1e-9)))
+    assert waveform.step_error_pct(measured, model) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("model", [ringing_step(30), np.where(np.arange(60) == 7, np.nan, ringing_step()), []])
+def test_step_error_refuses_short_or_garbled_model(model):
+    with pytest.raises(waveform.WaveformError):
+        waveform.step_error_pct(ringing_step(), model)
+
+
+def test_step_error_refuses_a_zero_start():
+    measured = ringing_step()
+    measured[0] = 0.0
+    with pytest.raises(waveform.WaveformError):
+        waveform.step_error_pct(measured, ringing_step())
+
+
 # power
 
 def test_average_power_of_a_ramp_with_window_between_samples():
