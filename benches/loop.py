@@ -2,13 +2,17 @@
 """Gaurel loop bench: the whole loop on transistors at one corner, from a preset band and vtune with a phase error."""
 
 import argparse
+import importlib.util
+import json
+import math
 import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
 import waveform  # noqa: E402
-from common import Corner, Failure, controls, oscillator_points, simulate, startup  # noqa: E402
+from common import ROOT, Corner, Failure, controls, oscillator_points, run_deck, simulate, startup  # noqa: E402
 
 # Loop run
 PHASE_ERROR = 0.5e-9
@@ -57,7 +61,7 @@ def preset(corner):
     points = sorted([(0.8, middle[band]), *zip(others, oscillator_points(corner, [(band, v) for v in others], LOOP_STEP))])
     for (v_low, f_low), (v_high, f_high) in zip(points, points[1:]):
         if min(f_low, f_high) <= target <= max(f_low, f_high):
-            return band, v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low), middle
+            return band, v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low), middle, points
     raise Failure(f"band {band} does not reach {target / 1e9:.4f} GHz between vtune "
                   f"{points[0][0]} and {points[-1][0]} V ({points[0][1] / 1e9:.4f} to {points[-1][1] / 1e9:.4f} GHz)")
 
@@ -77,6 +81,7 @@ def loop(corner):
     began = resource.getrusage(resource.RUSAGE_CHILDREN)
     period = 1 / corner.fref
 
+    bias_to_vreg = None
     if not {"bias", "ldo"} & set(corner.behavioural):
         final, bias_to_vreg, ldo_to_vreg = startup(corner)
         print(f"vreg_v = {final:.4f}")
@@ -84,13 +89,14 @@ def loop(corner):
         print(f"ldo_startup_us = {ldo_to_vreg:.3f}")
 
     if "vco" not in corner.behavioural:
-        band, vtune, middle = preset(corner)
+        band, vtune, middle, points = preset(corner)
         for number, frequency in middle.items():
             print(f"f_band{number:02d}_ghz = {frequency / 1e9:.5f}")
     else:
         # no oscillator cell yet: a nominal stand-in, preset 0.1% away from lock
         corner.oscillator_fit = (24 * corner.fref, -55e6)
         band, vtune = 8, 0.8 - 24 * corner.fref * 1e-3 / 55e6
+        middle, points = {}, []
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
 
@@ -112,13 +118,18 @@ def loop(corner):
     time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, signals_saved),
                              signals_saved)
     ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    settled = measure(corner, time, signals, pfd_on)
+    settled, edges, offsets = measure(corner, time, signals, pfd_on)
     print(f"loop_time_us = {(stop - pfd_on) * 1e6:.3f}")
     print(f"cpu_preset_s = {cpu_seconds(began, preset_done):.1f}")
     print(f"cpu_loop_s = {cpu_seconds(preset_done, ended):.1f}")
     print(f"cpu_s = {cpu_seconds(began, ended):.1f}")
     if not settled:
         raise Failure("the offset is still settling in the judged cycles")
+
+    # The model starts from the transistors' vtune just ahead of the first compared edge, with their initial error.
+    vtune_start = float(signals["v(xgaurel.vtune)"][time < edges[0] - 1e-9][-1])
+    model = model_trajectory(corner, band, vtune_start, middle, points, offsets[0], len(offsets), bias_to_vreg)
+    print(f"step_error_pct = {waveform.step_error_pct(offsets, model):.3f}")
 
 
 def measure(corner, time, signals, pfd_on):
@@ -150,7 +161,141 @@ def measure(corner, time, signals, pfd_on):
             table.write(f"{cycle},{edge:.6e},{offset:.6e}\n")
     settle = waveform.settling_time(edges, offsets, last.mean(), SETTLE_TOLERANCE)
     print(f"settle_us = {settle * 1e6:.3f}")
-    return edges[0] + settle <= window[0]
+    return edges[0] + settle <= window[0], edges, offsets
+
+
+def filter_values(low, high):
+    """R, C1 and C2 of a series R-C1 branch beside C2, from its admittance at a low and a high frequency.
+
+    low and high are (frequency, complex admittance). C2 comes from the high
+    point, the branch from the low point; a few rounds remove each one's share
+    of the other.
+    """
+    (f_low, y_low), (f_high, y_high) = low, high
+    w_low, w_high = 2 * math.pi * f_low, 2 * math.pi * f_high
+    c2 = y_high.imag / w_high
+    for _ in range(6):
+        branch = 1 / (y_low - 1j * w_low * c2)
+        r, c1 = branch.real, -1 / (w_low * branch.imag)
+        c2 = (y_high - 1 / (r + 1 / (1j * w_high * c1))).imag / w_high
+    if not all(math.isfinite(value) and value > 0 for value in (r, c1, c2)):
+        raise Failure(f"the filter's admittance gives R {r:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
+    return r, c1, c2
+
+
+def loop_filter(corner):
+    """The filter cell's R, C1 and C2 at the corner, from its admittance at 1 MHz and 10 GHz."""
+    text = f"""* Gaurel loop filter at {corner.name}
+{corner.includes()}
+vprobe vtune 0 dc 0.8 ac 1
+xloop_filter vtune 0 loop_filter
+.control
+ac lin 1 1e6 1e6
+let low_real = real(-i(vprobe))
+let low_imaginary = imag(-i(vprobe))
+print low_real low_imaginary
+ac lin 1 1e10 1e10
+let high_real = real(-i(vprobe))
+let high_imaginary = imag(-i(vprobe))
+print high_real high_imaginary
+.endc
+.end
+"""
+    figures = run_deck(corner, "loop_filter", text)
+    names = ("low_real", "low_imaginary", "high_real", "high_imaginary")
+    if any(name not in figures for name in names):
+        raise Failure("the filter run printed no admittance")
+    return filter_values((1e6, complex(figures["low_real"], figures["low_imaginary"])),
+                         (1e10, complex(figures["high_real"], figures["high_imaginary"])))
+
+
+def vtune_capacitance(corner, band, vtune):
+    """Charge into vtune over a 20 mV ramp, with the oscillator running at band and vtune, over the ramp."""
+    low, high, ramp_start, ramp_stop, stop = vtune - 0.01, vtune + 0.01, 15e-9, 35e-9, 55e-9
+    text = f"""* Gaurel vtune capacitance at {corner.name}
+{corner.includes()}
+{controls(corner, band)}
+vdd vdd 0 {corner.vdd}
+vvbg vbg_source 0 {corner.vbg}
+rvbg vbg_source vbg 100
+vtune vtune 0 pwl(0 {low:.4f} {ramp_start:.3e} {low:.4f} {ramp_stop:.3e} {high:.4f})
+xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
+xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
+xvco vreg 0 vtune v035 band0 band1 band2 band3 tank_p tank_n vco
+xcoil tank_p tank_n 0 coil
+xdiv2_cml vdd 0 vbg ib_cml tank_p tank_n div2 div2_cml
+xdiv2_tspc vdd 0 div2 0 div4 div2_tspc
+xout_buffer vdd 0 vbg ib_buf out_en tank_p tank_n clkout out_buffer
+cclkout clkout 0 200f
+.ic v(tank_p)=0.05 v(tank_n)=-0.05
+.save i(vtune)
+.options method=trap
+.tran {LOOP_STEP:.3e} {stop:.3e} 0 {LOOP_STEP:.3e}
+"""
+    time, signals = simulate(corner, "vtune_capacitance", text, ["i(vtune)"])
+    current = -signals["i(vtune)"]
+    # the current that flows while vtune is flat is taken off, so only the ramp's charge is left
+    before = (time >= ramp_start - 8e-9) & (time < ramp_start)
+    baseline = float(current[before].mean())
+    during = time >= ramp_start - 2e-9
+    charge = float(np.trapezoid(current[during] - baseline, time[during]))
+    capacitance = charge / (high - low)
+    if not 0.1e-12 < capacitance < 50e-12:
+        raise Failure(f"vtune capacitance {capacitance:.4g} F is not plausible")
+    return capacitance
+
+
+def load_module(name, path):
+    if not path.is_file():
+        raise Failure(f"model comparison: {path.relative_to(ROOT)} is missing")
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_trajectory(corner, band, vtune, middle, points, initial, cycles, startup_s):
+    """The model in manual mode from the transistors' start, with parameters measured at the corner."""
+    simulate_model = load_module("simulate", ROOT / "model/simulate.py")
+    pump = load_module("pump", ROOT / "benches/pump.py")
+    blocks = load_module("blocks", ROOT / "benches/blocks.py")
+    if not points or startup_s is None:
+        raise Failure("model comparison: the oscillator and the start-up must run on transistors")
+
+    # a 20 mV pair at the start gives the model the local gain there
+    pair = [vtune - 0.01, vtune + 0.01]
+    curve = sorted([*points, *zip(pair, oscillator_points(corner, [(band, v) for v in pair], LOOP_STEP))])
+    r, c1, c2 = loop_filter(corner)
+    cvtune = vtune_capacitance(corner, band, vtune)
+    print(f"filter_r_kohm = {r / 1e3:.4f}")
+    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    print(f"vtune_capacitance_pf = {cvtune * 1e12:.4f}")
+    # only the preset band runs, so the others carry their 0.8 V point alone
+    bands = [[list(point) for point in curve] if number == band else [[0.8, middle[number]]] for number in range(16)]
+    parameters = {
+        "corner": corner.name,
+        "fref_hz": corner.fref,
+        "vco": {"bands": bands},
+        "pump": pump.pump_parameters(corner),
+        "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": cvtune},
+        "pfd": {"reset_s": blocks.pfd_reset(corner)},
+        "divider": {"delay_s": blocks.divider_delay(corner)},
+        "startup": {"vreg_s": startup_s * 1e-6},
+        "cal_levels_v": [corner.vbg / 3, 2 * corner.vbg / 3, corner.vbg],
+    }
+    period = 1 / corner.fref
+    case = {"fref_hz": corner.fref, "ref_duty": 0.5, "mode": "manual", "band": band, "icp": 8,
+            "vtune0_v": vtune, "phase_error_s": float(initial), "autorecal": False, "half_chord": False,
+            "duration_s": (cycles + 2) * period}
+    folder = corner.folder / "model"
+    folder.mkdir(exist_ok=True)
+    (folder / "parameters.json").write_text(json.dumps({"parameters": parameters, "case": case}, indent=1))
+    result = simulate_model.run(parameters, case, folder)
+    trajectory = result.get("phase_error_s") if isinstance(result, dict) else None
+    if not trajectory:
+        raise Failure(f"model comparison: the model gave no phase error per cycle (see {folder})")
+    return trajectory
 
 
 def cpu_seconds(began, ended):
