@@ -295,6 +295,10 @@ def model_trajectory(corner, band, vtune, middle, points, initial, cycles, start
     trajectory = result.get("phase_error_s") if isinstance(result, dict) else None
     if not trajectory:
         raise Failure(f"model comparison: the model gave no phase error per cycle (see {folder})")
+    with open(folder / "model_offsets.csv", "w") as table:
+        table.write("cycle,offset_s\n")
+        for cycle, offset in enumerate(trajectory):
+            table.write(f"{cycle},{offset:.6e}\n")
     return trajectory
 
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a bench's run folder: tuning curves from the vco bench, the lock transient from the loop bench."""
+"""Datasheet plots from a bench's run folder: tuning curves from the vco bench, lock and step response from the loop bench."""
 
 import argparse
+import csv
 import re
 import sys
 from pathlib import Path
@@ -48,7 +49,7 @@ def lock(folder, output):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     upper.plot([t * 1e6 for t, _ in offsets], [o * 1e12 for _, o in offsets], marker=".", markersize=3, linewidth=0.8)
     upper.set_ylabel("fdiv - REF (ps)")
-    upper.set_title("Lock from a 0.5 ns phase error, typical (schematic, loop bench)", fontsize=10)
+    upper.set_title(f"Lock from a 0.5 ns phase error, {Path(folder).name} (schematic, loop bench)", fontsize=10)
     lower.plot([t * 1e6 for t, _ in means], [v for _, v in means], linewidth=0.8)
     lower.set_ylabel("vtune, cycle mean (V)")
     lower.set_xlabel("time (us)")
@@ -58,13 +59,38 @@ def lock(folder, output):
     figure.savefig(output)
 
 
+def read_offsets(path):
+    with open(path, newline="") as table:
+        rows = list(csv.DictReader(table))
+    if not rows:
+        raise SystemExit(f"{path}: no cycles")
+    return [int(row["cycle"]) for row in rows], [float(row["offset_s"]) * 1e12 for row in rows]
+
+
+def step(folder, output):
+    folder = Path(folder)
+    corner = folder.name
+    cycles, measured = read_offsets(folder / "loop_offsets.csv")
+    model_cycles, model = read_offsets(folder / "model" / "model_offsets.csv")
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axes.plot(cycles, measured, marker=".", markersize=3, linewidth=0.8, label="transistors (schematic)")
+    axes.plot(model_cycles[:len(cycles)], model[:len(cycles)], linewidth=0.8, label="model")
+    axes.set_xlabel("reference cycle after the start")
+    axes.set_ylabel("fdiv - REF (ps)")
+    axes.set_title(f"Response to a 0.5 ns phase step, {corner} (loop bench)", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["tuning", "lock"])
+    parser.add_argument("plot", choices=["tuning", "lock", "step"])
     parser.add_argument("folder")
     parser.add_argument("output")
     arguments = parser.parse_args()
-    {"tuning": tuning, "lock": lock}[arguments.plot](arguments.folder, arguments.output)
+    {"tuning": tuning, "lock": lock, "step": step}[arguments.plot](arguments.folder, arguments.output)
 
 
 if __name__ == "__main__":
