@@ -210,8 +210,8 @@ print high_real high_imaginary
 
 
 def vtune_capacitance(corner, band, vtune):
-    """Charge into vtune over a 20 mV ramp, with the oscillator running at band and vtune, over the ramp."""
-    low, high, ramp_start, ramp_stop, stop = vtune - 0.01, vtune + 0.01, 15e-9, 35e-9, 55e-9
+    """Capacitance on vtune, from the charge that a 20 mV ramp draws with the oscillator running at band."""
+    low, high, ramp_start, ramp_stop, stop = vtune - 0.01, vtune + 0.01, 25e-9, 45e-9, 70e-9
     text = f"""* Gaurel vtune capacitance at {corner.name}
 {corner.includes()}
 {controls(corner, band)}
