@@ -4,7 +4,6 @@
 import argparse
 import importlib.util
 import json
-import math
 import resource
 import sys
 from pathlib import Path
@@ -81,9 +80,10 @@ def loop(corner):
     began = resource.getrusage(resource.RUSAGE_CHILDREN)
     period = 1 / corner.fref
 
-    bias_to_vreg = None
+    started = None
     if not {"bias", "ldo"} & set(corner.behavioural):
         final, bias_to_vreg, ldo_to_vreg = startup(corner)
+        started = (bias_to_vreg, ldo_to_vreg)
         print(f"vreg_v = {final:.4f}")
         print(f"startup_us = {bias_to_vreg:.3f}")
         print(f"ldo_startup_us = {ldo_to_vreg:.3f}")
@@ -128,8 +128,9 @@ def loop(corner):
 
     # The model starts from the transistors' vtune just ahead of the first compared edge, with their initial error.
     vtune_start = float(signals["v(xgaurel.vtune)"][time < edges[0] - 1e-9][-1])
-    model = model_trajectory(corner, band, vtune_start, middle, points, offsets[0], len(offsets), bias_to_vreg)
+    model = model_trajectory(corner, band, vtune_start, middle, points, offsets[0], len(offsets), started)
     print(f"step_error_pct = {waveform.step_error_pct(offsets, model):.3f}")
+    print(f"cpu_model_s = {cpu_seconds(ended, resource.getrusage(resource.RUSAGE_CHILDREN)):.1f}")
 
 
 def measure(corner, time, signals, pfd_on):
@@ -162,51 +163,6 @@ def measure(corner, time, signals, pfd_on):
     settle = waveform.settling_time(edges, offsets, last.mean(), SETTLE_TOLERANCE)
     print(f"settle_us = {settle * 1e6:.3f}")
     return edges[0] + settle <= window[0], edges, offsets
-
-
-def filter_values(low, high):
-    """R, C1 and C2 of a series R-C1 branch beside C2, from its admittance at a low and a high frequency.
-
-    low and high are (frequency, complex admittance). C2 comes from the high
-    point, the branch from the low point; a few rounds remove each one's share
-    of the other.
-    """
-    (f_low, y_low), (f_high, y_high) = low, high
-    w_low, w_high = 2 * math.pi * f_low, 2 * math.pi * f_high
-    c2 = y_high.imag / w_high
-    for _ in range(6):
-        branch = 1 / (y_low - 1j * w_low * c2)
-        r, c1 = branch.real, -1 / (w_low * branch.imag)
-        c2 = (y_high - 1 / (r + 1 / (1j * w_high * c1))).imag / w_high
-    if not all(math.isfinite(value) and value > 0 for value in (r, c1, c2)):
-        raise Failure(f"the filter's admittance gives R {r:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
-    return r, c1, c2
-
-
-def loop_filter(corner):
-    """The filter cell's R, C1 and C2 at the corner, from its admittance at 1 MHz and 10 GHz."""
-    text = f"""* Gaurel loop filter at {corner.name}
-{corner.includes()}
-vprobe vtune 0 dc 0.8 ac 1
-xloop_filter vtune 0 loop_filter
-.control
-ac lin 1 1e6 1e6
-let low_real = real(-i(vprobe))
-let low_imaginary = imag(-i(vprobe))
-print low_real low_imaginary
-ac lin 1 1e10 1e10
-let high_real = real(-i(vprobe))
-let high_imaginary = imag(-i(vprobe))
-print high_real high_imaginary
-.endc
-.end
-"""
-    figures = run_deck(corner, "loop_filter", text)
-    names = ("low_real", "low_imaginary", "high_real", "high_imaginary")
-    if any(name not in figures for name in names):
-        raise Failure("the filter run printed no admittance")
-    return filter_values((1e6, complex(figures["low_real"], figures["low_imaginary"])),
-                         (1e10, complex(figures["high_real"], figures["high_imaginary"])))
 
 
 def vtune_capacitance(corner, band, vtune):
@@ -245,27 +201,27 @@ cclkout clkout 0 200f
     return capacitance
 
 
-def load_module(name, path):
-    if not path.is_file():
-        raise Failure(f"model comparison: {path.relative_to(ROOT)} is missing")
-    spec = importlib.util.spec_from_file_location(name, path)
+def model_bench():
+    """The model bench's module, for its producers and its filter measurement."""
+    spec = importlib.util.spec_from_file_location("gaurel_model_bench", ROOT / "benches/model.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-def model_trajectory(corner, band, vtune, middle, points, initial, cycles, startup_s):
+def model_trajectory(corner, band, vtune, middle, points, initial, cycles, startup):
     """The model in manual mode from the transistors' start, with parameters measured at the corner."""
-    simulate_model = load_module("simulate", ROOT / "model/simulate.py")
-    pump = load_module("pump", ROOT / "benches/pump.py")
-    blocks = load_module("blocks", ROOT / "benches/blocks.py")
-    if not points or startup_s is None:
+    bench = model_bench()
+    pump = bench.producer("pump", "pump_parameters")(corner)
+    divider_delay = bench.producer("blocks", "divider_delay")(corner)
+    pfd_reset = bench.producer("blocks", "pfd_reset")(corner)
+    if not points or startup is None:
         raise Failure("model comparison: the oscillator and the start-up must run on transistors")
 
     # a 20 mV pair at the start gives the model the local gain there
     pair = [vtune - 0.01, vtune + 0.01]
     curve = sorted([*points, *zip(pair, oscillator_points(corner, [(band, v) for v in pair], LOOP_STEP))])
-    r, c1, c2 = loop_filter(corner)
+    r, c1, c2 = bench.loop_filter(corner)
     cvtune = vtune_capacitance(corner, band, vtune)
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
@@ -277,11 +233,11 @@ def model_trajectory(corner, band, vtune, middle, points, initial, cycles, start
         "corner": corner.name,
         "fref_hz": corner.fref,
         "vco": {"bands": bands},
-        "pump": pump.pump_parameters(corner),
+        "pump": pump,
         "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": cvtune},
-        "pfd": {"reset_s": blocks.pfd_reset(corner)},
-        "divider": {"delay_s": blocks.divider_delay(corner)},
-        "startup": {"vreg_s": startup_s * 1e-6},
+        "pfd": {"reset_s": pfd_reset},
+        "divider": {"delay_s": divider_delay},
+        "startup": {"vreg_s": startup[0] * 1e-6, "ldo_s": startup[1] * 1e-6},
         "cal_levels_v": [corner.vbg / 3, 2 * corner.vbg / 3, corner.vbg],
     }
     period = 1 / corner.fref
@@ -291,8 +247,14 @@ def model_trajectory(corner, band, vtune, middle, points, initial, cycles, start
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
     (folder / "parameters.json").write_text(json.dumps({"parameters": parameters, "case": case}, indent=1))
-    result = simulate_model.run(parameters, case, folder)
-    trajectory = result.get("phase_error_s") if isinstance(result, dict) else None
+    try:
+        result = bench.simulate.run(parameters, case, folder)
+    except bench.simulate.ModelError as error:
+        raise Failure(f"model comparison: {error}") from None
+    trajectory = result["phase_error_s"]
+    if result["assertions"]:
+        first = result["assertions"][0]
+        raise Failure(f"model comparison: assertion {first['name']} at {first['time_s'] * 1e6:.3f} us")
     if not trajectory:
         raise Failure(f"model comparison: the model gave no phase error per cycle (see {folder})")
     with open(folder / "model_offsets.csv", "w") as table:

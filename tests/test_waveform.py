@@ -585,31 +585,3 @@ def test_command_fails_on_missing_file(tmp_path):
     assert code != 0
     assert values == {}
 
-
-# loop filter values from its admittance
-
-LOOP = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
-sys.path.insert(0, str(LOOP.parent))
-loop_spec = importlib.util.spec_from_file_location("loop", LOOP)
-loop = importlib.util.module_from_spec(loop_spec)
-loop_spec.loader.exec_module(loop)
-
-
-def filter_admittance(frequency, r, c1, c2):
-    s = 2j * np.pi * frequency
-    return s * c2 + 1 / (r + 1 / (s * c1))
-
-
-@pytest.mark.parametrize("r, c1, c2", [(8e3, 47e-12, 0.25e-12), (6.8e3, 52e-12, 3.5e-12), (9.2e3, 41e-12, 0.22e-12)])
-def test_filter_values_from_two_frequencies(r, c1, c2):
-    low = (1e6, filter_admittance(1e6, r, c1, c2))
-    high = (1e10, filter_admittance(1e10, r, c1, c2))
-    assert loop.filter_values(low, high) == pytest.approx((r, c1, c2), rel=1e-6)
-
-
-def test_filter_values_refuse_garbled_admittance():
-    with pytest.raises(loop.Failure):
-        loop.filter_values((1e6, complex(float("nan"), 1e-4)), (1e10, filter_admittance(1e10, 8e3, 47e-12, 0.25e-12)))
-    with pytest.raises(loop.Failure):
-        loop.filter_values((1e6, -filter_admittance(1e6, 8e3, 47e-12, 0.25e-12)),
-                           (1e10, filter_admittance(1e10, 8e3, 47e-12, 0.25e-12)))
