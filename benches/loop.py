@@ -16,15 +16,16 @@ from common import ROOT, Corner, Failure, controls, oscillator_points, run_deck,
 # Loop run
 PHASE_ERROR = 0.5e-9
 JUDGED_CYCLES = 20
-# The 0.5 ns start settles within 5 ps of its final offset after 0.92 us at tt (2 us runs at every corner),
-# so the run stops a little after that plus the judged cycles.
-SETTLE_TIME = 1.0e-6
+# In 2 us runs the 0.5 ns start stays within 5 ps of its final offset after 0.92 us at tt and 0.79 us at ff_cold,
+# but ss_hot creeps back from its undershoot with the filter's zero and needs 1.2 us before its 20 judged cycles
+# spread by less than 4 ps.
+SETTLE_TIME = 1.2e-6
 SETTLE_TOLERANCE = 5e-12
 PRESET_TIME = 45e-9
 QUIET_TIME = 20e-9
-# The loop's maximum step. Trap integration at 52 steps a cycle reads the tank about 0.1% low, so the preset
-# oscillator runs use the same step.
-LOOP_STEP = 8e-12
+# The loop's maximum step, which sets nearly every step of the run. Trap integration at 42 steps a cycle reads the
+# tank slightly low, so the preset oscillator runs use the same step.
+LOOP_STEP = 10e-12
 VTUNE_POINTS = (0.35, 0.5, 0.65, 0.8, 0.95, 1.1, 1.3)
 
 
