@@ -24,7 +24,7 @@ SETTLE_TOLERANCE = 5e-12
 PRESET_TIME = 45e-9
 QUIET_TIME = 20e-9
 # The loop's maximum step, which sets nearly every step of the run. Trap integration at 42 steps a cycle reads the
-# tank slightly low, so the preset oscillator runs use the same step.
+# tank 0.19% low, so the preset oscillator runs use the same step.
 LOOP_STEP = 10e-12
 VTUNE_POINTS = (0.35, 0.5, 0.65, 0.8, 0.95, 1.1, 1.3)
 
