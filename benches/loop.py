@@ -16,10 +16,11 @@ from common import ROOT, Corner, Failure, controls, oscillator_points, run_deck,
 # Loop run
 PHASE_ERROR = 0.5e-9
 JUDGED_CYCLES = 20
-# In 2 us runs the 0.5 ns start stays within 5 ps of its final offset after 0.92 us at tt and 0.79 us at ff_cold,
-# but ss_hot creeps back from its undershoot with the filter's zero and needs 1.2 us before its 20 judged cycles
-# spread by less than 4 ps.
-SETTLE_TIME = 1.2e-6
+# Settling before the judged cycles, from runs of this bench. The 0.5 ns start stays within 5 ps of its final offset
+# after 0.86 us at tt and 0.79 us at ff_cold. At ss_hot the lock point sits near 0.48 V, low on the varactor's
+# curve, and the offset creeps back from its undershoot with the filter's zero, so its 20 judged cycles spread by
+# 5.3 ps after 1.2 us. Other conditions take the longest.
+SETTLE_TIMES = {"tt": 1.0e-6, "ss_hot": 1.35e-6, "ff_cold": 1.0e-6}
 SETTLE_TOLERANCE = 5e-12
 PRESET_TIME = 45e-9
 QUIET_TIME = 20e-9
@@ -27,6 +28,7 @@ QUIET_TIME = 20e-9
 # tank 0.19% low, so the preset oscillator runs use the same step.
 LOOP_STEP = 10e-12
 VTUNE_POINTS = (0.35, 0.5, 0.65, 0.8, 0.95, 1.1, 1.3)
+NEARBY_POINTS = (-0.15, -0.1, -0.05, -0.01, 0.01, 0.05, 0.1, 0.15)
 
 
 def top(corner, band, icp, pfd_en, ref_delay, div_release=5e-9):
@@ -113,7 +115,7 @@ def loop(corner):
     ref_delay = edges[0] - PHASE_ERROR - period - (0.25e-9 + 50 * 2e-12)
     pfd_on = ref_delay + period / 2
 
-    stop = pfd_on + SETTLE_TIME + JUDGED_CYCLES * period
+    stop = pfd_on + SETTLE_TIMES.get(corner.name, max(SETTLE_TIMES.values())) + JUDGED_CYCLES * period
     signals_saved = ["v(ref)", "v(fdiv)", "v(clkout)", "v(xgaurel.vtune)", "i(vdd)"]
     preset_done = resource.getrusage(resource.RUSAGE_CHILDREN)
     time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, signals_saved),
@@ -219,9 +221,11 @@ def model_trajectory(corner, band, vtune, middle, points, initial, cycles, start
     if not points or startup is None:
         raise Failure("model comparison: the oscillator and the start-up must run on transistors")
 
-    # a 20 mV pair at the start gives the model the local gain there
-    pair = [vtune - 0.01, vtune + 0.01]
-    curve = sorted([*points, *zip(pair, oscillator_points(corner, [(band, v) for v in pair], LOOP_STEP))])
+    # The step swings vtune by over 0.1 V, where the local gain departs from the preset points' chords, so the
+    # model gets points every 50 mV around the start and a 20 mV pair at it.
+    nearby = [vtune + offset for offset in NEARBY_POINTS]
+    nearby = [v for v in nearby if min(abs(v - known) for known, _ in points) > 0.005]
+    curve = sorted([*points, *zip(nearby, oscillator_points(corner, [(band, v) for v in nearby], LOOP_STEP))])
     r, c1, c2 = bench.loop_filter(corner)
     cvtune = vtune_capacitance(corner, band, vtune)
     print(f"filter_r_kohm = {r / 1e3:.4f}")
