@@ -1,10 +1,10 @@
 // Start-up and calibration sequencer.
-// A start powers up the bias and then the LDO, with both waits counted in
-// reference cycles, and releases the dividers. It then runs band search and
-// gain trim with vtune held by the replica buffer (or takes the register codes
-// in manual mode), parks vtune at 0.8 V, restarts the dividers and closes the
-// loop. A loss of lock in automatic mode with autorecal set runs the
-// calibration again from band search.
+// A start powers up the bias and then the LDO, both waits counted in reference
+// cycles, and releases the dividers. Band search and gain trim then run with
+// vtune held by the replica buffer (manual mode takes the register codes
+// instead), and the loop is closed after vtune is parked at 0.8 V and the
+// dividers are restarted. With autorecal, a loss of lock in automatic mode
+// runs the calibration again from band search.
 module gaurel_sequencer #(
   parameter int BIAS_WAIT = 204,
   parameter int LDO_WAIT = 510,
@@ -61,10 +61,9 @@ module gaurel_sequencer #(
   logic       wait_over;
   logic       powered;
   logic       cal_next;
-  logic       open_next;
+  logic       manual_codes;
   state_t     calibrate;
 
-  assign wait_over = (wait_count == '0);
   assign powered   = (state != OFF) && (state != BIAS) && (state != LDO);
 
   // manual mode takes its codes from the registers and closes the loop at once
@@ -96,12 +95,14 @@ module gaurel_sequencer #(
   // outputs are registered from the next state, so none of them glitches
   assign cal_next  = (next_state == SEARCH) || (next_state == TRIM) || (next_state == PARK)
                   || (next_state == FAILED) || (next_state == CLOSE && !manual);
-  assign open_next = (next_state != CLOSED);
+  assign manual_codes = manual && (next_state != CLOSED) && (next_state != SEARCH) && (next_state != TRIM)
+                     && (next_state != PARK);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= OFF;
       wait_count   <= '0;
+      wait_over    <= 1'b0;
       search_start <= 1'b0;
       trim_start   <= 1'b0;
       bias_en      <= 1'b0;
@@ -120,15 +121,19 @@ module gaurel_sequencer #(
       search_start <= (next_state == SEARCH) && (state != SEARCH || start);
       trim_start   <= (next_state == TRIM) && (state != TRIM);
 
+      // waits of N cycles, with their end flagged a cycle ahead
       if (next_state != state) begin
+        wait_over <= 1'b0;
         case (next_state)
-          BIAS:    wait_count <= 10'(BIAS_WAIT - 1);
-          LDO:     wait_count <= 10'(LDO_WAIT - 1);
-          PARK:    wait_count <= 10'(PARK_WAIT - 1);
+          BIAS:    wait_count <= 10'(BIAS_WAIT - 2);
+          LDO:     wait_count <= 10'(LDO_WAIT - 2);
+          PARK:    wait_count <= 10'(PARK_WAIT - 2);
           default: wait_count <= '0;
         endcase
-      end else if (!wait_over) begin
+      end else if (wait_count != '0) begin
         wait_count <= wait_count - 1'b1;
+      end else begin
+        wait_over <= 1'b1;
       end
 
       // power and dividers
@@ -147,8 +152,8 @@ module gaurel_sequencer #(
         default: cal_level <= LEVEL_MID;
       endcase
 
-      // codes: the band never moves while the loop is closed
-      if (manual && open_next) begin
+      // codes: the band never moves while the loop is closed or a calibration runs
+      if (manual_codes) begin
         band <= manual_band;
         icp  <= manual_icp;
       end else if (state == SEARCH || next_state == SEARCH) begin
