@@ -178,9 +178,9 @@ vdd vdd 0 {corner.vdd}
 vvbg vbg_source 0 {corner.vbg}
 rvbg vbg_source vbg 100
 vtune vtune 0 pwl(0 {low:.4f} {ramp_start:.3e} {low:.4f} {ramp_stop:.3e} {high:.4f})
-xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08 bias
+xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias
 xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
-xvco vreg 0 vtune v035 band0 band1 band2 band3 tank_p tank_n vco
+xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco
 xcoil tank_p tank_n 0 coil
 xdiv2_cml vdd 0 vbg ib_cml tank_p tank_n div2 div2_cml
 xdiv2_tspc vdd 0 div2 0 div4 div2_tspc
