@@ -125,7 +125,6 @@ def loop(corner):
     print(f"loop_time_us = {(stop - pfd_on) * 1e6:.3f}")
     print(f"cpu_preset_s = {cpu_seconds(began, preset_done):.1f}")
     print(f"cpu_loop_s = {cpu_seconds(preset_done, ended):.1f}")
-    print(f"cpu_s = {cpu_seconds(began, ended):.1f}")
     if not settled:
         raise Failure("the offset is still settling in the judged cycles")
 
@@ -133,7 +132,9 @@ def loop(corner):
     vtune_start = float(signals["v(xgaurel.vtune)"][time < edges[0] - 1e-9][-1])
     model = model_trajectory(corner, band, vtune_start, middle, points, offsets[0], len(offsets), started)
     print(f"step_error_pct = {waveform.step_error_pct(offsets, model):.3f}")
-    print(f"cpu_model_s = {cpu_seconds(ended, resource.getrusage(resource.RUSAGE_CHILDREN)):.1f}")
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_model_s = {cpu_seconds(ended, finished):.1f}")
+    print(f"cpu_s = {cpu_seconds(began, finished):.1f}")
 
 
 def measure(corner, time, signals, pfd_on):
