@@ -80,7 +80,7 @@ def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save):
 
 
 def loop(corner):
-    began = resource.getrusage(resource.RUSAGE_CHILDREN)
+    began = cpu_time()
     period = 1 / corner.fref
 
     started = None
@@ -117,14 +117,14 @@ def loop(corner):
 
     stop = pfd_on + SETTLE_TIMES.get(corner.name, max(SETTLE_TIMES.values())) + JUDGED_CYCLES * period
     signals_saved = ["v(ref)", "v(fdiv)", "v(clkout)", "v(xgaurel.vtune)", "i(vdd)"]
-    preset_done = resource.getrusage(resource.RUSAGE_CHILDREN)
+    preset_done = cpu_time()
     time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, signals_saved),
                              signals_saved)
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ended = cpu_time()
     settled, edges, offsets = measure(corner, time, signals, pfd_on)
     print(f"loop_time_us = {(stop - pfd_on) * 1e6:.3f}")
-    print(f"cpu_preset_s = {cpu_seconds(began, preset_done):.1f}")
-    print(f"cpu_loop_s = {cpu_seconds(preset_done, ended):.1f}")
+    print(f"cpu_preset_s = {preset_done - began:.1f}")
+    print(f"cpu_loop_s = {ended - preset_done:.1f}")
     if not settled:
         raise Failure("the offset is still settling in the judged cycles")
 
@@ -132,9 +132,9 @@ def loop(corner):
     vtune_start = float(signals["v(xgaurel.vtune)"][time < edges[0] - 1e-9][-1])
     model = model_trajectory(corner, band, vtune_start, middle, points, offsets[0], len(offsets), started)
     print(f"step_error_pct = {waveform.step_error_pct(offsets, model):.3f}")
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_model_s = {cpu_seconds(ended, finished):.1f}")
-    print(f"cpu_s = {cpu_seconds(began, finished):.1f}")
+    finished = cpu_time()
+    print(f"cpu_model_s = {finished - ended:.1f}")
+    print(f"cpu_s = {finished - began:.1f}")
 
 
 def measure(corner, time, signals, pfd_on):
@@ -270,8 +270,10 @@ def model_trajectory(corner, band, vtune, middle, points, initial, cycles, start
     return trajectory
 
 
-def cpu_seconds(began, ended):
-    return ended.ru_utime + ended.ru_stime - began.ru_utime - began.ru_stime
+def cpu_time():
+    """CPU seconds of this script and the simulators it ran."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
