@@ -135,7 +135,7 @@ C {sky130_fd_pr/res_high_po.sym} 800 720 0 0 {name=R11 W=1 L=9.5 model=res_high_
 C {lab_pin.sym} 800 690 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 800 750 0 0 {name=l82 lab=pgate}
 C {lab_pin.sym} 780 720 0 0 {name=l83 lab=VSS}
-T {L 9.5u, 3.1 kOhm: 140 to 330 uA follower load, under 0.6 mA quiescent at ss cold with low resistors; a resistor adds no bias noise} 860 760 0 0 0.2 0.2 {}
+T {L 9.5u, 3.1 kOhm: 130 to 320 uA follower load, under 0.6 mA quiescent at ss cold with low resistors; a resistor adds no bias noise} 860 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 720 0 0 {name=M22 L=0.35 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 690 0 0 {name=l84 lab=pgate}
 C {lab_pin.sym} 1180 720 0 0 {name=l85 lab=amp_out}
@@ -234,10 +234,10 @@ C {lab_pin.sym} 800 1410 0 0 {name=l143 lab=amp_out}
 C {lab_pin.sym} 800 1470 0 0 {name=l144 lab=ccmid}
 C {lab_pin.sym} 780 1440 0 0 {name=l145 lab=VSS}
 T {L 55u, 18 kOhm: mid-band gain of the amplifier} 860 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1440 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=40 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1440 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=20 spiceprefix=X}
 C {lab_pin.sym} 1200 1410 0 0 {name=l146 lab=ccmid}
 C {lab_pin.sym} 1200 1470 0 0 {name=l147 lab=VDD}
-T {40 x 1.25 pF: zero near 175 kHz; to VDD so the pass gate follows the rail} 1260 1480 0 0 0.2 0.2 {}
+T {20 x 1.25 pF: zero near 350 kHz; to VDD so the pass gate follows the rail; with R10 it sets the slew and settling at start-up} 1260 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1440 0 0 {name=R12 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1410 0 0 {name=l148 lab=amp_out}
 C {lab_pin.sym} 1600 1470 0 0 {name=l149 lab=lagmid}
