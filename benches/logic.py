@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -20,6 +21,12 @@ TESTBENCHES = {
     "registers": ROOT / "tb/gaurel_ctrl_registers_tb.sv",
     "sampling": ROOT / "tb/gaurel_ctrl_sampling_tb.sv",
     "restart": ROOT / "tb/gaurel_ctrl_restart_tb.sv",
+}
+TESTBENCH_CASES = {
+    "registers": ("reset_values", "unused_address", "ctrl_read_back", "manual_codes", "read_only", "start_sequence",
+                  "power_down"),
+    "sampling": ("duty_45_sweep", "duty_55_sweep", "drift_lost_and_cleared", "gray_single_bit"),
+    "restart": ("same_calibration",),
 }
 
 # gaurel_ctrl's defaults
@@ -257,9 +264,11 @@ def cases(tables):
     bottom = frequency(nominal[15], 1.2)
     out = []
 
+    # normal calibration
     for fref in REFERENCES:
         out.append((f"normal_{fref / 1e6:.0f}mhz", "nominal", {"fref_hz": fref, "duration_s": CALIBRATION_S},
                     lambda result, fref=fref: judge_normal(result, nominal, fref)))
+
     # A gain that differs on the two sides of 0.8 V shows which half chord the trim measured. At 100 MHz the
     # target sits on band 10's 0.8 V count, where either side is right, so only the full chord runs there.
     kinked = tables["vco"]["kinked"]
@@ -360,19 +369,27 @@ def figure(text, name):
     return values[0]
 
 
-def testbench_failures(text):
-    """Lines 'case NAME pass' or 'case NAME FAIL: why' from an Icarus testbench."""
+def testbench_failures(text, expected):
+    """Lines 'case NAME pass' or 'case NAME FAIL: why' from an Icarus testbench; a case it never reports fails."""
     results = {}
     for line in text.splitlines():
         words = line.split(maxsplit=3)
         if len(words) >= 3 and words[0] == "case":
+            if words[1] not in expected or words[1] in results:
+                raise BenchError(f"unexpected case line {line!r}")
             results[words[1]] = [] if words[2] == "pass" else [line.split(":", 1)[-1].strip()]
-    if not results:
-        raise BenchError("the testbench reported no case")
+    for name in expected:
+        results.setdefault(name, ["not reported"])
     return results
 
 
 # Bench
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
@@ -389,7 +406,7 @@ def main():
 
     for name in ("registers", "sampling", "restart"):
         code, text = icarus(name, folder)
-        results = testbench_failures(text)
+        results = testbench_failures(text, TESTBENCH_CASES[name])
         if code != 0 and not any(results.values()):
             raise BenchError(f"the {name} testbench exited {code} with every case passed")
         outcomes.update({f"{name}_{case}": why for case, why in results.items()})
@@ -415,6 +432,7 @@ def main():
         print(f"case {name}: " + ("pass" if not why else "FAIL: " + "; ".join(why)) + extra)
     flagged = all(not outcomes[name] for name in ("unreachable_above", "unreachable_below"))
     print(f"failed cases: {', '.join(failed) if failed else 'none'}")
+    print(f"CPU time of the bench and its simulators: {cpu_seconds():.1f} s")
     print(f"failures = {len(failed)}")
     print(f"unreachable_band_flagged = {int(flagged)}")
     print(f"unknown_outputs_after_reset = {unknown}")
