@@ -17,9 +17,8 @@ from common import ROOT, Corner, Failure, controls, oscillator_points, run_deck,
 PHASE_ERROR = 0.5e-9
 JUDGED_CYCLES = 20
 # Settling before the judged cycles, from runs of this bench: the 0.5 ns start stays within 5 ps of its final
-# offset 0.70 us after it at tt, 0.96 us at ss_hot and 0.75 us at ff_cold. The ss_hot lock point sits lowest on
-# the varactor curve, where the offset creeps back with the filter's zero for longest. Other conditions take the
-# longest time.
+# offset 0.87 us after it at tt and 0.75 us at ff_cold. The ss_hot lock point sits lowest on the varactor curve,
+# where the offset creeps back with the filter's zero for longest (1.17 us). Other conditions take the longest time.
 SETTLE_TIMES = {"tt": 1.0e-6, "ss_hot": 1.2e-6, "ff_cold": 1.0e-6}
 SETTLE_TOLERANCE = 5e-12
 PRESET_TIME = 45e-9
