@@ -2,24 +2,32 @@
 """Gaurel loop bench: the whole loop on transistors at one corner, from a preset band and vtune with a phase error."""
 
 import argparse
+import importlib.util
+import json
 import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
 import waveform  # noqa: E402
-from common import Corner, Failure, controls, oscillator_points, simulate, startup  # noqa: E402
+from common import ROOT, Corner, Failure, controls, oscillator_points, run_deck, simulate, startup  # noqa: E402
 
 # Loop run
 PHASE_ERROR = 0.5e-9
-LOOP_TIME = 2.0e-6
 JUDGED_CYCLES = 20
+# Settling before the judged cycles, from runs of this bench: the 0.5 ns start stays within 5 ps of its final
+# offset 0.87 us after it at tt and 0.75 us at ff_cold. The ss_hot lock point sits lowest on the varactor curve,
+# where the offset creeps back with the filter's zero for longest (1.17 us). Other conditions take the longest time.
+SETTLE_TIMES = {"tt": 1.0e-6, "ss_hot": 1.2e-6, "ff_cold": 1.0e-6}
+SETTLE_TOLERANCE = 5e-12
 PRESET_TIME = 45e-9
 QUIET_TIME = 20e-9
-# The loop's maximum step. Trap integration at 52 steps a cycle reads the tank about 0.1% low, so the preset
-# oscillator runs use the same step.
-LOOP_STEP = 8e-12
+# The loop's maximum step, which sets nearly every step of the run. Trap integration at 42 steps a cycle reads the
+# tank 0.19% low, so the preset oscillator runs use the same step.
+LOOP_STEP = 10e-12
 VTUNE_POINTS = (0.35, 0.5, 0.65, 0.8, 0.95, 1.1, 1.3)
+NEARBY_POINTS = (-0.15, -0.1, -0.05, -0.01, 0.01, 0.05, 0.1, 0.15)
 
 
 def top(corner, band, icp, pfd_en, ref_delay, div_release=5e-9):
@@ -54,7 +62,7 @@ def preset(corner):
     points = sorted([(0.8, middle[band]), *zip(others, oscillator_points(corner, [(band, v) for v in others], LOOP_STEP))])
     for (v_low, f_low), (v_high, f_high) in zip(points, points[1:]):
         if min(f_low, f_high) <= target <= max(f_low, f_high):
-            return band, v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low), middle
+            return band, v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low), middle, points
     raise Failure(f"band {band} does not reach {target / 1e9:.4f} GHz between vtune "
                   f"{points[0][0]} and {points[-1][0]} V ({points[0][1] / 1e9:.4f} to {points[-1][1] / 1e9:.4f} GHz)")
 
@@ -71,23 +79,26 @@ def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save):
 
 
 def loop(corner):
-    began = resource.getrusage(resource.RUSAGE_CHILDREN)
+    began = cpu_time()
     period = 1 / corner.fref
 
+    started = None
     if not {"bias", "ldo"} & set(corner.behavioural):
         final, bias_to_vreg, ldo_to_vreg = startup(corner)
+        started = (bias_to_vreg, ldo_to_vreg)
         print(f"vreg_v = {final:.4f}")
         print(f"startup_us = {bias_to_vreg:.3f}")
         print(f"ldo_startup_us = {ldo_to_vreg:.3f}")
 
     if "vco" not in corner.behavioural:
-        band, vtune, middle = preset(corner)
+        band, vtune, middle, points = preset(corner)
         for number, frequency in middle.items():
             print(f"f_band{number:02d}_ghz = {frequency / 1e9:.5f}")
     else:
         # no oscillator cell yet: a nominal stand-in, preset 0.1% away from lock
         corner.oscillator_fit = (24 * corner.fref, -55e6)
         band, vtune = 8, 0.8 - 24 * corner.fref * 1e-3 / 55e6
+        middle, points = {}, []
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
 
@@ -103,28 +114,165 @@ def loop(corner):
     ref_delay = edges[0] - PHASE_ERROR - period - (0.25e-9 + 50 * 2e-12)
     pfd_on = ref_delay + period / 2
 
-    stop = pfd_on + LOOP_TIME
+    stop = pfd_on + SETTLE_TIMES.get(corner.name, max(SETTLE_TIMES.values())) + JUDGED_CYCLES * period
     signals_saved = ["v(ref)", "v(fdiv)", "v(clkout)", "v(xgaurel.vtune)", "i(vdd)"]
+    preset_done = cpu_time()
     time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, signals_saved),
                              signals_saved)
+    ended = cpu_time()
+    settled, edges, offsets = measure(corner, time, signals, pfd_on)
+    print(f"loop_time_us = {(stop - pfd_on) * 1e6:.3f}")
+    print(f"cpu_preset_s = {preset_done - began:.1f}")
+    print(f"cpu_loop_s = {ended - preset_done:.1f}")
+    if not settled:
+        raise Failure("the offset is still settling in the judged cycles")
 
+    # The model starts from the transistors' vtune just ahead of the first compared edge, with their initial error.
+    vtune_start = float(signals["v(xgaurel.vtune)"][time < edges[0] - 1e-9][-1])
+    model = model_trajectory(corner, band, vtune_start, middle, points, offsets[0], len(offsets), started)
+    print(f"step_error_pct = {waveform.step_error_pct(offsets, model):.3f}")
+    finished = cpu_time()
+    print(f"cpu_model_s = {finished - ended:.1f}")
+    print(f"cpu_s = {finished - began:.1f}")
+
+
+def measure(corner, time, signals, pfd_on):
+    """Print the loop's figures; return whether the offset settled before the judged cycles."""
+    period = 1 / corner.fref
+
+    # judged window
     window = (time[-1] - JUDGED_CYCLES * period, time[-1])
     judged = time >= window[0]
     clock = waveform.frequency(time[judged], signals["v(clkout)"][judged], corner.vdd / 2, 24 * JUDGED_CYCLES - 2)
     print(f"freq_error_ppm = {abs(waveform.freq_error_ppm(clock, 24 * corner.fref)):.4f}")
-    offsets = waveform.edge_offsets(time, signals["v(ref)"], signals["v(fdiv)"], corner.vdd / 2, JUDGED_CYCLES)
-    print(f"phase_wander_ps = {waveform.peak_to_peak(offsets) * 1e12:.3f}")
-    print(f"phase_offset_ps = {sum(offsets) / len(offsets) * 1e12:.3f}")
-    references = waveform.crossings(time, signals["v(ref)"], corner.vdd / 2, "rise")
-    divided = waveform.crossings(time, signals["v(fdiv)"], corner.vdd / 2, "rise")
-    start = references[references > pfd_on][0]
-    print(f"initial_error_ps = {(divided[abs(divided - start).argmin()] - start) * 1e12:.1f}")
+    edges, offsets = waveform.offsets_from(time, signals["v(ref)"], signals["v(fdiv)"], corner.vdd / 2, pfd_on)
+    if len(offsets) < JUDGED_CYCLES + 1:
+        raise Failure(f"only {len(offsets)} reference edges after the loop closed")
+    last = offsets[-JUDGED_CYCLES:]
+    print(f"phase_wander_ps = {waveform.peak_to_peak(last) * 1e12:.3f}")
+    print(f"static_offset_ps = {waveform.static_offset(last) * 1e12:.3f}")
+    print(f"phase_offset_ps = {last.mean() * 1e12:.3f}")
     power = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vtune_final_v = {signals['v(xgaurel.vtune)'][-1]:.4f}")
 
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {ended.ru_utime + ended.ru_stime - began.ru_utime - began.ru_stime:.1f}")
+    # step response from the start
+    print(f"initial_error_ps = {offsets[0] * 1e12:.1f}")
+    print(f"undershoot_ps = {max(0.0, -offsets.min() if offsets[0] > 0 else offsets.max()) * 1e12:.1f}")
+    with open(corner.folder / "loop_offsets.csv", "w") as table:
+        table.write("cycle,time_s,offset_s\n")
+        for cycle, (edge, offset) in enumerate(zip(edges, offsets)):
+            table.write(f"{cycle},{edge:.6e},{offset:.6e}\n")
+    settle = waveform.settling_time(edges, offsets, last.mean(), SETTLE_TOLERANCE)
+    print(f"settle_us = {settle * 1e6:.3f}")
+    return edges[0] + settle <= window[0], edges, offsets
+
+
+def vtune_capacitance(corner, band, vtune):
+    """Capacitance on vtune, from the charge that a 20 mV ramp draws with the oscillator running at band."""
+    low, high, ramp_start, ramp_stop, stop = vtune - 0.01, vtune + 0.01, 25e-9, 45e-9, 70e-9
+    text = f"""* Gaurel vtune capacitance at {corner.name}
+{corner.includes()}
+{controls(corner, band)}
+vdd vdd 0 {corner.vdd}
+vvbg vbg_source 0 {corner.vbg}
+rvbg vbg_source vbg 100
+vtune vtune 0 pwl(0 {low:.4f} {ramp_start:.3e} {low:.4f} {ramp_stop:.3e} {high:.4f})
+xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias
+xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
+xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco
+xcoil tank_p tank_n 0 coil
+xdiv2_cml vdd 0 vbg ib_cml tank_p tank_n div2 div2_cml
+xdiv2_tspc vdd 0 div2 0 div4 div2_tspc
+xout_buffer vdd 0 vbg ib_buf out_en tank_p tank_n clkout out_buffer
+cclkout clkout 0 200f
+.ic v(tank_p)=0.05 v(tank_n)=-0.05
+.save i(vtune)
+.options method=trap
+.tran {LOOP_STEP:.3e} {stop:.3e} 0 {LOOP_STEP:.3e}
+"""
+    time, signals = simulate(corner, "vtune_capacitance", text, ["i(vtune)"])
+    current = -signals["i(vtune)"]
+    # the current that flows while vtune is flat is taken off, so only the ramp's charge is left
+    before = (time >= ramp_start - 8e-9) & (time < ramp_start)
+    baseline = float(current[before].mean())
+    during = time >= ramp_start - 2e-9
+    charge = float(np.trapezoid(current[during] - baseline, time[during]))
+    capacitance = charge / (high - low)
+    if not 0.1e-12 < capacitance < 50e-12:
+        raise Failure(f"vtune capacitance {capacitance:.4g} F is not plausible")
+    return capacitance
+
+
+def model_bench():
+    """The model bench's module, for its producers and its filter measurement."""
+    spec = importlib.util.spec_from_file_location("gaurel_model_bench", ROOT / "benches/model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_trajectory(corner, band, vtune, middle, points, initial, cycles, startup):
+    """The model in manual mode from the transistors' start, with parameters measured at the corner."""
+    bench = model_bench()
+    pump = bench.producer("pump", "pump_parameters")(corner)
+    divider_delay = bench.producer("blocks", "divider_delay")(corner)
+    pfd_reset = bench.producer("blocks", "pfd_reset")(corner)
+    if not points or startup is None:
+        raise Failure("model comparison: the oscillator and the start-up must run on transistors")
+
+    # The step swings vtune by over 0.1 V, where the local gain departs from the preset points' chords, so the
+    # model gets points every 50 mV around the start and a 20 mV pair at it.
+    nearby = [vtune + offset for offset in NEARBY_POINTS]
+    nearby = [v for v in nearby if min(abs(v - known) for known, _ in points) > 0.005]
+    curve = sorted([*points, *zip(nearby, oscillator_points(corner, [(band, v) for v in nearby], LOOP_STEP))])
+    r, c1, c2 = bench.loop_filter(corner)
+    cvtune = vtune_capacitance(corner, band, vtune)
+    print(f"filter_r_kohm = {r / 1e3:.4f}")
+    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    print(f"vtune_capacitance_pf = {cvtune * 1e12:.4f}")
+    # only the preset band runs, so the others carry their 0.8 V point alone
+    bands = [[list(point) for point in curve] if number == band else [[0.8, middle[number]]] for number in range(16)]
+    parameters = {
+        "corner": corner.name,
+        "fref_hz": corner.fref,
+        "vco": {"bands": bands},
+        "pump": pump,
+        "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": cvtune},
+        "pfd": {"reset_s": pfd_reset},
+        "divider": {"delay_s": divider_delay},
+        "startup": {"vreg_s": startup[0] * 1e-6, "ldo_s": startup[1] * 1e-6},
+        "cal_levels_v": [corner.vbg / 3, 2 * corner.vbg / 3, corner.vbg],
+    }
+    period = 1 / corner.fref
+    case = {"fref_hz": corner.fref, "ref_duty": 0.5, "mode": "manual", "band": band, "icp": 8,
+            "vtune0_v": vtune, "phase_error_s": float(initial), "autorecal": False, "half_chord": False,
+            "duration_s": (cycles + 2) * period}
+    folder = corner.folder / "model"
+    folder.mkdir(exist_ok=True)
+    (folder / "parameters.json").write_text(json.dumps({"parameters": parameters, "case": case}, indent=1))
+    try:
+        result = bench.simulate.run(parameters, case, folder)
+    except bench.simulate.ModelError as error:
+        raise Failure(f"model comparison: {error}") from None
+    trajectory = result["phase_error_s"]
+    if result["assertions"]:
+        first = result["assertions"][0]
+        raise Failure(f"model comparison: assertion {first['name']} at {first['time_s'] * 1e6:.3f} us")
+    if not trajectory:
+        raise Failure(f"model comparison: the model gave no phase error per cycle (see {folder})")
+    with open(folder / "model_offsets.csv", "w") as table:
+        table.write("cycle,offset_s\n")
+        for cycle, offset in enumerate(trajectory):
+            table.write(f"{cycle},{offset:.6e}\n")
+    return trajectory
+
+
+def cpu_time():
+    """CPU seconds of this script and the simulators it ran."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
