@@ -1,12 +1,14 @@
 * Gaurel behavioural stand-ins, with the ports of the cells they replace; never part of the IP
 
-.subckt bias_behavioural VDD VSS VBG bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf v035 v04 v08
+.subckt bias_behavioural VDD VSS VBG bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08
 bib_ldo ib_ldo VSS i = 20u * tanh(v(ib_ldo, VSS) / 0.05)
 bib_cp ib_cp VSS i = 20u * tanh(v(ib_cp, VSS) / 0.05)
 bib_rep ib_rep VSS i = 20u * tanh(v(ib_rep, VSS) / 0.05)
 bib_cml ib_cml VSS i = 20u * tanh(v(ib_cml, VSS) / 0.05)
 bib_buf ib_buf VSS i = 20u * tanh(v(ib_buf, VSS) / 0.05)
-ev035 v035 VSS VBG VSS 0.29167
+* the varactor and tail string's top, as the bias cell's string seen from the vco cell
+evladder vladder_source VSS VBG VSS 0.66667
+rvladder vladder_source vladder 200k
 ev04 v04 VSS VBG VSS 0.33333
 ev08 v08 VSS VBG VSS 0.66667
 .ends bias_behavioural
