@@ -102,3 +102,64 @@ corner: the output frequency over the last 20 reference cycles is within 0.55 pp
 0.37 ppm at ff_cold, with the reference-to-feedback spread under 0.7 ps, and the phase error settles within about
 0.7 us (see the lock transient plot in the README). Power in lock at tt is 20.3 mW from the 1.8 V rail, output buffer
 into 200 fF and LDO included.
+
+Logic (gaurel_ctrl)
+-------------------
+
+The logic runs on the reference clock and talks to the host through an APB slave with 4-bit addresses and 8-bit
+data. After ``CTRL.start`` it enables the bias, waits for it, enables the LDO and waits for vreg, with every wait
+counted in cycles of a 102 MHz reference. It then searches the 16 bands with vtune held at 0.8 V, measures the chosen
+band's gain between 0.4 and 1.2 V, sets the pump code from that gain and closes the loop. Lock is declared after four
+256-cycle windows within one count of 1536, and lost when the counts of the last four windows drift by two or more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 76
+
+   * - Address
+     - Register
+     - Contents
+   * - 0x0
+     - CTRL
+     - bit 0 start (clears itself), 1 manual mode, 2 recalibrate on loss of lock, 3 power-down, 4 half-chord trim
+   * - 0x1
+     - STATUS
+     - bit 0 lock, 1 lost (sticky, write 1 to clear), 2 calibration done, 3 calibration failed, 6:4 failure code,
+       7 busy
+   * - 0x2
+     - BAND
+     - selected band, written by the host in manual mode
+   * - 0x3
+     - ICP
+     - pump code, written by the host in manual mode
+   * - 0x4, 0x5
+     - GAIN
+     - count difference of the gain trim, low and high byte
+   * - 0x6, 0x7
+     - COUNT
+     - last 256-cycle frequency count, low and high byte
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Code
+     - Failure
+   * - 1
+     - the target lies above the highest band (band 0 still counts low)
+   * - 2
+     - the target lies below the lowest band (band 15 still counts high)
+   * - 3
+     - the band's gain lies under the trim's range
+   * - 4
+     - the band's gain lies over the trim's range
+
+After a failure the loop stays open with vtune held at 0.8 V. In manual mode a start runs the bias and LDO waits and
+then closes the loop on the codes written to BAND and ICP, with no search or trim. With automatic recalibration set,
+a loss of lock starts the band search again. The band search counts both edges of fcnt (fvco/8), so a reference
+cycle at lock holds 6 counts. Its first three binary steps count 64 cycles, and the last step and the checks of the
+neighbouring bands count 256 cycles, until no neighbour lies nearer 1536. Each count waits 32 cycles after a band or
+level change. The gain trim counts 1024 cycles at 0.4 and at 1.2 V (or over the half of that range that brackets the
+predicted lock point, when CTRL bit 4 is set) and sets icp = round(2420 / D) - 16, clamped to 0 to 15, where D is the
+count difference. The fcnt counters are 4 bits wide and Gray-coded in a second register stage, and the reference
+domain samples them through two-flop synchronisers on its falling edge and adds each cycle's advance.

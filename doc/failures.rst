@@ -24,6 +24,33 @@ Loop
    source that much earlier and prints the phase error it measures at the first compared edge (502.6 ps at every
    corner). Run: loop bench.
 
+``open-loop-pass``
+   A loop preset on frequency passed the frequency and spread rows with the detector idle (pfd_en held low at tt
+   for 290 ns: 36 ppm and 6.9 ps, with the mean offset still 279 ps). The bench now prints the mean offset over the
+   judged cycles (``static_offset_ps``) and the time after which the offset stays within 5 ps of it. Run: loop bench
+   at tt, and the measurement's tests on an open-loop waveform.
+
+``run-length``
+   At 2 us and an 8 ps step the loop bench took 26.7 to 31.4 CPU minutes a corner. The run now stops 20 reference
+   cycles after each corner's measured settling (1.0 us at tt and ff_cold, 1.2 us at ss_hot) with a 10 ps step. At
+   10 ps the trapezoidal rule reads the tank 0.19% low, so the preset's oscillator points run at the same step and
+   every preset vtune moved (0.929 to 0.907 V at tt). ff_cold still takes 21.6 minutes against 20. Runs: loop bench
+   at each corner.
+
+``pump-offset``
+   With the pump of long sink units the closed loop settled to a mean offset of 85 ps at tt, 62 ps at ss_hot and
+   62 ps at ff_cold, against 20 ps, while the frequency and spread rows still passed. The same tree with the
+   earlier pump gave 2.0 ps, which placed the fault in the pump's charge per pulse away from 0.8 V (see
+   ``pump-drain-dip``). Runs: loop bench at each corner, and a diagnosis run at tt with the earlier pump netlist.
+
+``model-start``
+   The model's phase step departs from the transistors' by 23.8% of the start at tt, 32.8% at ss_hot and 33.2% at
+   ff_cold, against 20%. The transistors take 9, 17, 23 and 28 ps off the 502 ps start in the first four cycles
+   where the model takes 30 to 40 ps a cycle, because the varactors sit behind their gate resistors and the pump
+   first sees only C2 and its own drain, so vtune swings 0.3 V during the first pulses. The comparison was tried with
+   the 20 mV pair alone (28.8% at ss_hot), with points every 50 mV around the start (26.2%), and with the measured
+   block figures. Runs: loop bench at each corner.
+
 ``bypass-resistor``
    With 15 Ohm in series with the 1 nF bypass, the LDO kept only 58.7 degrees at ff_cold and 6 mA, and 20 Ohm gave
    40 degrees, because at 6 mA the loop crosses at 30 to 50 MHz where its gain flattens at the resistor. The VCO cell
