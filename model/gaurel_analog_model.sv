@@ -40,7 +40,7 @@ module gaurel_analog_model (
 
   // Parameters
   real fref, ref_duty, duration;
-  real resistance, c1, c2, cvtune;
+  real resistance, c1, c2, cvtune, varactor_resistance, pump_capacitance;
   real reset_delay, divider_delay, vreg_delay, ldo_delay;
   real cal_levels [3];
   real up_current [CODES];
@@ -61,7 +61,7 @@ module gaurel_analog_model (
 
   // Analog state at time now
   real now;
-  real vtune, vc1;
+  real vtune, vc1, vvaractor;
   real phase;
   real pump;
   bit  ref_flag, div_flag;
@@ -122,6 +122,8 @@ module gaurel_analog_model (
     phase_preset = 0;
     vtune_start = 0.8;
     fcnt_offset = 0.0;
+    varactor_resistance = 0.0;
+    pump_capacitance = 0.0;
     while (!ended) begin
       code = $fscanf(fd, " %s %d", key, count);
       if (code != 2) fail("unreadable line in the parameter file");
@@ -140,6 +142,8 @@ module gaurel_analog_model (
         "c1_f": c1 = single(key, count, values[0]);
         "c2_f": c2 = single(key, count, values[0]);
         "cvtune_f": cvtune = single(key, count, values[0]);
+        "varactor_r_ohm": varactor_resistance = single(key, count, values[0]);
+        "pump_c_f": pump_capacitance = single(key, count, values[0]);
         "reset_s": reset_delay = single(key, count, values[0]);
         "divider_delay_s": divider_delay = single(key, count, values[0]);
         "vreg_s": vreg_delay = single(key, count, values[0]);
@@ -205,6 +209,9 @@ module gaurel_analog_model (
     if (!(duration > 0.0)) fail("duration_s missing");
     if (!(resistance > 0.0 && c1 > 0.0 && c2 >= 0.0 && cvtune >= 0.0 && c2 + cvtune > 0.0))
       fail("filter values missing");
+    if (!(varactor_resistance >= 0.0 && pump_capacitance >= 0.0)) fail("varactor resistance or pump capacitance negative");
+    if (varactor_resistance > 0.0 && !(c2 + pump_capacitance > 0.0 && cvtune > 0.0))
+      fail("a varactor resistance needs the varactor and a capacitance on vtune");
     if (!(reset_delay > 0.0 && divider_delay >= 0.0)) fail("PFD or divider delay missing");
     if (divider_delay + fcnt_offset < 0.0) fail("fcnt_offset_s would put fcnt ahead of its tank edge");
     if (!(vreg_delay > 0.0)) fail("vreg_s missing");
@@ -268,31 +275,67 @@ module gaurel_analog_model (
   endfunction
 
   // Filter
-  // vtune is the node of C2 and the varactors; C1 hangs behind R. With a constant current i the charge
-  // C2 v + C1 vc1 ramps, and the difference v - vc1 settles towards i R C1 / (C1 + C2) with tau = R Cs.
+  // The pump drives vtune, which holds C2 and the pump's own capacitance. C1 hangs behind R and the varactors
+  // behind their gate resistance. With a constant current i the total charge ramps, and the two differences
+  // (vtune - vc1, vtune - vvaractor) follow a linear 2x2 system, solved here through its eigenvalues. Without a
+  // varactor resistance the varactors sit on vtune and the system drops to one time constant.
 
-  function automatic real c2_total();
-    return c2 + cvtune;
+  function automatic real node_capacitance();
+    return (varactor_resistance > 0.0) ? c2 + pump_capacitance : c2 + cvtune + pump_capacitance;
   endfunction
 
   function automatic real filter_tau();
-    return resistance * c1 * c2_total() / (c1 + c2_total());
+    return resistance * c1 * node_capacitance() / (c1 + node_capacitance());
   endfunction
 
-  function automatic void filter_at(input real h, output real v, output real v1);
+  function automatic void filter_at(input real h, output real v, output real v1, output real vv);
     real charge, difference, settled, total, level;
-    total = c1 + c2_total();
+    real a11, a12, a21, a22, s1, s3, d1, d3, x1, x3, trace, root, l1, l2, e1, e2;
     if (cal_now) begin
       level = cal_levels[cal_level_index()];
       v = level;
       v1 = level + (vc1 - level) * $exp(-h / (resistance * c1));
+      vv = (varactor_resistance > 0.0) ? level + (vvaractor - level) * $exp(-h / (varactor_resistance * cvtune)) : level;
       return;
     end
-    charge = c2_total() * vtune + c1 * vc1 + pump * h;
-    settled = pump * resistance * c1 / total;
-    difference = settled + (vtune - vc1 - settled) * $exp(-h / filter_tau());
-    v = (charge + c1 * difference) / total;
-    v1 = v - difference;
+    if (varactor_resistance <= 0.0) begin
+      total = c1 + node_capacitance();
+      charge = node_capacitance() * vtune + c1 * vc1 + pump * h;
+      settled = pump * resistance * c1 / total;
+      difference = settled + (vtune - vc1 - settled) * $exp(-h / filter_tau());
+      v = (charge + c1 * difference) / total;
+      v1 = v - difference;
+      vv = v;
+      return;
+    end
+
+    // differences x1 = vtune - vc1 and x3 = vtune - vvaractor, x' = A x + constant
+    a11 = -1.0 / (resistance * node_capacitance()) - 1.0 / (resistance * c1);
+    a12 = -1.0 / (varactor_resistance * node_capacitance());
+    a21 = -1.0 / (resistance * node_capacitance());
+    a22 = -1.0 / (varactor_resistance * node_capacitance()) - 1.0 / (varactor_resistance * cvtune);
+
+    // steady differences, where the constant current splits by capacitance
+    total = node_capacitance() + c1 + cvtune;
+    s1 = pump * resistance * c1 / total;
+    s3 = pump * varactor_resistance * cvtune / total;
+    d1 = vtune - vc1 - s1;
+    d3 = vtune - vvaractor - s3;
+
+    // exp(A h) = (e1 (A - l2 I) - e2 (A - l1 I)) / (l1 - l2), both eigenvalues real and negative
+    trace = a11 + a22;
+    root = $sqrt((a11 - a22) * (a11 - a22) + 4.0 * a12 * a21);
+    l1 = 0.5 * (trace + root);
+    l2 = 0.5 * (trace - root);
+    e1 = $exp(l1 * h);
+    e2 = $exp(l2 * h);
+    x1 = s1 + ((e1 * (a11 - l2) - e2 * (a11 - l1)) * d1 + (e1 - e2) * a12 * d3) / (l1 - l2);
+    x3 = s3 + ((e1 - e2) * a21 * d1 + (e1 * (a22 - l2) - e2 * (a22 - l1)) * d3) / (l1 - l2);
+
+    charge = node_capacitance() * vtune + c1 * vc1 + cvtune * vvaractor + pump * h;
+    v = (charge + c1 * x1 + cvtune * x3) / total;
+    v1 = v - x1;
+    vv = v - x3;
   endfunction
 
   function automatic int cal_level_index();
@@ -300,9 +343,9 @@ module gaurel_analog_model (
   endfunction
 
   function automatic real frequency_after(real h);
-    real v, v1;
-    filter_at(h, v, v1);
-    return tank_frequency(v, now + h);
+    real v, v1, vv;
+    filter_at(h, v, v1, vv);
+    return tank_frequency(vv, now + h);
   endfunction
 
   // Tank phase in cycles gained over h, by Simpson's rule on the filter's exact trajectory
@@ -319,9 +362,9 @@ module gaurel_analog_model (
   // Time from now at which the tank reaches the given phase, or NEVER
   function automatic real time_to_phase(real target, real horizon);
     real h, gained, f;
-    if (!running || tank_frequency(vtune, now) <= 0.0) return NEVER;
+    if (!running || tank_frequency(vvaractor, now) <= 0.0) return NEVER;
     if (phase + phase_gained(horizon) < target) return NEVER;
-    h = (target - phase) / tank_frequency(vtune, now);
+    h = (target - phase) / tank_frequency(vvaractor, now);
     if (h > horizon) h = horizon;
     for (int k = 0; k < 20; k++) begin
       gained = phase_gained(h);
@@ -335,12 +378,13 @@ module gaurel_analog_model (
   endfunction
 
   task automatic advance(real h);
-    real v, v1;
+    real v, v1, vv;
     if (h <= 0.0) return;
     phase += phase_gained(h);
-    filter_at(h, v, v1);
+    filter_at(h, v, v1, vv);
     vtune = v;
     vc1 = v1;
+    vvaractor = vv;
     now += h;
   endtask
 
@@ -571,6 +615,7 @@ module gaurel_analog_model (
     now = 0.0;
     vtune = vtune_start;
     vc1 = vtune_start;
+    vvaractor = vtune_start;
     phase = 0.0;
     pump = 0.0;
     running = 0;

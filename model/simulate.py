@@ -111,6 +111,8 @@ def parameter_text(parameters, case):
         ("c1_f", [number(field(parameters, "filter.c1_f"), "filter.c1_f")]),
         ("c2_f", [number(field(parameters, "filter.c2_f"), "filter.c2_f")]),
         ("cvtune_f", [number(field(parameters, "filter.cvtune_f"), "filter.cvtune_f")]),
+        ("varactor_r_ohm", [number(parameters["filter"].get("varactor_r_ohm", 0.0), "filter.varactor_r_ohm")]),
+        ("pump_c_f", [number(parameters["filter"].get("pump_c_f", 0.0), "filter.pump_c_f")]),
         ("reset_s", [number(field(parameters, "pfd.reset_s"), "pfd.reset_s")]),
         ("divider_delay_s", [number(field(parameters, "divider.delay_s"), "divider.delay_s")]),
         ("vreg_s", [number(field(parameters, "startup.vreg_s"), "startup.vreg_s")]),
