@@ -141,3 +141,37 @@ def test_vtune_leaving_the_pump_range_is_flagged(binary, tmp_path):
     assert "vtune_out_of_range" in names
     flagged = next(a for a in result["assertions"] if a["name"] == "vtune_out_of_range")
     assert flagged["value"] > 1.33
+
+
+def test_pump_capacitance_adds_to_c2(binary, tmp_path):
+    plain = simulate.run(formula_parameters(c2=0.25e-12), manual_case(duration_s=0.4e-6), tmp_path / "plain", binary)
+    parameters = formula_parameters(c2=0.15e-12)
+    parameters["filter"]["pump_c_f"] = 0.1e-12
+    split = simulate.run(parameters, manual_case(duration_s=0.4e-6), tmp_path / "split", binary)
+    assert split["phase_error_s"] == pytest.approx(plain["phase_error_s"], abs=0.01e-12)
+
+
+def test_small_varactor_resistance_gives_the_plain_filter(binary, tmp_path):
+    plain = simulate.run(formula_parameters(), manual_case(duration_s=0.4e-6), tmp_path / "plain", binary)
+    parameters = formula_parameters()
+    parameters["filter"]["varactor_r_ohm"] = 1.0
+    close = simulate.run(parameters, manual_case(duration_s=0.4e-6), tmp_path / "close", binary)
+    assert close["phase_error_s"] == pytest.approx(plain["phase_error_s"], abs=0.05e-12)
+
+
+def test_varactor_resistance_slows_the_first_cycles_only(binary, tmp_path):
+    # The kick first lands on C2 alone and reaches the varactors over R C, so the tank gains less in a cycle
+    plain = simulate.run(formula_parameters(c2=0.25e-12), manual_case(), tmp_path / "plain", binary)
+    parameters = formula_parameters(c2=0.25e-12)
+    parameters["filter"]["varactor_r_ohm"] = 5e3
+    slow = simulate.run(parameters, manual_case(), tmp_path / "slow", binary)
+    drop = [errors[0] - errors[2] for errors in (plain["phase_error_s"], slow["phase_error_s"])]
+    assert 0 < drop[1] < 0.9 * drop[0]
+    assert abs(slow["phase_error_s"][-1]) < 1e-12
+
+
+def test_negative_varactor_resistance_fails(binary, tmp_path):
+    parameters = formula_parameters()
+    parameters["filter"]["varactor_r_ohm"] = -1.0
+    with pytest.raises(simulate.ModelError):
+        simulate.run(parameters, manual_case(duration_s=0.2e-6), tmp_path, binary)
