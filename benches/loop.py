@@ -204,6 +204,63 @@ cclkout clkout 0 200f
     return capacitance
 
 
+def vtune_load(corner, band, vtune):
+    """Series resistance of the varactors on vtune and the pump's output capacitance, by .ac at the lock point.
+
+    The VCO sits at rest with the preset band, so only its gate resistance and varactors load vtune; the real
+    part of the impedance at fref is the resistance that the pump's pulses meet. The pump is idle with its
+    output held at vtune, and its capacitance is read at 10 MHz."""
+    import pump as pump_bench
+    text = f"""* Gaurel vtune load at {corner.name}
+{corner.includes()}
+{controls(corner, band)}
+vdd vdd 0 {corner.vdd}
+vvbg vbg_source 0 {corner.vbg}
+rvbg vbg_source vbg 100
+vtune vtune 0 dc {vtune:.4f} ac 1
+xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias
+xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
+xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco
+xcoil tank_p tank_n 0 coil
+.control
+set noaskquit
+op
+ac lin 1 {corner.fref:.6e} {corner.fref:.6e}
+let zr = real(-1/i(vtune))
+echo "varactor_r_ohm = $&zr"
+.endc
+.end
+"""
+    resistance = run_deck(corner, "vtune_load", text).get("varactor_r_ohm")
+
+    drive = "\n".join(f"v{name} {name}_drive 0 {corner.vdd * level:.4f}\nr{name} {name}_drive {name} {ohms}"
+                      for name, level, ohms in (("up", 0, 300), ("upb", 1, 300), ("dn", 0, 300), ("dnb", 1, 300),
+                                                ("icp0", 0, "1k"), ("icp1", 0, "1k"), ("icp2", 0, "1k"),
+                                                ("icp3", 1, "1k"), ("cal_en", 0, "1k"), ("cal_level0", 0, "1k"),
+                                                ("cal_level1", 0, "1k")))
+    text = f"""* Gaurel pump output capacitance at {corner.name}
+{corner.includes()}
+{pump_bench.bias_block(corner, pump_bench.PUMP_PORTS)}
+xcharge_pump {pump_bench.PUMP_PORTS} charge_pump
+vhold vpump 0 dc {vtune:.4f} ac 1
+{drive}
+.control
+set noaskquit
+op
+ac lin 1 10e6 10e6
+let cp = imag(-i(vhold)) / (2 * pi * 10e6)
+echo "pump_c_f = $&cp"
+.endc
+.end
+"""
+    capacitance = run_deck(corner, "pump_capacitance", text).get("pump_c_f")
+    if resistance is None or capacitance is None:
+        raise Failure("vtune load runs printed no varactor resistance or pump capacitance")
+    if not (10 < resistance < 1e5 and 1e-15 < capacitance < 2e-12):
+        raise Failure(f"vtune load out of reach: {resistance:.4g} Ohm, {capacitance:.4g} F")
+    return resistance, capacitance
+
+
 def model_bench():
     """The model bench's module, for its producers and its filter measurement."""
     spec = importlib.util.spec_from_file_location("gaurel_model_bench", ROOT / "benches/model.py")
@@ -228,10 +285,13 @@ def model_trajectory(corner, band, vtune, middle, points, initial, cycles, start
     curve = sorted([*points, *zip(nearby, oscillator_points(corner, [(band, v) for v in nearby], LOOP_STEP))])
     r, c1, c2 = bench.loop_filter(corner)
     cvtune = vtune_capacitance(corner, band, vtune)
+    varactor_resistance, pump_capacitance = vtune_load(corner, band, vtune)
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}")
     print(f"vtune_capacitance_pf = {cvtune * 1e12:.4f}")
+    print(f"varactor_r_ohm = {varactor_resistance:.1f}")
+    print(f"pump_capacitance_ff = {pump_capacitance * 1e15:.2f}")
     # only the preset band runs, so the others carry their 0.8 V point alone
     bands = [[list(point) for point in curve] if number == band else [[0.8, middle[number]]] for number in range(16)]
     parameters = {
@@ -239,7 +299,8 @@ def model_trajectory(corner, band, vtune, middle, points, initial, cycles, start
         "fref_hz": corner.fref,
         "vco": {"bands": bands},
         "pump": pump,
-        "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": cvtune},
+        "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": cvtune, "varactor_r_ohm": varactor_resistance,
+                   "pump_c_f": pump_capacitance},
         "pfd": {"reset_s": pfd_reset},
         "divider": {"delay_s": divider_delay},
         "startup": {"vreg_s": startup[0] * 1e-6, "ldo_s": startup[1] * 1e-6},
