@@ -22,8 +22,8 @@ the case stands in ``signoff/pending`` until that part lands.
      - serious
      - Both edges of fcnt are counted (6 counts a reference cycle). The last binary step and a check of both
        neighbours count 256 cycles (1.6 MHz a count). Adjacent bands overlap by at least 10 MHz.
-     - ``band_overlap`` in the vco bench at every corner. The logic and model cases at band midpoints are not
-       built yet.
+     - ``band_overlap`` in the vco bench at every corner, the model bench's references at band midpoints at every
+       corner, and the logic bench's midpoint and one-count cases.
    * - R2
      - With the varactor gates on a vreg-referred bias and vtune on the diffusions, body effect put the whole C-V step
        below 0.9 V, so the gain above 1.0 V was a few MHz/V and vreg pushed the tank by about 50 MHz/V.
@@ -37,18 +37,20 @@ the case stands in ``signoff/pending`` until that part lands.
      - serious
      - Icp x R of 5.6 V at 55 MHz/V, a 768-cycle chord over 0.4 to 1.2 V, 16 pump codes of at most 6.25%, and the
        local gain within 5% of the chord.
-     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` (model, not built yet).
+     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` in the model bench at every corner.
    * - R4
      - Calibrated at -40 C with lock at 1.22 V, the hot tank needs more than the pump's 1.30 V.
      - serious
      - Gain of 45 to 65 MHz/V and band steps of at most 23 MHz keep the lock point within 0.8 +/- 0.3 V. R14 shows
        this is still short.
-     - A model case that calibrates at one end of the temperature range and moves to the other (not built yet).
+     - The logic bench's temperature cases, which calibrate on one end's tables and move to the other's while
+       locked, both ways. Its tables are formula tables 0.15 V apart, not tables measured at the two ends.
    * - R5
      - Band search started 4.9 us after reset, with vreg near 0.8 V, and chose a wrong band with no failure code.
      - serious
      - The bias is enabled first and the LDO once it has settled. Every wait is counted at 102 MHz, 7 us in all.
-     - The loop bench prints the bias and LDO start-up time to vreg within 1% at every corner.
+     - The loop and model benches measure the bias and LDO start-up to vreg within 1% at every corner, and the model
+       bench's ``cold_start`` runs the logic's counted waits against it.
    * - R6
      - Kind models has no DRC, LVS, extraction or area check, so a drawn VCO could never be judged.
      - serious
@@ -73,13 +75,14 @@ the case stands in ``signoff/pending`` until that part lands.
        band.
      - minor
      - Gray encoding in a second register stage, and the fcnt domain timed at 2.5 ns.
-     - ``logic_setup_slow`` and ``logic_setup_fast`` (logic not built yet).
+     - ``logic_setup_slow`` and ``logic_setup_fast`` (the flow script is not built yet). The fcnt counters are now
+       4 bits wide, so the fcnt domain holds one short increment.
    * - R10
      - Falling-edge sampling is Tref/6 from an fcnt edge. With 40% REF duty at ss_hot that left 0.2 ns, and one-count
        errors twice in a row declared a false loss of lock.
      - minor
      - REF duty of 45 to 55%, the Gray bus's delay and skew constrained, and lock lost only on accumulated drift.
-     - A logic bench case at 45% and 55% duty with the fcnt phase swept (logic not built yet).
+     - The logic bench's sampling cases at 45% and 55% duty with the fcnt phase swept across the sampling edge.
    * - R11
      - inv_16 gives 0.28 ns into 0.2 pF at ss_100C_1v60, so 50 ps edges at every corner did not fit in 6 mW.
      - minor
@@ -99,7 +102,8 @@ the case stands in ``signoff/pending`` until that part lands.
        3.2 pF on vtune, more than the case assumed, so the drawn C2 is only 0.25 pF. By a linear calculation that is
        1.89 MHz and 61 degrees at 55 MHz/V. The model must take C2 as the drawn capacitor plus the vtune capacitance
        measured on the VCO and pump.
-     - The loop bench (transistors) and ``bandwidth_*``, ``phase_margin`` (model, not built yet).
+     - The loop bench (transistors), and ``bandwidth_*`` and ``phase_margin`` with the vtune capacitance that the
+       vco bench measures.
    * - R14
      - A target midway between two bands at 45 MHz/V locks 0.26 V from 0.8 V. Calibrated cold at 0.54 V and then
        heated, vtune follows the threshold down to 0.39 V, 0.04 V from the pump's limit and outside the window where

@@ -98,7 +98,10 @@ each with its reason.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one folder a block: its xschem schematic, the coil's SPICE model and the analog top `gaurel_analog` |
-| `benches/` | ngspice decks of the blocks, the scripts of the vco, push and loop benches, waveform measurements and behavioural stand-ins |
+| `rtl/` | the logic `gaurel_ctrl` in SystemVerilog, a module a file |
+| `tb/` | the logic's Icarus testbenches (reset, registers, sampling, restart) |
+| `model/` | the real-number SystemVerilog model of `gaurel_analog`, its build and run script, and the linear loop response |
+| `benches/` | ngspice decks of the blocks, the scripts of the vco, push, loop, model and logic benches, the crossing runner, waveform measurements and behavioural stand-ins |
 | `signoff/` | the sign-off configuration, its locked limits and the open items |
-| `doc/` | datasheet, design review, design failures, plots |
-| `tests/` | unit tests of the measurement code |
+| `doc/` | datasheet, design review, design failures, crossings, plots |
+| `tests/` | unit tests of the measurement and model code, the logic bench's generated tables (`tests/cases/`) and the planted faults (`tests/faults/`) |
