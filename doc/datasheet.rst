@@ -93,15 +93,58 @@ Blocks
 Loop
 ----
 
-With R = 8 kOhm, C1 = 47 pF and about 3 pF on vtune, a linear calculation at 55 MHz/V and 696 uA gives a crossover of
-1.89 MHz and 61 degrees of margin, with 2.5 ns of loop delay. The gain trim moves the pump current by 6.25% a code at
-most. The real-number model that fits these figures at each corner is not built yet.
+The pump's unit is 34.5 uA, so the 16 codes span 552 to 1070 uA, and the filter is R = 8 kOhm, C1 = 47 pF and a drawn
+C2 of 0.25 pF. The varactors add 2.9 to 4.2 pF on vtune behind their gate resistors (vco bench). The gain trim holds
+Icp x K near 40.7 mA MHz/V, which centres the loop on 2.0 MHz over the 38 to 74 MHz/V that the bands can show.
 
-On transistors (loop bench in the sign-off run, schematic, 2 us from a 0.5 ns phase error) the loop locks at every
-corner: the output frequency over the last 20 reference cycles is within 0.55 ppm at tt, 4.0 ppm at ss_hot and
-0.37 ppm at ff_cold, with the reference-to-feedback spread under 0.7 ps, and the phase error settles within about
-0.7 us (see the lock transient plot in the README). Power in lock at tt is 20.3 mW from the 1.8 V rail, output buffer
-into 200 fF and LDO included.
+The model bench measures the blocks on transistors at its corner (band tables with 20 mV gain pairs, vtune
+capacitance, pump current per code and over vtune, divider delay, PFD reset, bias and LDO start-up), runs the
+real-number model with the logic from reset at 98, 100 and 102 MHz and at three references whose targets fall
+midway between bands, and reads the crossover and margin of the linear loop at the lock point that the logic
+reached, with the code that its trim chose. The figures below are from that bench (model fitted to schematic block
+runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - crossover after trim (MHz)
+     - 1.77 to 2.12
+     - 1.83 to 1.98
+     - 1.81 to 2.43
+   * - phase margin, lowest (degrees)
+     - 57.8
+     - 55.9
+     - 58.3
+   * - cold start to within 100 ppm, worst (us)
+     - 43.9
+     - 44.3
+     - 43.3
+   * - reference spur (dBc)
+     - -88.6
+     - -86.0
+     - -95.5
+   * - pump code chosen
+     - 5 to 6
+     - 5 to 6
+     - 7 to 8
+
+The widest crossover, 2.43 MHz at ff_cold and 102 MHz, comes where the lock point sits at 0.62 V and the local gain
+lies 22% above the chord that the trim measured. The half-chord trim (CTRL bit 4) measures the gain nearer the lock
+point. It gave 1.92 to 2.33 MHz at ff_cold in a run of the model outside the bench, on the pump before its cascodes. Cold start spends about 5 us on bias and LDO, 15 us on band search
+and 21 us on the gain trim, and the loop then pulls in from vtune 0.8 V within about 1 us.
+
+On transistors the loop bench starts from the band and vtune that its own oscillator runs pick, with the reference
+edge 0.5 ns ahead of the divider's, and runs to each corner's measured settling plus 20 judged cycles. It locks at
+every corner, with a mean reference-to-feedback offset of 2.3 ps at tt, 3.4 ps at ss_hot and 8.5 ps at ff_cold (lock_offset).
+Figures of this section are from the sign-off run of 2026-12-22 on schematic netlists. The same bench runs the
+model from the same start. The two phase trajectories agree within 7.8% of the start at tt, but differ by 29.7% at
+ss_hot and 21.5% at ff_cold against the 20% that the model's agreement allows. On transistors a 0.5 ns pulse delivers only about half its held-output charge while vtune swings 0.3 V, and
+the model does not yet carry that.
 
 Logic (gaurel_ctrl)
 -------------------

@@ -34,8 +34,8 @@ Loop
    At 2 us and an 8 ps step the loop bench took 26.7 to 31.4 CPU minutes a corner. The run now stops 20 reference
    cycles after each corner's measured settling (1.0 us at tt and ff_cold, 1.2 us at ss_hot) with a 10 ps step. At
    10 ps the trapezoidal rule reads the tank 0.19% low, so the preset's oscillator points run at the same step and
-   every preset vtune moved (0.929 to 0.907 V at tt). ff_cold still takes 21.6 minutes against 20. Runs: loop bench
-   at each corner.
+   every preset vtune moved (0.929 to 0.907 V at tt). ff_cold took 21.6 minutes in a run outside CI and 19.0 in the
+   sign-off run. Runs: loop bench at each corner.
 
 ``pump-offset``
    With the pump of long sink units the closed loop settled to a mean offset of 85 ps at tt, 62 ps at ss_hot and
@@ -44,12 +44,16 @@ Loop
    ``pump-drain-dip``). Runs: loop bench at each corner, and a diagnosis run at tt with the earlier pump netlist.
 
 ``model-start``
-   The model's phase step departs from the transistors' by 23.8% of the start at tt, 32.8% at ss_hot and 33.2% at
-   ff_cold, against 20%. The transistors take 9, 17, 23 and 28 ps off the 502 ps start in the first four cycles
+   With the pump of long sink units, the model's phase step departed from the transistors' by 23.8% of the start
+   at tt, 32.8% at ss_hot and 33.2% at ff_cold, against 20%. The transistors take 9, 17, 23 and 28 ps off the 502 ps start in the first four cycles
    where the model takes 30 to 40 ps a cycle, because the varactors sit behind their gate resistors and the pump
    first sees only C2 and its own drain, so vtune swings 0.3 V during the first pulses. The comparison was tried with
    the 20 mV pair alone (28.8% at ss_hot), with points every 50 mV around the start (26.2%), and with the measured
-   block figures. Runs: loop bench at each corner.
+   block figures. The model now puts the varactors behind their measured series resistance (675 to 921 Ohm) with the
+   pump's own output capacitance, and with the cascoded pump the sign-off run gives 7.8% at tt, 29.7% at ss_hot and
+   21.5% at ff_cold. A 0.5 ns pulse into that load delivers only 0.39 to 0.53 of the charge it gives into a held
+   output, which the model does not carry yet. Runs: loop bench at each corner, and the model alone against the
+   recorded transistor runs.
 
 ``bypass-resistor``
    With 15 Ohm in series with the 1 nF bypass, the LDO kept only 58.7 degrees at ff_cold and 6 mA, and 20 Ohm gave

@@ -19,66 +19,65 @@ Technique* (Wang and Bakkaloglu, IEEE RFIC Symposium 2007), Sections II and III.
 
 ## Results
 
-Every figure below is from schematic simulations on the SKY130 kit (no block is drawn yet), in the sign-off run that
-`.ci/run` made on a clean clone on 2026-12-22, at the corners tt (1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V, 110 C,
-resistors and capacitors high, 102 MHz) and ff_cold (ff, 1.89 V, -40 C, low, 98 MHz). The limits are the
-specification's. Its last line was SIGNOFF OPEN: every row below is met, and what failed is in `signoff/pending`.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-22, on schematic
+netlists of the SKY130 kit (no block is drawn yet), at the corners tt (1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V,
+110 C, resistors and capacitors high, 102 MHz) and ff_cold (ff, 1.89 V, -40 C, low, 98 MHz). Rows marked model come
+from the real-number model with the logic, fitted to block benches run on transistors at the same corner. The limits
+are the specification's. The run's last line was SIGNOFF OPEN, and what failed stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock: output frequency error over the last 20 reference cycles | 100 ppm | 0.55 | 4.05 | 0.37 | loop, whole loop on transistors |
-| lock_phase: reference-to-feedback spread, last 20 cycles | 5 ps | 0.094 | 0.65 | 0.053 | loop |
-| power, from the 1.8 V rail in lock (judged at tt) | 36 mW | 20.3 | (19.1) | (22.1) | loop |
-| tank_low: lowest frequency of the lowest band | at most 2.35 GHz | 2.207 | 2.090 | 2.337 | vco |
-| tank_high: highest frequency of the highest band | at least 2.45 GHz | 2.592 | 2.456 | 2.740 | vco |
-| band_overlap: smallest overlap of adjacent bands | at least 1 MHz | 16.1 | 10.5 | 21.6 | vco |
-| pushing_dc | 3 MHz/V (stretch 1.5) | 0.35 | 0.12 | 0.31 | push |
-| pushing_100k | 5 MHz/V | 0.94 | 0.48 | 0.71 | push, bound from .ac |
-| pushing_1m | 5 MHz/V | 1.42 | 0.59 | 1.19 | push, bound from .ac |
-| pushing_10m | 5 MHz/V | 1.67 | 1.14 | 1.22 | push, transient |
-| duty_cycle_corners | 47 to 53% | 49.7 | 50.6 | 48.9 | duty |
-| duty_cycle, 30 mismatch seeds at tt | 47 to 53% | 48.5 to 50.7 | | | duty |
-| bandwidth, phase margin, cold start, spur, jitter, model agreement | | not built | | | model (not built yet) |
-| logic, flow and driver rows | | not built | | | |
+| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 15.5 | 16.2 | 3.2 | loop, whole loop on transistors |
+| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 2.83 | 2.91 | 0.76 | loop |
+| lock_offset: mean reference-to-feedback offset, last 20 cycles (ps) | 20 | 2.34 | 3.40 | 8.48 | loop |
+| model_agreement: largest phase-step difference, model against transistors (%) | 20 | 7.8 | 29.7 (unmet) | 21.5 (unmet) | loop |
+| power from the 1.8 V rail in lock (mW, judged at tt) | 36 | 22.6 | (19.9) | (26.6) | loop |
+| tank_low: lowest frequency of the lowest band (GHz) | at most 2.35 | 2.194 | 2.083 | 2.321 | vco |
+| tank_high: highest frequency of the highest band (GHz) | at least 2.45 | 2.666 | 2.533 | 2.810 | vco |
+| band_overlap: smallest overlap of adjacent bands (MHz) | at least 1 | 12.9 | 11.7 | 13.6 | vco |
+| bandwidth_low, bandwidth_high: crossover after trim over 98, 100, 102 MHz and band midpoints (MHz) | 1.5 to 2.5 | 1.77 to 2.12 | 1.83 to 1.98 | 1.81 to 2.43 | model |
+| phase_margin, lowest (degrees) | at least 50 | 57.8 | 55.9 | 58.3 | model |
+| cold_start: reset to within 100 ppm, worst (us) | 50 | 43.9 | 44.3 | 43.3 | model with the logic |
+| reference_spur (dBc) | -42 | -88.6 | -86.0 | -95.5 | model bench, PFD, pump and filter on transistors |
+| pushing_dc (MHz/V) | 3 (stretch 1.5) | 0.46 | 0.63 | 0.39 | push |
+| pushing_100k (MHz/V) | 5 | 0.19 | 0.19 | 0.30 | push, estimate from .ac |
+| pushing_1m (MHz/V) | 5 | 0.29 | 0.24 | 0.52 | push, estimate from .ac |
+| pushing_10m (MHz/V) | 5 | 0.77 | 0.72 | 0.75 | push, transient |
+| duty_cycle_corners (%) | 47 to 53 | 49.8 | 50.7 | 48.9 | duty |
+| duty_cycle, 30 mismatch seeds at tt (%) | 47 to 53 | 48.8 to 50.9 | | | duty |
+| logic_bench, logic_calibration_failure, logic_reset | 0, 1, 0 | 0, 1, 0 | | | logic (no corner) |
+| jitter | 1.5 ps | not built | | | noise (comes with the drawn VCO) |
+| logic flow and driver rows | | not built | | | |
 
 The pushing rows are judged here on the schematic VCO. The specification judges them on the extracted VCO, which
-waits for the layout. Pushing at 100 kHz and 1 MHz is a bound: the LDO's .ac transfer from the rail to vreg times the
-VCO's pushing from vreg, plus the larger of the rail's direct paths at DC and at 10 MHz (measured with vreg held). As
-transients, the 1 MHz ripple gave 4.22 MHz/V at tt in 19.5 minutes, on the VCO before its band switches were driven
-from vreg, when the rail path through those gates was the larger part. It has not been repeated since. The 100 kHz
-transient was not run, because one ripple period takes about ten million 1 ps steps, hours beyond the bench's 45 minute
-limit. `make push-transients` runs both.
+waits for the layout. Pushing at 100 kHz and 1 MHz is an estimate, the LDO's .ac transfer from the rail to vreg
+times the VCO's pushing from vreg plus the rail's direct paths. `make push-transients` runs those ripples as
+transients. They have not been run on the present design.
 
 Other figures of the same run:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| oscillator gain, 0.4 to 1.2 V chord, over the 16 bands (MHz/V) | 43 to 64 | 36 to 53 | 51 to 73 |
-| largest band step (MHz) | 29.0 | 28.2 | 29.3 |
-| local gain's worst departure from its chord, 0.2 V segments (%) | 25.9 | 31.8 | 25.5 |
-| VCO pushing from vreg, preset band (MHz/V) | 55.5 | 10.0 | 59.1 |
-| LDO rejection at DC, 100 kHz, 1 MHz, 10 MHz (dB) | -42.7, -37.6, -33.2, -30.2 | -39.5, -32.5, -29.1, -25.7 | -44.4, -40.8, -35.3, -33.0 |
-| LDO loop phase margin at 0.5 and 6 mA (degrees) | 74.2, 70.0 | 75.3, 76.4 | 72.8, 63.9 |
-| bias and LDO start-up to vreg within 1%, LDO enabled 2 us after the bias (us) | 4.88 | 5.44 | 4.19 |
-| output edges 20 to 80%, rise and fall (ps); buffer power (mW) | 36, 30; 6.9 | 43, 38; 5.9 | 30, 23; 7.8 |
-| preset band and vtune of the loop run (V) | 6, 0.929 | 0, 0.514 | 15, 0.870 |
-| phase error at the first compared edge (ps) | 502.5 | 502.6 | 502.6 |
-| loop bench CPU time (minutes) | 27.7 | 26.7 | 30.5 |
-
-In that run the LDO's loop margins were taken with a 1 nF MIM and 10 Ohm standing in for the VCO cell's bypass
-network. The push bench now draws the cell's own network (13 MOS capacitors and 12 resistors), and its loop-gain
-step alone, run outside CI on the same netlists, gives 73.2 and 68.6 degrees at tt, 71.2 and 71.5 at ss_hot, and
-75.3 and 66.9 at ff_cold.
+| bands that can lock at the corner | 5 to 9 | 1 to 5 | 10 to 15 |
+| local gain's worst departure from the trim's gain at the lock points, 20 mV pairs (%) | 16.6 | 7.2 | 37.8 |
+| tail \|Vds\| over Vdsat across the cycle | 0.73 to 0.87 | 0.72 to 0.83 | 0.78 to 0.89 |
+| largest vtune capacitance (pF) | 3.83 | 4.16 | 3.52 |
+| VCO pushing from vreg, preset band (MHz/V) | 8.5 | 3.0 | 24.5 |
+| preset band and vtune of the loop run (V) | 7, 0.881 | 2, 0.557 | 14, 0.946 |
+| settling within 5 ps of the final offset (us) | 0.86 | 1.03 | 0.75 |
+| loop bench CPU time (minutes) | 17.0 | 17.6 | 19.0 |
+| vco bench CPU time (minutes) | 8.5 | 8.3 | 10.2 |
 
 The loop run starts from the band and vtune that its own oscillator runs pick, with the reference edge 0.5 ns ahead
-of the divider's, and runs 2 us on transistors with a fixed 8 ps maximum step. Its CPU time includes those oscillator
-runs and the start-up run. At ff_cold it went past the 30 minutes after which the specification's split run serves,
-and that split run, not built yet, is open in `signoff/pending`. A run of the same bench outside CI, on a quieter machine, took 21.8,
-20.5 and 24.5 minutes.
+of the divider's, and runs on transistors with a fixed 10 ps maximum step until each corner's settling time plus 20
+judged cycles. Its CPU time includes those oscillator runs, the start-up run and the model comparison. No corner
+needs the split run. The block benches at the crossings of the specification's ranges are in `doc/crossings.rst`.
 
 ![Tuning curves](doc/tuning_tt.png)
 
 ![Lock transient](doc/lock_transient_tt.png)
+
+![Phase step, transistors and model](doc/step_tt.png)
 
 ## Commands
 
