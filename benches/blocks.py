@@ -57,17 +57,12 @@ def first_edge(time, values, level, after):
 
 def first_pulse(time, values, level, after):
     """Start and width of the first high pulse that starts after `after`."""
-    if not np.all(np.isfinite(values)):
-        raise waveform.WaveformError("the signal holds values that are not finite")
-    rises = waveform.crossings(time, values, level, "rise")
-    rises = rises[rises > after]
-    if rises.size == 0:
-        raise waveform.WaveformError(f"no rising edge after {after:.3g} s")
+    start = first_edge(time, values, level, after)
     falls = waveform.crossings(time, values, level, "fall")
-    falls = falls[falls > rises[0]]
+    falls = falls[falls > start]
     if falls.size == 0:
-        raise waveform.WaveformError(f"the pulse at {rises[0]:.4g} s never ends")
-    return float(rises[0]), float(falls[0] - rises[0])
+        raise waveform.WaveformError(f"the pulse at {start:.4g} s never ends")
+    return start, float(falls[0] - start)
 
 
 def bias_block(corner):

@@ -125,6 +125,23 @@ def trapezoid_correction(frequency, step):
     return frequency * math.tan(x) / x
 
 
+def oscillator_cells(corner, vtune_source, ic):
+    """The oscillator with its LDO, bias, coil and the tank's loads, vtune from the given source line."""
+    return f"""vdd vdd 0 {corner.vdd}
+vvbg vbg_source 0 {corner.vbg}
+rvbg vbg_source vbg 100
+{vtune_source}
+xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias
+xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
+xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco
+xcoil tank_p tank_n 0 coil
+xdiv2_cml vdd 0 vbg ib_cml tank_p tank_n div2 div2_cml
+xdiv2_tspc vdd 0 div2 0 div4 div2_tspc
+xout_buffer vdd 0 vbg ib_buf out_en tank_p tank_n clkout out_buffer
+cclkout clkout 0 200f
+.ic v(tank_p)={ic} v(tank_n)={-ic}"""
+
+
 def oscillator_runs(corner, points, step=2e-12, stop=12e-9, cycles=12, ic=0.05, tail=False, name="oscillator"):
     """Oscillator transient at each (band, vtune), with the LDO, bias, coil and the tank's loads on transistors.
 
@@ -140,19 +157,7 @@ def oscillator_runs(corner, points, step=2e-12, stop=12e-9, cycles=12, ic=0.05, 
     text = f"""* Gaurel oscillator at {corner.name}
 {corner.includes()}
 {controls(corner, 0)}
-vdd vdd 0 {corner.vdd}
-vvbg vbg_source 0 {corner.vbg}
-rvbg vbg_source vbg 100
-vtune vtune 0 0.8
-xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias
-xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
-xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco
-xcoil tank_p tank_n 0 coil
-xdiv2_cml vdd 0 vbg ib_cml tank_p tank_n div2 div2_cml
-xdiv2_tspc vdd 0 div2 0 div4 div2_tspc
-xout_buffer vdd 0 vbg ib_buf out_en tank_p tank_n clkout out_buffer
-cclkout clkout 0 200f
-.ic v(tank_p)={ic} v(tank_n)={-ic}
+{oscillator_cells(corner, 'vtune vtune 0 0.8', ic)}
 .save {' '.join(vectors)}
 .options method=trap
 .control

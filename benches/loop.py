@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 import waveform  # noqa: E402
-from common import ROOT, Corner, Failure, controls, oscillator_points, run_deck, simulate, startup  # noqa: E402
+from common import ROOT, Corner, Failure, controls, oscillator_cells, oscillator_points, run_deck, simulate, startup  # noqa: E402
 
 # Loop run
 PHASE_ERROR = 0.5e-9
@@ -171,22 +171,11 @@ def measure(corner, time, signals, pfd_on):
 def vtune_capacitance(corner, band, vtune):
     """Capacitance on vtune, from the charge that a 20 mV ramp draws with the oscillator running at band."""
     low, high, ramp_start, ramp_stop, stop = vtune - 0.01, vtune + 0.01, 25e-9, 45e-9, 70e-9
+    ramp = f"vtune vtune 0 pwl(0 {low:.4f} {ramp_start:.3e} {low:.4f} {ramp_stop:.3e} {high:.4f})"
     text = f"""* Gaurel vtune capacitance at {corner.name}
 {corner.includes()}
 {controls(corner, band)}
-vdd vdd 0 {corner.vdd}
-vvbg vbg_source 0 {corner.vbg}
-rvbg vbg_source vbg 100
-vtune vtune 0 pwl(0 {low:.4f} {ramp_start:.3e} {low:.4f} {ramp_stop:.3e} {high:.4f})
-xbias vdd 0 vbg bias_en ib_ldo ib_cp ib_rep ib_cml ib_buf vladder v04 v08 bias
-xldo vdd 0 vbg ib_ldo ldo_en vreg ldo
-xvco vreg 0 vtune vladder band0 band1 band2 band3 tank_p tank_n vco
-xcoil tank_p tank_n 0 coil
-xdiv2_cml vdd 0 vbg ib_cml tank_p tank_n div2 div2_cml
-xdiv2_tspc vdd 0 div2 0 div4 div2_tspc
-xout_buffer vdd 0 vbg ib_buf out_en tank_p tank_n clkout out_buffer
-cclkout clkout 0 200f
-.ic v(tank_p)=0.05 v(tank_n)=-0.05
+{oscillator_cells(corner, ramp, 0.05)}
 .save i(vtune)
 .options method=trap
 .tran {LOOP_STEP:.3e} {stop:.3e} 0 {LOOP_STEP:.3e}
