@@ -114,7 +114,25 @@ wrdata {data} {' '.join(signals)}
     return waveform.read_wrdata(data, signals)
 
 
-TAIL = "@m.xvco.xm3.msky130_fd_pr__pfet_01v8_lvt"
+TAIL_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def tail_device(netlist_text):
+    """Probe path of the vco's tail device, found by its model because an extracted netlist renumbers devices."""
+    inside = False
+    lines = re.sub(r"\n\+", " ", netlist_text).splitlines()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == "vco"
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword.startswith("x") and TAIL_MODEL in (word.lower() for word in words[1:]):
+            return f"@m.xvco.{keyword}.m{TAIL_MODEL}"
+    raise Failure(f"no {TAIL_MODEL} device in the vco cell")
 
 
 def trapezoid_correction(frequency, step):
@@ -148,7 +166,8 @@ def oscillator_runs(corner, points, step=2e-12, stop=12e-9, cycles=12, ic=0.05, 
     Returns one dict a point: the numerical frequency over the last cycles, the differential amplitude there and,
     with tail, the tail device's |Vds| and Vdsat over the same cycles. One ngspice session runs every point, so
     that the kit is read once."""
-    vectors = ["v(tank_p)", "v(tank_n)"] + ([f"{TAIL}[vds]", f"{TAIL}[vdsat]"] if tail else [])
+    device = tail_device(corner.netlist.read_text()) if tail else None
+    vectors = ["v(tank_p)", "v(tank_n)"] + ([f"{device}[vds]", f"{device}[vdsat]"] if tail else [])
     steps = []
     for number, (band, vtune) in enumerate(points):
         levels = [f"alter vband{bit} dc = {corner.vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
@@ -177,7 +196,7 @@ set wr_vecnames
         late = time >= time[-1] - cycles / frequency
         run = {"frequency": frequency, "amplitude": float(np.max(np.abs(difference[late])))}
         if tail:
-            run["tail_ratio"] = saturation_ratios(signals[f"{TAIL}[vds]"][late], signals[f"{TAIL}[vdsat]"][late])
+            run["tail_ratio"] = saturation_ratios(signals[f"{device}[vds]"][late], signals[f"{device}[vdsat]"][late])
         found.append(run)
     return found
 

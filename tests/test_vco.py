@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import vco  # noqa: E402
+import common  # noqa: E402
 from common import Failure, saturation_ratios, trapezoid_correction  # noqa: E402
 
 
@@ -159,3 +160,30 @@ def test_report_fails_without_a_lock_point(capsys):
         vco.report(None, tables, spans, [0], runs, loads, (top - 1e6, top + 1e6))
     vco.report(None, tables, spans, [0], runs, loads, (2.0e9, 3.0e9))
     assert "lock_points_judged = 10" in capsys.readouterr().out
+
+
+def test_tail_device_found_by_model_in_schematic_and_extracted_forms():
+    schematic = """.subckt vco vreg VSS vtune
+XM1 tank_p tank_n tail tail sky130_fd_pr__pfet_01v8 L=0.15 W=240
+XM3 tail v015 vreg vreg sky130_fd_pr__pfet_01v8_lvt L=0.35 W=90 nf=18
++ ad=1 as=1
+.ends
+"""
+    extracted = """.subckt ldo a b
+X9 a b a a sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+.ends
+.subckt vco vreg VSS vtune
+X0 tank_p tank_n tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.15
+X12 tail v015 vreg vreg
++ sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+.ends
+"""
+    assert common.tail_device(schematic) == "@m.xvco.xm3.msky130_fd_pr__pfet_01v8_lvt"
+    assert common.tail_device(extracted) == "@m.xvco.x12.msky130_fd_pr__pfet_01v8_lvt"
+
+
+def test_tail_device_missing_fails():
+    with pytest.raises(common.Failure):
+        common.tail_device(".subckt vco a b\nXM1 a b a a sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n")
+    with pytest.raises(common.Failure):
+        common.tail_device("")
