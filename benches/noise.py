@@ -19,7 +19,7 @@ import blocks  # noqa: E402
 import pump  # noqa: E402
 import vco  # noqa: E402
 import waveform  # noqa: E402
-from common import ROOT, Corner, Failure, controls, oscillator_cells, run_deck, simulate  # noqa: E402
+from common import ROOT, Corner, Failure, controls, oscillator_cells, oscillator_runs, run_deck, simulate  # noqa: E402
 
 DIVIDE = 24
 BANDS = 16
@@ -29,6 +29,8 @@ SEARCH_VTUNE = 0.8
 BRACKET = 0.2
 PAIR_HALF_SPAN = 0.01
 VTUNE_RANGE = (0.2, 1.4)
+SETTLED_STOP = 16e-9
+SETTLED_CYCLES = 12
 
 # Kicks: 200 steps a cycle; 24 phases plus one kick at twice the charge on the first phase
 STEPS_PER_CYCLE = 200
@@ -44,7 +46,7 @@ LINEARITY_LIMIT = 0.1
 # Bias points and noise sweeps
 BIAS_POINTS = 12
 TAIL_HOLD_HENRY = 1.0
-FLICKER_SWEEP = (10, 1e4, 1e8)
+FLICKER_SWEEP = (3, 1e4, 1e8)
 SUPPLY_SWEEP = (10, 1e4, 1e8)
 
 # Forced vreg for the pushing, as the push bench forces it
@@ -128,7 +130,7 @@ def phase_shifts(reference, kicked, kicks, read_after=READ_AFTER):
     if np.max(np.abs(delay)) > period / 4:
         raise Failure("a kick moved the phase by more than a quarter cycle; it is not small")
     ends = list(kicks[1:]) + [reference[-1] + period / 2]
-    levels, phases = [], []
+    steps, phases, periods = [], [], []
     before = reference < kicks[0]
     if not np.any(before):
         raise Failure("no crossing before the first kick")
@@ -138,13 +140,16 @@ def phase_shifts(reference, kicked, kicks, read_after=READ_AFTER):
         if np.count_nonzero(window) < 2:
             raise Failure(f"fewer than two crossings to read the kick at {kick * 1e9:.3f} ns")
         level = float(np.mean(delay[window]))
-        levels.append(level - previous)
+        steps.append(level - previous)
         previous = level
-        earlier = reference[reference <= kick]
-        if earlier.size == 0:
-            raise Failure(f"no crossing before the kick at {kick * 1e9:.3f} ns")
-        phases.append(2 * math.pi * ((kick - earlier[-1]) / period % 1))
-    return np.array(phases), -2 * math.pi * np.array(levels) / period, period
+        earlier, later = reference[reference <= kick], reference[reference > kick]
+        if earlier.size == 0 or later.size == 0:
+            raise Failure(f"no cycle around the kick at {kick * 1e9:.3f} ns")
+        local = later[0] - earlier[-1]
+        periods.append(local)
+        phases.append(2 * math.pi * (kick - earlier[-1]) / local)
+    periods = np.array(periods)
+    return np.array(phases), -2 * math.pi * np.array(steps) / periods, float(np.mean(periods))
 
 
 def periodic_interpolate(phases, values, at):
@@ -178,7 +183,8 @@ def read_ascii_raw(path):
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError):
         raise Failure(f"{path}: not an ASCII raw file") from None
-    names = [line.split()[1] for line in lines[start:start + count]]
+    # the integrated plot writes its vectors as v(onoise_total)
+    names = [re.sub(r"^v\((.*)\)$", r"\1", line.split()[1]) for line in lines[start:start + count]]
     numbers = []
     for line in lines[values_at:]:
         fields = line.split()
@@ -254,16 +260,29 @@ def lock_point(corner):
     search = vco.run_split(corner, [(band, SEARCH_VTUNE) for band in range(BANDS)], False, "noise_search")
     frequencies = [run["frequency"] for run in search]
     band = min(range(BANDS), key=lambda b: abs(frequencies[b] - target))
-    levels = [SEARCH_VTUNE - BRACKET, SEARCH_VTUNE + BRACKET]
-    bracket = vco.run_split(corner, [(band, v) for v in levels], False, "noise_bracket")
-    table = {SEARCH_VTUNE: frequencies[band], levels[0]: bracket[0]["frequency"], levels[1]: bracket[1]["frequency"]}
-    vtune = solve_quadratic(table, target)
+    levels = [SEARCH_VTUNE - BRACKET, SEARCH_VTUNE, SEARCH_VTUNE + BRACKET]
+    bracket = settled_frequencies(corner, [(band, v) for v in levels], "noise_bracket")
+    vtune = solve_quadratic(dict(zip(levels, bracket)), target)
     if not VTUNE_RANGE[0] <= vtune <= VTUNE_RANGE[1]:
         raise Failure(f"band {band} reaches {target / 1e9:.4f} GHz at {vtune:.3f} V, outside the pump's range")
-    pair = vco.run_split(corner, [(band, vtune - PAIR_HALF_SPAN), (band, vtune + PAIR_HALF_SPAN)], False, "noise_pair")
-    gain = (pair[0]["frequency"] - pair[1]["frequency"]) / (2 * PAIR_HALF_SPAN)
-    frequency = (pair[0]["frequency"] + pair[1]["frequency"]) / 2
+    pair = settled_frequencies(corner, [(band, vtune - PAIR_HALF_SPAN), (band, vtune + PAIR_HALF_SPAN)], "noise_pair")
+    gain = (pair[0] - pair[1]) / (2 * PAIR_HALF_SPAN)
+    frequency = (pair[0] + pair[1]) / 2
     return {"band": band, "vtune": vtune, "gain": gain, "frequency": frequency, "search": frequencies}
+
+
+def settled_frequencies(corner, points, name):
+    """Frequencies read after the amplitude has settled: the search's short runs from a small start read the tank
+    while it still grows, about 4 MHz away from a long run at typical."""
+    halves = [points[0::2], points[1::2]]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(oscillator_runs, corner, half, vco.STEP, SETTLED_STOP, SETTLED_CYCLES, INITIAL, False,
+                            f"{name}_{k}") for k, half in enumerate(halves) if half]
+        results = [job.result() for job in jobs]
+    merged = [None] * len(points)
+    for k, result in enumerate(results):
+        merged[k::2] = [vco.trapezoid_correction(run["frequency"], vco.STEP) for run in result]
+    return merged
 
 
 def solve_quadratic(table, target):
@@ -332,7 +351,7 @@ def impulse_sensitivity(corner, band, vtune, frequency, tail):
                "tail": float(np.interp(t, time, signals[f"v(xvco.{tail})"]))} for t in moments]
     bias_phases = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     late = (time >= before[-9]) & (time < before[-1])
-    supply = float(-np.mean(signals["i(vsupply)"][late]))
+    supply = float(np.mean(signals["i(vsupply)"][late]))
     amplitude = float(np.max(np.abs(signals["v(tank_p)"][late] - signals["v(tank_n)"][late])))
     return {"phases": phases[:-1], "sensitivity": sensitivity, "linearity": departure,
             "sensitivity_p": periodic_interpolate(phases[:-1], sensitivity, bias_phases),
@@ -406,36 +425,38 @@ def supply_noise(corner, band, vtune, supply_current):
     path = corner.folder / "noise_supply.raw"
     path.unlink(missing_ok=True)
     body = oscillator_body(corner, band, vtune).split(".ic ")[0]
-    text = f"""* Gaurel noise: LDO output noise at {corner.name}
+    figures = run_deck(corner, "noise_supply_op", f"""* Gaurel noise: VCO cell's idle supply current at {corner.name}
 {corner.includes()}
 {body}
-ioscillation vreg_vco 0 0
 .control
-set filetype=ascii
 op
 let idle = i(vsupply)
 print idle
-alter ioscillation dc = {supply_current:.6e} - $&idle
-op
-let loaded = i(vsupply)
-print loaded
-noise v(vreg) vdd dec {points} {low:.3e} {high:.3e} 1
+.endc
+.end
+""")
+    if "idle" not in figures:
+        raise Failure("noise_supply_op printed no supply current")
+    # ngspice aborts a noise run whose input source has no ac value, with a convergence message, so the input is
+    # vtune, whose ac value the deck sets; only the output density is used
+    run_deck(corner, "noise_supply", f"""* Gaurel noise: LDO output noise at {corner.name}
+{corner.includes()}
+{body}
+ioscillation vreg_vco 0 {supply_current - figures["idle"]:.6e}
+.control
+set filetype=ascii
+noise v(vreg) vtune dec {points} {low:.3e} {high:.3e} 1
 setplot noise1
 write {path}
 .endc
 .end
-"""
-    text = text.replace(f"alter ioscillation dc = {supply_current:.6e} - $&idle",
-                        f"let extra = {supply_current:.6e} - idle\nalter ioscillation dc = $&extra")
-    figures = run_deck(corner, "noise_supply", text)
-    if "loaded" not in figures:
-        raise Failure("noise_supply printed no supply current")
+""")
     names, data = read_ascii_raw(path)
     columns = generators(names, SUPPLY_CELLS)
     if not columns:
         raise Failure("no LDO or bias generator in the supply noise run")
     psd = sum(data[:, c] ** 2 for c in columns.values())
-    return data[:, names.index("frequency")], psd, figures["loaded"]
+    return data[:, names.index("frequency")], psd, figures["idle"]
 
 
 def vreg_pushing(corner, band, vtune):
@@ -521,39 +542,68 @@ set filetype=ascii
     return data[:, names.index("frequency")], total
 
 
+def pfd_receivers(corner, ref_level, fdiv_level):
+    """The PFD, disabled so that its reset holds the latches, with REF through 50 Ohm and the pad and fdiv from a
+    divider output stage, both inputs held."""
+    return f"""{corner.includes()}
+vdd vdd 0 {corner.vdd}
+vref ref_drive 0 dc {ref_level:.6f} ac 1
+rref ref_drive ref 50
+cpad ref 0 2p
+vfdiv fdiv_drive 0 dc {fdiv_level:.6f} ac 1
+xfdiv_p fdiv fdiv_drive vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1
+xfdiv_n fdiv fdiv_drive 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
+cfdiv fdiv 0 5f
+vpfd_en pfd_en_drive 0 0
+rpfd_en pfd_en_drive pfd_en 1k
+xpfd vdd 0 ref fdiv pfd_en up upb dn dnb pfd
+cup up 0 5f
+cupb upb 0 5f
+cdn dn 0 5f
+cdnb dnb 0 5f
+"""
+
+
 def pfd_noise(corner):
     """The PFD's input timing noise: each receiver's first inverter held at its threshold, its integrated output
-    noise referred to the input by its gain, over the slope of the edge that drives it."""
-    # REF's slope at its pin; fdiv's at the divider stage's input, since the held sweep refers noise to that source
-    time, signals = simulate(corner, "noise_pfd_edges", blocks.pfd_deck(corner, 0.0, 3e-9), ["v(ref)", "v(fdiv_drive)"])
+    noise referred to the input by its DC gain, over the slope of the input edge in a transient with the bench's REF
+    and fdiv edges (REF at its pin, fdiv at the divider stage's input)."""
+    stages = (("ref", "vref", "xpfd.ref_1", 1), ("fdiv", "vfdiv", "xpfd.fdiv_1", -1))
+    inputs = {"ref": "v(ref)", "fdiv": "v(fdiv_drive)"}
+    time, signals = simulate(corner, "noise_pfd_edges", blocks.pfd_deck(corner, 0.0, 3e-9), list(inputs.values()))
     half = corner.vdd / 2
-    slopes = {"ref": edge_slope(time, signals["v(ref)"], half),
-              "fdiv": edge_slope(time, signals["v(fdiv_drive)"], half)}
-    deck = blocks.pfd_deck(corner, 0.0, 3e-9).split(".ic ")[0].split(".tran")[0]
-    deck = re.sub(r"^vref .*$", "vref ref_drive 0 dc 0", deck, flags=re.M)
-    deck = re.sub(r"^vfdiv .*$", "vfdiv fdiv_drive 0 dc 0", deck, flags=re.M)
-    if "vref ref_drive 0 dc 0" not in deck or "vfdiv fdiv_drive 0 dc 0" not in deck:
-        raise Failure("the PFD deck has no REF or fdiv source to hold")
-    variance = 0.0
-    lines = [".control", "set filetype=ascii"]
-    for name, source, stage in (("ref", "vref", "xpfd.ref_1"), ("fdiv", "vfdiv", "xpfd.fdiv_1")):
-        # fdiv reaches the PFD through an inverting output stage, so its source sweeps the other way round
-        lines += [f"dc {source} 0 {corner.vdd} 0.002", f"let gain_{name} = abs(deriv(v({stage})))",
-                  f"let peak_{name} = vecmax(gain_{name})", f"let at_{name} = 0",
-                  f"meas dc threshold_{name} when v({stage})={half}", f"print peak_{name} threshold_{name}",
-                  "destroy all"]
+    slopes = {name: edge_slope(time, signals[vector], half) for name, vector in inputs.items()}
+
+    # threshold by bisection; ref_1 falls as REF rises, fdiv_1 rises with the stage's input
+    lines = [".control"]
+    for name, source, stage, sense in stages:
+        # vectors made before the first op live in the constants plot, so that every op plot sees them
+        lines += ["let low = 0", f"let high = {corner.vdd}", "let middle = 0", "let above = 0", "let below = 0",
+                  "let upper = 0", "let lower = 0", f"let threshold_{name} = 0", f"let gain_{name} = 0", "repeat 16", "let middle = (low + high) / 2",
+                  f"alter {source} dc = $&middle", "op",
+                  f"if v({stage}) {'>' if sense > 0 else '<'} {half}", "let low = middle", "else",
+                  "let high = middle", "end", "end", f"let threshold_{name} = middle",
+                  f"echo threshold_{name} = $&threshold_{name}",
+                  "let above = middle + 0.001", f"alter {source} dc = $&above", "op", f"let upper = v({stage})",
+                  "let below = middle - 0.001", f"alter {source} dc = $&below", "op", f"let lower = v({stage})",
+                  f"let gain_{name} = abs(upper - lower) / 0.002", f"echo gain_{name} = $&gain_{name}",
+                  f"alter {source} dc = 0"]
     lines += [".endc", ".end"]
-    figures = run_deck(corner, "noise_pfd_threshold", deck + "\n" + "\n".join(lines))
-    for name, source, stage in (("ref", "vref", "xpfd.ref_1"), ("fdiv", "vfdiv", "xpfd.fdiv_1")):
-        if f"threshold_{name}" not in figures or f"peak_{name}" not in figures:
-            raise Failure(f"the PFD threshold run printed no threshold for {name}")
+    figures = run_deck(corner, "noise_pfd_threshold", f"* Gaurel noise: PFD receiver thresholds at {corner.name}\n"
+                       + pfd_receivers(corner, 0.0, 0.0) + "\n".join(lines))
+    variance = 0.0
+    for name, source, stage, _ in stages:
+        if f"threshold_{name}" not in figures or not figures.get(f"gain_{name}", 0) > 1:
+            raise Failure(f"the PFD threshold run printed no threshold or gain for {name}")
+        levels = {"ref": 0.0, "fdiv": 0.0} | {name: figures[f"threshold_{name}"]}
         path = corner.folder / f"noise_pfd_{name}.raw"
         path.unlink(missing_ok=True)
-        held = re.sub(rf"^{source} .*$", f"{source} {name}_drive 0 dc {figures[f'threshold_{name}']:.6f} ac 1", deck,
-                      flags=re.M)
-        run_deck(corner, f"noise_pfd_{name}", held + f"""
+        run_deck(corner, f"noise_pfd_{name}", f"""* Gaurel noise: PFD {name} receiver at {corner.name}
+{pfd_receivers(corner, levels["ref"], levels["fdiv"])}
 .control
 set filetype=ascii
+op
+echo held_{name} = $&v({stage})
 noise v({stage}) {source} dec 10 1e4 1e11
 write {path}
 .endc
@@ -562,9 +612,7 @@ write {path}
         names, data = read_ascii_raw(path)
         if "onoise_total" not in names:
             raise Failure(f"the PFD noise run for {name} has no integrated noise")
-        output = data[0, names.index("onoise_total")]
-        # the receiver's input is the pin after the bench's source; its gain to the stage output at threshold
-        sigma = output / figures[f"peak_{name}"] / slopes[name]
+        sigma = data[0, names.index("onoise_total")] / figures[f"gain_{name}"] / slopes[name]
         variance += sigma ** 2
     return math.sqrt(variance), slopes
 

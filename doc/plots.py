@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a bench's run folder: tuning curves from the vco bench, lock and step response from the loop bench."""
+"""Datasheet plots from a bench's run folder: tuning curves from the vco bench, lock and step response from the loop bench,
+phase noise by source from the noise bench."""
 
 import argparse
 import csv
@@ -84,13 +85,40 @@ def step(folder, output):
     figure.savefig(output)
 
 
+def phase_noise(folder, output):
+    path = Path(folder) / "phase_noise.txt"
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
+    if names[0] != "offset_hz" or len(rows) < 2 or any(len(row) != len(names) for row in rows):
+        raise SystemExit(f"{path}: not a phase noise table")
+    columns = {name: [row[k] for row in rows] for k, name in enumerate(names)}
+    labels = {"vco": "VCO", "ldo": "LDO through pushing", "pump": "charge pump", "resistor": "filter resistor",
+              "pfd": "PFD", "total": "total"}
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for name, label in labels.items():
+        axes.semilogx(columns["offset_hz"], columns[f"{name}_dbc"], linewidth=2 if name == "total" else 1,
+                      color="black" if name == "total" else None, label=label)
+    axes.semilogx(columns["offset_hz"], columns["free_vco_dbc"], linestyle="--", linewidth=0.8, color="0.5",
+                  label="VCO free-running")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(bottom=max(min(columns["total_dbc"]) - 40, -200))
+    axes.set_title(f"Phase noise by source, {Path(folder).name} (schematic estimate, noise bench)", fontsize=10)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["tuning", "lock", "step"])
+    parser.add_argument("plot", choices=["tuning", "lock", "step", "phase_noise"])
     parser.add_argument("folder")
     parser.add_argument("output")
     arguments = parser.parse_args()
-    {"tuning": tuning, "lock": lock, "step": step}[arguments.plot](arguments.folder, arguments.output)
+    {"tuning": tuning, "lock": lock, "step": step, "phase_noise": phase_noise}[arguments.plot](arguments.folder,
+                                                                                           arguments.output)
 
 
 if __name__ == "__main__":

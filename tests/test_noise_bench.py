@@ -88,6 +88,7 @@ def test_phase_shifts_recovered_with_drift_and_sign():
     phases, found, period = noise.phase_shifts(reference, kicked, kicks)
     assert found == pytest.approx(shifts, abs=2e-5)
     assert period == pytest.approx(PERIOD, rel=1e-3)
+    phases, _, _ = noise.phase_shifts(*crossings(0.1e-9, 400, shifts, kicks), kicks)
     expected = np.mod((np.array(kicks) - 0.1e-9) / PERIOD, 1.0) * 2 * math.pi
     assert np.allclose(np.mod(phases - expected + math.pi, 2 * math.pi) - math.pi, 0, atol=0.02)
 
