@@ -48,6 +48,7 @@ BIAS_POINTS = 12
 TAIL_HOLD_HENRY = 1.0
 FLICKER_SWEEP = (3, 1e4, 1e8)
 SUPPLY_SWEEP = (10, 1e4, 1e8)
+PUMP_SWEEP = (10, 1e4, 3e10)
 
 # Forced vreg for the pushing, as the push bench forces it
 VREG_LOW = 1.30
@@ -495,10 +496,27 @@ set wr_vecnames
 
 # Pump and PFD
 
+def switched_noise(frequency, sweep, density, duty, fref, reach=3):
+    """Low-frequency density of a noise current that reaches the output only in a window of duty x 1/fref each
+    cycle: the on-state density aliased by the window's harmonics, d^2 sum_k sinc^2(k d) S(|f - k fref|).
+    White noise keeps d S; noise slow against a cycle keeps d^2 S."""
+    sweep, density = np.asarray(sweep, float), np.asarray(density, float)
+    harmonics = int(math.ceil(reach / duty))
+    if sweep[-1] < (harmonics + 1) * fref or np.any(density <= 0):
+        raise Failure(f"the on-state sweep must reach {(harmonics + 1) * fref:.3g} Hz with a positive density")
+    total = np.zeros(len(frequency))
+    for k in range(-harmonics, harmonics + 1):
+        offset = np.maximum(np.abs(np.asarray(frequency) - k * fref), sweep[0])
+        folded = np.exp(np.interp(np.log(offset), np.log(sweep), np.log(density)))
+        total += np.sinc(k * duty) ** 2 * folded
+    # harmonics beyond the last, at the density where the sum stops: sinc^2 averages 1 / (2 pi^2 k^2 d^2)
+    top = np.exp(np.interp(math.log(harmonics * fref), np.log(sweep), np.log(density)))
+    return duty ** 2 * total + top / (math.pi ** 2 * harmonics)
+
+
 def pump_noise(corner, code, vtune, on_time):
-    """The pump's output noise current with vtune held, both branches on and both off; white noise scales with the
-    on-time per reference cycle and flicker, which is slow against a cycle, with its square."""
-    points, low, high = SUPPLY_SWEEP
+    """The pump's output noise current with vtune held: both branches on, windowed by the on-time per reference
+    cycle, and both off for the rest of it."""
     high_level = f"{corner.vdd:.4f}"
     states = {"on": (high_level, "0", high_level, "0"), "off": ("0", high_level, "0", high_level)}
     steps = []
@@ -507,8 +525,8 @@ def pump_noise(corner, code, vtune, on_time):
         path.unlink(missing_ok=True)
         steps += [f"alter v{name} dc = {level}" for name, level in zip(("up", "upb", "dn", "dnb"), levels)]
         steps += pump.code_levels(corner, code)
-        steps += [f"noise v(sense) vhold dec {points} {low:.3e} {high:.3e} 1", "setplot noise1", f"write {path}",
-                  "destroy all"]
+        steps += [f"noise v(sense) vhold dec {PUMP_SWEEP[0]} {PUMP_SWEEP[1]:.3e} {PUMP_SWEEP[2]:.3e} 1",
+                  "setplot noise1", f"write {path}", "destroy all"]
     drive = "\n".join(f"v{name} {name}_drive 0 0\nr{name} {name}_drive {name} {resistance}"
                       for name, resistance in (("up", 300), ("upb", 300), ("dn", 300), ("dnb", 300), ("icp0", "1k"),
                                                ("icp1", "1k"), ("icp2", "1k"), ("icp3", "1k"), ("cal_en", "1k"),
@@ -529,17 +547,18 @@ set filetype=ascii
 """
     run_deck(corner, "noise_pump", text)
     duty = on_time * corner.fref
-    total = None
+    density = {}
     for label in states:
         names, data = read_ascii_raw(corner.folder / f"noise_pump_{label}.raw")
         columns = generators(names, ("xcharge_pump", "xbias"))
         if not columns:
             raise Failure("no pump generator in the pump noise run")
-        flicker = sum(data[:, c] ** 2 for n, c in columns.items() if is_flicker(n))
-        white = sum(data[:, c] ** 2 for n, c in columns.items() if not is_flicker(n))
-        part = duty * white + duty ** 2 * flicker if label == "on" else (1 - duty) * (white + flicker)
-        total = part if total is None else total + part
-    return data[:, names.index("frequency")], total
+        sweep = data[:, names.index("frequency")]
+        density[label] = sum(data[:, c] ** 2 for c in columns.values())
+    band = sweep <= SUPPLY_SWEEP[2]
+    total = (switched_noise(sweep[band], sweep, density["on"], duty, corner.fref)
+             + (1 - duty) * density["off"][band])
+    return sweep[band], total, density["on"][band]
 
 
 def pfd_receivers(corner, ref_level, fdiv_level):
@@ -676,7 +695,7 @@ def measure(corner):
         supply_hz, supply_psd, loaded = supply_job.result()
 
     loop = beside["loop"]
-    pump_hz, pump_psd = beside["pump_noise"]
+    pump_hz, pump_psd, pump_on = beside["pump_noise"]
     sigma_pfd, slopes = beside["pfd"]
     inputs = {
         "corner": corner.name, "f0_hz": DIVIDE * corner.fref, "temperature_k": 273.15 + float(os.environ["SIGNOFF_TEMP"]),
@@ -690,7 +709,8 @@ def measure(corner):
         "pfd": {"frequency_hz": [1e3, 1e9], "psd_rad2_per_hz": [sampled_phase_noise(sigma_pfd, corner.fref)] * 2},
     }
     facts = {"lock": lock, "isf": isf, "loop": loop, "block": block, "sigma_pfd": sigma_pfd, "slopes": slopes,
-             "supply_loaded": loaded}
+             "supply_idle": loaded, "pump_on": pump_on, "pump_psd": pump_psd, "supply_psd": supply_psd,
+             "supply_hz": supply_hz, "pump_hz": pump_hz}
     return inputs, facts
 
 
@@ -714,6 +734,11 @@ def report(inputs, facts):
     print(f"loop_margin_deg = {loop['margin_deg']:.2f}")
     print(f"loop_c2_pf = {loop['c2_f'] * 1e12:.4f}")
     print(f"pfd_reset_ps = {facts['block']['pfd_reset'] * 1e12:.2f}")
+    at_1m = int(np.argmin(np.abs(np.log(facts["pump_hz"] / 1e6))))
+    print(f"pump_on_pa_per_rthz_1m = {math.sqrt(facts['pump_on'][at_1m]) * 1e12:.3f}")
+    print(f"pump_windowed_pa_per_rthz_1m = {math.sqrt(facts['pump_psd'][at_1m]) * 1e12:.4f}")
+    at_1m = int(np.argmin(np.abs(np.log(facts["supply_hz"] / 1e6))))
+    print(f"ldo_noise_nv_per_rthz_1m = {math.sqrt(facts['supply_psd'][at_1m]) * 1e9:.3f}")
     print(f"pfd_sigma_fs = {facts['sigma_pfd'] * 1e15:.3f}")
     if facts["isf"]["linearity"] > LINEARITY_LIMIT:
         raise Failure(f"the kick at twice the charge departs by {facts['isf']['linearity'] * 100:.1f}% of the largest "

@@ -217,3 +217,21 @@ def test_quadratic_lock_point():
     assert 0.8 < vtune < 1.0
     with pytest.raises(noise.Failure):
         noise.solve_quadratic({0.6: 2.42e9, 0.8: 2.41e9, 1.0: 2.42e9}, 2.3e9)
+
+
+# pump noise windowed by the on-time
+
+def test_switched_white_noise_keeps_the_duty():
+    sweep = np.logspace(3, 11, 161)
+    found = noise.switched_noise(np.array([1e4, 1e6, 3e7]), sweep, np.full(sweep.size, 1e-20), 0.02, 100e6)
+    assert found == pytest.approx(np.full(3, 0.02 * 1e-20), rel=0.01)
+
+
+def test_switched_slow_noise_keeps_the_square_of_the_duty():
+    sweep = np.logspace(3, 11, 161)
+    slow = 1e-20 / (1 + (sweep / 1e6) ** 4) + 1e-40
+    found = noise.switched_noise(np.array([1e4, 1e5]), sweep, slow, 0.02, 100e6)
+    assert found == pytest.approx(0.02 ** 2 * 1e-20, rel=0.01)
+    short = sweep[sweep < 1e9]
+    with pytest.raises(noise.Failure, match="reach"):
+        noise.switched_noise(np.array([1e4]), short, np.full(short.size, 1e-20), 0.02, 100e6)
