@@ -668,9 +668,28 @@ def blocks_at_corner(corner):
             "pfd_reset": blocks.pfd_reset(corner), "filter": model_bench.loop_filter(corner)}
 
 
+def vtune_capacitance(corner, band, vtune):
+    """vtune's small-signal capacitance at the lock point, from the current of a 1 V ac source at 2 MHz. Only ports
+    are probed, so that the extracted VCO serves as well."""
+    text = f"""* Gaurel noise: vtune load at {corner.name}
+{corner.includes()}
+{oscillator_body(corner, band, vtune).split(".ic ")[0]}
+.control
+ac lin 1 {vco.GAIN_FREQUENCY} {vco.GAIN_FREQUENCY}
+let current = imag(i(vtune))
+echo current = $&current
+.endc
+.end
+"""
+    figures = run_deck(corner, "noise_vtune", text)
+    if "current" not in figures:
+        raise Failure("noise_vtune printed no current")
+    return vco.capacitance_from_current(figures["current"], vco.GAIN_FREQUENCY)
+
+
 def loop_side(corner, lock, block):
     """The loop at the lock point, then the pump's noise at its code, the PFD's and the pushing from vreg."""
-    cvtune = next(iter(vco.vtune_ac(corner, lock["band"], (round(lock["vtune"], 4),)).values()))[0]
+    cvtune = vtune_capacitance(corner, lock["band"], lock["vtune"])
     loop = loop_parameters(corner, lock, block["pump"], block["filter"], (block["divider_delay"], block["pfd_reset"]),
                            cvtune)
     return {"loop": loop, "pump_noise": pump_noise(corner, loop["code"], lock["vtune"], block["pfd_reset"]),
