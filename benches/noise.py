@@ -54,7 +54,7 @@ PUMP_SWEEP = (10, 1e4, 3e10)
 VREG_LOW = 1.30
 VREG_HIGH = 1.40
 
-# Tank cells in the held-noise sum; the LDO's and the bias cell's noise reach the tank through vreg and is
+# Tank cells in the held-noise sum. The LDO's and the bias cell's noise reach the tank through vreg and are
 # counted once, as the LDO's output noise times the pushing.
 TANK_CELLS = ("xvco", "xcoil", "xdiv2_cml", "xdiv2_tspc", "xout_buffer")
 SUPPLY_CELLS = ("xldo", "xbias")
