@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Gaurel loop bench: the whole loop on transistors at one corner, from a preset band and vtune with a phase error."""
+"""Gaurel loop bench: the loop at one corner from a preset band and vtune with a phase error, settling with the
+oscillator and dividers as fitted stand-ins, and its first ten reference cycles on transistors alone."""
 
 import argparse
 import importlib.util
 import json
+import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -11,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 import waveform  # noqa: E402
-from common import ROOT, Corner, Failure, controls, oscillator_cells, oscillator_points, run_deck, simulate, startup  # noqa: E402
+from common import COIL, ROOT, TOP, Corner, Failure, controls, oscillator_cells, oscillator_points, run_deck, simulate, startup  # noqa: E402
 
 # Loop run
 PHASE_ERROR = 0.5e-9
@@ -28,6 +31,12 @@ QUIET_TIME = 20e-9
 LOOP_STEP = 10e-12
 VTUNE_POINTS = (0.35, 0.5, 0.65, 0.8, 0.95, 1.1, 1.3)
 NEARBY_POINTS = (-0.15, -0.1, -0.05, -0.01, 0.01, 0.05, 0.1, 0.15)
+# The whole loop on the extracted VCO takes 37 CPU minutes at tt, so it settles with the oscillator and dividers
+# as stand-ins fitted at the corner, and ten reference cycles on transistors from the same start show the count
+# and the correction. GAUREL_WHOLE_LOOP=1 runs the whole loop on transistors instead.
+TRANSISTOR_CYCLES = 10
+POWER_CYCLES = 5
+STAND_IN_LINES = ("xvco", "xcoil", "xdiv2_cml", "xdiv2_tspc", "xdiv6_tspc")
 
 
 def top(corner, band, icp, pfd_en, ref_delay, div_release=5e-9):
@@ -67,9 +76,56 @@ def preset(corner):
                   f"{points[0][0]} and {points[-1][0]} V ({points[0][1] / 1e9:.4f} to {points[-1][1] / 1e9:.4f} GHz)")
 
 
-def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save):
-    return f"""* Gaurel whole loop at {corner.name}
-{corner.includes(top=True)}
+def stand_in(curve, delay, vdd):
+    """Oscillator and divider chain as one event-driven stand-in, with the measured tuning curve and chain delay.
+
+    The dividers count the oscillator's own events, because an analog-to-event bridge on the tank would put up
+    to a time step of jitter on every fdiv edge."""
+    controls_v = " ".join(f"{v:.5f}" for v, _ in curve)
+    frequencies = " ".join(f"{f:.6e}" for _, f in curve)
+    return f""".subckt oscillator_divider vtune VSS tank_p tank_n fcnt fdiv
+aoscillator vtune clock oscillator
+.model oscillator d_osc(cntl_array=[{controls_v}] freq_array=[{frequencies}] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12)
+ainvert clock clock_bar inverter
+.model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+adrive [clock clock_bar] [tank_p_source tank_n_source] drive
+.model drive dac_bridge(out_low=-0.5 out_high=0.5 t_rise=50e-12 t_fall=50e-12)
+rtank_p tank_p_source tank_p 100
+rtank_n tank_n_source tank_n 100
+ahalf clock div2 halve
+ahalf_again div2 div4 halve
+ahalf_last div4 div8 halve
+.model halve d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+athird div8 div24 third
+.model third d_fdiv(div_factor=3 high_cycles=1 i_count=0 rise_delay={delay:.4e} fall_delay={delay:.4e})
+aout [div8 div24] [fcnt fdiv] output
+.model output dac_bridge(out_low=0 out_high={vdd} t_rise=40e-12 t_fall=40e-12)
+.ends oscillator_divider
+"""
+
+
+def stand_in_includes(corner, curve, chain_delay):
+    """The corner and cells, with the analog top's oscillator, coil and dividers swapped for the stand-in."""
+    text = TOP.read_text()
+    for name in STAND_IN_LINES:
+        text, count = re.subn(rf"^{name} [^\n]*\n", "", text, flags=re.M)
+        if count != 1:
+            raise Failure(f"{TOP} has {count} instances named {name}")
+    text, count = re.subn(r"^\.ends gaurel_analog", "xclock vtune VSS tank_p tank_n fcnt fdiv oscillator_divider\n"
+                          ".ends gaurel_analog", text, flags=re.M)
+    if count != 1:
+        raise Failure(f"{TOP} has no end of gaurel_analog")
+    # the bridge's 40 ps edge reaches mid-swing 20 ps after the event
+    delay = max(chain_delay - 20e-12, 1e-12)
+    swapped = corner.folder / "gaurel_analog_stand_in.spice"
+    swapped.write_text(stand_in(curve, delay, corner.vdd) + text)
+    return "\n".join(f".include {path}" for path in (corner.header, corner.netlist, COIL, swapped))
+
+
+def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save, includes=None):
+    return f"""* Gaurel loop at {corner.name}
+{includes or corner.includes(top=True)}
 {top(corner, band, 8, f"pulse(0 {corner.vdd} {pfd_on:.6e} 100p 100p 1 2)", ref_delay)}
 .ic v(xgaurel.vtune)={vtune:.5f} v(xgaurel.tank_p)=0.05 v(xgaurel.tank_n)=-0.05
 .save {' '.join(save)}
@@ -78,65 +134,140 @@ def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save):
 """
 
 
-def loop(corner):
-    began = cpu_time()
+def reference_timing(corner, band, vtune, includes=None):
+    """Reference delay that puts a reference edge 0.5 ns ahead of a free-running divider edge, and the PFD's start.
+
+    Both runs are identical until the first reference edge, after the oscillator's start-up, whose phase hangs
+    on every step it takes."""
     period = 1 / corner.fref
-
-    started = None
-    if not {"bias", "ldo"} & set(corner.behavioural):
-        final, bias_to_vreg, ldo_to_vreg = startup(corner)
-        started = (bias_to_vreg, ldo_to_vreg)
-        print(f"vreg_v = {final:.4f}")
-        print(f"startup_us = {bias_to_vreg:.3f}")
-        print(f"ldo_startup_us = {ldo_to_vreg:.3f}")
-
-    if "vco" not in corner.behavioural:
-        band, vtune, middle, points = preset(corner)
-        for number, frequency in middle.items():
-            print(f"f_band{number:02d}_ghz = {frequency / 1e9:.5f}")
-    else:
-        # no oscillator cell yet: a nominal stand-in, preset 0.1% away from lock
-        corner.oscillator_fit = (24 * corner.fref, -55e6)
-        band, vtune = 8, 0.8 - 24 * corner.fref * 1e-3 / 55e6
-        middle, points = {}, []
-    print(f"preset_band = {band}")
-    print(f"preset_vtune_v = {vtune:.4f}")
-
-    # Free-running divider edges, to place a reference edge 0.5 ns ahead of one of them. Both runs are identical
-    # until the first reference edge, after the oscillator's start-up, whose phase hangs on every step it takes.
-    time, signals = simulate(corner, "loop_preset", loop_deck(corner, band, vtune, 1.0, PRESET_TIME, PRESET_TIME,
-                                                              ["v(fdiv)"]), ["v(fdiv)"])
+    deck = loop_deck(corner, band, vtune, 1.0, PRESET_TIME, PRESET_TIME, ["v(fdiv)"], includes)
+    time, signals = simulate(corner, "loop_preset" if includes is None else "settling_preset", deck, ["v(fdiv)"])
     edges = waveform.crossings(time, signals["v(fdiv)"], corner.vdd / 2, "rise")
     edges = [edge for edge in edges if edge > QUIET_TIME + period + PHASE_ERROR]
     if not edges:
         raise Failure("the divider gave no edge while the loop was open")
     # the pad's mid-edge comes half the 0.5 ns edge plus the 50 Ohm and 2 pF time constant after the source starts
     ref_delay = edges[0] - PHASE_ERROR - period - (0.25e-9 + 50 * 2e-12)
-    pfd_on = ref_delay + period / 2
+    return ref_delay, ref_delay + period / 2
 
-    stop = pfd_on + SETTLE_TIMES.get(corner.name, max(SETTLE_TIMES.values())) + JUDGED_CYCLES * period
-    signals_saved = ["v(ref)", "v(fdiv)", "v(clkout)", "v(xgaurel.vtune)", "i(vdd)"]
+
+def tuning_curve(corner, band, vtune, points):
+    """The preset band's points with more every 50 mV and a 20 mV pair around the start, where the step swings."""
+    nearby = [vtune + offset for offset in NEARBY_POINTS]
+    nearby = [v for v in nearby if min(abs(v - known) for known, _ in points) > 0.005]
+    return sorted([*points, *zip(nearby, oscillator_points(corner, [(band, v) for v in nearby], LOOP_STEP))])
+
+
+def loop(corner):
+    began = cpu_time()
+    period = 1 / corner.fref
+    whole = os.environ.get("GAUREL_WHOLE_LOOP") == "1"
+
+    final, bias_to_vreg, ldo_to_vreg = startup(corner)
+    started = (bias_to_vreg, ldo_to_vreg)
+    print(f"vreg_v = {final:.4f}")
+    print(f"startup_us = {bias_to_vreg:.3f}")
+    print(f"ldo_startup_us = {ldo_to_vreg:.3f}")
+
+    band, vtune, middle, points = preset(corner)
+    for number, frequency in middle.items():
+        print(f"f_band{number:02d}_ghz = {frequency / 1e9:.5f}")
+    print(f"preset_band = {band}")
+    print(f"preset_vtune_v = {vtune:.4f}")
+    curve = tuning_curve(corner, band, vtune, points)
+    chain_delay = model_bench().producer("blocks", "divider_delay")(corner)
+    print(f"divider_delay_ps = {chain_delay * 1e12:.1f}")
     preset_done = cpu_time()
-    time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, signals_saved),
-                             signals_saved)
-    ended = cpu_time()
-    settled, edges, offsets = measure(corner, time, signals, pfd_on)
-    print(f"loop_time_us = {(stop - pfd_on) * 1e6:.3f}")
+
+    signals_saved = ["v(ref)", "v(fdiv)", "v(clkout)", "v(xgaurel.vtune)", "i(vdd)"]
+    settle_stop = lambda pfd_on: pfd_on + SETTLE_TIMES.get(corner.name, max(SETTLE_TIMES.values())) + JUDGED_CYCLES * period
+    if whole:
+        print("loop.py: every figure from the whole loop on transistors")
+        ref_delay, pfd_on = reference_timing(corner, band, vtune)
+        time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, settle_stop(pfd_on),
+                                                           signals_saved), signals_saved)
+        settled, edges, offsets = measure(corner, time, signals, pfd_on, power=True)
+        transistor_done = settling_done = cpu_time()
+    else:
+        print("loop.py: lock, phase, settling and model figures from the settling run with the oscillator and "
+              "dividers as stand-ins fitted at this corner; power, count and correction from ten reference cycles "
+              "on transistors alone from the same start")
+        ref_delay, pfd_on = reference_timing(corner, band, vtune)
+        stop = pfd_on + (TRANSISTOR_CYCLES + 0.5) * period
+        time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, signals_saved),
+                                 signals_saved)
+        early = transistor_cycles(corner, time, signals, pfd_on)
+        transistor_done = cpu_time()
+
+        includes = stand_in_includes(corner, curve, chain_delay)
+        ref_delay, pfd_on = reference_timing(corner, band, vtune, includes)
+        time, signals = simulate(corner, "settling", loop_deck(corner, band, vtune, pfd_on, ref_delay,
+                                                               settle_stop(pfd_on), signals_saved, includes),
+                                 signals_saved)
+        settled, edges, offsets = measure(corner, time, signals, pfd_on, power=False)
+        count = min(len(early), len(offsets))
+        print(f"stand_in_departure_ps = {np.max(np.abs(early[:count] - offsets[:count])) * 1e12:.2f}")
+        settling_done = cpu_time()
+    print(f"loop_time_us = {(edges[-1] - pfd_on) * 1e6:.3f}")
     print(f"cpu_preset_s = {preset_done - began:.1f}")
-    print(f"cpu_loop_s = {ended - preset_done:.1f}")
+    print(f"cpu_transistor_s = {transistor_done - preset_done:.1f}")
+    print(f"cpu_settling_s = {settling_done - transistor_done:.1f}")
     if not settled:
         raise Failure("the offset is still settling in the judged cycles")
 
-    # The model starts from the transistors' vtune just ahead of the first compared edge, with their initial error.
+    # The model starts from the loop's vtune just ahead of the first compared edge, with its initial error.
     vtune_start = float(signals["v(xgaurel.vtune)"][time < edges[0] - 1e-9][-1])
-    model = model_trajectory(corner, band, vtune_start, middle, points, offsets[0], len(offsets), started)
+    model = model_trajectory(corner, band, vtune_start, middle, curve, offsets[0], len(offsets), started,
+                             chain_delay)
     print(f"step_error_pct = {waveform.step_error_pct(offsets, model):.3f}")
     finished = cpu_time()
-    print(f"cpu_model_s = {finished - ended:.1f}")
+    print(f"cpu_model_s = {finished - settling_done:.1f}")
     print(f"cpu_s = {finished - began:.1f}")
 
 
-def measure(corner, time, signals, pfd_on):
+def transistor_cycles(corner, time, signals, pfd_on):
+    """Ten reference cycles on transistors: 24 output cycles in every divider cycle, the phase error corrected
+    in the right direction, and the power over the last cycles. Returns the edge offsets."""
+    period = 1 / corner.fref
+    edges, offsets = waveform.offsets_from(time, signals["v(ref)"], signals["v(fdiv)"], corner.vdd / 2, pfd_on)
+    if len(offsets) < TRANSISTOR_CYCLES:
+        raise Failure(f"only {len(offsets)} reference edges in the transistor run")
+    ratios = divide_ratios(time, signals["v(fdiv)"], signals["v(clkout)"], corner.vdd / 2, pfd_on)
+    print(f"transistor_divide_min = {min(ratios)}")
+    print(f"transistor_divide_max = {max(ratios)}")
+    correction = correction_fraction(offsets)
+    print(f"transistor_correction = {correction:.4f}")
+    if min(ratios) != 24 or max(ratios) != 24:
+        raise Failure(f"the transistor run counts {sorted(set(ratios))} output cycles a divider cycle, not 24")
+    if not 0 < correction < 1:
+        raise Failure(f"the transistor run's phase error went from {offsets[0] * 1e12:.1f} to "
+                      f"{offsets[-1] * 1e12:.1f} ps, not towards zero")
+    window = (edges[-1] - POWER_CYCLES * period, edges[-1])
+    power = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
+    print(f"power_mw = {power * 1e3:.3f}")
+    return offsets
+
+
+def divide_ratios(time, fdiv, output, level, start):
+    """Output rising edges in each whole divider cycle after start."""
+    boundaries = waveform.crossings(time, fdiv, level, "rise")
+    boundaries = boundaries[boundaries >= start]
+    if len(boundaries) < 2:
+        raise Failure("fewer than two divider edges to count output cycles between")
+    rising = waveform.crossings(time, output, level, "rise")
+    return [int(np.count_nonzero((rising >= low) & (rising < high))) for low, high in zip(boundaries, boundaries[1:])]
+
+
+def correction_fraction(offsets):
+    """How much of the first edge offset is left at the last one, as a fraction of the first (0 to 1 means a
+    correction of the right sign that has not overshot)."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2 or not np.all(np.isfinite(offsets)) or offsets[0] == 0:
+        raise Failure("the correction needs two or more finite offsets and a nonzero first one")
+    return float(offsets[-1] / offsets[0])
+
+
+def measure(corner, time, signals, pfd_on, power):
     """Print the loop's figures; return whether the offset settled before the judged cycles."""
     period = 1 / corner.fref
 
@@ -152,8 +283,9 @@ def measure(corner, time, signals, pfd_on):
     print(f"phase_wander_ps = {waveform.peak_to_peak(last) * 1e12:.3f}")
     print(f"static_offset_ps = {waveform.static_offset(last) * 1e12:.3f}")
     print(f"phase_offset_ps = {last.mean() * 1e12:.3f}")
-    power = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
-    print(f"power_mw = {power * 1e3:.3f}")
+    if power:
+        drawn = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
+        print(f"power_mw = {drawn * 1e3:.3f}")
     print(f"vtune_final_v = {signals['v(xgaurel.vtune)'][-1]:.4f}")
 
     # step response from the start
@@ -258,20 +390,14 @@ def model_bench():
     return module
 
 
-def model_trajectory(corner, band, vtune, middle, points, initial, cycles, startup):
-    """The model in manual mode from the transistors' start, with parameters measured at the corner."""
+def model_trajectory(corner, band, vtune, middle, curve, initial, cycles, startup, divider_delay):
+    """The model in manual mode from the loop's start, with parameters measured at the corner."""
     bench = model_bench()
     pump = bench.producer("pump", "pump_parameters")(corner)
-    divider_delay = bench.producer("blocks", "divider_delay")(corner)
     pfd_reset = bench.producer("blocks", "pfd_reset")(corner)
-    if not points or startup is None:
+    if not curve or startup is None:
         raise Failure("model comparison: the oscillator and the start-up must run on transistors")
 
-    # The step swings vtune by over 0.1 V, where the local gain departs from the preset points' chords, so the
-    # model gets points every 50 mV around the start and a 20 mV pair at it.
-    nearby = [vtune + offset for offset in NEARBY_POINTS]
-    nearby = [v for v in nearby if min(abs(v - known) for known, _ in points) > 0.005]
-    curve = sorted([*points, *zip(nearby, oscillator_points(corner, [(band, v) for v in nearby], LOOP_STEP))])
     r, c1, c2 = bench.loop_filter(corner)
     cvtune = vtune_capacitance(corner, band, vtune)
     varactor_resistance, pump_capacitance = vtune_load(corner, band, vtune)
@@ -327,11 +453,9 @@ def cpu_time():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--behavioural", default="", help="blocks, separated by commas, to run as stand-ins")
-    arguments = parser.parse_args()
-    behavioural = [name for name in arguments.behavioural.split(",") if name]
+    parser.parse_args()
     try:
-        loop(Corner(behavioural))
+        loop(Corner())
     except (Failure, waveform.WaveformError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1
