@@ -4,13 +4,13 @@ CELLS := bias ldo vco pfd charge_pump loop_filter div2_cml div2_tspc div6_tspc o
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test loop logic model-tables crossings push-transients clean
+.PHONY: all netlists rtl layout test loop logic model-tables crossings push-transients clean
 
 RTL := $(sort $(wildcard rtl/*.sv))
 CONDITIONS := tt ss_hot ff_cold ss_cold ff_hot ss_hot_rclow ff_cold_rchigh ss_cold_rclow ff_hot_rchigh
 BLOCK_DECKS := bias ldo divider out_buffer pfd charge_pump
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,15 @@ build/netlist/%.spice: circuits/$$*/$$*.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# the drawn VCO core, with Magic's full DRC on the way
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
 
 # the logic must read cleanly through read_slang, synthesise without latches and lint clean
 rtl: build/rtl/gaurel_ctrl.json
@@ -61,7 +70,7 @@ push-transients: netlists
 	GAUREL_PUSH_TRANSIENTS=1 signoff sim signoff/gaurel.toml push --corner tt
 
 # what CI runs
-test: netlists rtl
+test: netlists rtl layout
 	python3 -m pytest -q tests
 	signoff run signoff/gaurel.toml
 

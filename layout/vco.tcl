@@ -1,0 +1,565 @@
+# Gaurel VCO core, drawn by Magic from the kit's device generators.
+# Run from the project root: magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/vco.tcl
+
+drc off
+snap internal
+cellname delete vco
+load vco -force
+tech unlock *
+
+# geometry helpers, all in um on the 5 nm grid
+
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# a wire from point to point (horizontal or vertical), ends squared off by half its width
+proc wire {layer x1 y1 x2 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# via pads: metal below and above, then the cut
+array set via_size  {1 0.26 2 0.28 3 0.32 4 1.18}
+array set via_pad   {1 0.38 2 0.5 3 0.5 4 2.1}
+array set via_name  {1 via1 2 via2 3 via3 4 via4}
+array set metal     {1 metal1 2 metal2 3 metal3 4 metal4 5 metal5}
+
+proc via {n x y} {
+    global via_size via_pad via_name metal
+    set x [grid $x]
+    set y [grid $y]
+    set p [expr {$via_pad($n) / 2.0}]
+    set s [expr {$via_size($n) / 2.0}]
+    rect $metal($n) [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $metal([expr {$n + 1}]) [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $via_name($n) [expr {$x - $s}] [expr {$y - $s}] [expr {$x + $s}] [expr {$y + $s}]
+}
+
+# stack of vias from metal a up to metal b
+proc stack {a b x y} {
+    for {set n $a} {$n < $b} {incr n} { via $n $x $y }
+}
+
+# a via array over a rectangle already covered by both metals
+proc via_area {n x1 y1 x2 y2} {
+    global via_name
+    rect $via_name($n) $x1 $y1 $x2 $y2
+}
+
+proc label_at {name layer x y} {
+    global metal
+    set xa [grid $x]
+    set ya [grid $y]
+    box ${xa}um ${ya}um ${xa}um ${ya}um
+    label $name FreeSans 0.4 0 0 0 c $metal($layer)
+    port make
+}
+
+# kit devices
+
+array set generated {}
+
+proc device {type x y args} {
+    global generated
+    set key "$type $args"
+    if {![info exists generated($key)]} {
+        set generated($key) [magic::gencell_makecell sky130::$type {*}$args]
+    }
+    load vco
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $generated($key) child 0 0
+}
+
+# finger pitch of the kit's MOS generator
+proc pitch {l} {
+    if {$l < 0.19} { return 0.48 }
+    return [expr {$l + 0.29}]
+}
+
+proc column_x {x l nf k} {
+    return [expr {$x + ($k - $nf / 2.0) * [pitch $l]}]
+}
+
+# A multi-finger MOS, gate bar across the top gate contacts (and the bottom ones where the
+# generator alternates them, tied at the left end), guard ring contacted along its bottom.
+# Strap "split" puts even columns (drain) on a met2 bar in the upper half and odd columns
+# (source) on one in the lower half; "tied" puts every column on one met2 bar.
+proc mos {type x y w l nf strap} {
+    device $type $x $y w $w l $l nf $nf viagb 100
+    set hw [expr {$w / 2.0}]
+    set gate_lo [expr {$y + $hw + 0.21}]
+    set gate_hi [expr {$y + $hw + 0.39}]
+    set first [expr {[column_x $x $l $nf 0] + [pitch $l] / 2.0}]
+    set last [expr {[column_x $x $l $nf $nf] - [pitch $l] / 2.0}]
+    rect metal1 [expr {$first - 0.1}] $gate_lo [expr {$last + 0.1}] $gate_hi
+    if {$nf > 1} {
+        rect metal1 [expr {$first - 0.1}] [expr {2 * $y - $gate_hi}] [expr {$last + 0.1}] [expr {2 * $y - $gate_lo}]
+        set link [expr {[column_x $x $l $nf 0] - 0.49}]
+        rect metal1 $link [expr {2 * $y - $gate_hi}] [expr {$link + 0.2}] $gate_hi
+        rect metal1 $link [expr {2 * $y - $gate_hi}] [expr {$first + 0.1}] [expr {2 * $y - $gate_lo}]
+        rect metal1 $link $gate_lo [expr {$first + 0.1}] $gate_hi
+    }
+    set c0 [column_x $x $l $nf 0]
+    set cn [column_x $x $l $nf $nf]
+    if {$strap eq "tied"} {
+        set ya [expr {$y - 0.35 * $w}]
+        set yb [expr {$y + 0.35 * $w}]
+        rect metal2 [expr {$c0 - 0.16}] $ya [expr {$cn + 0.16}] $yb
+        for {set k 0} {$k <= $nf} {incr k} {
+            set cx [column_x $x $l $nf $k]
+            rect metal1 [expr {$cx - 0.13}] [expr {$ya - 0.03}] [expr {$cx + 0.13}] [expr {$yb + 0.03}]
+            rect via1 [expr {$cx - 0.13}] $ya [expr {$cx + 0.13}] $yb
+        }
+    } else {
+        set d_lo [expr {$y + 0.08 * $w}]
+        set d_hi [expr {$y + 0.44 * $w}]
+        rect metal2 [expr {$c0 - 0.16}] $d_lo [expr {$cn + 0.16}] $d_hi
+        rect metal2 [expr {$c0 - 0.16}] [expr {2 * $y - $d_hi}] [expr {$cn + 0.16}] [expr {2 * $y - $d_lo}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set cx [column_x $x $l $nf $k]
+            if {$k % 2 == 0} {
+                rect metal1 [expr {$cx - 0.13}] [expr {$d_lo - 0.03}] [expr {$cx + 0.13}] [expr {$d_hi + 0.03}]
+                rect via1 [expr {$cx - 0.13}] $d_lo [expr {$cx + 0.13}] $d_hi
+            } else {
+                rect metal1 [expr {$cx - 0.13}] [expr {2 * $y - $d_hi - 0.03}] [expr {$cx + 0.13}] [expr {2 * $y - $d_lo + 0.03}]
+                rect via1 [expr {$cx - 0.13}] [expr {2 * $y - $d_hi}] [expr {$cx + 0.13}] [expr {2 * $y - $d_lo}]
+            }
+        }
+    }
+}
+
+# MIM capacitor centred on its plate's midpoint; "flip" puts the bottom-plate strip on the left.
+# Returns the strip's x centre.
+proc mim {x y w flip} {
+    global generated
+    set key "mim $w"
+    if {![info exists generated($key)]} {
+        set generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+    }
+    load vco
+    set h [expr {$w / 2.0}]
+    if {$flip} {
+        set cx [expr {$x - 0.73}]
+        box ${cx}um ${y}um ${cx}um ${y}um
+        getcell $generated($key) h child 0 0
+        return [expr {$cx - $h - 0.67}]
+    }
+    set cx [expr {$x + 0.73}]
+    box ${cx}um ${y}um ${cx}um ${y}um
+    getcell $generated($key) child 0 0
+    return [expr {$cx + $h + 0.67}]
+}
+
+# A MIM's top plate up to metal5 over [x1, x2]. Magic keeps via4 off the plate's own contact,
+# so a metal4 tab carries the plate into the space above it, where the via4 array sits.
+proc plate_to_m5 {x1 x2 y w} {
+    set top [expr {$y + $w / 2.0}]
+    rect metal4 $x1 [expr {$top - 0.8}] $x2 [expr {$top + 2.2}]
+    rect metal5 $x1 [expr {$top + 0.3}] $x2 [expr {$top + 2.2}]
+    via_area 4 [expr {$x1 + 0.3}] [expr {$top + 0.6}] [expr {$x2 - 0.3}] [expr {$top + 1.9}]
+}
+
+# bank bias resistor: nx segments of res_high_po 0.35 in series, snaking through their end pads.
+# Returns the end pads {x_a y_a x_b y_b}: a at the first segment's bottom, b at the last one's top.
+proc snake_resistor {x y l nx} {
+    device sky130_fd_pr__res_high_po_0p35 $x $y w 0.35 l $l nx $nx viagb 100
+    set pad [expr {$l / 2.0 + 1.0}]
+    for {set j 0} {$j < $nx - 1} {incr j} {
+        set xa [expr {$x + ($j - ($nx - 1) / 2.0) * 0.83}]
+        set yy [expr {($j % 2 == 0) ? $y + $pad + 0.7 : $y - $pad - 0.7}]
+        rect metal1 [expr {$xa - 0.125}] [expr {$yy - 0.2}] [expr {$xa + 0.955}] [expr {$yy + 0.2}]
+    }
+    set x0 [expr {$x - ($nx - 1) / 2.0 * 0.83}]
+    set x1 [expr {$x + ($nx - 1) / 2.0 * 0.83}]
+    return [list $x0 [expr {$y - $pad}] $x1 [expr {$y + $pad}]]
+}
+
+# a resistor end pad up to metal n
+proc pad_up {x y n} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.5}] [expr {$x + 0.16}] [expr {$y + 0.5}]
+    stack 1 $n $x $y
+}
+
+# ---------------------------------------------------------------- cross-coupled pair
+# ABBA: XM1 (drain tank_p) outside, XM2 (drain tank_n) inside, both on the tail's own n-well
+
+set pair_y 160.0
+set pair_w 5.0
+set pair_nf 24
+set bus_p_y 167.0
+set bus_n_y 170.0
+set tail_bus_y 154.5
+
+rect nwell -30.0 [expr {$pair_y - 3.7}] 30.0 [expr {$pair_y + 3.7}]
+foreach {x drain gate} {-22.5 p n  -7.5 n p  7.5 n p  22.5 p n} {
+    mos sky130_fd_pr__pfet_01v8 $x $pair_y $pair_w 0.15 $pair_nf split
+    set bus_d [expr {$drain eq "p" ? $bus_p_y : $bus_n_y}]
+    set bus_g [expr {$gate eq "p" ? $bus_p_y : $bus_n_y}]
+    set yd [expr {$pair_y + 0.26 * $pair_w}]
+    set ys [expr {$pair_y - 0.26 * $pair_w}]
+    set yg [expr {$pair_y + $pair_w / 2.0 + 0.55}]
+    foreach dx {-4.0 0.0} {
+        set xd [expr {$x + $dx - 1.0}]
+        via 2 $xd $yd
+        wire metal3 $xd $yd $xd $bus_d 0.6
+        via 3 $xd $bus_d
+    }
+    set xg [expr {$x + 3.5}]
+    stack 1 3 $xg $yg
+    wire metal3 $xg $yg $xg $bus_g 0.6
+    via 3 $xg $bus_g
+    foreach dx {-2.5 2.0} {
+        set xs [expr {$x + $dx}]
+        via 2 $xs $ys
+        wire metal3 $xs $ys $xs $tail_bus_y 0.6
+        via 3 $xs $tail_bus_y
+    }
+    # guard ring of the tail's well
+    set yr [expr {$pair_y - $pair_w / 2.0 - 0.81}]
+    stack 1 3 [expr {$x + 5.0}] $yr
+    wire metal3 [expr {$x + 5.0}] $yr [expr {$x + 5.0}] $tail_bus_y 0.6
+    via 3 [expr {$x + 5.0}] $tail_bus_y
+}
+wire metal4 -31.0 $bus_p_y 31.0 $bus_p_y 1.2
+wire metal4 -31.0 $bus_n_y 31.0 $bus_n_y 1.2
+wire metal4 -31.0 $tail_bus_y 31.0 $tail_bus_y 1.2
+
+# ---------------------------------------------------------------- tail device and its capacitors
+
+set tail_y 178.0
+set tail_w 5.0
+set caps_y 201.0
+set tail_cap_w 27.365
+set tail_cap_bus_y 186.0
+set vreg_bus_y [expr {$caps_y + $tail_cap_w / 2.0 + 1.45}]
+
+mos sky130_fd_pr__pfet_01v8_lvt 0.0 $tail_y $tail_w 0.35 18 split
+set yd [expr {$tail_y + 0.26 * $tail_w}]
+set ys [expr {$tail_y - 0.26 * $tail_w}]
+via 2 0.0 $yd
+wire metal3 0.0 $tail_bus_y 0.0 $tail_cap_bus_y 0.6
+via 3 0.0 $tail_bus_y
+via 3 0.0 $tail_cap_bus_y
+set vreg_x 1.5
+via 2 $vreg_x $ys
+set yr [expr {$tail_y - $tail_w / 2.0 - 0.81}]
+stack 1 2 [expr {$vreg_x - 2.0}] $yr
+wire metal2 [expr {$vreg_x - 2.0}] $yr $vreg_x $yr 0.4
+wire metal2 $vreg_x $yr $vreg_x $ys 0.4
+wire metal3 $vreg_x $ys $vreg_x $vreg_bus_y 0.6
+stack 3 5 $vreg_x $vreg_bus_y
+
+# v015 on the tail's gate, out to the left column of bias lines
+set v015_x -70.0
+set v015_y 183.5
+set yg [expr {$tail_y + $tail_w / 2.0 + 0.55}]
+stack 1 2 -4.16 $yg
+wire metal2 -4.16 $yg -4.16 $v015_y 0.4
+wire metal2 -4.16 $v015_y $v015_x $v015_y 0.4
+via 2 $v015_x $v015_y
+
+foreach x {-48.0 -17.0 17.0 48.0} {
+    set strip [mim $x $caps_y $tail_cap_w 0]
+    set half [expr {$tail_cap_w / 2.0}]
+    rect metal4 [expr {$strip - 0.24}] $tail_cap_bus_y [expr {$strip + 0.24}] [expr {$caps_y - $half}]
+    plate_to_m5 [expr {$x - 10.0}] [expr {$x + 10.0}] $caps_y $tail_cap_w
+}
+wire metal4 -35.0 $tail_cap_bus_y 64.0 $tail_cap_bus_y 1.0
+rect metal5 -62.0 [expr {$vreg_bus_y - 1.5}] 74.0 [expr {$vreg_bus_y + 1.5}]
+
+# ---------------------------------------------------------------- tank capacitors, varactor coupling, bank
+# Top plates of the tank_p side sit in the left column under a metal5 trunk, tank_n's in the
+# right column. Bottom-plate strips face the centre, where the bank switches are, except the
+# varactor coupling capacitors' strips, which face the varactors outside.
+
+set strip_in 16.24
+set trunk_in 18.0
+set trunk_out 24.0
+
+proc column_cap {side y w toward_centre} {
+    global strip_in trunk_in trunk_out
+    set half [expr {$w / 2.0}]
+    if {$toward_centre} {
+        set x [expr {-($strip_in + 0.67 + 0.73 + $half)}]
+        if {$side eq "n"} { set x [expr {-$x}] }
+        set flip [expr {$side eq "n"}]
+    } else {
+        set x [expr {-(16.835 + 0.195 + $half)}]
+        if {$side eq "n"} { set x [expr {-$x}] }
+        set flip [expr {$side eq "p"}]
+    }
+    set strip [mim $x $y $w $flip]
+    if {$side eq "p"} {
+        plate_to_m5 [expr {-$trunk_out}] [expr {-$trunk_in}] $y $w
+    } else {
+        plate_to_m5 $trunk_in $trunk_out $y $w
+    }
+    return $strip
+}
+
+set varactor_cap_y 137.55
+set tank_cap_y 112.0
+set bank_y {35.07 48.53 65.84 88.26}
+set bank_w {7.46 10.54 14.92 21.08}
+set bank_nf {6 12 24 48}
+
+set gate_p_strip [column_cap p $varactor_cap_y 24.5 0]
+set gate_n_strip [column_cap n $varactor_cap_y 24.5 0]
+set strip_c1 [column_cap p $tank_cap_y 17.6 1]
+set strip_c2 [column_cap n $tank_cap_y 17.6 1]
+
+# tank_p and tank_n trunks, joined to the pair's buses
+rect metal5 [expr {-$trunk_out}] 31.0 [expr {-$trunk_in}] [expr {$bus_p_y + 0.8}]
+rect metal5 $trunk_in 31.0 $trunk_out [expr {$bus_n_y + 0.8}]
+via 4 -21.0 $bus_p_y
+via 4 21.0 $bus_n_y
+
+# the fixed capacitors' bottom plates cross over to the other trunk on metal5
+rect metal4 [expr {$strip_c1 - 0.24}] 113.0 [expr {$strip_c1 + 2.6}] 115.5
+via 4 [expr {$strip_c1 + 1.5}] 114.25
+wire metal5 [expr {$strip_c1 + 1.5}] 114.25 21.0 114.25 1.6
+rect metal4 [expr {$strip_c2 - 2.6}] 108.5 [expr {$strip_c2 + 0.24}] 111.0
+via 4 [expr {$strip_c2 - 1.5}] 109.75
+wire metal5 -21.0 109.75 [expr {$strip_c2 - 1.5}] 109.75 1.6
+
+# bank: a switch between each pair of capacitors, its gate and plate lines run down the centre
+set switch_w 4.835
+set bank_p_x {-5.5 -4.5 -3.5 -2.5}
+set gate_line_x {-1.2 -0.4 0.4 1.2}
+set bank_n_x {2.5 3.5 4.5 5.5}
+set bank_p_end {26.6 25.0 23.4 21.8}
+set bank_n_end {25.8 24.2 22.6 21.0}
+set gate_end {6.4 4.2 4.2 6.4}
+
+for {set k 0} {$k < 4} {incr k} {
+    set y [lindex $bank_y $k]
+    set w [lindex $bank_w $k]
+    set nf [lindex $bank_nf $k]
+    set sp [column_cap p $y $w 1]
+    set sn [column_cap n $y $w 1]
+    mos sky130_fd_pr__nfet_01v8 0.0 $y $switch_w 0.15 $nf split
+
+    # drain bar to bank_p, source bar to bank_n
+    set half [expr {$nf * 0.24 + 0.16}]
+    set d_lo [expr {$y + 0.08 * $switch_w}]
+    set d_hi [expr {$y + 0.44 * $switch_w}]
+    rect metal2 -14.75 $d_lo [expr {-$half}] $d_hi
+    rect metal2 $half [expr {2 * $y - $d_hi}] 14.75 [expr {2 * $y - $d_lo}]
+    set yd [expr {$y + 0.26 * $switch_w}]
+    set ys [expr {$y - 0.26 * $switch_w}]
+    stack 2 4 -14.5 $yd
+    rect metal4 [expr {$sp - 0.24}] [expr {$yd - 0.5}] -14.25 [expr {$yd + 0.5}]
+    stack 2 4 14.5 $ys
+    rect metal4 14.25 [expr {$ys - 0.5}] [expr {$sn + 0.24}] [expr {$ys + 0.5}]
+
+    set xp [lindex $bank_p_x $k]
+    set xg [lindex $gate_line_x $k]
+    set xn [lindex $bank_n_x $k]
+    via 2 $xp $yd
+    wire metal3 $xp $yd $xp [lindex $bank_p_end $k] 0.4
+    via 2 $xn $ys
+    wire metal3 $xn $ys $xn [lindex $bank_n_end $k] 0.4
+    set yg [expr {$y + $switch_w / 2.0 + 0.55}]
+    stack 1 3 $xg $yg
+    wire metal3 $xg $yg $xg [lindex $gate_end $k] 0.4
+}
+
+# ---------------------------------------------------------------- varactors and their gate resistors
+# Five sections a side, diffusions on VSS and the ladder taps, which come up the outer lines.
+
+set side_lines {VSS 64.0 v02 65.0 v04 66.0 v06 67.0 vladder 68.0}
+set varactors {
+    VSS     146.0 6.665 12
+    v02     136.5 4.335 3
+    v04     126.5 6.665 6
+    v06     115.5 7.665 6
+    vladder 104.0 7.665 6
+}
+set varactor_x 56.0
+set gate_line 47.0
+set resistor_y 95.0
+set vtune_y [expr {$resistor_y - 2.2}]
+set side_bottom -9.0
+
+foreach {side sign} {p -1.0 n 1.0} {
+    set xv [expr {$sign * $varactor_x}]
+    set xl [expr {$sign * $gate_line}]
+    set strip [set gate_${side}_strip]
+    rect metal4 [expr {min($strip, $xl) - 0.25}] [expr {$varactor_cap_y - 0.5}] [expr {max($strip, $xl) + 0.25}] [expr {$varactor_cap_y + 0.5}]
+    stack 3 4 $xl $varactor_cap_y
+    wire metal3 $xl 150.6 $xl [expr {$resistor_y + 2.2}] 0.6
+    foreach {net y w nf} $varactors {
+        mos sky130_fd_pr__nfet_01v8 $xv $y $w 0.5 $nf tied
+        set edge [expr {$xv + $sign * ($nf * 0.395 + 0.16)}]
+        set xnet [expr {$sign * [dict get $side_lines $net]}]
+        rect metal2 $xnet [expr {$y - 0.25}] $edge [expr {$y + 0.25}]
+        via 2 $xnet $y
+        set yg [expr {$y + $w / 2.0 + 0.3}]
+        rect metal1 [expr {$xv + $sign * ($nf * 0.395 - 0.495)}] [expr {$yg - 0.09}] $xl [expr {$yg + 0.09}]
+        rect metal1 [expr {$xl - 0.2}] [expr {$yg - 0.09}] [expr {$xl + 0.2}] [expr {$yg + 0.4}]
+        stack 1 3 $xl [expr {$yg + 0.2}]
+    }
+    device sky130_fd_pr__res_high_po_0p69 $xl $resistor_y w 0.69 l 2.35 viagb 100
+    pad_up $xl [expr {$resistor_y + 2.2}] 3
+    pad_up $xl $vtune_y 2
+}
+wire metal2 -47.0 $vtune_y 47.0 $vtune_y 0.4
+
+foreach {net x} $side_lines {
+    wire metal3 [expr {-$x}] 147.0 [expr {-$x}] $side_bottom 0.4
+    wire metal3 $x 147.0 $x $side_bottom 0.4
+}
+wire metal3 $v015_x $v015_y $v015_x $side_bottom 0.4
+
+# ---------------------------------------------------------------- bank bias resistors and drivers
+# One slice a bit: two 50 um resistors from bank_bias to the plates, and below them the band
+# inverter, the switch driver and the bias switches, on local tracks above and shared ones below.
+
+set slice_x {-40.0 -15.0 15.0 40.0}
+set res_y 14.0
+set driver_y -1.0
+set track_band 2.6
+set track_inverted 3.4
+set track_switch 4.2
+set track_bias 5.0
+set track_vreg -5.5
+set track_vss -6.5
+set track_v04 -7.5
+
+# A one-finger MOS with its drain, source, gate and guard ring brought out on metal3.
+# With no bottom gate contact the generator shifts the device down by dy.
+proc small {type x y w tracks} {
+    device $type $x $y w $w l 0.15 nf 1 botc 0 viagb 100
+    set dy [expr {[string match *pfet* $type] ? -0.18 : -0.155}]
+    set yc [expr {$y + $dy}]
+    set top [expr {$yc + $w / 2.0}]
+    set bottom [expr {$yc - $w / 2.0}]
+    rect metal1 [expr {$x - 1.3}] [expr {$yc - 0.1}] [expr {$x - 0.22}] [expr {$yc + 0.1}]
+    rect metal1 [expr {$x + 0.22}] [expr {$yc - 0.1}] [expr {$x + 1.3}] [expr {$yc + 0.1}]
+    rect metal1 [expr {$x - 0.1}] [expr {$top + 0.25}] [expr {$x + 0.1}] [expr {$top + 1.3}]
+    lassign $tracks drain gate source bulk
+    set points [list [expr {$x - 1.3}] $yc $drain  $x [expr {$top + 1.3}] $gate \
+        [expr {$x + 1.3}] $yc $source  $x [expr {$bottom - 0.55}] $bulk]
+    foreach {px py track} $points {
+        stack 1 3 $px $py
+        to_track $px $py $track
+    }
+}
+
+# terminal at (x, y) on metal3 down or up to a metal2 track
+proc to_track {x y track} {
+    wire metal3 $x $y $x $track 0.4
+    via 2 $x $track
+}
+
+for {set k 0} {$k < 4} {incr k} {
+    set X [lindex $slice_x $k]
+
+    # resistors and their plate connections
+    set rp [snake_resistor [expr {$X - 3.5}] $res_y 10.0 5]
+    set rn [snake_resistor [expr {$X + 3.5}] $res_y 10.0 5]
+    foreach r [list $rp $rn] end [list [lindex $bank_p_end $k] [lindex $bank_n_end $k]] \
+            line [list [lindex $bank_p_x $k] [lindex $bank_n_x $k]] {
+        lassign $r xa ya xb yb
+        pad_up $xa $ya 3
+        to_track $xa $ya $track_bias
+        pad_up $xb $yb 3
+        wire metal3 $xb $yb $xb $end 0.4
+        via 2 $xb $end
+        via 2 $line $end
+        wire metal2 $xb $end $line $end 0.4
+    }
+
+    # drivers: band inverter (XM50, XM51), switch driver (XM52, XM53), bias switches (XM66, XM67)
+    set x [expr {$X - 9.0}]
+    rect nwell [expr {$x - 1.6}] [expr {$driver_y - 2.6}] [expr {$x + 5.2}] [expr {$driver_y + 2.2}]
+    set drivers [list \
+        sky130_fd_pr__pfet_01v8 -9.0 1.0  [list $track_inverted $track_band $track_vreg $track_vreg] \
+        sky130_fd_pr__pfet_01v8 -5.4 2.0  [list $track_switch $track_inverted $track_vreg $track_vreg] \
+        sky130_fd_pr__nfet_01v8 -1.8 0.42 [list $track_inverted $track_band $track_vss $track_vss] \
+        sky130_fd_pr__nfet_01v8 1.8  1.0  [list $track_switch $track_inverted $track_vss $track_vss] \
+        sky130_fd_pr__nfet_01v8 5.4  0.42 [list $track_bias $track_inverted $track_v04 $track_vss] \
+        sky130_fd_pr__nfet_01v8 9.0  0.42 [list $track_bias $track_switch $track_vss $track_vss]]
+    foreach {type dx w tracks} $drivers {
+        small $type [expr {$X + $dx}] $driver_y $w $tracks
+    }
+
+    foreach track [list $track_band $track_inverted $track_switch $track_bias] {
+        wire metal2 [expr {$X - 10.3}] $track [expr {$X + 10.3}] $track 0.4
+    }
+    label_at band$k 2 [expr {$X - 10.0}] $track_band
+}
+
+# switch gate lines reach their slices' tracks
+via 2 -0.4 $track_switch
+via 2 0.4 $track_switch
+wire metal2 -4.7 $track_switch -0.4 $track_switch 0.4
+wire metal2 0.4 $track_switch 4.7 $track_switch 0.4
+foreach {line drop} {-1.2 -27.5 1.2 27.5} {
+    via 2 $line 6.4
+    wire metal2 $line 6.4 $drop 6.4 0.4
+    via 2 $drop 6.4
+    to_track $drop 6.4 $track_switch
+    wire metal2 $drop $track_switch [expr {$drop < 0 ? -29.7 : 29.7}] $track_switch 0.4
+}
+
+# shared tracks out to the side lines
+wire metal2 -70.0 $track_vss 70.0 $track_vss 0.6
+wire metal2 -70.0 $track_v04 70.0 $track_v04 0.6
+wire metal2 -52.0 $track_vreg 73.0 $track_vreg 0.6
+foreach x {-64.0 64.0} { via 2 $x $track_vss }
+foreach x {-66.0 66.0} { via 2 $x $track_v04 }
+
+# vreg from the shared track up to the capacitors' metal5
+wire metal4 72.0 $track_vreg 72.0 $vreg_bus_y 2.0
+stack 2 4 72.0 $track_vreg
+via 4 72.0 $vreg_bus_y
+
+# ---------------------------------------------------------------- ports and probed nets
+load vco
+label_at vreg 4 72.0 100.0
+label_at VSS 3 -64.0 50.0
+label_at vtune 2 0.0 $vtune_y
+label_at vladder 3 -68.0 50.0
+label_at tank_p 5 -21.0 60.0
+label_at tank_n 5 21.0 60.0
+label_at gate_p 3 -47.0 120.0
+label_at gate_n 3 47.0 120.0
+label_at tail 3 0.0 165.0
+label_at v015 3 $v015_x 100.0
+label_at v02 3 -65.0 50.0
+label_at v04 3 -66.0 50.0
+label_at v06 3 -67.0 50.0
+
+# ---------------------------------------------------------------- checks and output
+load vco
+select top cell
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set drc_errors 0
+foreach {why boxes} [drc listall why] {
+    puts "vco DRC: $why ([llength $boxes])"
+    incr drc_errors [llength $boxes]
+}
+puts "vco: [lindex [box values] 2] x [lindex [box values] 3] internal units, DRC errors: $drc_errors"
+if {![info exists keep_open]} {
+    if {$drc_errors != 0} {
+        puts stderr "vco: Magic DRC errors"
+        quit -noprompt
+        exit 1
+    }
+    file mkdir build/layout
+    gds write build/layout/vco.gds
+    quit -noprompt
+}
