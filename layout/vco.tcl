@@ -388,7 +388,7 @@ set varactor_x 56.0
 set gate_line 47.0
 set resistor_y 95.0
 set vtune_y [expr {$resistor_y - 2.2}]
-set side_bottom -9.0
+set side_bottom -11.0
 
 foreach {side sign} {p -1.0 n 1.0} {
     set xv [expr {$sign * $varactor_x}]
@@ -519,6 +519,13 @@ wire metal2 -52.0 $track_vreg 73.0 $track_vreg 0.6
 foreach x {-64.0 64.0} { via 2 $x $track_vss }
 foreach x {-66.0 66.0} { via 2 $x $track_v04 }
 
+# the other ladder taps join their left and right lines
+foreach {y x} {-8.5 65.0 -9.5 67.0 -10.5 68.0} {
+    wire metal2 [expr {-$x}] $y $x $y 0.4
+    via 2 [expr {-$x}] $y
+    via 2 $x $y
+}
+
 # vreg from the shared track up to the capacitors' metal5
 wire metal4 72.0 $track_vreg 72.0 $vreg_bus_y 2.0
 stack 2 4 72.0 $track_vreg
@@ -540,9 +547,14 @@ label_at v02 3 -65.0 50.0
 label_at v04 3 -66.0 50.0
 label_at v06 3 -67.0 50.0
 
-# ---------------------------------------------------------------- checks and output
+# ---------------------------------------------------------------- output and checks
+# GDS goes out before the full DRC, which leaves its own CIF style behind (no RPM layer).
 load vco
 select top cell
+if {![info exists keep_open]} {
+    file mkdir build/layout
+    gds write build/layout/vco.gds
+}
 drc style drc(full)
 drc on
 drc check
@@ -555,11 +567,9 @@ foreach {why boxes} [drc listall why] {
 puts "vco: [lindex [box values] 2] x [lindex [box values] 3] internal units, DRC errors: $drc_errors"
 if {![info exists keep_open]} {
     if {$drc_errors != 0} {
+        file delete build/layout/vco.gds
         puts stderr "vco: Magic DRC errors"
-        quit -noprompt
         exit 1
     }
-    file mkdir build/layout
-    gds write build/layout/vco.gds
     quit -noprompt
 }
