@@ -39,7 +39,7 @@ proc draw_supply {} {
     set gate_w 361.11
     set gate_l 10.0
     set pairs 18
-    set diff_h 0.5
+    set diff_h 1.2
     set poly_h 0.8
     set pitch [expr {2 * $gate_l + $diff_h + $poly_h}]
     set xd0 2.7
@@ -65,10 +65,13 @@ proc draw_supply {} {
         }
         set yd [expr {$y + $poly_h + $gate_l}]
         supply_rect ndiff $xd0 $yd $xd1 [expr {$yd + $diff_h}]
-        supply_rect ndiffc [expr {$xd0 + 0.3}] [expr {$yd + 0.165}] [expr {$xd1 - 0.3}] [expr {$yd + 0.335}]
-        supply_rect li [expr {$xd0 + 0.2}] [expr {$yd + 0.08}] [expr {$xd1 - 0.2}] [expr {$yd + 0.42}]
-        supply_rect mcon [expr {$xd0 + 0.3}] [expr {$yd + 0.165}] [expr {$xd1 - 0.3}] [expr {$yd + 0.335}]
-        supply_rect met1 [expr {$xd0 + 0.2}] [expr {$yd - 0.5}] [expr {$xd1 - 0.2}] [expr {$yd + 1.0}]
+        supply_rect psubdiff $xd0 [expr {$yd + 0.35}] $xd1 [expr {$yd + 0.85}]
+        foreach {type bottom} {ndiffc 0.08 psc 0.515 ndiffc 0.95} {
+            supply_rect $type [expr {$xd0 + 0.3}] [expr {$yd + $bottom}] [expr {$xd1 - 0.3}] [expr {$yd + $bottom + 0.17}]
+            supply_rect mcon [expr {$xd0 + 0.3}] [expr {$yd + $bottom}] [expr {$xd1 - 0.3}] [expr {$yd + $bottom + 0.17}]
+        }
+        supply_rect li [expr {$xd0 + 0.2}] $yd [expr {$xd1 - 0.2}] [expr {$yd + $diff_h}]
+        supply_rect met1 [expr {$xd0 + 0.2}] [expr {$yd - 0.15}] [expr {$xd1 - 0.2}] [expr {$yd + 1.35}]
     }
 
     # substrate ring
@@ -122,7 +125,7 @@ proc draw_supply {} {
             supply_rect via1 [expr {$xb + 0.3}] [expr {$y - 0.2}] [expr {$xb + 6.7}] [expr {$y + 1.0}]
             if {$k == $pairs} break
             set yd [expr {$y + $poly_h + $gate_l}]
-            supply_rect via1 [expr {$xs + 0.3}] [expr {$yd - 0.35}] [expr {$xs + 3.7}] [expr {$yd + 0.85}]
+            supply_rect via1 [expr {$xs + 0.3}] [expr {$yd + 0.0}] [expr {$xs + 3.7}] [expr {$yd + 1.2}]
             supply_rect via2 [expr {$xs + 0.3}] [expr {$y + 3.0}] [expr {$xs + 3.7}] [expr {$y + 8.0}]
             supply_rect via3 [expr {$xs + 0.3}] [expr {$y + 3.0}] [expr {$xs + 3.7}] [expr {$y + 8.0}]
         }
