@@ -531,6 +531,50 @@ wire metal4 72.0 $track_vreg 72.0 $vreg_bus_y 2.0
 stack 2 4 72.0 $track_vreg
 via 4 72.0 $vreg_bus_y
 
+# ---------------------------------------------------------------- supply: bypass network and ladder
+# The subcell sits under the core, its met3 pins along its top edge. Each shared track drops
+# onto its pin on metal3.
+
+source layout/vco_supply.tcl
+draw_supply
+load vco
+set supply_x -180.0
+set supply_top -14.0
+set supply_y [expr {$supply_top - 455.1}]
+box ${supply_x}um ${supply_y}um ${supply_x}um ${supply_y}um
+getcell vco_supply child 0 0
+
+proc pin_drop {name x track} {
+    global supply_pins supply_x supply_y
+    lassign [dict get $supply_pins $name] px py pw ph
+    set bottom [expr {$supply_y + $py + $ph / 2.0}]
+    via 2 $x $track
+    wire metal3 $x $track $x $bottom 0.6
+    rect metal3 [expr {$x - 0.5}] [expr {$bottom - 1.0}] [expr {$x + 0.5}] [expr {$bottom + 1.0}]
+}
+
+wire metal2 -165.0 $track_vss -70.0 $track_vss 0.6
+pin_drop VSS -165.0 $track_vss
+wire metal2 -100.0 $track_vreg -52.0 $track_vreg 0.6
+pin_drop vreg -100.0 $track_vreg
+wire metal2 $v015_x -12.5 19.0 -12.5 0.4
+via 2 $v015_x -12.5
+wire metal3 $v015_x $side_bottom $v015_x -12.5 0.4
+pin_drop v015 19.0 -12.5
+pin_drop v02 50.0 -8.5
+wire metal2 70.0 $track_v04 85.0 $track_v04 0.6
+pin_drop v04 85.0 $track_v04
+wire metal2 67.0 -9.5 120.0 -9.5 0.4
+pin_drop v06 120.0 -9.5
+wire metal2 68.0 -10.5 155.0 -10.5 0.4
+pin_drop vladder 155.0 -10.5
+
+# bypass has no wire of its own here, only the label on its pin
+lassign [dict get $supply_pins bypass] px py pw ph
+set bypass_x [expr {$supply_x + $px + $pw / 2.0}]
+set bypass_y [expr {$supply_y + $py + $ph / 2.0}]
+rect metal3 [expr {$bypass_x - 1.0}] [expr {$bypass_y - 1.0}] [expr {$bypass_x + 1.0}] [expr {$bypass_y + 1.0}]
+
 # ---------------------------------------------------------------- ports and probed nets
 load vco
 label_at vreg 4 72.0 100.0
@@ -546,6 +590,7 @@ label_at v015 3 $v015_x 100.0
 label_at v02 3 -65.0 50.0
 label_at v04 3 -66.0 50.0
 label_at v06 3 -67.0 50.0
+label_at bypass 3 $bypass_x $bypass_y
 
 # ---------------------------------------------------------------- output and checks
 # GDS goes out before the full DRC, which leaves its own CIF style behind (no RPM layer).
