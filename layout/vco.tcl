@@ -314,8 +314,8 @@ set bank_nf {6 12 24 48}
 
 set gate_p_strip [column_cap p $varactor_cap_y 24.5 0]
 set gate_n_strip [column_cap n $varactor_cap_y 24.5 0]
-set strip_c1 [column_cap p $tank_cap_y 17.6 1]
-set strip_c2 [column_cap n $tank_cap_y 17.6 1]
+set strip_c1 [column_cap p $tank_cap_y 16.3 1]
+set strip_c2 [column_cap n $tank_cap_y 16.3 1]
 
 # tank_p and tank_n trunks, joined to the pair's buses
 rect metal5 [expr {-$trunk_out}] 31.0 [expr {-$trunk_in}] [expr {$bus_p_y + 0.8}]
