@@ -312,8 +312,8 @@ set bank_y {35.07 48.53 65.84 88.26}
 set bank_w {7.46 10.54 14.92 21.08}
 set bank_nf {6 12 24 48}
 
-set gate_p_strip [column_cap p $varactor_cap_y 24.5 0]
-set gate_n_strip [column_cap n $varactor_cap_y 24.5 0]
+set gate_p_strip [column_cap p $varactor_cap_y 26.0 0]
+set gate_n_strip [column_cap n $varactor_cap_y 26.0 0]
 set strip_c1 [column_cap p $tank_cap_y 16.3 1]
 set strip_c2 [column_cap n $tank_cap_y 16.3 1]
 
