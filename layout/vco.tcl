@@ -309,7 +309,7 @@ proc column_cap {side y w toward_centre} {
 set varactor_cap_y 137.55
 set tank_cap_y 112.0
 set bank_y {35.07 48.53 65.84 88.26}
-set bank_w {7.46 10.54 14.92 21.08}
+set bank_w {7.6 10.54 14.92 21.08}
 set bank_nf {6 12 24 48}
 
 set gate_p_strip [column_cap p $varactor_cap_y 26.0 0]
