@@ -22,7 +22,8 @@ proc supply_pin {name layer x1 y1 x2 y2} {
     supply_rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make
-    dict set supply_pins $name [list $x1 $y1 [expr {$x2 - $x1}] [expr {$y2 - $y1}] $layer]
+    set place [lmap value [list $x1 $y1 [expr {$x2 - $x1}] [expr {$y2 - $y1}]] {format %.3f $value}]
+    dict set supply_pins $name [list {*}$place $layer]
 }
 
 proc draw_supply {} {
@@ -108,13 +109,14 @@ proc draw_supply {} {
     set pin_b [expr {$band + 32.5}]
     set pin_t [expr {$pin_b + 3.0}]
 
-    # strap columns: bypass 7 um, VSS 4 um
+    # strap columns: bypass 7 um in met2 and met3, VSS 4 um
     set columns 30
     for {set i 0} {$i < $columns} {incr i} {
         set xb [expr {$xd0 + 0.5 + 12.0 * $i}]
         set xs [expr {$xb + 7.5}]
         supply_rect met2 $xb $ring_b [expr {$xb + 7.0}] $bus_t
-        supply_rect via2 [expr {$xb + 0.3}] [expr {$bus_b + 0.5}] [expr {$xb + 6.7}] [expr {$bus_t - 0.5}]
+        supply_rect met3 $xb [expr {$ring_b + 0.5}] [expr {$xb + 7.0}] $bus_t
+        supply_rect via2 [expr {$xb + 0.3}] [expr {$ring_b + 0.8}] [expr {$xb + 6.7}] [expr {$bus_t - 0.5}]
         supply_rect met2 $xs $ring_b [expr {$xs + 4.0}] [expr {$ring_t + 0.6}]
         supply_rect met3 $xs [expr {$ring_b + 0.5}] [expr {$xs + 4.0}] [expr {$ring_t}]
         foreach ring [list $ring_b $ring_t] {
@@ -132,7 +134,9 @@ proc draw_supply {} {
     }
 
     # bypass bus and VSS plane
+    supply_rect met2 0.5 $bus_b [expr {$array_w - 0.5}] $bus_t
     supply_rect met3 0.5 $bus_b [expr {$array_w - 0.5}] $bus_t
+    supply_rect via2 0.8 [expr {$bus_b + 0.3}] [expr {$array_w - 0.8}] [expr {$bus_t - 0.3}]
     supply_rect met4 0.0 0.0 $array_w [expr {$band - 1.0}]
 
     # series resistors XR30..XR41, vreg on top and bypass below
@@ -151,6 +155,17 @@ proc draw_supply {} {
         supply_rect via1 [expr {$x + 0.2}] [expr {$band + 1.1}] [expr {$x + 5.49}] [expr {$band + 2.7}]
         supply_rect via1 [expr {$x + 0.2}] [expr {$band + 3.95}] [expr {$x + 5.49}] [expr {$band + 5.55}]
     }
+
+    # guard ring to VSS
+    set tie_b [expr {$band + 1.0}]
+    set tie_t [expr {$band + 5.0}]
+    supply_rect li 33.5 $tie_b [expr {$res_x + 0.5}] $tie_t
+    supply_rect mcon 33.8 [expr {$tie_b + 0.3}] 35.2 [expr {$tie_t - 0.3}]
+    foreach {layer cut} {met1 via1 met2 via2 met3 via3} {
+        supply_rect $layer 33.5 $tie_b 35.5 $tie_t
+        supply_rect $cut 33.8 [expr {$tie_b + 0.3}] 35.2 [expr {$tie_t - 0.3}]
+    }
+    supply_rect met4 0.0 [expr {$band - 1.0}] 35.5 $tie_t
 
     # bypass bar to its pin
     set bar_x [expr {$heads_x1 + 1.5}]
@@ -175,7 +190,8 @@ proc draw_supply {} {
         }
     }
 
-    # ladder end at VSS
+    # ladder end and guard ring at VSS
+    supply_rect li [expr {$lad_x + 0.18}] [expr {$band + 0.18}] [expr {$head0 + 0.5}] [expr {$low_b + 0.5}]
     supply_rect via1 [expr {$head0 + 0.1}] [expr {$low_b + 0.3}] [expr {$head0 + 0.8}] [expr {$low_t - 0.3}]
     supply_rect met2 $head0 $low_b [expr {$head0 + 0.9}] $low_t
     supply_rect via2 [expr {$head0 + 0.1}] [expr {$low_b + 0.3}] [expr {$head0 + 0.8}] [expr {$low_t - 0.3}]
