@@ -29,6 +29,7 @@ proc supply_pin {name layer x1 y1 x2 y2} {
 proc draw_supply {} {
     global supply_pins
     set supply_pins [dict create]
+    set old_snap [snap]
     load vco_supply -silent
     snap internal
     box values 0 0 0 0
@@ -253,4 +254,5 @@ proc draw_supply {} {
 
     select clear
     box values 0 0 0 0
+    snap $old_snap
 }
