@@ -38,6 +38,8 @@ proc draw_supply {} {
     # XM30..XM42 are drawn as 36 gate strips of W 361.11 um and L 10 um (13 x 1000 um in all).
     # Each strip has diffusion on one side only and its poly contacted along the whole other
     # side, so Magic extracts one device a strip and the gate poly adds almost no resistance.
+    # The price is channel resistance: fed from one edge, the array shows about 1.25 Ohm in
+    # BSIM4's NQS model against 0.31 Ohm for the schematic's fingers, and no quasi-static run sees it.
     set gate_w 361.11
     set gate_l 10.0
     set pairs 18
@@ -65,6 +67,7 @@ proc draw_supply {} {
             supply_rect poly [expr {$xd0 - 0.5}] $bottom $xd0 $top
             supply_rect poly $xd1 $bottom [expr {$xd1 + 0.5}] $top
         }
+        # a butted p-tap stripe in every diffusion strip keeps the n-diffusion within 15 um of a tap (LU.2)
         set yd [expr {$y + $poly_h + $gate_l}]
         supply_rect ndiff $xd0 $yd $xd1 [expr {$yd + $diff_h}]
         supply_rect psubdiff $xd0 [expr {$yd + 0.35}] $xd1 [expr {$yd + 0.85}]
@@ -173,6 +176,8 @@ proc draw_supply {} {
     supply_rect met3 $bar_x $bus_b [expr {$bar_x + 3.0}] $pin_b
 
     # ladder XR50..XR65, three series segments of 25 um a resistor
+    # Magic has no generator for the width-free res_high_po, so the 0p35 one draws it at w 1 with
+    # its wmax lifted, and Magic extracts that as res_high_po w 1.
     set lad_x 117.5
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr50 w 1 wmax 1 l 25 nx 48
     supply_place xr50 $lad_x $band
