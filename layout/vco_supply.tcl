@@ -22,12 +22,14 @@ proc supply_pin {name layer x1 y1 x2 y2} {
     supply_rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make
-    dict set supply_pins $name [list $x1 $y1 [expr {$x2 - $x1}] [expr {$y2 - $y1}] $layer]
+    set place [lmap value [list $x1 $y1 [expr {$x2 - $x1}] [expr {$y2 - $y1}]] {format %.3f $value}]
+    dict set supply_pins $name [list {*}$place $layer]
 }
 
 proc draw_supply {} {
     global supply_pins
     set supply_pins [dict create]
+    set old_snap [snap]
     load vco_supply -silent
     snap internal
     box values 0 0 0 0
@@ -36,6 +38,8 @@ proc draw_supply {} {
     # XM30..XM42 are drawn as 36 gate strips of W 361.11 um and L 10 um (13 x 1000 um in all).
     # Each strip has diffusion on one side only and its poly contacted along the whole other
     # side, so Magic extracts one device a strip and the gate poly adds almost no resistance.
+    # The price is channel resistance: fed from one edge, the array shows about 1.25 Ohm in
+    # BSIM4's NQS model against 0.31 Ohm for the schematic's fingers, and no quasi-static run sees it.
     set gate_w 361.11
     set gate_l 10.0
     set pairs 18
@@ -63,6 +67,7 @@ proc draw_supply {} {
             supply_rect poly [expr {$xd0 - 0.5}] $bottom $xd0 $top
             supply_rect poly $xd1 $bottom [expr {$xd1 + 0.5}] $top
         }
+        # a butted p-tap stripe in every diffusion strip keeps the n-diffusion within 15 um of a tap (LU.2)
         set yd [expr {$y + $poly_h + $gate_l}]
         supply_rect ndiff $xd0 $yd $xd1 [expr {$yd + $diff_h}]
         supply_rect psubdiff $xd0 [expr {$yd + 0.35}] $xd1 [expr {$yd + 0.85}]
@@ -108,13 +113,14 @@ proc draw_supply {} {
     set pin_b [expr {$band + 32.5}]
     set pin_t [expr {$pin_b + 3.0}]
 
-    # strap columns: bypass 7 um, VSS 4 um
+    # strap columns: bypass 7 um in met2 and met3, VSS 4 um
     set columns 30
     for {set i 0} {$i < $columns} {incr i} {
         set xb [expr {$xd0 + 0.5 + 12.0 * $i}]
         set xs [expr {$xb + 7.5}]
         supply_rect met2 $xb $ring_b [expr {$xb + 7.0}] $bus_t
-        supply_rect via2 [expr {$xb + 0.3}] [expr {$bus_b + 0.5}] [expr {$xb + 6.7}] [expr {$bus_t - 0.5}]
+        supply_rect met3 $xb [expr {$ring_b + 0.5}] [expr {$xb + 7.0}] $bus_t
+        supply_rect via2 [expr {$xb + 0.3}] [expr {$ring_b + 0.8}] [expr {$xb + 6.7}] [expr {$bus_t - 0.5}]
         supply_rect met2 $xs $ring_b [expr {$xs + 4.0}] [expr {$ring_t + 0.6}]
         supply_rect met3 $xs [expr {$ring_b + 0.5}] [expr {$xs + 4.0}] [expr {$ring_t}]
         foreach ring [list $ring_b $ring_t] {
@@ -132,7 +138,9 @@ proc draw_supply {} {
     }
 
     # bypass bus and VSS plane
+    supply_rect met2 0.5 $bus_b [expr {$array_w - 0.5}] $bus_t
     supply_rect met3 0.5 $bus_b [expr {$array_w - 0.5}] $bus_t
+    supply_rect via2 0.8 [expr {$bus_b + 0.3}] [expr {$array_w - 0.8}] [expr {$bus_t - 0.3}]
     supply_rect met4 0.0 0.0 $array_w [expr {$band - 1.0}]
 
     # series resistors XR30..XR41, vreg on top and bypass below
@@ -152,11 +160,24 @@ proc draw_supply {} {
         supply_rect via1 [expr {$x + 0.2}] [expr {$band + 3.95}] [expr {$x + 5.49}] [expr {$band + 5.55}]
     }
 
+    # guard ring to VSS
+    set tie_b [expr {$band + 1.0}]
+    set tie_t [expr {$band + 5.0}]
+    supply_rect li 33.5 $tie_b [expr {$res_x + 0.5}] $tie_t
+    supply_rect mcon 33.8 [expr {$tie_b + 0.3}] 35.2 [expr {$tie_t - 0.3}]
+    foreach {layer cut} {met1 via1 met2 via2 met3 via3} {
+        supply_rect $layer 33.5 $tie_b 35.5 $tie_t
+        supply_rect $cut 33.8 [expr {$tie_b + 0.3}] 35.2 [expr {$tie_t - 0.3}]
+    }
+    supply_rect met4 0.0 [expr {$band - 1.0}] 35.5 $tie_t
+
     # bypass bar to its pin
     set bar_x [expr {$heads_x1 + 1.5}]
     supply_rect met3 $bar_x $bus_b [expr {$bar_x + 3.0}] $pin_b
 
     # ladder XR50..XR65, three series segments of 25 um a resistor
+    # Magic has no generator for the width-free res_high_po, so the 0p35 one draws it at w 1 with
+    # its wmax lifted, and Magic extracts that as res_high_po w 1.
     set lad_x 117.5
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xr50 w 1 wmax 1 l 25 nx 48
     supply_place xr50 $lad_x $band
@@ -175,7 +196,8 @@ proc draw_supply {} {
         }
     }
 
-    # ladder end at VSS
+    # ladder end and guard ring at VSS
+    supply_rect li [expr {$lad_x + 0.18}] [expr {$band + 0.18}] [expr {$head0 + 0.5}] [expr {$low_b + 0.5}]
     supply_rect via1 [expr {$head0 + 0.1}] [expr {$low_b + 0.3}] [expr {$head0 + 0.8}] [expr {$low_t - 0.3}]
     supply_rect met2 $head0 $low_b [expr {$head0 + 0.9}] $low_t
     supply_rect via2 [expr {$head0 + 0.1}] [expr {$low_b + 0.3}] [expr {$head0 + 0.8}] [expr {$low_t - 0.3}]
@@ -237,4 +259,5 @@ proc draw_supply {} {
 
     select clear
     box values 0 0 0 0
+    snap $old_snap
 }
