@@ -60,19 +60,21 @@ crossings: netlists
 	    python3 benches/crossing.py $$condition build/xing/vco_$$condition python3 benches/vco.py || exit 1; \
 	done
 
-# the loop at typical, with its figures and the lock transient
-loop: netlists
-	signoff sim signoff/gaurel.toml loop --corner tt
+# the whole loop on transistors at typical (37 CPU minutes), with its figures and the lock transient
+loop: netlists layout
+	GAUREL_WHOLE_LOOP=1 signoff sim signoff/gaurel.toml loop --corner tt
 	python3 doc/plots.py lock build/signoff/gaurel.sim.loop/spec/loop/tt doc/lock_transient_tt.png
 
 # the 100 kHz and 1 MHz rail ripples as transients at typical, hours long; the log is recorded in the README
-push-transients: netlists
+push-transients: netlists layout
 	GAUREL_PUSH_TRANSIENTS=1 signoff sim signoff/gaurel.toml push --corner tt
 
 # what CI runs
 test: netlists rtl layout
 	python3 -m pytest -q tests
-	signoff run signoff/gaurel.toml
+	status=0; \
+	for config in signoff/gaurel_vco.toml signoff/gaurel.toml; do signoff run $$config || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build
