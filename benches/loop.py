@@ -36,7 +36,7 @@ NEARBY_POINTS = (-0.15, -0.1, -0.05, -0.01, 0.01, 0.05, 0.1, 0.15)
 # and the correction. GAUREL_WHOLE_LOOP=1 runs the whole loop on transistors instead.
 TRANSISTOR_CYCLES = 10
 POWER_CYCLES = 5
-STAND_IN_LINES = ("xvco", "xcoil", "xdiv2_cml", "xdiv2_tspc", "xdiv6_tspc")
+STAND_IN_LINES = ("xvco", "xcoil", "xdiv2_cml", "xdiv2_tspc", "xdiv6_tspc", "xout_buffer")
 
 
 def top(corner, band, icp, pfd_en, ref_delay, div_release=5e-9):
@@ -83,16 +83,10 @@ def stand_in(curve, delay, vdd):
     to a time step of jitter on every fdiv edge."""
     controls_v = " ".join(f"{v:.5f}" for v, _ in curve)
     frequencies = " ".join(f"{f:.6e}" for _, f in curve)
-    return f""".subckt oscillator_divider vtune VSS tank_p tank_n fcnt fdiv
+    return f""".subckt oscillator_divider vtune VSS fcnt fdiv
 aoscillator vtune clock oscillator
 .model oscillator d_osc(cntl_array=[{controls_v}] freq_array=[{frequencies}] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
-ainvert clock clock_bar inverter
-.model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
-adrive [clock clock_bar] [tank_p_source tank_n_source] drive
-.model drive dac_bridge(out_low=-0.5 out_high=0.5 t_rise=50e-12 t_fall=50e-12)
-rtank_p tank_p_source tank_p 100
-rtank_n tank_n_source tank_n 100
 ahalf clock div2 halve
 ahalf_again div2 div4 halve
 ahalf_last div4 div8 halve
@@ -106,14 +100,15 @@ aout [div8 div24] [fcnt fdiv] output
 
 
 def stand_in_includes(corner, curve, chain_delay):
-    """The corner and cells, with the analog top's oscillator, coil and dividers swapped for the stand-in."""
+    """The corner and cells, with the analog top's oscillator, coil, dividers and output buffer swapped for the
+    stand-in. The output buffer drives nothing in the loop, and on a 2.4 GHz tank drive it took 90% of the run."""
     text = TOP.read_text()
     for name in STAND_IN_LINES:
         text, count = re.subn(rf"^{name} [^\n]*\n", "", text, flags=re.M)
         if count != 1:
             raise Failure(f"{TOP} has {count} instances named {name}")
-    text, count = re.subn(r"^\.ends gaurel_analog", "xclock vtune VSS tank_p tank_n fcnt fdiv oscillator_divider\n"
-                          ".ends gaurel_analog", text, flags=re.M)
+    text, count = re.subn(r"^\.ends gaurel_analog", "xclock vtune VSS fcnt fdiv oscillator_divider\n"
+                          "rclkout_rest CLKOUT VSS 1meg\n.ends gaurel_analog", text, flags=re.M)
     if count != 1:
         raise Failure(f"{TOP} has no end of gaurel_analog")
     # the bridge's 40 ps edge reaches mid-swing 20 ps after the event
@@ -186,7 +181,7 @@ def loop(corner):
         ref_delay, pfd_on = reference_timing(corner, band, vtune)
         time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, settle_stop(pfd_on),
                                                            signals_saved), signals_saved)
-        settled, edges, offsets = measure(corner, time, signals, pfd_on, power=True)
+        settled, edges, offsets = measure(corner, time, signals, pfd_on, transistors=True)
         transistor_done = settling_done = cpu_time()
     else:
         print("loop.py: lock, phase, settling and model figures from the settling run with the oscillator and "
@@ -204,7 +199,7 @@ def loop(corner):
         time, signals = simulate(corner, "settling", loop_deck(corner, band, vtune, pfd_on, ref_delay,
                                                                settle_stop(pfd_on), signals_saved, includes),
                                  signals_saved)
-        settled, edges, offsets = measure(corner, time, signals, pfd_on, power=False)
+        settled, edges, offsets = measure(corner, time, signals, pfd_on, transistors=False)
         count = min(len(early), len(offsets))
         print(f"stand_in_departure_ps = {np.max(np.abs(early[:count] - offsets[:count])) * 1e12:.2f}")
         settling_done = cpu_time()
@@ -267,14 +262,18 @@ def correction_fraction(offsets):
     return float(offsets[-1] / offsets[0])
 
 
-def measure(corner, time, signals, pfd_on, power):
+def measure(corner, time, signals, pfd_on, transistors):
     """Print the loop's figures; return whether the offset settled before the judged cycles."""
     period = 1 / corner.fref
 
     # judged window
     window = (time[-1] - JUDGED_CYCLES * period, time[-1])
     judged = time >= window[0]
-    clock = waveform.frequency(time[judged], signals["v(clkout)"][judged], corner.vdd / 2, 24 * JUDGED_CYCLES - 2)
+    if transistors:
+        clock = waveform.frequency(time[judged], signals["v(clkout)"][judged], corner.vdd / 2, 24 * JUDGED_CYCLES - 2)
+    else:
+        # the stand-in divides its own events by exactly 24
+        clock = 24 * waveform.frequency(time[judged], signals["v(fdiv)"][judged], corner.vdd / 2, JUDGED_CYCLES - 2)
     print(f"freq_error_ppm = {abs(waveform.freq_error_ppm(clock, 24 * corner.fref)):.4f}")
     edges, offsets = waveform.offsets_from(time, signals["v(ref)"], signals["v(fdiv)"], corner.vdd / 2, pfd_on)
     if len(offsets) < JUDGED_CYCLES + 1:
@@ -283,7 +282,7 @@ def measure(corner, time, signals, pfd_on, power):
     print(f"phase_wander_ps = {waveform.peak_to_peak(last) * 1e12:.3f}")
     print(f"static_offset_ps = {waveform.static_offset(last) * 1e12:.3f}")
     print(f"phase_offset_ps = {last.mean() * 1e12:.3f}")
-    if power:
+    if transistors:
         drawn = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
         print(f"power_mw = {drawn * 1e3:.3f}")
     print(f"vtune_final_v = {signals['v(xgaurel.vtune)'][-1]:.4f}")

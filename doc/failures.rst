@@ -196,6 +196,81 @@ LDO and bias
    spread at the crossings never reached them. Both now run from the bias cell with the tank behind 150 Ohm a side.
    The divider needed no change at any crossing.
 
+Drawn VCO
+---------
+
+``gds-resistor-layer``
+   The first layouts failed LVS with every res_high_po read back as a generic poly resistor. Magic wrote the GDS
+   after ``drc style drc(full)``, whose CIF style drops the high-resistance marker (86/20). The script now writes
+   the GDS before it runs the full DRC. Run: ``signoff extract`` on the vco cell.
+
+``mim-top-via``
+   Magic refused a via4 array drawn over the generator's MIM top-plate contact, which belongs to another cell's
+   contact type. A met4 tab now carries each top plate out past its edge, and the via4 array sits on the tab.
+
+``bypass-latch-up``
+   The bypass array's long diffusion strips lay more than 15 um from any substrate tap (32 DRC errors in the sign-off
+   deck). Each strip now carries a butted p-tap stripe, which made the array 12.6 um taller.
+
+``bypass-strips``
+   Drawn as the schematic's 100 fingers a device, the 13 bypass capacitors would have extracted as 1300 devices and
+   slowed every bench that holds the VCO. They are drawn as 36 strips of 361 um with the gate contacted along one
+   side, which Magic extracts as 36 devices and LVS merges into the schematic's 13. Charging the channel from one
+   side adds about 1.25 Ohm at tt (0.85 to 1.79 Ohm over the corners, from BSIM4's non-quasi-static resistance)
+   against 0.31 Ohm for two-sided fingers. With 0.3 Ohm of wiring the bypass network is about 11.6 Ohm at tt against
+   its 10 Ohm, below the 15 Ohm that costs the LDO its margin. No quasi-static simulation shows this resistance.
+
+``extraction-tank``
+   On the extracted cell the tank bench's highest band fell by 5.2 to 5.6% against the schematic with its wire loads
+   (2.517 GHz at tt and 2.401 GHz at ss_hot against 2.667 and 2.532 GHz), so tank_high_extracted failed at ss_hot.
+   The wire loads had estimated 57 fF a tank side (20 fF of routing and 37 fF of MIM bottom plate). Extraction found
+   81 fF from tank_p to tank_n, mostly the met3 to met4 overlap beside the fixed tank MIMs, 68 fF from each tank node
+   to tail in the pair's finger straps, 54 fF to the varactor gate in the coupling MIM's overlap, 79 fF to the bank's
+   plates and 31 fF to VSS. The estimate missed the fringe and overlap capacitance around every MIM on the tank and
+   the pair's straps, and counted only capacitance to ground. The fixed tank capacitors went from 17.6 to 16.3 um
+   (2.534 GHz at ss_hot). Runs: tank bench at tt and ss_hot, extracted.
+
+``extraction-overlap``
+   With the tank resized, the vco bench at tt gave a smallest band overlap of 7.2 MHz (12.9 MHz on the schematic),
+   because the tuning span fell by 10% (gain 45.8 to 48.8 MHz/V against 52.3 to 57.2). Each varactor gate line
+   carries 43 fF to VSS from the coupling MIM's bottom plate and the gate wiring, which the schematic had not
+   estimated. The coupling capacitors went from 24.5 to 26 um (9.7 MHz), and the bank's LSB capacitors from 7.46 to
+   7.6 um, since extraction took more from the LSB step than from the others (11.1 MHz). Runs: vco bench at tt,
+   extracted.
+
+``extracted-loop-time``
+   The whole loop on the extracted VCO locked at tt (17.5 ppm, 3.2 ps spread, 2.2 ps offset, 23.0 mW) but took 37
+   CPU minutes, 30 of them in the loop's own transient, against 17 minutes on the schematic. The extracted cell holds
+   457 devices and 536 capacitors where the schematic has 113 devices. Since a corner may not take over 30 minutes,
+   the loop bench now settles the loop with the oscillator and dividers as event-driven stand-ins fitted at the
+   corner (the preset band's tuning curve and the divider chain's delay, both measured on transistors), and runs the
+   first ten reference cycles on transistors alone from the same start. That run must count 24 output cycles in every
+   divider cycle and shrink the phase error without overshoot, and it gives the power. ``make loop`` still runs the
+   whole loop on transistors. Runs: loop bench at tt, extracted, both ways.
+
+Noise
+-----
+
+``pfd-threshold``
+   A DC sweep of the PFD, pump and filter deck to find the receivers' threshold needed source stepping at every point
+   and ran 10 CPU minutes without finishing. The noise bench now finds the threshold by 16 bisection steps of single
+   operating points on a small deck with the PFD held in reset (0.8 s).
+
+``pump-window``
+   The pump's on-state noise scaled by its on-time fraction d (2.1% of a cycle) gave 0.43 ps of jitter. Its density
+   rolls off near 50 MHz, below fref, so most of it is slow against a cycle and scales by d squared. The bench now
+   folds the on-state density by the switching window's harmonics, which gives d for white noise and d squared for
+   slow noise. The pump then gives 0.11 ps. Run: noise bench at tt.
+
+``ldo-noise-input``
+   ngspice stopped the LDO's .noise run with "Too many iterations without convergence" because its input source had
+   no ac value. The run now names vtune (ac 1) as the input, since only the output density is used. The VCO's supply
+   load in the same deck had its sign reversed, which fed the LDO backwards. Both are fixed.
+
+``tail-match``
+   The bench's search for the oscillator's tail net matched the fixed tank MIMs (tank_p to tank_n) as a second
+   cross-coupled pair. It now accepts only a transistor model.
+
 Divider
 -------
 
