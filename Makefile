@@ -26,11 +26,18 @@ build/netlist/%.spice: circuits/$$*/$$*.sch
 # the drawn VCO core, with Magic's full DRC on the way
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/vco.gds
+layout: build/layout/vco_simulated.spice
 
 build/layout/vco.gds: layout/vco.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null
+
+# Magic's flat extraction with the fingers of each device joined again, since one instance a finger made every
+# bench on the VCO four times slower
+build/layout/vco_simulated.spice: build/layout/vco.gds layout/extract.tcl layout/merge_fingers.py build/netlist/vco.spice
+	rm -rf build/layout/extract
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null
+	python3 layout/merge_fingers.py build/layout/extract/vco_magic.spice build/netlist/vco.spice $@
 
 # the logic must read cleanly through read_slang, synthesise without latches and lint clean
 rtl: build/rtl/gaurel_ctrl.json
