@@ -872,7 +872,8 @@ foreach {why boxes} [drc listall why] {
     puts "vco DRC: $why ([llength $boxes])"
     incr drc_errors [llength $boxes]
 }
-puts "vco: [lindex [box values] 2] x [lindex [box values] 3] internal units, DRC errors: $drc_errors"
+lassign [box values] llx lly urx ury
+puts [format "vco: %.2f x %.2f um, DRC errors: %d" [expr {($urx - $llx) / 200.0}] [expr {($ury - $lly) / 200.0}] $drc_errors]
 if {![info exists keep_open]} {
     if {$drc_errors != 0} {
         file delete build/layout/vco.gds
