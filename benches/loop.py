@@ -76,14 +76,18 @@ def preset(corner):
                   f"{points[0][0]} and {points[-1][0]} V ({points[0][1] / 1e9:.4f} to {points[-1][1] / 1e9:.4f} GHz)")
 
 
-def stand_in(curve, delay, vdd):
-    """Oscillator and divider chain as one event-driven stand-in, with the measured tuning curve and chain delay.
+def stand_in(curve, delay, vdd, load):
+    """Oscillator and divider chain as one event-driven stand-in, with the measured tuning curve, chain delay and
+    load on vtune (the varactors' capacitance behind their series resistance).
 
     The dividers count the oscillator's own events, because an analog-to-event bridge on the tank would put up
     to a time step of jitter on every fdiv edge."""
+    capacitance, resistance = load
     controls_v = " ".join(f"{v:.5f}" for v, _ in curve)
     frequencies = " ".join(f"{f:.6e}" for _, f in curve)
     return f""".subckt oscillator_divider vtune VSS fcnt fdiv
+rvaractor vtune varactor {resistance:.4g}
+cvaractor varactor VSS {capacitance:.4e}
 aoscillator vtune clock oscillator
 .model oscillator d_osc(cntl_array=[{controls_v}] freq_array=[{frequencies}] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
@@ -99,7 +103,7 @@ aout [div8 div24] [fcnt fdiv] output
 """
 
 
-def stand_in_includes(corner, curve, chain_delay):
+def stand_in_includes(corner, curve, chain_delay, load):
     """The corner and cells, with the analog top's oscillator, coil, dividers and output buffer swapped for the
     stand-in. The output buffer drives nothing in the loop, and on a 2.4 GHz tank drive it took 90% of the run."""
     text = TOP.read_text()
@@ -114,7 +118,7 @@ def stand_in_includes(corner, curve, chain_delay):
     # the bridge's 40 ps edge reaches mid-swing 20 ps after the event
     delay = max(chain_delay - 20e-12, 1e-12)
     swapped = corner.folder / "gaurel_analog_stand_in.spice"
-    swapped.write_text(stand_in(curve, delay, corner.vdd) + text)
+    swapped.write_text(stand_in(curve, delay, corner.vdd, load) + text)
     return "\n".join(f".include {path}" for path in (corner.header, corner.netlist, COIL, swapped))
 
 
@@ -172,6 +176,12 @@ def loop(corner):
     curve = tuning_curve(corner, band, vtune, points)
     chain_delay = model_bench().producer("blocks", "divider_delay")(corner)
     print(f"divider_delay_ps = {chain_delay * 1e12:.1f}")
+    cvtune = vtune_capacitance(corner, band, vtune)
+    varactor_resistance, pump_capacitance = vtune_load(corner, band, vtune)
+    print(f"vtune_capacitance_pf = {cvtune * 1e12:.4f}")
+    print(f"varactor_r_ohm = {varactor_resistance:.1f}")
+    print(f"pump_capacitance_ff = {pump_capacitance * 1e15:.2f}")
+    loads = (cvtune, varactor_resistance, pump_capacitance)
     preset_done = cpu_time()
 
     signals_saved = ["v(ref)", "v(fdiv)", "v(clkout)", "v(xgaurel.vtune)", "i(vdd)"]
@@ -194,7 +204,7 @@ def loop(corner):
         early = transistor_cycles(corner, time, signals, pfd_on)
         transistor_done = cpu_time()
 
-        includes = stand_in_includes(corner, curve, chain_delay)
+        includes = stand_in_includes(corner, curve, chain_delay, (cvtune, varactor_resistance))
         ref_delay, pfd_on = reference_timing(corner, band, vtune, includes)
         time, signals = simulate(corner, "settling", loop_deck(corner, band, vtune, pfd_on, ref_delay,
                                                                settle_stop(pfd_on), signals_saved, includes),
@@ -213,7 +223,7 @@ def loop(corner):
     # The model starts from the loop's vtune just ahead of the first compared edge, with its initial error.
     vtune_start = float(signals["v(xgaurel.vtune)"][time < edges[0] - 1e-9][-1])
     model = model_trajectory(corner, band, vtune_start, middle, curve, offsets[0], len(offsets), started,
-                             chain_delay)
+                             chain_delay, loads)
     print(f"step_error_pct = {waveform.step_error_pct(offsets, model):.3f}")
     finished = cpu_time()
     print(f"cpu_model_s = {finished - settling_done:.1f}")
@@ -389,7 +399,7 @@ def model_bench():
     return module
 
 
-def model_trajectory(corner, band, vtune, middle, curve, initial, cycles, startup, divider_delay):
+def model_trajectory(corner, band, vtune, middle, curve, initial, cycles, startup, divider_delay, loads):
     """The model in manual mode from the loop's start, with parameters measured at the corner."""
     bench = model_bench()
     pump = bench.producer("pump", "pump_parameters")(corner)
@@ -398,14 +408,10 @@ def model_trajectory(corner, band, vtune, middle, curve, initial, cycles, startu
         raise Failure("model comparison: the oscillator and the start-up must run on transistors")
 
     r, c1, c2 = bench.loop_filter(corner)
-    cvtune = vtune_capacitance(corner, band, vtune)
-    varactor_resistance, pump_capacitance = vtune_load(corner, band, vtune)
+    cvtune, varactor_resistance, pump_capacitance = loads
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}")
-    print(f"vtune_capacitance_pf = {cvtune * 1e12:.4f}")
-    print(f"varactor_r_ohm = {varactor_resistance:.1f}")
-    print(f"pump_capacitance_ff = {pump_capacitance * 1e15:.2f}")
     # only the preset band runs, so the others carry their 0.8 V point alone
     bands = [[list(point) for point in curve] if number == band else [[0.8, middle[number]]] for number in range(16)]
     parameters = {

@@ -51,7 +51,9 @@ def test_correction_fraction_refuses_garbled_input():
 
 
 def test_stand_in_carries_the_curve_and_the_delay():
-    text = loop.stand_in([(0.5, 2.41e9), (0.8, 2.4e9)], 300e-12, 1.8)
+    text = loop.stand_in([(0.5, 2.41e9), (0.8, 2.4e9)], 300e-12, 1.8, (4.2e-12, 850.0))
     assert "cntl_array=[0.50000 0.80000]" in text
     assert "freq_array=[2.410000e+09 2.400000e+09]" in text
     assert "rise_delay=3.0000e-10" in text
+    assert "rvaractor vtune varactor 850" in text
+    assert "cvaractor varactor VSS 4.2000e-12" in text
