@@ -48,12 +48,13 @@ def header(name, condition, seed):
     return "\n".join(lines) + "\n"
 
 
-def cells(netlists):
+def cells(netlists, drawn):
+    """Every cell's schematic netlist, except the drawn ones, which come from their extraction."""
     parts = ["* cells"]
     for cell in CELLS:
-        path = netlists / f"{cell}.spice"
+        path = drawn.get(cell, netlists / f"{cell}.spice")
         if not path.is_file():
-            raise SystemExit(f"crossing.py: missing netlist {path}; run make netlists")
+            raise SystemExit(f"crossing.py: missing netlist {path}; run make netlists layout")
         # xschem writes the top schematic's own subckt lines as comments, and ends the file with .end
         text = path.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends")
         parts.append("\n".join(line for line in text.splitlines() if line.strip().lower() != ".end"))
@@ -66,6 +67,7 @@ def main():
     parser.add_argument("folder", help="run folder, made if missing")
     parser.add_argument("--deck", help="a block deck under benches/")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--schematic", action="store_true", help="the vco's schematic in place of its extraction")
     parser.add_argument("command", nargs="*", help="a bench script and its arguments, in place of --deck")
     arguments = parser.parse_args()
     if bool(arguments.deck) == bool(arguments.command):
@@ -75,7 +77,8 @@ def main():
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(arguments.condition, condition, arguments.seed))
-    (folder / "cells.spice").write_text(cells(ROOT / "build/netlist"))
+    drawn = {} if arguments.schematic else {"vco": ROOT / "build/layout/vco_simulated.spice"}
+    (folder / "cells.spice").write_text(cells(ROOT / "build/netlist", drawn))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     if arguments.deck:
