@@ -14,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 import waveform  # noqa: E402
-from common import COIL, ROOT, TOP, Corner, Failure, controls, oscillator_cells, oscillator_points, run_deck, simulate, startup  # noqa: E402
+from common import COIL, ROOT, TOP, Corner, Failure, controls, oscillator_points, run_deck, simulate, startup  # noqa: E402
 
 # Loop run
 PHASE_ERROR = 0.5e-9
@@ -176,8 +176,7 @@ def loop(corner):
     curve = tuning_curve(corner, band, vtune, points)
     chain_delay = model_bench().producer("blocks", "divider_delay")(corner)
     print(f"divider_delay_ps = {chain_delay * 1e12:.1f}")
-    cvtune = vtune_capacitance(corner, band, vtune)
-    varactor_resistance, pump_capacitance = vtune_load(corner, band, vtune)
+    varactor_resistance, cvtune, pump_capacitance = vtune_load(corner, band, vtune)
     print(f"vtune_capacitance_pf = {cvtune * 1e12:.4f}")
     print(f"varactor_r_ohm = {varactor_resistance:.1f}")
     print(f"pump_capacitance_ff = {pump_capacitance * 1e15:.2f}")
@@ -309,37 +308,15 @@ def measure(corner, time, signals, pfd_on, transistors):
     return edges[0] + settle <= window[0], edges, offsets
 
 
-def vtune_capacitance(corner, band, vtune):
-    """Capacitance on vtune, from the charge that a 20 mV ramp draws with the oscillator running at band."""
-    low, high, ramp_start, ramp_stop, stop = vtune - 0.01, vtune + 0.01, 25e-9, 45e-9, 70e-9
-    ramp = f"vtune vtune 0 pwl(0 {low:.4f} {ramp_start:.3e} {low:.4f} {ramp_stop:.3e} {high:.4f})"
-    text = f"""* Gaurel vtune capacitance at {corner.name}
-{corner.includes()}
-{controls(corner, band)}
-{oscillator_cells(corner, ramp, 0.05)}
-.save i(vtune)
-.options method=trap
-.tran {LOOP_STEP:.3e} {stop:.3e} 0 {LOOP_STEP:.3e}
-"""
-    time, signals = simulate(corner, "vtune_capacitance", text, ["i(vtune)"])
-    current = -signals["i(vtune)"]
-    # the current that flows while vtune is flat is taken off, so only the ramp's charge is left
-    before = (time >= ramp_start - 8e-9) & (time < ramp_start)
-    baseline = float(current[before].mean())
-    during = time >= ramp_start - 2e-9
-    charge = float(np.trapezoid(current[during] - baseline, time[during]))
-    capacitance = charge / (high - low)
-    if not 0.1e-12 < capacitance < 50e-12:
-        raise Failure(f"vtune capacitance {capacitance:.4g} F is not plausible")
-    return capacitance
-
-
 def vtune_load(corner, band, vtune):
-    """Series resistance of the varactors on vtune and the pump's output capacitance, by .ac at the lock point.
+    """Series resistance and capacitance of the varactors on vtune, and the pump's output capacitance, by .ac at
+    the lock point.
 
-    The VCO sits at rest with the preset band, so only its gate resistance and varactors load vtune; the real
-    part of the impedance at fref is the resistance that the pump's pulses meet. The pump is idle with its
-    output held at vtune, and its capacitance is read at 10 MHz."""
+    The VCO sits at rest with the preset band, so only its gate resistance, coupling capacitors and varactors load
+    vtune; the impedance at fref is read as that resistance in series with that capacitance. The pump is idle
+    with its output held at vtune, and its capacitance is read at 10 MHz. A 20 mV ramp with the oscillator running
+    read 0.35 pF at ff_cold, below the 2.7 pF of the two coupling capacitors alone, so the charge of a ramp is
+    not used."""
     import pump as pump_bench
     text = f"""* Gaurel vtune load at {corner.name}
 {corner.includes()}
@@ -357,11 +334,14 @@ set noaskquit
 op
 ac lin 1 {corner.fref:.6e} {corner.fref:.6e}
 let zr = real(-1/i(vtune))
+let cr = -1/(2*pi*{corner.fref:.6e}*imag(-1/i(vtune)))
 echo "varactor_r_ohm = $&zr"
+echo "varactor_c_f = $&cr"
 .endc
 .end
 """
-    resistance = run_deck(corner, "vtune_load", text).get("varactor_r_ohm")
+    figures = run_deck(corner, "vtune_load", text)
+    resistance, varactor_capacitance = figures.get("varactor_r_ohm"), figures.get("varactor_c_f")
 
     drive = "\n".join(f"v{name} {name}_drive 0 {corner.vdd * level:.4f}\nr{name} {name}_drive {name} {ohms}"
                       for name, level, ohms in (("up", 0, 300), ("upb", 1, 300), ("dn", 0, 300), ("dnb", 1, 300),
@@ -384,11 +364,12 @@ echo "pump_c_f = $&cp"
 .end
 """
     capacitance = run_deck(corner, "pump_capacitance", text).get("pump_c_f")
-    if resistance is None or capacitance is None:
-        raise Failure("vtune load runs printed no varactor resistance or pump capacitance")
-    if not (10 < resistance < 1e5 and 1e-15 < capacitance < 2e-12):
-        raise Failure(f"vtune load out of reach: {resistance:.4g} Ohm, {capacitance:.4g} F")
-    return resistance, capacitance
+    if resistance is None or varactor_capacitance is None or capacitance is None:
+        raise Failure("vtune load runs printed no varactor resistance or capacitance, or no pump capacitance")
+    if not (10 < resistance < 1e5 and 0.1e-12 < varactor_capacitance < 50e-12 and 1e-15 < capacitance < 2e-12):
+        raise Failure(f"vtune load out of reach: {resistance:.4g} Ohm, {varactor_capacitance:.4g} F, "
+                      f"{capacitance:.4g} F")
+    return resistance, varactor_capacitance, capacitance
 
 
 def model_bench():

@@ -104,7 +104,7 @@ def phase_noise(folder, output):
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(bottom=max(min(columns["total_dbc"]) - 40, -200))
-    axes.set_title(f"Phase noise by source, {Path(folder).name} (schematic estimate, noise bench)", fontsize=10)
+    axes.set_title(f"Phase noise by source, {Path(folder).name} (estimate, extracted VCO, noise bench)", fontsize=10)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7)
     figure.tight_layout()
