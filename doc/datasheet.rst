@@ -5,7 +5,8 @@ Gaurel multiplies a 98 to 102 MHz reference by 24 into the 2.4 GS/s ADC's clock 
 order charge-pump PLL. The PFD compares the reference with fvco/24, the pump steers 34.5 uA x (16 + icp) into a passive
 filter, and the filter's voltage tunes nfet varactors on a PMOS cross-coupled LC tank. A 4-bit MIM bank sets the band.
 The tank runs from its own 1.35 V LDO, whose error amplifier and bypass series resistor keep the frequency flat against
-the 1.8 V rail. Figures below are from schematic simulations, and each names its run.
+the 1.8 V rail. Figures below are from simulations of the schematic netlists and of the VCO's extracted layout,
+and each names its run.
 
 Analog top ports (gaurel_analog)
 --------------------------------
@@ -61,9 +62,9 @@ Blocks
      - PMOS pair W 240u L 0.15 on a pfet_01v8_lvt tail of 90/0.35 whose gate sits at 0.15 V from the VBG string, so
        that it stays in triode (|Vds| 0.65 to 0.89 of Vdsat over the cycle), with 6 pF from the tail node to vreg.
        Five varactor sections a side (80, 13, 40, 46, 46 um at L 0.5) with diffusions at 0, 0.2, 0.4, 0.6 and 0.8 V,
-       behind 1.2 pF MIM and 1.5 kOhm gate resistors. A binary MIM bank with switches driven from vreg, the fixed
-       tank capacitor in two halves with swapped plates, bottom-plate and routing estimates as wire loads (37 and
-       20 fF a side, 50 fF on vtune), and the LDO's 1 nF bypass in series with 10 Ohm.
+       behind 1.35 pF MIM and 1.5 kOhm gate resistors. A binary MIM bank with switches driven from vreg, the fixed
+       tank capacitor in two halves with swapped plates, and the LDO's 1 nF bypass in series with 10 Ohm. The cell
+       is drawn (see Drawn VCO core), and every bench simulates its extraction.
    * - coil
      - SPICE pi model, 1 nH a side with the centre tap at VSS, Q 10 at 2.4 GHz. It stays outside the drawn cell.
    * - ldo
@@ -89,6 +90,62 @@ Blocks
    * - out_buffer
      - AC-coupled CML stage from VBG, self-biased CML-to-CMOS converters on both sides, and a tapered chain joined by
        cross-coupled pairs into 200 fF.
+
+Drawn VCO core
+--------------
+
+The vco cell is drawn in Magic by ``layout/vco.tcl`` from the kit's device generators, and ``make layout`` builds
+it. It is 366.5 x 686.7 um (0.252 mm2, vco.area_um2 = 2.517e5). The 1 nF bypass array takes 366.5 x 455.1 um at the
+bottom, with the VBG ladder and its capacitors beside its top edge, and the core sits above it in about 145 x 232 um:
+the PMOS pair drawn ABBA in one n-well on the tail node, the lvt tail in its own n-well on vreg, the varactor sections
+and their coupling capacitors on either side, the bank's units from LSB to MSB below the pair, and every device in
+its generator's guard ring. Only VSS taps the substrate. The coil stays a SPICE model outside the cell, so tank_p,
+tank_n and VSS (its centre tap) are ports. The cell has zero DRC errors in Magic's full rules and the kit's KLayout
+deck, and matches its schematic in LVS (113 devices, 10 ports), in the sign-off run of signoff/gaurel_vco.toml.
+
+.. image:: layout_vco.png
+   :width: 300
+
+Every bench that holds the VCO simulates Magic's flat C-only extraction of this layout, with the fingers of each
+device joined again into one instance (``layout/merge_fingers.py``), since one instance a finger made each bench
+about four times slower. The joined netlist gave the same highest band as the one a finger within 0.1% on the tank
+bench at tt. The sign-off checks that it matches the schematic and carries Magic's capacitance (20.2 pF of wiring,
+18.4 pF of it inside the bypass array).
+
+Extraction lowered the tank by 5.2 to 5.6% against the schematic with its estimated wire loads, about twice the 2%
+that the plan had left for it. The estimate counted 57 fF a side to ground, and missed the fringe and overlap
+capacitance around each MIM on the tank (81 fF from tank_p to tank_n beside the fixed capacitors), the pair's finger
+straps (68 fF to the tail) and the 43 fF that each varactor gate line carries to VSS. The fixed tank capacitors went
+from 17.6 to 16.3 um, the coupling capacitors from 24.5 to 26 um and the bank's LSB from 7.46 to 7.6 um. The table
+compares the vco bench on the schematic with wire loads (sign-off run of 2026-12-22, before the drawing) with the
+same bench on the resized and extracted cell (EXTRACTED_RUN).
+
+SHIFT_TABLE
+
+The tank bench holds the extracted cell alone with its coil, vreg at 1.35 V and vtune at 0.4 V, and reads the
+highest band (row tank_high_extracted, at least 2.45 GHz): TANK_FIGURES.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the jitter is an estimate from simulated sensitivities and device noise,
+not a simulation of noise. The noise bench finds the band and vtune that put the extracted VCO on 2.4 GHz, kicks
+the tank with 24 charges of 20 fC at spread phases in one transient to get the impulse sensitivity, and runs
+``.noise`` at 12 points of the cycle with the tank's state held to get each device's noise current there. The phase
+noise of the free-running oscillator follows Hajimiri and Lee. The LDO's output noise (from ``.noise`` with the
+VCO's supply load) is turned into frequency noise by the VCO's pushing from vreg. The pump's on-state noise is
+folded by its switching window (the 209 ps reset pulse), and the PFD receivers' timing noise and the filter
+resistor's thermal noise are added. Each source is then shaped by the linear loop at the pump code that the trim
+would choose, and the sum is integrated from 10 kHz to 50 MHz (``model/noise_budget.py``).
+
+NOISE_TABLE
+
+.. image:: phase_noise_tt.png
+   :width: 500
+
+The pump dominates, through the sink mirror's 60/4 reference device, whose flicker the mirror ratio multiplies.
+Not in the estimate: the reference's own noise, the dividers' noise, the frequency modulation from noise on the
+varactor diffusion levels and gate resistors, and the PFD's stages after each receiver's first inverter.
 
 Loop
 ----
@@ -138,13 +195,19 @@ lies 22% above the chord that the trim measured. The half-chord trim (CTRL bit 4
 point. It gave 1.92 to 2.33 MHz at ff_cold in a run of the model outside the bench, on the pump before its cascodes. Cold start spends about 5 us on bias and LDO, 15 us on band search
 and 21 us on the gain trim, and the loop then pulls in from vtune 0.8 V within about 1 us.
 
-On transistors the loop bench starts from the band and vtune that its own oscillator runs pick, with the reference
-edge 0.5 ns ahead of the divider's, and runs to each corner's measured settling plus 20 judged cycles. It locks at
-every corner, with a mean reference-to-feedback offset of 2.3 ps at tt, 3.4 ps at ss_hot and 8.5 ps at ff_cold (lock_offset).
-Figures of this section are from the sign-off run of 2026-12-22 on schematic netlists. The same bench runs the
-model from the same start. The two phase trajectories agree within 7.8% of the start at tt, but differ by 29.7% at
-ss_hot and 21.5% at ff_cold against the 20% that the model's agreement allows. On transistors a 0.5 ns pulse delivers only about half its held-output charge while vtune swings 0.3 V, and
-the model does not yet carry that.
+The loop bench starts from the band and vtune that its own oscillator runs pick on the extracted VCO, with the
+reference edge 0.5 ns ahead of the divider's. The whole loop on transistors with the extracted VCO takes 37 CPU
+minutes at tt, over the 30 minutes that a corner may take, so the bench makes two runs from that start at every
+corner. The settling run keeps the bias, LDO, PFD, pump and filter on transistors and replaces the oscillator and the
+dividers with an event-driven stand-in, fitted at the corner to the preset band's tuning curve (measured on the
+extracted VCO every 50 mV around the start), to the divider chain's delay and to the varactors' load on vtune
+(their capacitance and series resistance by ``.ac``). It runs to the corner's settling plus 20 judged cycles, and
+gives the rows lock, lock_phase, lock_offset and model_agreement. The transistor run holds every block on
+transistors, with the extracted VCO, for the first ten reference cycles. It must count 24 output cycles in every
+divider cycle and shrink the phase error without overshoot, and it gives the power. The two runs' phase errors over
+those ten cycles are printed as ``stand_in_departure_ps``. ``make loop`` runs the whole loop on transistors at tt.
+
+LOOP_TABLE
 
 Logic (gaurel_ctrl)
 -------------------

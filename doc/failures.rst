@@ -248,6 +248,31 @@ Drawn VCO
    divider cycle and shrink the phase error without overshoot, and it gives the power. ``make loop`` still runs the
    whole loop on transistors. Runs: loop bench at tt, extracted, both ways.
 
+``finger-instances``
+   Magic extracts one device a finger, so the drawn cell came out with 330 MOS instances against the schematic's 54,
+   and the vco bench took 1314 to 1887 CPU seconds a corner against 471 to 603 on the schematic. The benches now
+   simulate Magic's flat extraction with the fingers of each device joined into one instance with their summed
+   width and diffusions (no wider than the kit's 1000 um bins), which the sign-off takes as the project's own
+   extraction after matching it to the schematic. The tank bench at tt read 2.6529 GHz joined and 2.6525 GHz a
+   finger an instance, in 7.7 s against 36.7 s. Runs: tank bench at tt, both netlists.
+
+``stand-in-buffer``
+   The first settling run with the oscillator and dividers as stand-ins still drove the output buffer on
+   transistors from a 2.4 GHz tank swing, which took 90% of the run (18.7 s of analysis for 30 ns). The buffer
+   drives nothing in the loop, so the settling run leaves it out and reads the output frequency from fdiv, which
+   the stand-in divides exactly by 24. The run then took 28 s for 150 ns. Runs: settling deck at tt, both ways.
+
+``stand-in-load``
+   Without the varactors' load on vtune the stand-in's loop kept only the drawn 0.25 pF of C2, and its phase error
+   departed from the transistors' by 43 ps in the first ten cycles at tt. The stand-in now carries the measured
+   capacitance behind the measured series resistance (16 ps at tt). Runs: loop bench at tt.
+
+``ramp-capacitance``
+   The loop bench read the varactors' capacitance from the charge of a 20 mV ramp with the oscillator running. At
+   ff_cold on the extracted VCO that gave 0.35 pF, below the 2.7 pF of the two coupling capacitors alone, and the
+   stand-in departed by 65 ps. The capacitance now comes from the same ``.ac`` at fref as the series resistance
+   (3.75 pF at ff_cold, 4.00 pF at tt). Runs: loop bench at each corner.
+
 Noise
 -----
 
