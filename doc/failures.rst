@@ -253,8 +253,8 @@ Drawn VCO
    and the vco bench took 1314 to 1887 CPU seconds a corner against 471 to 603 on the schematic. The benches now
    simulate Magic's flat extraction with the fingers of each device joined into one instance with their summed
    width and diffusions (no wider than the kit's 1000 um bins), which the sign-off takes as the project's own
-   extraction after matching it to the schematic. The tank bench at tt read 2.6529 GHz joined and 2.6525 GHz a
-   finger an instance, in 7.7 s against 36.7 s. Runs: tank bench at tt, both netlists.
+   extraction after matching it to the schematic. The tank bench at tt read 2.6508 GHz joined and 2.6525 GHz a
+   finger an instance, in 7.7 s of analysis against 36.7 s. Runs: tank bench at tt, both netlists.
 
 ``stand-in-buffer``
    The first settling run with the oscillator and dividers as stand-ins still drove the output buffer on
