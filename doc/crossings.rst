@@ -108,7 +108,11 @@ spread, so the core was left as it is.
      - reset pulse 158.2 ps (ff_cold) to 287.4 ps (ss_hot), dead-zone error at most 1.25 ps
 
 The vco rows come from the vco bench of the sign-off corners (``signoff sim``) and from ``benches/crossing.py`` at
-the crossings. Its local gain at the cold corners stays out of reach, because the varactor section whose diffusion
+the crossings, on the schematic with its wire loads, before the cell was drawn. On the extracted and resized cell
+(``benches/crossing.py`` now takes the vco from its extraction) the vco bench was run again at two crossings only.
+At ff_cold_rchigh it gave fmin 2.098 GHz, fmax 2.551 GHz, a smallest overlap of 8.2 MHz (not met against 10 MHz),
+tail |Vds| 0.78 to 0.93 of Vdsat and a local gain departure of 50.3%. At ss_cold it gave 2.096 and 2.542 GHz, 11.8 MHz,
+0.68 to 0.84 and 32.7%. The other crossings have not been run on the extracted cell. Its local gain at the cold corners stays out of reach, because the varactor section whose diffusion
 sits at VSS cannot place its C-V step below the nfet_01v8 threshold (see the design failures document,
 Oscillator). The charge pump and its spur bench were run at the three sign-off corners only, not at the crossings.
 
