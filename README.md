@@ -82,13 +82,14 @@ needs the split run. The block benches at the crossings of the specification's r
 ## Commands
 
 ```
-make loop    # the loop at typical on transistors, with its figures and doc/lock_transient_tt.png
-make test    # what CI runs: the unit tests, then signoff run on signoff/gaurel.toml
+make loop    # the whole loop at typical on transistors with the extracted VCO (37 CPU minutes), with its figures
+make test    # what CI runs: the unit tests, then signoff run on signoff/gaurel_vco.toml and signoff/gaurel.toml
 ```
 
-`make test` builds every netlist from its xschem schematic first. It needs ngspice, xschem, the SKY130 kit under
-`$PDK_ROOT` and `signoff`, the sign-off command of this machine, which judges every row of the specification at the
-typical, slow-hot and fast-cold corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+`make test` builds every netlist from its xschem schematic and the VCO's layout from its Magic script first. It needs
+ngspice, xschem, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and `signoff`, the sign-off command of this
+machine, which judges every row of the specification at the typical, slow-hot and fast-cold corners, and the drawn
+VCO's DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, which lists every row, cell and fault not met or not built yet,
 each with its reason.
 
@@ -97,10 +98,11 @@ each with its reason.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one folder a block: its xschem schematic, the coil's SPICE model and the analog top `gaurel_analog` |
+| `layout/` | the VCO core's Magic script, its extraction for simulation and the layout picture's generator |
 | `rtl/` | the logic `gaurel_ctrl` in SystemVerilog, a module a file |
 | `tb/` | the logic's Icarus testbenches (reset, registers, sampling, restart) |
-| `model/` | the real-number SystemVerilog model of `gaurel_analog`, its build and run script, and the linear loop response |
+| `model/` | the real-number SystemVerilog model of `gaurel_analog`, its build and run script, the linear loop response and the noise budget |
 | `benches/` | ngspice decks of the blocks, the scripts of the vco, push, loop, model and logic benches, the crossing runner, waveform measurements and behavioural stand-ins |
-| `signoff/` | the sign-off configuration, its locked limits and the open items |
+| `signoff/` | the sign-off configurations (the whole design, and the drawn VCO), their locked limits and the open items |
 | `doc/` | datasheet, design review, design failures, crossings, plots |
 | `tests/` | unit tests of the measurement and model code, the logic bench's generated tables (`tests/cases/`) and the planted faults (`tests/faults/`) |
