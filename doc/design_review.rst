@@ -126,7 +126,9 @@ the case stands in ``signoff/pending`` until that part lands.
      - The schematic carries bottom-plate and routing estimates as wire loads, vtune included, and the bank is wider:
        at least 2.50 GHz at the top and at most 2.34 GHz at the bottom at every corner and crossing, with 10 MHz of
        overlap.
-     - The vco bench at every corner and at the crossings (see the crossings table).
+     - The vco bench at every corner and at the crossings (see the crossings table). On the drawn cell, extraction
+       lowered the tank by 5.2 to 5.6%, past the 2% that the estimates left, and the tank was resized (see the design
+       failures document, Drawn VCO). The tank bench on the extracted cell (``tank_high_extracted``).
    * - R17
      - Two varactor sections with C-V steps 0.43 V apart made the local gain depart from its chord by 25 to 33%, which
        alone breaks the bandwidth window after a chord-based trim.
@@ -146,7 +148,8 @@ the case stands in ``signoff/pending`` until that part lands.
      - serious
      - The run length follows the measured settling plus the judged cycles, 20 CPU minutes a corner at most, and the
        split run where a corner still takes over 30.
-     - The loop bench's ``cpu_s`` at every corner.
+     - The loop bench's ``cpu_s`` at every corner. On the extracted VCO the whole loop took 37 CPU minutes at tt, so
+       the bench now makes the split run at every corner.
    * - R20
      - The 42 mV peak-to-peak ripple on vtune was taken for a spur. It is a 1 ns doublet at each reference edge, whose
        component at fref is 0.31 mV at tt, about -81 dBc.
