@@ -31,14 +31,16 @@ def tuning(folder, output):
     axes.axhspan(2.352, 2.448, color="0.9", zorder=0)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning curves, 16 bands, typical (schematic, vco bench)", fontsize=10)
+    axes.set_title("Tuning curves, 16 bands, typical (extracted VCO, vco bench)", fontsize=10)
     axes.legend(title="band", fontsize=6, ncol=2, loc="center left", bbox_to_anchor=(1, 0.5))
     figure.tight_layout()
     figure.savefig(output)
 
 
-def lock(folder, output):
-    data = Path(folder) / "loop.dat"
+RUNS = (("settling.dat", "stand-in oscillator and dividers"), ("loop.dat", "transistors, extracted VCO"))
+
+
+def lock_run(data):
     time, signals = waveform.read_wrdata(data, ["v(ref)", "v(fdiv)", "v(xgaurel.vtune)"])
     level = max(signals["v(ref)"]) / 2
     references = waveform.crossings(time, signals["v(ref)"], level, "rise")
@@ -46,12 +48,22 @@ def lock(folder, output):
     offsets = [(edge, divided[abs(divided - edge).argmin()] - edge) for edge in references[1:-1]]
     vtune = signals["v(xgaurel.vtune)"]
     means = [(start, vtune[(time >= start) & (time < stop)].mean()) for start, stop in zip(references, references[1:])]
+    return offsets, means
 
+
+def lock(folder, output):
+    runs = [(name, label) for name, label in RUNS if (Path(folder) / name).is_file()]
+    if not runs:
+        raise SystemExit(f"{folder}: no loop run")
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
-    upper.plot([t * 1e6 for t, _ in offsets], [o * 1e12 for _, o in offsets], marker=".", markersize=3, linewidth=0.8)
+    for name, label in runs:
+        offsets, means = lock_run(Path(folder) / name)
+        upper.plot([t * 1e6 for t, _ in offsets], [o * 1e12 for _, o in offsets], marker=".", markersize=3,
+                   linewidth=0.8, label=label)
+        lower.plot([t * 1e6 for t, _ in means], [v for _, v in means], linewidth=0.8, label=label)
     upper.set_ylabel("fdiv - REF (ps)")
-    upper.set_title(f"Lock from a 0.5 ns phase error, {Path(folder).name} (schematic, loop bench)", fontsize=10)
-    lower.plot([t * 1e6 for t, _ in means], [v for _, v in means], linewidth=0.8)
+    upper.set_title(f"Lock from a 0.5 ns phase error, {Path(folder).name} (loop bench)", fontsize=10)
+    upper.legend(fontsize=7)
     lower.set_ylabel("vtune, cycle mean (V)")
     lower.set_xlabel("time (us)")
     for axes in (upper, lower):
@@ -74,7 +86,8 @@ def step(folder, output):
     cycles, measured = read_offsets(folder / "loop_offsets.csv")
     model_cycles, model = read_offsets(folder / "model" / "model_offsets.csv")
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    axes.plot(cycles, measured, marker=".", markersize=3, linewidth=0.8, label="transistors (schematic)")
+    label = "stand-in oscillator and dividers" if (folder / "settling.dat").is_file() else "transistors"
+    axes.plot(cycles, measured, marker=".", markersize=3, linewidth=0.8, label=label)
     axes.plot(model_cycles[:len(cycles)], model[:len(cycles)], linewidth=0.8, label="model")
     axes.set_xlabel("reference cycle after the start")
     axes.set_ylabel("fdiv - REF (ps)")
