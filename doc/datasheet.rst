@@ -79,7 +79,7 @@ Blocks
        1.18 V), a matching amplifier that keeps up and down equal at vtune, and a two-stage replica buffer that also
        forces the calibration levels and sinks a full code-15 current.
    * - loop_filter
-     - 8 kOhm res_high_po, 47 pF MIM to the zero, 0.25 pF MIM on vtune. The varactors add 2.9 to 4.2 pF on vtune.
+     - 8 kOhm res_high_po, 47 pF MIM to the zero, 0.25 pF MIM on vtune. The varactors add 3.3 to 4.7 pF on vtune.
    * - pfd
      - nine-NAND tri-state PFD with mirrored reset detection, matched three-inverter receivers, a reset path of 160 to
        290 ps over corners.
@@ -118,12 +118,54 @@ capacitance around each MIM on the tank (81 fF from tank_p to tank_n beside the 
 straps (68 fF to the tail) and the 43 fF that each varactor gate line carries to VSS. The fixed tank capacitors went
 from 17.6 to 16.3 um, the coupling capacitors from 24.5 to 26 um and the bank's LSB from 7.46 to 7.6 um. The table
 compares the vco bench on the schematic with wire loads (sign-off run of 2026-12-22, before the drawing) with the
-same bench on the resized and extracted cell (EXTRACTED_RUN).
+same bench on the resized and extracted cell (sign-off run of 2026-12-23). The local gain, already
+outside its 8% budget on the schematic, moved further from the trim's gain, and stays listed as open.
 
-SHIFT_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - vco bench, schematic with wire loads then extracted and resized
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lowest band's lowest frequency (GHz)
+     - 2.194, 2.200
+     - 2.083, 2.094
+     - 2.321, 2.323
+   * - highest band's highest frequency (GHz)
+     - 2.666, 2.649
+     - 2.533, 2.528
+     - 2.810, 2.771
+   * - smallest overlap of adjacent bands (MHz)
+     - 12.9, 12.6
+     - 11.7, 13.0
+     - 13.6, 12.7
+   * - gain of the bands that can lock, extracted only (MHz/V)
+     - 49.8 to 53.6
+     - 53.1 to 58.8
+     - 44.4 to 48.0
+   * - local gain's worst departure from the trim's gain (%)
+     - 16.6, 21.2
+     - 7.2, 8.8
+     - 37.8, 46.1
+   * - tail \|Vds\| over Vdsat across the cycle
+     - 0.73 to 0.87, 0.77 to 0.90
+     - 0.72 to 0.83, 0.74 to 0.86
+     - 0.78 to 0.89, 0.83 to 0.93
+   * - largest vtune capacitance (pF)
+     - 3.83, 4.33
+     - 4.16, 4.70
+     - 3.52, 3.99
+   * - vco bench CPU time (minutes)
+     - 8.5, 10.9
+     - 8.3, 10.9
+     - 10.2, 13.4
 
 The tank bench holds the extracted cell alone with its coil, vreg at 1.35 V and vtune at 0.4 V, and reads the
-highest band (row tank_high_extracted, at least 2.45 GHz): TANK_FIGURES.
+highest band (row tank_high_extracted, at least 2.45 GHz): 2.651 GHz at tt, 2.531 GHz at ss_hot and
+2.772 GHz at ff_cold in the same sign-off run, against 2.667, 2.532 and 2.812 GHz for the schematic with its
+wire loads before the drawing.
 
 Noise
 -----
@@ -138,7 +180,37 @@ folded by its switching window (the 209 ps reset pulse), and the PFD receivers' 
 resistor's thermal noise are added. Each source is then shaped by the linear loop at the pump code that the trim
 would choose, and the sum is integrated from 10 kHz to 50 MHz (``model/noise_budget.py``).
 
-NOISE_TABLE
+The figures below are from the noise bench at tt in the sign-off run of 2026-12-23 (extracted VCO, schematic
+for every other block). The loop there sits on band 7 at vtune 0.98 V, with 48.8 MHz/V, pump code 10 (885 uA), a
+crossover of 1.99 MHz and 55.6 degrees of margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Source
+     - jitter, 10 kHz to 50 MHz (ps rms)
+     - share of the variance (%)
+   * - charge pump
+     - 0.109
+     - 65.1
+   * - VCO (its devices, the coil, the divider and buffer inputs)
+     - 0.062
+     - 21.2
+   * - filter resistor
+     - 0.031
+     - 5.3
+   * - PFD receivers
+     - 0.029
+     - 4.6
+   * - LDO through the pushing from vreg (26.1 MHz/V)
+     - 0.026
+     - 3.9
+   * - total (row jitter, at most 1.5 ps, stretch 1.2 ps)
+     - 0.135
+     -
+
+The free-running VCO with its LDO reaches -123.5 dBc/Hz at 1 MHz, against the plan's -115 dBc/Hz.
 
 .. image:: phase_noise_tt.png
    :width: 500
@@ -151,15 +223,15 @@ Loop
 ----
 
 The pump's unit is 34.5 uA, so the 16 codes span 552 to 1070 uA, and the filter is R = 8 kOhm, C1 = 47 pF and a drawn
-C2 of 0.25 pF. The varactors add 2.9 to 4.2 pF on vtune behind their gate resistors (vco bench). The gain trim holds
+C2 of 0.25 pF. The varactors add 3.3 to 4.7 pF on vtune behind their gate resistors (vco bench, extracted). The gain trim holds
 Icp x K near 40.7 mA MHz/V, which centres the loop on 2.0 MHz over the 38 to 74 MHz/V that the bands can show.
 
 The model bench measures the blocks on transistors at its corner (band tables with 20 mV gain pairs, vtune
 capacitance, pump current per code and over vtune, divider delay, PFD reset, bias and LDO start-up), runs the
 real-number model with the logic from reset at 98, 100 and 102 MHz and at three references whose targets fall
 midway between bands, and reads the crossover and margin of the linear loop at the lock point that the logic
-reached, with the code that its trim chose. The figures below are from that bench (model fitted to schematic block
-runs).
+reached, with the code that its trim chose. The figures below are from that bench in the sign-off run of
+2026-12-23 (model fitted to block runs on transistors, the VCO extracted).
 
 .. list-table::
    :header-rows: 1
@@ -170,30 +242,30 @@ runs).
      - ss_hot
      - ff_cold
    * - crossover after trim (MHz)
-     - 1.77 to 2.12
-     - 1.83 to 1.98
-     - 1.81 to 2.43
+     - 1.73 to 2.04
+     - 1.79 to 1.86
+     - 1.78 to 2.16
    * - phase margin, lowest (degrees)
-     - 57.8
      - 55.9
-     - 58.3
+     - 54.3
+     - 56.8
    * - cold start to within 100 ppm, worst (us)
-     - 43.9
      - 44.3
+     - 45.6
      - 43.3
    * - reference spur (dBc)
-     - -88.6
-     - -86.0
-     - -95.5
+     - -88.9
+     - -85.4
+     - -98.2
    * - pump code chosen
+     - 7
      - 5 to 6
-     - 5 to 6
-     - 7 to 8
+     - 9 to 10
 
-The widest crossover, 2.43 MHz at ff_cold and 102 MHz, comes where the lock point sits at 0.62 V and the local gain
-lies 22% above the chord that the trim measured. The half-chord trim (CTRL bit 4) measures the gain nearer the lock
-point. It gave 1.92 to 2.33 MHz at ff_cold in a run of the model outside the bench, on the pump before its cascodes. Cold start spends about 5 us on bias and LDO, 15 us on band search
-and 21 us on the gain trim, and the loop then pulls in from vtune 0.8 V within about 1 us.
+The widest crossover, 2.16 MHz at ff_cold, comes where the lock point sits at 0.59 V and the local gain lies above
+the chord that the trim measured. The half-chord trim (CTRL bit 4) measures the gain nearer the lock point. Cold
+start spends about 5 us on bias and LDO, 15 us on band search and 21 us on the gain trim, and the loop then pulls in
+from vtune 0.8 V within about 1 us.
 
 The loop bench starts from the band and vtune that its own oscillator runs pick on the extracted VCO, with the
 reference edge 0.5 ns ahead of the divider's. The whole loop on transistors with the extracted VCO takes 37 CPU
@@ -207,7 +279,62 @@ transistors, with the extracted VCO, for the first ten reference cycles. It must
 divider cycle and shrink the phase error without overshoot, and it gives the power. The two runs' phase errors over
 those ten cycles are printed as ``stand_in_departure_ps``. ``make loop`` runs the whole loop on transistors at tt.
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Loop bench, sign-off run of 2026-12-23
+     - tt
+     - ss_hot
+     - ff_cold
+   * - preset band and vtune (V)
+     - 7, 0.853
+     - 2, 0.532
+     - 14, 0.940
+   * - output frequency error, last 20 cycles (ppm), settling run
+     - 14.6
+     - 18.6
+     - 0.67
+   * - reference-to-feedback spread, last 20 cycles (ps), settling run
+     - 2.80
+     - 3.48
+     - 0.16
+   * - mean reference-to-feedback offset (ps), settling run
+     - 0.04
+     - 4.24
+     - 5.22
+   * - settling within 5 ps of the final offset (us), settling run
+     - 0.88
+     - 1.07
+     - 0.80
+   * - model against the settling run, largest difference (% of the start)
+     - 12.8
+     - 34.6 (unmet)
+     - 11.6
+   * - output cycles a divider cycle, transistor run
+     - 24
+     - 24
+     - 24
+   * - phase error left after ten cycles (share of the start), transistor run
+     - 0.41
+     - 0.64
+     - 0.38
+   * - stand-in against transistors over those cycles (ps)
+     - 8.5
+     - 3.9
+     - 6.2
+   * - power from the 1.8 V rail (mW), transistor run
+     - 22.9
+     - 20.0
+     - 27.2
+   * - CPU time of the bench (minutes)
+     - 12.6
+     - 12.9
+     - 13.4
+
+Outside CI the whole loop on transistors with the extracted VCO (one instance a finger) was run once at tt, before
+the bench was split: it locked with 17.5 ppm, a spread of 3.2 ps, a mean offset of 2.2 ps and 23.0 mW, in 37 CPU
+minutes.
 
 Logic (gaurel_ctrl)
 -------------------
