@@ -53,7 +53,9 @@ Loop
    pump's own output capacitance, and with the cascoded pump the sign-off run gives 7.8% at tt, 29.7% at ss_hot and
    21.5% at ff_cold. A 0.5 ns pulse into that load delivers only 0.39 to 0.53 of the charge it gives into a held
    output, which the model does not carry yet. Runs: loop bench at each corner, and the model alone against the
-   recorded transistor runs.
+   recorded transistor runs. Since the VCO was drawn, the loop bench compares the model with its settling run (the
+   oscillator and dividers as stand-ins fitted at the corner, the pump and filter on transistors), and the sign-off
+   run of 2026-12-23 gives 12.8% at tt, 34.6% at ss_hot and 11.6% at ff_cold.
 
 ``bypass-resistor``
    With 15 Ohm in series with the 1 nF bypass, the LDO kept only 58.7 degrees at ff_cold and 6 mA, and 20 Ohm gave

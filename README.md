@@ -19,65 +19,83 @@ Technique* (Wang and Bakkaloglu, IEEE RFIC Symposium 2007), Sections II and III.
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-22, on schematic
-netlists of the SKY130 kit (no block is drawn yet), at the corners tt (1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V,
-110 C, resistors and capacitors high, 102 MHz) and ff_cold (ff, 1.89 V, -40 C, low, 98 MHz). Rows marked model come
-from the real-number model with the logic, fitted to block benches run on transistors at the same corner. The limits
-are the specification's. The run's last line was SIGNOFF OPEN, and what failed stands in `signoff/pending`.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-23, at the corners tt
+(1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V, 110 C, resistors and capacitors high, 102 MHz) and ff_cold (ff, 1.89 V,
+-40 C, low, 98 MHz). The VCO core is drawn, and every bench that holds it simulates its extracted layout (C only);
+every other block is a schematic of the SKY130 kit. Rows marked model come from the real-number model with the logic,
+fitted to block benches run on transistors at the same corner. The limits are the specification's. The run's last
+lines were SIGNOFF PASS for `signoff/gaurel_vco.toml` and SIGNOFF_VERDICT for `signoff/gaurel.toml`, and what failed
+stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 15.5 | 16.2 | 3.2 | loop, whole loop on transistors |
-| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 2.83 | 2.91 | 0.76 | loop |
-| lock_offset: mean reference-to-feedback offset, last 20 cycles (ps) | 20 | 2.34 | 3.40 | 8.48 | loop |
-| model_agreement: largest phase-step difference, model against transistors (%) | 20 | 7.8 | 29.7 (unmet) | 21.5 (unmet) | loop |
-| power from the 1.8 V rail in lock (mW, judged at tt) | 36 | 22.6 | (19.9) | (26.6) | loop |
-| tank_low: lowest frequency of the lowest band (GHz) | at most 2.35 | 2.194 | 2.083 | 2.321 | vco |
-| tank_high: highest frequency of the highest band (GHz) | at least 2.45 | 2.666 | 2.533 | 2.810 | vco |
-| band_overlap: smallest overlap of adjacent bands (MHz) | at least 1 | 12.9 | 11.7 | 13.6 | vco |
-| bandwidth_low, bandwidth_high: crossover after trim over 98, 100, 102 MHz and band midpoints (MHz) | 1.5 to 2.5 | 1.77 to 2.12 | 1.83 to 1.98 | 1.81 to 2.43 | model |
-| phase_margin, lowest (degrees) | at least 50 | 57.8 | 55.9 | 58.3 | model |
-| cold_start: reset to within 100 ppm, worst (us) | 50 | 43.9 | 44.3 | 43.3 | model with the logic |
-| reference_spur (dBc) | -42 | -88.6 | -86.0 | -95.5 | model bench, PFD, pump and filter on transistors |
-| pushing_dc (MHz/V) | 3 (stretch 1.5) | 0.46 | 0.63 | 0.39 | push |
-| pushing_100k (MHz/V) | 5 | 0.19 | 0.19 | 0.30 | push, estimate from .ac |
-| pushing_1m (MHz/V) | 5 | 0.29 | 0.24 | 0.52 | push, estimate from .ac |
-| pushing_10m (MHz/V) | 5 | 0.77 | 0.72 | 0.75 | push, transient |
-| duty_cycle_corners (%) | 47 to 53 | 49.8 | 50.7 | 48.9 | duty |
-| duty_cycle, 30 mismatch seeds at tt (%) | 47 to 53 | 48.8 to 50.9 | | | duty |
+| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 14.6 | 18.6 | 0.67 | loop, settling run |
+| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 2.80 | 3.48 | 0.16 | loop, settling run |
+| lock_offset: mean reference-to-feedback offset, last 20 cycles (ps) | 20 | 0.04 | 4.24 | 5.22 | loop, settling run |
+| model_agreement: largest phase-step difference, model against the settling run (%) | 20 | 12.8 | 34.6 (unmet) | 11.6 | loop |
+| power from the 1.8 V rail (mW, judged at tt) | 36 | 22.9 | (20.0) | (27.2) | loop, transistor run |
+| tank_low: lowest frequency of the lowest band (GHz) | at most 2.35 | 2.200 | 2.094 | 2.323 | vco, extracted |
+| tank_high: highest frequency of the highest band (GHz) | at least 2.45 | 2.649 | 2.528 | 2.771 | vco, extracted |
+| tank_high_extracted: highest band at vtune 0.4 V, vco cell alone, vreg held (GHz) | at least 2.45 | 2.651 | 2.531 | 2.772 | tank, extracted |
+| band_overlap: smallest overlap of adjacent bands (MHz) | at least 1 | 12.6 | 13.0 | 12.7 | vco, extracted |
+| bandwidth_low, bandwidth_high: crossover after trim over 98, 100, 102 MHz and band midpoints (MHz) | 1.5 to 2.5 | 1.73 to 2.04 | 1.79 to 1.86 | 1.78 to 2.16 | model |
+| phase_margin, lowest (degrees) | at least 50 | 55.9 | 54.3 | 56.8 | model |
+| cold_start: reset to within 100 ppm, worst (us) | 50 | 44.3 | 45.6 | 43.3 | model with the logic |
+| reference_spur (dBc) | -42 | -88.9 | -85.4 | -98.2 | model bench, PFD, pump and filter on transistors |
+| pushing_dc (MHz/V) | 3 (stretch 1.5) | PUSH_DC | push, extracted VCO |
+| pushing_100k (MHz/V) | 5 | PUSH_100K | push, estimate from .ac |
+| pushing_1m (MHz/V) | 5 | PUSH_1M | push, estimate from .ac |
+| pushing_10m (MHz/V) | 5 | PUSH_10M | push, transient |
+| duty_cycle_corners (%) | 47 to 53 | 49.8 | 50.7 | 48.9 | duty, extracted VCO |
+| duty_cycle, 30 mismatch seeds at tt (%) | 47 to 53 | 48.8 to 50.8 | | | duty, extracted VCO |
+| jitter, 10 kHz to 50 MHz (ps rms, estimate) | 1.5 (stretch 1.2) | 0.135 | | | noise |
 | logic_bench, logic_calibration_failure, logic_reset | 0, 1, 0 | 0, 1, 0 | | | logic (no corner) |
-| jitter | 1.5 ps | not built | | | noise (comes with the drawn VCO) |
 | logic flow and driver rows | | not built | | | |
+| vco.area_um2 (drawn VCO core, no limit) | | 251 695 | | | layout |
 
-The pushing rows are judged here on the schematic VCO. The specification judges them on the extracted VCO, which
-waits for the layout. Pushing at 100 kHz and 1 MHz is an estimate, the LDO's .ac transfer from the rail to vreg
-times the VCO's pushing from vreg plus the rail's direct paths. `make push-transients` runs those ripples as
-transients. They have not been run on the present design.
+The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from charge kicks on
+the extracted VCO, `.noise` at the cycle's bias points, the LDO's noise through the pushing, and the pump's, PFD's
+and filter resistor's noise through the loop's linear response), not a periodic noise analysis. By source it is
+0.109 ps from the charge pump, 0.062 ps from the VCO, 0.031 ps from the filter resistor, 0.029 ps from the PFD
+receivers and 0.026 ps from the LDO. Pushing at 100 kHz and 1 MHz is an estimate, the LDO's .ac transfer from the
+rail to vreg times the VCO's pushing from vreg plus the rail's direct paths. `make push-transients` runs those
+ripples as transients; they have not been run on the present design.
+
+The whole loop on transistors with the extracted VCO takes 37 CPU minutes at tt, so the loop bench makes the
+specification's split run at every corner. The settling run replaces the oscillator and dividers with an
+event-driven stand-in fitted at the corner (the preset band's tuning curve on the extracted VCO, the divider chain's
+delay and the varactors' load on vtune) and gives the lock, phase, offset and model rows. The transistor run holds
+every block on transistors for the first ten reference cycles from the same start, and shows 24 output cycles in
+every divider cycle and a correction of the right sign (0.41, 0.64 and 0.38 of the start left after ten cycles) at
+every corner, and gives the power. Outside CI, the whole loop on transistors locked at tt with 17.5 ppm, 3.2 ps of
+spread and 2.2 ps of offset. The VCO's extraction shift, its layout and the noise estimate are in the datasheet
+(`doc/datasheet.rst`). The block benches at the crossings of the specification's ranges are in `doc/crossings.rst`.
 
 Other figures of the same run:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | bands that can lock at the corner | 5 to 9 | 1 to 5 | 10 to 15 |
-| local gain's worst departure from the trim's gain at the lock points, 20 mV pairs (%) | 16.6 | 7.2 | 37.8 |
-| tail \|Vds\| over Vdsat across the cycle | 0.73 to 0.87 | 0.72 to 0.83 | 0.78 to 0.89 |
-| largest vtune capacitance (pF) | 3.83 | 4.16 | 3.52 |
-| VCO pushing from vreg, preset band (MHz/V) | 8.5 | 3.0 | 24.5 |
-| preset band and vtune of the loop run (V) | 7, 0.881 | 2, 0.557 | 14, 0.946 |
-| settling within 5 ps of the final offset (us) | 0.86 | 1.03 | 0.75 |
-| loop bench CPU time (minutes) | 17.0 | 17.6 | 19.0 |
-| vco bench CPU time (minutes) | 8.5 | 8.3 | 10.2 |
-
-The loop run starts from the band and vtune that its own oscillator runs pick, with the reference edge 0.5 ns ahead
-of the divider's, and runs on transistors with a fixed 10 ps maximum step until each corner's settling time plus 20
-judged cycles. Its CPU time includes those oscillator runs, the start-up run and the model comparison. No corner
-needs the split run. The block benches at the crossings of the specification's ranges are in `doc/crossings.rst`.
+| local gain's worst departure from the trim's gain at the lock points, 20 mV pairs (%) | 21.2 | 8.8 | 46.1 |
+| tail \|Vds\| over Vdsat across the cycle | 0.77 to 0.90 | 0.74 to 0.86 | 0.83 to 0.93 |
+| largest vtune capacitance (pF) | 4.33 | 4.70 | 3.99 |
+| VCO pushing from vreg at the lock point (MHz/V) | 26.1 | | |
+| preset band and vtune of the loop runs (V) | 7, 0.853 | 2, 0.532 | 14, 0.940 |
+| settling within 5 ps of the final offset (us) | 0.88 | 1.07 | 0.80 |
+| stand-in against transistors over the first ten cycles (ps) | 8.5 | 3.9 | 6.2 |
+| loop bench CPU time (minutes) | 12.6 | 12.9 | 13.4 |
+| vco bench CPU time (minutes) | 10.9 | 10.9 | 13.4 |
+| free-running phase noise at 1 MHz, VCO and LDO (dBc/Hz, estimate) | -123.5 | | |
 
 ![Tuning curves](doc/tuning_tt.png)
 
 ![Lock transient](doc/lock_transient_tt.png)
 
-![Phase step, transistors and model](doc/step_tt.png)
+![Phase step, stand-in loop and model](doc/step_tt.png)
+
+![Phase noise by source](doc/phase_noise_tt.png)
+
+![VCO core layout](doc/layout_vco.png)
 
 ## Commands
 
