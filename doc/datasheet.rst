@@ -167,6 +167,47 @@ highest band (row tank_high_extracted, at least 2.45 GHz): 2.651 GHz at tt, 2.53
 2.772 GHz at ff_cold in the same sign-off run, against 2.667, 2.532 and 2.812 GHz for the schematic with its
 wire loads before the drawing.
 
+The push bench holds the extracted VCO on the schematic LDO and bias, with the divider and buffer inputs on the same
+rail. The rows judge the magnitude of the output frequency's change per volt of the 1.8 V rail. The figures are from
+the sign-off run of 2026-12-23. DC and 10 MHz come from transients, and 100 kHz and 1 MHz are estimates from the LDO's
+``.ac`` rail-to-vreg transfer times the VCO's pushing from vreg, plus the rail's direct paths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Push bench, extracted VCO
+     - tt
+     - ss_hot
+     - ff_cold
+   * - pushing at DC (MHz/V, at most 3, stretch 1.5)
+     - 0.49
+     - 0.41
+     - 0.44
+   * - pushing at 100 kHz, estimate (MHz/V, at most 5)
+     - 0.34
+     - 0.30
+     - 0.41
+   * - pushing at 1 MHz, estimate (MHz/V, at most 5)
+     - 0.65
+     - 0.48
+     - 0.78
+   * - pushing at 10 MHz (MHz/V, at most 5)
+     - 1.09
+     - 0.98
+     - 0.91
+   * - VCO pushing from vreg, preset band (MHz/V)
+     - 26.3
+     - 10.6
+     - 39.9
+   * - LDO loop phase margin at 0.5 and 6 mA (degrees)
+     - 71.9, 68.0
+     - 70.5, 71.4
+     - 73.6, 65.4
+
+Extraction raised the VCO's own pushing from vreg (8.5, 3.0 and 24.5 MHz/V on the schematic with its wire loads),
+and the LDO's rejection keeps the rail's pushing below 1.1 MHz/V at every frequency.
+
 Noise
 -----
 

@@ -42,10 +42,10 @@ stands in `signoff/pending`.
 | phase_margin, lowest (degrees) | at least 50 | 55.9 | 54.3 | 56.8 | model |
 | cold_start: reset to within 100 ppm, worst (us) | 50 | 44.3 | 45.6 | 43.3 | model with the logic |
 | reference_spur (dBc) | -42 | -88.9 | -85.4 | -98.2 | model bench, PFD, pump and filter on transistors |
-| pushing_dc (MHz/V) | 3 (stretch 1.5) | PUSH_DC | push, extracted VCO |
-| pushing_100k (MHz/V) | 5 | PUSH_100K | push, estimate from .ac |
-| pushing_1m (MHz/V) | 5 | PUSH_1M | push, estimate from .ac |
-| pushing_10m (MHz/V) | 5 | PUSH_10M | push, transient |
+| pushing_dc (MHz/V) | 3 (stretch 1.5) | 0.49 | 0.41 | 0.44 | push, extracted VCO |
+| pushing_100k (MHz/V) | 5 | 0.34 | 0.30 | 0.41 | push, estimate from .ac |
+| pushing_1m (MHz/V) | 5 | 0.65 | 0.48 | 0.78 | push, estimate from .ac |
+| pushing_10m (MHz/V) | 5 | 1.09 | 0.98 | 0.91 | push, transient |
 | duty_cycle_corners (%) | 47 to 53 | 49.8 | 50.7 | 48.9 | duty, extracted VCO |
 | duty_cycle, 30 mismatch seeds at tt (%) | 47 to 53 | 48.8 to 50.8 | | | duty, extracted VCO |
 | jitter, 10 kHz to 50 MHz (ps rms, estimate) | 1.5 (stretch 1.2) | 0.135 | | | noise |
@@ -79,7 +79,9 @@ Other figures of the same run:
 | local gain's worst departure from the trim's gain at the lock points, 20 mV pairs (%) | 21.2 | 8.8 | 46.1 |
 | tail \|Vds\| over Vdsat across the cycle | 0.77 to 0.90 | 0.74 to 0.86 | 0.83 to 0.93 |
 | largest vtune capacitance (pF) | 4.33 | 4.70 | 3.99 |
-| VCO pushing from vreg at the lock point (MHz/V) | 26.1 | | |
+| VCO pushing from vreg, preset band (MHz/V) | 26.3 | 10.6 | 39.9 |
+| LDO loop phase margin at 0.5 and 6 mA (degrees) | 71.9, 68.0 | 70.5, 71.4 | 73.6, 65.4 |
+| push bench CPU time (minutes) | 22.4 | 22.4 | 22.5 |
 | preset band and vtune of the loop runs (V) | 7, 0.853 | 2, 0.532 | 14, 0.940 |
 | settling within 5 ps of the final offset (us) | 0.88 | 1.07 | 0.80 |
 | stand-in against transistors over the first ten cycles (ps) | 8.5 | 3.9 | 6.2 |
