@@ -24,8 +24,9 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 -40 C, low, 98 MHz). The VCO core is drawn, and every bench that holds it simulates its extracted layout (C only);
 every other block is a schematic of the SKY130 kit. Rows marked model come from the real-number model with the logic,
 fitted to block benches run on transistors at the same corner. The limits are the specification's. The run's last
-lines were SIGNOFF PASS for `signoff/gaurel_vco.toml` and SIGNOFF_VERDICT for `signoff/gaurel.toml`, and what failed
-stands in `signoff/pending`.
+lines were SIGNOFF PASS for `signoff/gaurel_vco.toml` and SIGNOFF OPEN for `signoff/gaurel.toml`, and what failed
+stands in `signoff/pending`. The run took 44 minutes on 8 cores (262 CPU minutes), over the 30 minutes that CI
+aims at, mostly in the push, loop and model benches and the pump fault's three model runs.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
