@@ -112,7 +112,7 @@ about four times slower. The joined netlist gave the same highest band as the on
 bench at tt. The sign-off checks that it matches the schematic and carries Magic's capacitance (20.2 pF of wiring,
 18.4 pF of it inside the bypass array).
 
-Extraction lowered the tank by 5.2 to 5.6% against the schematic with its estimated wire loads, about twice the 2%
+Extraction lowered the tank by 5.2 to 5.6% against the schematic with its estimated wire loads, well over the 2%
 that the plan had left for it. The estimate counted 57 fF a side to ground, and missed the fringe and overlap
 capacitance around each MIM on the tank (81 fF from tank_p to tank_n beside the fixed capacitors), the pair's finger
 straps (68 fF to the tail) and the 43 fF that each varactor gate line carries to VSS. The fixed tank capacitors went
