@@ -17,6 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import pump  # noqa: E402
+import push  # noqa: E402
 import vco  # noqa: E402
 import waveform  # noqa: E402
 from common import ROOT, Corner, Failure, controls, oscillator_cells, oscillator_runs, run_deck, simulate  # noqa: E402
@@ -49,10 +50,6 @@ TAIL_HOLD_HENRY = 1.0
 FLICKER_SWEEP = (3, 1e4, 1e8)
 SUPPLY_SWEEP = (10, 1e4, 1e8)
 PUMP_SWEEP = (10, 1e4, 3e10)
-
-# Forced vreg for the pushing, as the push bench forces it
-VREG_LOW = 1.30
-VREG_HIGH = 1.40
 
 # Tank cells in the held-noise sum. The LDO's and the bias cell's noise reach the tank through vreg and are
 # counted once, as the LDO's output noise times the pushing.
@@ -461,37 +458,8 @@ write {path}
 
 
 def vreg_pushing(corner, band, vtune):
-    """df/dvreg of the oscillator at the lock point with vreg from a bench source, as the push bench forces it."""
-    text = oscillator_cells(corner, f"vtune vtune 0 {vtune:.5f}", vco.INITIAL)
-    ldo = "xldo vdd 0 vbg ib_ldo ldo_en vreg ldo"
-    if text.count(ldo) != 1:
-        raise Failure("the oscillator cells have no single LDO")
-    text = text.replace(ldo, "vvreg vreg 0 1.35\nxldo_pins ib_ldo ib_ldo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1")
-    runs = []
-    for label, level in (("low", VREG_LOW), ("high", VREG_HIGH)):
-        data = corner.folder / f"noise_vreg_{label}.dat"
-        data.unlink(missing_ok=True)
-        runs.append(f"alter vvreg dc = {level}\ntran {vco.STEP:.3e} {vco.STOP:.4e} 0 {vco.STEP:.3e}\n"
-                    f"wrdata {data} v(tank_p) v(tank_n)\ndestroy all")
-    deck = f"""* Gaurel noise: pushing from vreg at {corner.name}
-{corner.includes()}
-{controls(corner, band)}
-{text}
-.save v(tank_p) v(tank_n)
-.options method=trap
-.control
-set wr_vecnames
-{chr(10).join(runs)}
-.endc
-.end
-"""
-    run_deck(corner, "noise_vreg", deck)
-    found = []
-    for label in ("low", "high"):
-        time, signals = waveform.read_wrdata(corner.folder / f"noise_vreg_{label}.dat", ["v(tank_p)", "v(tank_n)"])
-        measured = waveform.frequency(time, signals["v(tank_p)"] - signals["v(tank_n)"], 0.0, vco.CYCLES)
-        found.append(vco.trapezoid_correction(measured, vco.STEP))
-    return (found[1] - found[0]) / (VREG_HIGH - VREG_LOW)
+    """df/dvreg of the oscillator at the lock point, measured as the push bench measures it."""
+    return push.forced_vreg(corner, band, vtune)["kvreg"]
 
 
 # Pump and PFD
