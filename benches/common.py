@@ -216,6 +216,39 @@ def oscillator_points(corner, points, step=2e-12, stop=12e-9, cycles=12, ic=0.05
     return [run["frequency"] for run in oscillator_runs(corner, points, step, stop, cycles, ic)]
 
 
+def nearest_band(target, measure, vtune=0.8, bands=16):
+    """The band whose frequency at vtune lies nearest the target (the lower band on a tie), and every frequency
+    measured on the way, as {band: Hz}.
+
+    measure takes a list of (band, vtune) points and returns their frequencies. Band 0 is the highest. We measure
+    the bank's two ends, guess the band from 1/f^2, which is linear in the capacitance switched in, and measure the
+    guess and its neighbours, moving on until the nearest band has both neighbours measured. The bank falls
+    monotonically, so that band is the nearest of all."""
+    if bands < 2:
+        raise Failure("a bank needs two bands")
+
+    def read(wanted):
+        values = measure([(band, vtune) for band in wanted])
+        if len(values) != len(wanted) or not all(math.isfinite(f) and f > 0 for f in values):
+            raise Failure(f"band frequencies at {vtune} V are missing or not finite: {values}")
+        found.update(zip(wanted, (float(f) for f in values)))
+
+    found = {}
+    read([0, bands - 1])
+    if not found[0] > found[bands - 1]:
+        raise Failure(f"band 0 ({found[0]:.6g} Hz) is not above band {bands - 1} ({found[bands - 1]:.6g} Hz)")
+    low, high = found[0] ** -2, found[bands - 1] ** -2
+    guess = min(max(round((target ** -2 - low) / (high - low) * (bands - 1)), 0), bands - 1)
+    while True:
+        wanted = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < bands and band not in found]
+        if wanted:
+            read(wanted)
+        best = min(sorted(found), key=lambda band: abs(found[band] - target))
+        if all(band in found for band in (best - 1, best + 1) if 0 <= band < bands):
+            return best, dict(sorted(found.items()))
+        guess = best
+
+
 def startup(corner):
     """Bias and LDO from enable to vreg within 1%, loaded by the oscillator cell with its tank held at ground."""
     bias_on, ldo_on, stop = 10e-9, 2.01e-6, 7e-6
