@@ -79,8 +79,13 @@ push-transients: netlists layout
 # what CI runs
 test: netlists rtl layout
 	python3 -m pytest -q tests
+	@mkdir -p build
+	# the drawn VCO's short configuration runs beside the long one, and its log follows it
 	status=0; \
-	for config in signoff/gaurel_vco.toml signoff/gaurel.toml; do signoff run $$config || status=1; done; \
+	signoff run signoff/gaurel_vco.toml > build/signoff_vco.log 2>&1 & vco=$$!; \
+	signoff run signoff/gaurel.toml || status=1; \
+	wait $$vco || status=1; \
+	cat build/signoff_vco.log; \
 	exit $$status
 
 clean:

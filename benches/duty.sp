@@ -24,7 +24,7 @@ cadc clkout 0 200f
 .include $ROOT/circuits/coil/coil.spice
 
 .ic v(tank_p)=0.05 v(tank_n)=-0.05
-* 2 ps is about 200 steps a cycle; 1 ps moved duty by under 0.003% and edges by under 0.04 ps
+* 2 ps is about 200 steps a cycle; against 1 ps it moved duty by under 0.003% and the edges by under 0.04 ps
 .tran 2p 16n 0 2p
 
 * ten cycles from 11 ns, duty from two successive high pulses
