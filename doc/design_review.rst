@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the requirements.
 Each fault below came with a failing case, and the plan was changed as the fix column says. No limit was eased. Cases
 R13 and R14 came from a second reading of the plan, R15 to R21 from a review of the first loop that ran
-every block on transistors, and R22 to R28 from one more reading of the revised plan. Where the covering run belongs to a part that is not built yet,
+every block on transistors, and R22 to R28 from one more reading of the revised plan. R29 and R30 came from runs
+outside the benches, R31 to R40 from a review of the drawn VCO, the logic and the model, and R41 to R44 from
+closed-loop runs on transistors that the benches did not make. Where the covering run belongs to a part that is not built yet,
 the case stands in ``signoff/pending`` until that part lands.
 
 .. list-table::
@@ -148,8 +150,8 @@ the case stands in ``signoff/pending`` until that part lands.
      - serious
      - The run length follows the measured settling plus the judged cycles, 20 CPU minutes a corner at most, and the
        split run where a corner still takes over 30.
-     - The loop bench's ``cpu_s`` at every corner. On the extracted VCO the whole loop took 37 CPU minutes at tt, so
-       the bench now makes the split run at every corner.
+     - The loop bench's ``cpu_s`` at every corner. The split run that this case once called for is gone again, as R41
+       says.
    * - R20
      - The 42 mV peak-to-peak ripple on vtune was taken for a spur. It is a 1 ns doublet at each reference edge, whose
        component at fref is 0.31 mV at tt, about -81 dBc.
@@ -209,3 +211,116 @@ the case stands in ``signoff/pending`` until that part lands.
      - minor
      - The replica buffer covers 0.27 to 1.33 V at 1.71 V.
      - The pump bench at every corner.
+   * - R29
+     - The push bench called its 100 kHz and 1 MHz figures a bound, but at tt the 1 MHz transient gave 1.52 MHz/V
+       against the .ac figure's 1.42.
+     - minor
+     - The two figures are printed and documented as estimates from the LDO's .ac transfer, and the transients stay a
+       recorded make target.
+     - The push bench's output, and ``make push-transients``.
+   * - R30
+     - The duty bench runs band 8 at 0.8 V at every corner, which is 2.47 GHz at ff and 110 C, not the 24 x fref that
+       the ADC sees.
+     - minor
+     - None yet. The duty deck's band is fixed, and choosing the band inside each of the 30 mismatch runs would cost
+       about 25 CPU minutes. The case stands in ``signoff/pending``.
+     - ``duty_cycle`` and ``duty_cycle_corners`` at band 8.
+   * - R31
+     - The split run's ten transistor cycles passed with the loop open. With pfd_en held low at tt the error went
+       from 502.45 to 501.19 ps, because the VCO runs 0.5 to 37 ppm fast after start-up.
+     - serious
+     - Retired with the split run (R41). The whole loop on transistors gives every lock row.
+     - ``lock_offset`` at every corner, from the whole loop.
+   * - R32
+     - The model's pump is a rectangle at its held-output current, while on transistors a 0.5 ns pulse swings vtune
+       by 0.35 to 0.52 V and delivers 0.39 to 0.53 of that charge at ss_hot, so ``model_agreement`` read 34.6% there.
+     - serious
+     - The model is to take the pump's net charge per reference cycle from a table measured on transistors into the
+       real vtune load. This is the next part of the work, and the row stands in ``signoff/pending`` until then.
+     - ``model_agreement`` at every corner (open).
+   * - R33
+     - The bandwidth rows sampled six or seven references. Swept every 20 kHz on CI's ff_cold parameters the model
+       gives 1.724 to 2.428 MHz, and at ss_hot its vtune_out_of_range assertion fires at 100.84 MHz.
+     - serious
+     - The model bench is to sweep the reference in steps of at most 50 kHz plus the band midpoints, with an
+       assertion in any closed-loop run failing the bench. This is the next part of the work, and it stands in
+       ``signoff/pending``.
+     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` (the sweep is open).
+   * - R34
+     - Bands were extrapolated beyond 0.4 to 1.2 V and the pump held flat beyond 0.2 to 1.4 V, so a 2% reference step
+       "locked" at -0.18 V or 1.82 V without setting lost.
+     - serious
+     - The pump is to be measured to within 0.1 V of the rails and the bands over its whole range, with vtune clamped
+       where the pump stops. This is the next part of the work, and it stands in ``signoff/pending``.
+     - A 2% reference step case at every corner's parameters (open).
+   * - R35
+     - VBG reaches the tank unfiltered at about 41 MHz/V, and the noise decks count no noise on it. 700 nV/rtHz of
+       white VBG noise would fail the jitter row.
+     - serious
+     - An RC low-pass on VBG inside the IP (corner at most 10 kHz) and VBG as a named source of the noise budget,
+       built after the model's work. It stands in ``signoff/pending``.
+     - The noise bench and ``jitter`` (open).
+   * - R36
+     - A 10-cycle reference gap that the loop rides out in 1.3 to 1.8 us is flagged lost at 2.45 us, and automatic
+       recalibration then throws the good lock away for about 37 us.
+     - minor
+     - Recalibration is to start only when the count error persists after the flag, built with R35. It stands in
+       ``signoff/pending``.
+     - A gap case in the logic bench (open).
+   * - R37
+     - The local gain's printed departure (21% tt, 46% ff_cold) comes from a 0.44 V point that band search never
+       reaches, and the bench printed the smaller of its full- and half-chord results.
+     - minor
+     - The departure is to be taken over the reachable lock points in the trim's default mode, with the model's work.
+       It stands in ``signoff/pending``.
+     - The vco bench's gain figures (open).
+   * - R38
+     - The datasheet's cold-start split did not match the model (7 us of waits, 12 to 14 us of search), and the
+       lockable reference span was not given.
+     - minor
+     - The datasheet is to give the model's own split, the lock bit's time and the lockable span, with the release.
+       It stands in ``signoff/pending``.
+     - The datasheet, from the model bench's run (open).
+   * - R39
+     - A clean-clone CI run took 44.7 minutes and about 260 CPU minutes, so on a machine of this kind with 2 cores the run
+       would take longer than CI's 120 minutes.
+     - serious
+     - The push, loop and noise benches measure only the bands they need, the model bench measures only the tables
+       that its model runs use, the duty deck steps 2 ps, faults aim at short benches, and the two configurations run
+       side by side.
+     - The run's own wall and CPU times, given in the README.
+   * - R40
+     - The bypass network's series resistance is about 11.6 Ohm by estimate and 14.8 Ohm in Magic's RC extraction
+       against its 10 Ohm, and 15 Ohm costs the LDO its margin at 6 mA.
+     - minor
+     - The parallel resistors are to be sized so that an RC extraction outside the sign-off gives 10 Ohm within 10%,
+       built with R35. It stands in ``signoff/pending``.
+     - An RC extraction make target (open).
+   * - R41
+     - Since the extracted VCO's fingers were merged, the whole loop on transistors takes about 21 CPU minutes a
+       corner, not 37, so the split run was no longer allowed.
+     - serious
+     - The loop bench runs the whole loop on transistors at every corner and gives the lock rows, ``model_agreement``
+       and power. The stand-in settling run and its ten transistor cycles are gone.
+     - ``lock_typical``, ``lock``, ``lock_phase``, ``lock_offset``, ``model_agreement`` and ``power``, with the
+       bench's ``cpu_s``.
+   * - R42
+     - At ss, -40 C and 1.71 V the whole loop locks in frequency but its mean offset is +22.1 ps against 20 ps,
+       because the pump's up and down charge per 200 ps pulse differ by up to 28 fC against the plan's 2 fC.
+     - serious
+     - The pump is to match its up and down charge within 2 fC over the lock window at every corner and crossing, as
+       the next part of the work. Both stand in ``signoff/pending``.
+     - The pump's block bench and the loop at the crossings (open).
+   * - R43
+     - At tt the judged window still drifted (its 20 offsets climb from -4.35 to -1.71 ps), so the spread was drift,
+       not ripple.
+     - minor
+     - The loop bench prints the offset's drift over the judged window and runs each corner until it is small against
+       the spread row, failing otherwise. The model's step at the crossings is recorded again with the model's work.
+     - The loop bench's ``offset_drift_ps_per_us`` at every corner.
+   * - R44
+     - The model started from one vtune sample 1 ns before the first compared edge, on a node with 9 to 14 mV of
+       ripple, so the start moved by up to 14 mV with where the edge fell.
+     - minor
+     - The model starts from the mean of vtune over the last 3.5 ns before the first compared edge.
+     - ``model_agreement`` at every corner.
