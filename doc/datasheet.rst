@@ -437,3 +437,88 @@ level change. The gain trim counts 1024 cycles at 0.4 and at 1.2 V (or over the 
 predicted lock point, when CTRL bit 4 is set) and sets icp = round(2420 / D) - 16, clamped to 0 to 15, where D is the
 count difference. The fcnt counters are 4 bits wide and Gray-coded in a second register stage, and the reference
 domain samples them through two-flop synchronisers on its falling edge and adds each cycle's advance.
+
+Bring-up code
+-------------
+
+The bring-up code in ``sw/`` is plain C99 and reaches the part through three calls that the board provides. It
+powers the PLL down, starts it, waits for calibration and then for lock, and returns one outcome together with the
+registers that it read. A host calls ``gaurel_bring_up`` with settings from ``gaurel_default_settings``, changed where
+it needs manual codes, automatic recalibration or the half-chord trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Call
+     - Does
+   * - ``gaurel_platform_write(address, value)``
+     - one APB write, 4-bit address, 8-bit data
+   * - ``gaurel_platform_read(address)``
+     - one APB read, returns the byte
+   * - ``gaurel_platform_wait(microseconds)``
+     - waits on the host's own timer
+
+The driver makes these accesses in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Step
+     - Access
+   * - 1
+     - CTRL is written 0x08 (power-down) and read back, and must read 0x08
+   * - 2
+     - STATUS is written 0x02, which clears lost
+   * - 3
+     - in manual mode only, CTRL is written 0x02 and then BAND and ICP, because the two take a write only while the
+       manual bit is set
+   * - 4
+     - CTRL is written 0x01 with 0x02 (manual), 0x04 (recalibration) or 0x10 (half chord) as set, and a read of CTRL
+       must return the same value without bit 0
+   * - 5
+     - STATUS is read every 1 us until bit 2 (done) or bit 3 (failed), for up to 100 us
+   * - 6
+     - STATUS is read every 1 us until bit 0 (lock) or bit 3, for up to 50 us
+   * - 7
+     - BAND, ICP, GAIN (0x4, 0x5) and COUNT (0x6, 0x7) are read into the report
+
+The budgets count the waits only, not the bus time between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 58
+
+   * - Outcome
+     - Value
+     - Meaning
+   * - ``GAUREL_LOCKED``
+     - 0
+     - the lock bit is set
+   * - ``GAUREL_CALIBRATION_FAILED``
+     - 1
+     - STATUS bit 3 is set, with the logic's failure code (1 to 4) in ``failure_code``
+   * - ``GAUREL_CALIBRATION_TIMEOUT``
+     - 2
+     - neither done nor failed within the calibration budget
+   * - ``GAUREL_LOCK_TIMEOUT``
+     - 3
+     - calibrated, but no lock within the lock budget
+   * - ``GAUREL_CONTROL_MISMATCH``
+     - 4
+     - CTRL read back differs from what was written
+   * - ``GAUREL_BAD_SETTINGS``
+     - 5
+     - band or code above 15, or a poll interval of 0, and the bus is not touched
+
+The driver bench runs this code as the APB master of the real-number model with the RTL under Verilator. Each
+step, the SystemVerilog top calls the bridge, which replays the driver from the start against the answers it already
+has and stops it at its first new call, so the C side and the simulation move in lock step without threads. The
+bench runs on the three VCO tables committed for the logic bench (nominal, cold and hot formula tables), since no
+corner bears on the cycle-based model. At 98, 100 and 102 MHz every bring-up locked on the expected band (12, 10 or 8,
+pump code 5 or 6), and the lock still held 10 us after the driver returned. The driver waited 40 to 44 us for
+calibration and 12 to 13 us for lock, and the lock bit came 53.4 to 57.3 us after reset. At 80 MHz it reported a
+calibration failure with code 2 after 24 us, and at 120 MHz code 1 after 16 us, on every table. A 20 us calibration
+budget was reported as a calibration time-out, and manual band 0 at 98 MHz as a lock time-out after 30 us. These
+figures are from ``signoff sim signoff/gaurel.toml driver`` (17 cases, 0 failures, 30 CPU seconds with the build).
