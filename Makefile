@@ -67,10 +67,11 @@ crossings: netlists
 	    python3 benches/crossing.py $$condition build/xing/vco_$$condition python3 benches/vco.py || exit 1; \
 	done
 
-# the whole loop on transistors at typical (37 CPU minutes), with its figures and the lock transient
+# the loop bench at typical (25 CPU minutes), with its figures, the lock transient and the phase step
 loop: netlists layout
-	GAUREL_WHOLE_LOOP=1 signoff sim signoff/gaurel.toml loop --corner tt
+	signoff sim signoff/gaurel.toml loop --corner tt
 	python3 doc/plots.py lock build/signoff/gaurel.sim.loop/spec/loop/tt doc/lock_transient_tt.png
+	python3 doc/plots.py step build/signoff/gaurel.sim.loop/spec/loop/tt doc/step_tt.png
 
 # the 100 kHz and 1 MHz rail ripples as transients at typical, hours long; the log is recorded in the README
 push-transients: netlists layout

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-"""Gaurel loop bench: the loop at one corner from a preset band and vtune with a phase error, settling with the
-oscillator and dividers as fitted stand-ins, and its first ten reference cycles on transistors alone."""
+"""Gaurel loop bench: the whole loop on transistors at one corner, from a preset band and vtune with a phase
+error, and the model from the same start."""
 
 import argparse
 import importlib.util
 import json
-import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -14,29 +12,27 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 import waveform  # noqa: E402
-from common import COIL, ROOT, TOP, Corner, Failure, controls, oscillator_points, run_deck, simulate, startup  # noqa: E402
+from common import ROOT, Corner, Failure, controls, nearest_band, oscillator_points, run_deck, simulate, startup  # noqa: E402
 
 # Loop run
 PHASE_ERROR = 0.5e-9
 JUDGED_CYCLES = 20
-# Settling before the judged cycles, from runs of this bench: the 0.5 ns start stays within 5 ps of its final
-# offset 0.87 us after it at tt and 0.75 us at ff_cold. The ss_hot lock point sits lowest on the varactor curve,
-# where the offset creeps back with the filter's zero for longest (1.17 us). Other conditions take the longest time.
-SETTLE_TIMES = {"tt": 1.0e-6, "ss_hot": 1.2e-6, "ff_cold": 1.0e-6}
+# Settling before the judged cycles, from 2 us runs of this bench. The offset enters 5 ps of its final value within
+# 1.4 us, but the filter zero's tail keeps it creeping for longer, and the drift across 20 cycles stays within
+# DRIFT_LIMIT only from 1.43 us on at tt, 1.67 us at ss_hot and 0.83 us at ff_cold. Other conditions take the
+# longest time.
+SETTLE_TIMES = {"tt": 1.45e-6, "ss_hot": 1.7e-6, "ff_cold": 0.9e-6}
 SETTLE_TOLERANCE = 5e-12
+# a fifth of the specification's 5 ps spread, so that the spread row judges ripple rather than the tail
+DRIFT_LIMIT = 1e-12
 PRESET_TIME = 45e-9
 QUIET_TIME = 20e-9
+VTUNE_START_WINDOW = 3.5e-9
 # The loop's maximum step, which sets nearly every step of the run. Trap integration at 42 steps a cycle reads the
 # tank 0.19% low, so the preset oscillator runs use the same step.
 LOOP_STEP = 10e-12
 VTUNE_POINTS = (0.35, 0.5, 0.65, 0.8, 0.95, 1.1, 1.3)
 NEARBY_POINTS = (-0.15, -0.1, -0.05, -0.01, 0.01, 0.05, 0.1, 0.15)
-# The whole loop on the extracted VCO takes 37 CPU minutes at tt, so it settles with the oscillator and dividers
-# as stand-ins fitted at the corner, and ten reference cycles on transistors from the same start show the count
-# and the correction. GAUREL_WHOLE_LOOP=1 runs the whole loop on transistors instead.
-TRANSISTOR_CYCLES = 10
-POWER_CYCLES = 5
-STAND_IN_LINES = ("xvco", "xcoil", "xdiv2_cml", "xdiv2_tspc", "xdiv6_tspc", "xout_buffer")
 
 
 def top(corner, band, icp, pfd_en, ref_delay, div_release=5e-9):
@@ -63,68 +59,22 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 
 def preset(corner):
-    """The band whose 0.8 V frequency lies nearest 24 x fref, and the vtune that puts it there."""
+    """The band whose 0.8 V frequency lies nearest 24 x fref, the vtune that puts it there, the bands measured on
+    the way and the preset band's points."""
     target = 24 * corner.fref
-    middle = dict(enumerate(oscillator_points(corner, [(band, 0.8) for band in range(16)], LOOP_STEP)))
-    band = min(middle, key=lambda b: abs(middle[b] - target))
+    band, measured = nearest_band(target, lambda points: oscillator_points(corner, points, LOOP_STEP))
     others = [v for v in VTUNE_POINTS if v != 0.8]
-    points = sorted([(0.8, middle[band]), *zip(others, oscillator_points(corner, [(band, v) for v in others], LOOP_STEP))])
+    points = sorted([(0.8, measured[band]), *zip(others, oscillator_points(corner, [(band, v) for v in others], LOOP_STEP))])
     for (v_low, f_low), (v_high, f_high) in zip(points, points[1:]):
         if min(f_low, f_high) <= target <= max(f_low, f_high):
-            return band, v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low), middle, points
+            return band, v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low), measured, points
     raise Failure(f"band {band} does not reach {target / 1e9:.4f} GHz between vtune "
                   f"{points[0][0]} and {points[-1][0]} V ({points[0][1] / 1e9:.4f} to {points[-1][1] / 1e9:.4f} GHz)")
 
 
-def stand_in(curve, delay, vdd, load):
-    """Oscillator and divider chain as one event-driven stand-in, with the measured tuning curve, chain delay and
-    load on vtune (the varactors' capacitance behind their series resistance).
-
-    The dividers count the oscillator's own events, because an analog-to-event bridge on the tank would put up
-    to a time step of jitter on every fdiv edge."""
-    capacitance, resistance = load
-    controls_v = " ".join(f"{v:.5f}" for v, _ in curve)
-    frequencies = " ".join(f"{f:.6e}" for _, f in curve)
-    return f""".subckt oscillator_divider vtune VSS fcnt fdiv
-rvaractor vtune varactor {resistance:.4g}
-cvaractor varactor VSS {capacitance:.4e}
-aoscillator vtune clock oscillator
-.model oscillator d_osc(cntl_array=[{controls_v}] freq_array=[{frequencies}] duty_cycle=0.5 init_phase=0
-+ rise_delay=1e-12 fall_delay=1e-12)
-ahalf clock div2 halve
-ahalf_again div2 div4 halve
-ahalf_last div4 div8 halve
-.model halve d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
-athird div8 div24 third
-.model third d_fdiv(div_factor=3 high_cycles=1 i_count=0 rise_delay={delay:.4e} fall_delay={delay:.4e})
-aout [div8 div24] [fcnt fdiv] output
-.model output dac_bridge(out_low=0 out_high={vdd} t_rise=40e-12 t_fall=40e-12)
-.ends oscillator_divider
-"""
-
-
-def stand_in_includes(corner, curve, chain_delay, load):
-    """The corner and cells, with the analog top's oscillator, coil, dividers and output buffer swapped for the
-    stand-in. The output buffer drives nothing in the loop, and on a 2.4 GHz tank drive it took 90% of the run."""
-    text = TOP.read_text()
-    for name in STAND_IN_LINES:
-        text, count = re.subn(rf"^{name} [^\n]*\n", "", text, flags=re.M)
-        if count != 1:
-            raise Failure(f"{TOP} has {count} instances named {name}")
-    text, count = re.subn(r"^\.ends gaurel_analog", "xclock vtune VSS fcnt fdiv oscillator_divider\n"
-                          "rclkout_rest CLKOUT VSS 1meg\n.ends gaurel_analog", text, flags=re.M)
-    if count != 1:
-        raise Failure(f"{TOP} has no end of gaurel_analog")
-    # the bridge's 40 ps edge reaches mid-swing 20 ps after the event
-    delay = max(chain_delay - 20e-12, 1e-12)
-    swapped = corner.folder / "gaurel_analog_stand_in.spice"
-    swapped.write_text(stand_in(curve, delay, corner.vdd, load) + text)
-    return "\n".join(f".include {path}" for path in (corner.header, corner.netlist, COIL, swapped))
-
-
-def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save, includes=None):
+def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save):
     return f"""* Gaurel loop at {corner.name}
-{includes or corner.includes(top=True)}
+{corner.includes(top=True)}
 {top(corner, band, 8, f"pulse(0 {corner.vdd} {pfd_on:.6e} 100p 100p 1 2)", ref_delay)}
 .ic v(xgaurel.vtune)={vtune:.5f} v(xgaurel.tank_p)=0.05 v(xgaurel.tank_n)=-0.05
 .save {' '.join(save)}
@@ -133,14 +83,14 @@ def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save, includes=None)
 """
 
 
-def reference_timing(corner, band, vtune, includes=None):
+def reference_timing(corner, band, vtune):
     """Reference delay that puts a reference edge 0.5 ns ahead of a free-running divider edge, and the PFD's start.
 
     Both runs are identical until the first reference edge, after the oscillator's start-up, whose phase hangs
     on every step it takes."""
     period = 1 / corner.fref
-    deck = loop_deck(corner, band, vtune, 1.0, PRESET_TIME, PRESET_TIME, ["v(fdiv)"], includes)
-    time, signals = simulate(corner, "loop_preset" if includes is None else "settling_preset", deck, ["v(fdiv)"])
+    deck = loop_deck(corner, band, vtune, 1.0, PRESET_TIME, PRESET_TIME, ["v(fdiv)"])
+    time, signals = simulate(corner, "loop_preset", deck, ["v(fdiv)"])
     edges = waveform.crossings(time, signals["v(fdiv)"], corner.vdd / 2, "rise")
     edges = [edge for edge in edges if edge > QUIET_TIME + period + PHASE_ERROR]
     if not edges:
@@ -160,7 +110,6 @@ def tuning_curve(corner, band, vtune, points):
 def loop(corner):
     began = cpu_time()
     period = 1 / corner.fref
-    whole = os.environ.get("GAUREL_WHOLE_LOOP") == "1"
 
     final, bias_to_vreg, ldo_to_vreg = startup(corner)
     started = (bias_to_vreg, ldo_to_vreg)
@@ -168,8 +117,9 @@ def loop(corner):
     print(f"startup_us = {bias_to_vreg:.3f}")
     print(f"ldo_startup_us = {ldo_to_vreg:.3f}")
 
-    band, vtune, middle, points = preset(corner)
-    for number, frequency in middle.items():
+    # preset
+    band, vtune, measured, points = preset(corner)
+    for number, frequency in measured.items():
         print(f"f_band{number:02d}_ghz = {frequency / 1e9:.5f}")
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
@@ -183,106 +133,43 @@ def loop(corner):
     loads = (cvtune, varactor_resistance, pump_capacitance)
     preset_done = cpu_time()
 
-    signals_saved = ["v(ref)", "v(fdiv)", "v(clkout)", "v(xgaurel.vtune)", "i(vdd)"]
-    settle_stop = lambda pfd_on: pfd_on + SETTLE_TIMES.get(corner.name, max(SETTLE_TIMES.values())) + JUDGED_CYCLES * period
-    if whole:
-        print("loop.py: every figure from the whole loop on transistors")
-        ref_delay, pfd_on = reference_timing(corner, band, vtune)
-        time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, settle_stop(pfd_on),
-                                                           signals_saved), signals_saved)
-        settled, edges, offsets = measure(corner, time, signals, pfd_on, transistors=True)
-        transistor_done = settling_done = cpu_time()
-    else:
-        print("loop.py: lock, phase, settling and model figures from the settling run with the oscillator and "
-              "dividers as stand-ins fitted at this corner; power, count and correction from ten reference cycles "
-              "on transistors alone from the same start")
-        ref_delay, pfd_on = reference_timing(corner, band, vtune)
-        stop = pfd_on + (TRANSISTOR_CYCLES + 0.5) * period
-        time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, signals_saved),
-                                 signals_saved)
-        early = transistor_cycles(corner, time, signals, pfd_on)
-        transistor_done = cpu_time()
-
-        includes = stand_in_includes(corner, curve, chain_delay, (cvtune, varactor_resistance))
-        ref_delay, pfd_on = reference_timing(corner, band, vtune, includes)
-        time, signals = simulate(corner, "settling", loop_deck(corner, band, vtune, pfd_on, ref_delay,
-                                                               settle_stop(pfd_on), signals_saved, includes),
-                                 signals_saved)
-        settled, edges, offsets = measure(corner, time, signals, pfd_on, transistors=False)
-        count = min(len(early), len(offsets))
-        print(f"stand_in_departure_ps = {np.max(np.abs(early[:count] - offsets[:count])) * 1e12:.2f}")
-        settling_done = cpu_time()
+    # whole loop on transistors
+    saved = ["v(ref)", "v(fdiv)", "v(clkout)", "v(xgaurel.vtune)", "i(vdd)"]
+    ref_delay, pfd_on = reference_timing(corner, band, vtune)
+    settle = SETTLE_TIMES.get(corner.name, max(SETTLE_TIMES.values()))
+    stop = pfd_on + settle + JUDGED_CYCLES * period
+    time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, saved), saved)
+    settled, steady, edges, offsets = measure(corner, time, signals, pfd_on)
+    loop_done = cpu_time()
     print(f"loop_time_us = {(edges[-1] - pfd_on) * 1e6:.3f}")
     print(f"cpu_preset_s = {preset_done - began:.1f}")
-    print(f"cpu_transistor_s = {transistor_done - preset_done:.1f}")
-    print(f"cpu_settling_s = {settling_done - transistor_done:.1f}")
+    print(f"cpu_loop_s = {loop_done - preset_done:.1f}")
     if not settled:
         raise Failure("the offset is still settling in the judged cycles")
+    if not steady:
+        raise Failure(f"the offset drifts by more than {DRIFT_LIMIT * 1e12:.1f} ps across the judged cycles")
 
-    # The model starts from the loop's vtune just ahead of the first compared edge, with its initial error.
-    vtune_start = float(signals["v(xgaurel.vtune)"][time < edges[0] - 1e-9][-1])
-    model = model_trajectory(corner, band, vtune_start, middle, curve, offsets[0], len(offsets), started,
+    # The vtune ripple moves a single sample by up to 14 mV with where the edge falls, so the model starts from
+    # the mean over the last few nanoseconds before the first compared edge.
+    vtune_start = waveform.time_average(time, signals["v(xgaurel.vtune)"], edges[0] - VTUNE_START_WINDOW, edges[0])
+    print(f"model_vtune_start_v = {vtune_start:.5f}")
+    model = model_trajectory(corner, band, vtune_start, measured, curve, offsets[0], len(offsets), started,
                              chain_delay, loads)
     print(f"step_error_pct = {waveform.step_error_pct(offsets, model):.3f}")
     finished = cpu_time()
-    print(f"cpu_model_s = {finished - settling_done:.1f}")
+    print(f"cpu_model_s = {finished - loop_done:.1f}")
     print(f"cpu_s = {finished - began:.1f}")
 
 
-def transistor_cycles(corner, time, signals, pfd_on):
-    """Ten reference cycles on transistors: 24 output cycles in every divider cycle, the phase error corrected
-    in the right direction, and the power over the last cycles. Returns the edge offsets."""
-    period = 1 / corner.fref
-    edges, offsets = waveform.offsets_from(time, signals["v(ref)"], signals["v(fdiv)"], corner.vdd / 2, pfd_on)
-    if len(offsets) < TRANSISTOR_CYCLES:
-        raise Failure(f"only {len(offsets)} reference edges in the transistor run")
-    ratios = divide_ratios(time, signals["v(fdiv)"], signals["v(clkout)"], corner.vdd / 2, pfd_on)
-    print(f"transistor_divide_min = {min(ratios)}")
-    print(f"transistor_divide_max = {max(ratios)}")
-    correction = correction_fraction(offsets)
-    print(f"transistor_correction = {correction:.4f}")
-    if min(ratios) != 24 or max(ratios) != 24:
-        raise Failure(f"the transistor run counts {sorted(set(ratios))} output cycles a divider cycle, not 24")
-    if not 0 < correction < 1:
-        raise Failure(f"the transistor run's phase error went from {offsets[0] * 1e12:.1f} to "
-                      f"{offsets[-1] * 1e12:.1f} ps, not towards zero")
-    window = (edges[-1] - POWER_CYCLES * period, edges[-1])
-    power = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
-    print(f"power_mw = {power * 1e3:.3f}")
-    return offsets
-
-
-def divide_ratios(time, fdiv, output, level, start):
-    """Output rising edges in each whole divider cycle after start."""
-    boundaries = waveform.crossings(time, fdiv, level, "rise")
-    boundaries = boundaries[boundaries >= start]
-    if len(boundaries) < 2:
-        raise Failure("fewer than two divider edges to count output cycles between")
-    rising = waveform.crossings(time, output, level, "rise")
-    return [int(np.count_nonzero((rising >= low) & (rising < high))) for low, high in zip(boundaries, boundaries[1:])]
-
-
-def correction_fraction(offsets):
-    """How much of the first edge offset is left at the last one, as a fraction of the first (0 to 1 means a
-    correction of the right sign that has not overshot)."""
-    offsets = np.asarray(offsets, dtype=float)
-    if offsets.size < 2 or not np.all(np.isfinite(offsets)) or offsets[0] == 0:
-        raise Failure("the correction needs two or more finite offsets and a nonzero first one")
-    return float(offsets[-1] / offsets[0])
-
-
-def measure(corner, time, signals, pfd_on, transistors):
-    """Print the loop's figures; return whether the offset settled before the judged cycles."""
+def measure(corner, time, signals, pfd_on):
+    """Print the loop's figures; return whether the offset settled before the judged cycles and held still
+    across them, the edges and the offsets."""
     period = 1 / corner.fref
 
     # judged window
     window = (time[-1] - JUDGED_CYCLES * period, time[-1])
     judged = time >= window[0]
-    if transistors:
-        clock = waveform.frequency(time[judged], signals["v(clkout)"][judged], corner.vdd / 2, 24 * JUDGED_CYCLES - 2)
-    else:
-        # the stand-in divides its own events by exactly 24
-        clock = 24 * waveform.frequency(time[judged], signals["v(fdiv)"][judged], corner.vdd / 2, JUDGED_CYCLES - 2)
+    clock = waveform.frequency(time[judged], signals["v(clkout)"][judged], corner.vdd / 2, 24 * JUDGED_CYCLES - 2)
     print(f"freq_error_ppm = {abs(waveform.freq_error_ppm(clock, 24 * corner.fref)):.4f}")
     edges, offsets = waveform.offsets_from(time, signals["v(ref)"], signals["v(fdiv)"], corner.vdd / 2, pfd_on)
     if len(offsets) < JUDGED_CYCLES + 1:
@@ -291,9 +178,11 @@ def measure(corner, time, signals, pfd_on, transistors):
     print(f"phase_wander_ps = {waveform.peak_to_peak(last) * 1e12:.3f}")
     print(f"static_offset_ps = {waveform.static_offset(last) * 1e12:.3f}")
     print(f"phase_offset_ps = {last.mean() * 1e12:.3f}")
-    if transistors:
-        drawn = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
-        print(f"power_mw = {drawn * 1e3:.3f}")
+    drift = waveform.least_squares_slope(edges[-JUDGED_CYCLES:], last)
+    print(f"offset_drift_ps_per_us = {drift * 1e6:.3f}")
+    print(f"offset_drift_ps = {drift * (window[1] - window[0]) * 1e12:.3f}")
+    power = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
+    print(f"power_mw = {power * 1e3:.3f}")
     print(f"vtune_final_v = {signals['v(xgaurel.vtune)'][-1]:.4f}")
 
     # step response from the start
@@ -305,7 +194,8 @@ def measure(corner, time, signals, pfd_on, transistors):
             table.write(f"{cycle},{edge:.6e},{offset:.6e}\n")
     settle = waveform.settling_time(edges, offsets, last.mean(), SETTLE_TOLERANCE)
     print(f"settle_us = {settle * 1e6:.3f}")
-    return edges[0] + settle <= window[0], edges, offsets
+    steady = abs(drift * (window[1] - window[0])) <= DRIFT_LIMIT
+    return edges[0] + settle <= window[0], steady, edges, offsets
 
 
 def vtune_load(corner, band, vtune):
@@ -380,7 +270,20 @@ def model_bench():
     return module
 
 
-def model_trajectory(corner, band, vtune, middle, curve, initial, cycles, startup, divider_delay, loads):
+def model_bands(band, curve, measured, bands=16):
+    """Band tables for the model: the preset band's curve, and every other band's 0.8 V point.
+
+    Manual mode never leaves the preset band, but the model wants a table for every band. A band that the preset
+    did not measure takes its point between the measured ones, linear in 1/f^2 as the capacitance is."""
+    if not {0, bands - 1} <= set(measured) or band not in measured:
+        raise Failure(f"the band tables need bands 0, {bands - 1} and {band} measured, not {sorted(measured)}")
+    known = sorted(measured)
+    middle = np.interp(range(bands), known, [measured[number] ** -2 for number in known]) ** -0.5
+    return [[list(point) for point in curve] if number == band else [[0.8, float(middle[number])]]
+            for number in range(bands)]
+
+
+def model_trajectory(corner, band, vtune, measured, curve, initial, cycles, startup, divider_delay, loads):
     """The model in manual mode from the loop's start, with parameters measured at the corner."""
     bench = model_bench()
     pump = bench.producer("pump", "pump_parameters")(corner)
@@ -393,12 +296,10 @@ def model_trajectory(corner, band, vtune, middle, curve, initial, cycles, startu
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}")
-    # only the preset band runs, so the others carry their 0.8 V point alone
-    bands = [[list(point) for point in curve] if number == band else [[0.8, middle[number]]] for number in range(16)]
     parameters = {
         "corner": corner.name,
         "fref_hz": corner.fref,
-        "vco": {"bands": bands},
+        "vco": {"bands": model_bands(band, curve, measured)},
         "pump": pump,
         "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": cvtune, "varactor_r_ohm": varactor_resistance,
                    "pump_c_f": pump_capacitance},

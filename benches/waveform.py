@@ -337,6 +337,23 @@ def average_power(t, i, vdd, t_start, t_stop):
     return float(-vdd * charge / (t_stop - t_start))
 
 
+def time_average(t, v, t_start, t_stop):
+    """Average of v from t_start to t_stop, by the same trapezoidal integration as average_power."""
+    return average_power(t, v, -1.0, t_start, t_stop)
+
+
+def least_squares_slope(times, values):
+    """Slope of the least-squares line through (times, values), in units of values a second."""
+    times = check_values(times, 3)
+    values = check_values(values, 3)
+    if times.shape != values.shape:
+        raise WaveformError(f"{times.size} times for {values.size} values")
+    if np.any(np.diff(times) <= 0):
+        raise WaveformError("times do not increase")
+    centred = times - times.mean()
+    return float(np.dot(centred, values - values.mean()) / np.dot(centred, centred))
+
+
 REQUIRED = {
     "frequency": ("signal", "level", "cycles"),
     "duty": ("signal", "level", "cycles"),

@@ -37,9 +37,6 @@ def tuning(folder, output):
     figure.savefig(output)
 
 
-RUNS = (("settling.dat", "stand-in oscillator and dividers"), ("loop.dat", "transistors, extracted VCO"))
-
-
 def lock_run(data):
     time, signals = waveform.read_wrdata(data, ["v(ref)", "v(fdiv)", "v(xgaurel.vtune)"])
     level = max(signals["v(ref)"]) / 2
@@ -52,18 +49,15 @@ def lock_run(data):
 
 
 def lock(folder, output):
-    runs = [(name, label) for name, label in RUNS if (Path(folder) / name).is_file()]
-    if not runs:
+    data = Path(folder) / "loop.dat"
+    if not data.is_file():
         raise SystemExit(f"{folder}: no loop run")
+    offsets, means = lock_run(data)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
-    for name, label in runs:
-        offsets, means = lock_run(Path(folder) / name)
-        upper.plot([t * 1e6 for t, _ in offsets], [o * 1e12 for _, o in offsets], marker=".", markersize=3,
-                   linewidth=0.8, label=label)
-        lower.plot([t * 1e6 for t, _ in means], [v for _, v in means], linewidth=0.8, label=label)
+    upper.plot([t * 1e6 for t, _ in offsets], [o * 1e12 for _, o in offsets], marker=".", markersize=3, linewidth=0.8)
+    lower.plot([t * 1e6 for t, _ in means], [v for _, v in means], linewidth=0.8)
     upper.set_ylabel("fdiv - REF (ps)")
-    upper.set_title(f"Lock from a 0.5 ns phase error, {Path(folder).name} (loop bench)", fontsize=10)
-    upper.legend(fontsize=7)
+    upper.set_title(f"Lock from a 0.5 ns phase error, {Path(folder).name} (transistors, extracted VCO)", fontsize=10)
     lower.set_ylabel("vtune, cycle mean (V)")
     lower.set_xlabel("time (us)")
     for axes in (upper, lower):
@@ -86,8 +80,7 @@ def step(folder, output):
     cycles, measured = read_offsets(folder / "loop_offsets.csv")
     model_cycles, model = read_offsets(folder / "model" / "model_offsets.csv")
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    label = "stand-in oscillator and dividers" if (folder / "settling.dat").is_file() else "transistors"
-    axes.plot(cycles, measured, marker=".", markersize=3, linewidth=0.8, label=label)
+    axes.plot(cycles, measured, marker=".", markersize=3, linewidth=0.8, label="transistors")
     axes.plot(model_cycles[:len(cycles)], model[:len(cycles)], linewidth=0.8, label="model")
     axes.set_xlabel("reference cycle after the start")
     axes.set_ylabel("fdiv - REF (ps)")

@@ -1,59 +1,121 @@
+import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
-from common import Failure  # noqa: E402
+from common import FIGURE, Failure  # noqa: E402
+
+FREF = 100e6
+PERIOD = 1 / FREF
+CYCLES = 60
+PFD_ON = 0.0
+STEP = 10e-12
 
 
-def square(time, period, delay=0.0):
-    return np.where(((time - delay) % period) < period / 2, 1.8, 0.0)
+def clock(time, rises, high, ramp=50e-12):
+    """1.8 V clock whose rising edges cross mid-swing at the given times, with linear ramps."""
+    index = np.searchsorted(rises, time + ramp / 2, side="right") - 1
+    last = rises[np.maximum(index, 0)]
+    rising = np.clip(0.5 + (time - last) / ramp, 0, 1)
+    falling = np.clip(0.5 - (time - last - high) / ramp, 0, 1)
+    return np.where(index >= 0, 1.8 * np.minimum(rising, falling), 0.0)
 
 
-def test_divide_ratios_count_24_output_cycles_a_divider_cycle():
-    time = np.arange(0, 60e-9, 1e-12)
-    output = square(time, 1 / 2.4e9, 0.1e-9)
-    fdiv = square(time, 24 / 2.4e9, 0.05e-9)
-    ratios = loop.divide_ratios(time, fdiv, output, 0.9, 1e-9)
-    assert ratios and set(ratios) == {24}
+def record(offsets, ppm=0.0):
+    """A locked loop's saved signals: REF every 10 ns from 5 ns, fdiv at the given offsets, clkout at 24 x fref."""
+    time = np.arange(0, CYCLES * PERIOD + 2e-9, STEP)
+    references = 5e-9 + PERIOD * np.arange(CYCLES)
+    output = 24 * FREF * (1 + ppm * 1e-6)
+    signals = {
+        "v(ref)": clock(time, references, PERIOD / 2),
+        "v(fdiv)": clock(time, references + np.asarray(offsets), PERIOD / 2),
+        "v(clkout)": clock(time, np.arange(0.1e-9, time[-1], 1 / output), 0.5 / output),
+        "v(xgaurel.vtune)": np.full(time.size, 0.82),
+        "i(vdd)": np.full(time.size, -5e-3),
+    }
+    return time, signals
 
 
-def test_divide_ratios_see_a_wrong_divider():
-    time = np.arange(0, 60e-9, 1e-12)
-    output = square(time, 1 / 2.4e9, 0.1e-9)
-    fdiv = square(time, 23 / 2.4e9, 0.05e-9)
-    assert set(loop.divide_ratios(time, fdiv, output, 0.9, 1e-9)) == {23}
+def settled_offsets(final=-3e-12, tail=None):
+    """A 500 ps start that decays every cycle to final, with the judged 20 cycles replaced by tail if given."""
+    offsets = final + (500e-12 - final) * np.exp(-np.arange(CYCLES) / 3.0)
+    if tail is not None:
+        offsets[-loop.JUDGED_CYCLES:] = tail
+    return offsets
 
 
-def test_divide_ratios_need_two_divider_edges():
-    time = np.arange(0, 5e-9, 1e-12)
+def run(tmp_path, capsys, offsets, ppm=0.0):
+    corner = SimpleNamespace(name="tt", fref=FREF, vdd=1.8, folder=tmp_path)
+    time, signals = record(offsets, ppm)
+    settled, steady, edges, measured = loop.measure(corner, time, signals, PFD_ON)
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if match := FIGURE.match(line):
+            figures[match[1]] = float(match[2])
+    return settled, steady, measured, figures
+
+
+def test_a_still_window_passes_with_its_figures(tmp_path, capsys):
+    settled, steady, measured, figures = run(tmp_path, capsys, settled_offsets(), ppm=10.0)
+    assert settled and steady
+    assert figures["static_offset_ps"] == pytest.approx(3.0, abs=0.01)
+    assert figures["phase_offset_ps"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["phase_wander_ps"] < 0.05
+    assert abs(figures["offset_drift_ps"]) < 0.05
+    assert figures["freq_error_ppm"] == pytest.approx(10.0, abs=0.5)
+    assert figures["power_mw"] == pytest.approx(9.0)
+    assert figures["initial_error_ps"] == pytest.approx(500.0, abs=0.1)
+    assert measured[0] == pytest.approx(500e-12, abs=0.1e-12)
+    assert (tmp_path / "loop_offsets.csv").read_text().count("\n") == CYCLES + 1
+
+
+@pytest.mark.parametrize("across", [2.6e-12, -2.6e-12, 1.2e-12, -1.2e-12])
+def test_a_drifting_window_fails_in_either_direction(tmp_path, capsys, across):
+    cycles = loop.JUDGED_CYCLES
+    tail = -3e-12 + across * (np.arange(cycles) - (cycles - 1) / 2) / cycles
+    settled, steady, _, figures = run(tmp_path, capsys, settled_offsets(tail=tail))
+    assert settled and not steady
+    assert figures["offset_drift_ps"] == pytest.approx(across * 1e12, rel=0.02)
+    assert figures["offset_drift_ps_per_us"] == pytest.approx(across * 1e12 / (cycles * PERIOD * 1e6), rel=0.02)
+
+
+def test_a_small_drift_holds(tmp_path, capsys):
+    cycles = loop.JUDGED_CYCLES
+    tail = -3e-12 + 0.6e-12 * (np.arange(cycles) - (cycles - 1) / 2) / cycles
+    settled, steady, _, figures = run(tmp_path, capsys, settled_offsets(tail=tail))
+    assert settled and steady
+    assert figures["offset_drift_ps"] == pytest.approx(0.6, rel=0.02)
+
+
+def test_an_offset_still_settling_fails(tmp_path, capsys):
+    # a slow return from 500 ps, still 4 to 8 ps above its judged mean in the window's first cycles
+    offsets = -3e-12 + 503e-12 * np.exp(-np.arange(CYCLES) / 10.0)
+    settled, steady, _, _ = run(tmp_path, capsys, offsets)
+    assert not settled
+    assert not steady
+
+
+def test_model_bands_fill_the_unmeasured_bands_between_measured_ones():
+    def bank(band):
+        return 1 / (2 * math.pi * math.sqrt(2e-9 * (1.55e-12 + band * 35e-15)))
+
+    measured = {band: bank(band) for band in (0, 5, 6, 7, 15)}
+    curve = [(0.35, 2.45e9), (0.8, bank(6)), (1.3, 2.35e9)]
+    bands = loop.model_bands(6, curve, measured)
+    assert len(bands) == 16
+    assert bands[6] == [list(point) for point in curve]
+    for band in (0, 3, 5, 7, 11, 15):
+        assert bands[band] == [[0.8, pytest.approx(bank(band), rel=1e-9)]]
+
+
+def test_model_bands_need_both_ends_and_the_preset_band():
+    curve = [(0.8, 2.4e9)]
     with pytest.raises(Failure):
-        loop.divide_ratios(time, np.zeros_like(time), square(time, 1 / 2.4e9), 0.9, 0.0)
-
-
-def test_correction_fraction_in_both_signs():
-    assert loop.correction_fraction([500e-12, 300e-12, 100e-12]) == pytest.approx(0.2)
-    assert loop.correction_fraction([-500e-12, -300e-12, -100e-12]) == pytest.approx(0.2)
-
-
-def test_correction_fraction_shows_a_wrong_sign_and_an_overshoot():
-    assert loop.correction_fraction([500e-12, 600e-12]) == pytest.approx(1.2)
-    assert loop.correction_fraction([500e-12, -100e-12]) == pytest.approx(-0.2)
-
-
-def test_correction_fraction_refuses_garbled_input():
-    for offsets in ([], [1e-12], [0.0, 1e-12], [1e-12, float("nan")]):
-        with pytest.raises(Failure):
-            loop.correction_fraction(offsets)
-
-
-def test_stand_in_carries_the_curve_and_the_delay():
-    text = loop.stand_in([(0.5, 2.41e9), (0.8, 2.4e9)], 300e-12, 1.8, (4.2e-12, 850.0))
-    assert "cntl_array=[0.50000 0.80000]" in text
-    assert "freq_array=[2.410000e+09 2.400000e+09]" in text
-    assert "rise_delay=3.0000e-10" in text
-    assert "rvaractor vtune varactor 850" in text
-    assert "cvaractor varactor VSS 4.2000e-12" in text
+        loop.model_bands(6, curve, {0: 2.6e9, 6: 2.4e9})
+    with pytest.raises(Failure):
+        loop.model_bands(6, curve, {0: 2.6e9, 7: 2.38e9, 15: 2.2e9})

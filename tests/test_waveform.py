@@ -404,6 +404,60 @@ def test_average_power_rejects_empty_or_outside_window(start, stop):
         waveform.average_power(t, np.full(11, -1e-3), 1.8, start, stop)
 
 
+def test_time_average_of_a_ramp_with_window_between_samples():
+    t = np.concatenate(([0.0], np.sort(np.random.default_rng(3).uniform(0, 10e-9, 400)), [10e-9]))
+    vtune = 0.8 + 0.02 * t / 10e-9
+    assert waveform.time_average(t, vtune, 3e-9, 6.5e-9) == pytest.approx(0.8 + 0.02 * 0.475, rel=1e-12)
+
+
+def test_time_average_weighs_by_time_not_by_sample():
+    t = np.array([0.0, 1e-9, 1.1e-9, 1.2e-9, 1.3e-9, 4e-9])
+    v = np.array([1.0, 1.0, 1.0, 1.0, 1.0, 1.0]) * [1, 1, 2, 2, 2, 2]
+    assert waveform.time_average(t, v, 0.0, 4e-9) == pytest.approx((1.05e-9 + 2 * 2.95e-9) / 4e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(5e-9, 5e-9), (-1e-9, 3e-9), (2e-9, 11e-9)])
+def test_time_average_rejects_empty_or_outside_window(start, stop):
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(waveform.WaveformError):
+        waveform.time_average(t, np.full(11, 0.8), start, stop)
+
+
+# drift of a series
+
+@pytest.mark.parametrize("slope", [13e-6, -13e-6, 0.5e-6])
+def test_slope_of_a_ramp_on_uneven_times(slope):
+    times = 1e-6 + np.sort(np.random.default_rng(4).uniform(0, 200e-9, 20))
+    values = -3e-12 + slope * (times - 1e-6)
+    assert waveform.least_squares_slope(times, values) == pytest.approx(slope, rel=1e-9)
+
+
+def test_slope_of_a_ramp_with_alternating_ripple():
+    times = np.arange(20) * 10e-9
+    values = 2e-12 * times / 200e-9 + np.where(np.arange(20) % 2, 0.3e-12, -0.3e-12)
+    # the ripple's own fit over an even count of samples is 6 / (count^2 - 1) of its amplitude a sample
+    ripple = 0.3e-12 * 6 / (20 ** 2 - 1) / 10e-9
+    assert waveform.least_squares_slope(times, values) == pytest.approx(2e-12 / 200e-9 + ripple, rel=1e-9)
+
+
+def test_slope_of_a_constant_is_zero():
+    assert waveform.least_squares_slope(np.arange(20) * 10e-9, np.full(20, -4.35e-12)) == pytest.approx(0, abs=1e-18)
+
+
+@pytest.mark.parametrize("times, values", [
+    ([0.0, 1e-8], [1e-12, 2e-12]),
+    ([0.0, 1e-8, 2e-8], [1e-12, float("nan"), 2e-12]),
+    ([0.0, 1e-8, float("inf")], [1e-12, 2e-12, 3e-12]),
+    ([0.0, 1e-8, 2e-8], [1e-12, 2e-12]),
+    ([0.0, 2e-8, 1e-8], [1e-12, 2e-12, 3e-12]),
+    ([0.0, 1e-8, 1e-8], [1e-12, 2e-12, 3e-12]),
+    ([], []),
+])
+def test_slope_refuses_too_few_or_garbled_points(times, values):
+    with pytest.raises(waveform.WaveformError):
+        waveform.least_squares_slope(times, values)
+
+
 # reading wrdata
 
 def two_clocks():
