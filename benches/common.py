@@ -15,8 +15,6 @@ import waveform  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 COIL = ROOT / "circuits/coil/coil.spice"
 TOP = ROOT / "circuits/gaurel_analog/gaurel_analog.spice"
-BEHAVIOURAL = ROOT / "benches/behavioural.spice"
-BLOCKS = ("bias", "ldo", "vco", "div2_cml", "div2_tspc", "div6_tspc", "pfd", "charge_pump", "out_buffer")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 class Failure(Exception):
@@ -24,7 +22,7 @@ class Failure(Exception):
 
 
 class Corner:
-    def __init__(self, behavioural=()):
+    def __init__(self):
         names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "VBG", "FREF", "TEMP")
         missing = [name for name in names if not os.environ.get("SIGNOFF_" + name)]
         if missing:
@@ -36,35 +34,14 @@ class Corner:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vbg = float(os.environ["SIGNOFF_VBG"])
         self.fref = float(os.environ["SIGNOFF_FREF"])
-        for path in (self.header, self.netlist, COIL, TOP, BEHAVIOURAL):
+        for path in (self.header, self.netlist, COIL, TOP):
             if not path.is_file():
                 raise Failure(f"missing file {path}")
-        unknown = set(behavioural) - set(BLOCKS)
-        if unknown:
-            raise Failure("no behavioural stand-in for " + ", ".join(sorted(unknown)))
-        self.behavioural = tuple(behavioural)
-        self.oscillator_fit = None
 
     def includes(self, top=False):
-        """The corner, the cells and the coil, and the analog top with any stand-ins swapped into it."""
-        above = [self.header, self.netlist, COIL]
-        if not top:
-            return "\n".join(f".include {path}" for path in above)
-        if not self.behavioural:
-            return "\n".join(f".include {path}" for path in [*above, TOP])
-        text = TOP.read_text()
-        for block in self.behavioural:
-            if block == "vco":
-                f0, kv = self.oscillator_fit
-                settings = f" f0={f0:.6e} kv={kv:.6e}"
-            else:
-                settings = f" vdd={self.vdd}" if block not in ("bias", "ldo") else ""
-            text, count = re.subn(rf"^(.*\S) {block}$", rf"\1 {block}_behavioural{settings}", text, flags=re.M)
-            if count != 1:
-                raise Failure(f"{TOP} has {count} instances of {block}")
-        swapped = self.folder / "gaurel_analog_swapped.spice"
-        swapped.write_text(text)
-        return "\n".join(f".include {path}" for path in [*above, BEHAVIOURAL, swapped])
+        """The corner, the cells and the coil, and the analog top where a deck needs it."""
+        paths = [self.header, self.netlist, COIL, *([TOP] if top else [])]
+        return "\n".join(f".include {path}" for path in paths)
 
 
 def run_deck(corner, name, text):

@@ -123,7 +123,7 @@ each with its reason.
 | `rtl/` | the logic `gaurel_ctrl` in SystemVerilog, a module a file |
 | `tb/` | the logic's Icarus testbenches (reset, registers, sampling, restart) |
 | `model/` | the real-number SystemVerilog model of `gaurel_analog`, its build and run script, the linear loop response and the noise budget |
-| `benches/` | ngspice decks of the blocks, the scripts of the vco, push, loop, model and logic benches, the crossing runner, waveform measurements and behavioural stand-ins |
+| `benches/` | ngspice decks of the blocks, the scripts of the vco, push, loop, model and logic benches, the crossing runner and waveform measurements |
 | `signoff/` | the sign-off configurations (the whole design, and the drawn VCO), their locked limits and the open items |
 | `doc/` | datasheet, design review, design failures, crossings, plots |
 | `tests/` | unit tests of the measurement and model code, the logic bench's generated tables (`tests/cases/`) and the planted faults (`tests/faults/`) |
