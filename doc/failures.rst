@@ -37,6 +37,15 @@ Loop
    every preset vtune moved (0.929 to 0.907 V at tt). ff_cold took 21.6 minutes in a run outside CI and 19.0 in the
    sign-off run. Runs: loop bench at each corner.
 
+``loop-tail``
+   With settling times of 1.0 us at tt and ff_cold and 1.2 us at ss_hot, the judged window of the whole loop on
+   transistors still drifted by 2.8 ps at tt and 3.4 ps at ss_hot, so the spread and the mean offset measured drift
+   rather than ripple. The offset enters 5 ps of its final value by about 1.4 us but keeps creeping with the tail of
+   the filter's zero. The bench now fits a line to the offsets of the 20 judged cycles, prints its slope
+   (``offset_drift_ps_per_us``) and fails if the drift across the window exceeds 1 ps, a fifth of the spread row.
+   From 2 us runs at each corner, every later window stays within 1 ps from 1.43 us at tt, 1.67 us at ss_hot and
+   0.83 us at ff_cold, so the runs settle for 1.45, 1.7 and 0.9 us. Runs: loop bench at each corner, outside CI.
+
 ``pump-offset``
    With the pump of long sink units the closed loop settled to a mean offset of 85 ps at tt, 62 ps at ss_hot and
    62 ps at ff_cold, against 20 ps, while the frequency and spread rows still passed. The same tree with the
@@ -53,9 +62,10 @@ Loop
    pump's own output capacitance, and with the cascoded pump the sign-off run gives 7.8% at tt, 29.7% at ss_hot and
    21.5% at ff_cold. A 0.5 ns pulse into that load delivers only 0.39 to 0.53 of the charge it gives into a held
    output, which the model does not carry yet. Runs: loop bench at each corner, and the model alone against the
-   recorded transistor runs. Since the VCO was drawn, the loop bench compares the model with its settling run (the
-   oscillator and dividers as stand-ins fitted at the corner, the pump and filter on transistors), and the sign-off
-   run of 2026-12-23 gives 12.8% at tt, 34.6% at ss_hot and 11.6% at ff_cold.
+   recorded transistor runs. With the drawn VCO and the split run, the sign-off run of 2026-12-23 gave 12.8% at tt,
+   34.6% at ss_hot and 11.6% at ff_cold against the stand-in settling run. Against the whole loop on transistors,
+   with the model started from vtune's mean over the last 3.5 ns, the loop bench gives 12.5% at tt, 33.9% at ss_hot
+   and 11.7% at ff_cold (loop bench at each corner, outside CI).
 
 ``bypass-resistor``
    With 15 Ohm in series with the 1 nF bypass, the LDO kept only 58.7 degrees at ff_cold and 6 mA, and 20 Ohm gave
@@ -248,7 +258,9 @@ Drawn VCO
    corner (the preset band's tuning curve and the divider chain's delay, both measured on transistors), and runs the
    first ten reference cycles on transistors alone from the same start. That run must count 24 output cycles in every
    divider cycle and shrink the phase error without overshoot, and it gives the power. ``make loop`` still runs the
-   whole loop on transistors. Runs: loop bench at tt, extracted, both ways.
+   whole loop on transistors. Runs: loop bench at tt, extracted, both ways. Once the fingers were joined
+   (``finger-instances``) the whole loop took 20.4 to 21.6 CPU minutes a corner, and its ten transistor cycles were
+   found to pass with the detector idle, so the split run and its stand-ins were removed again (``loop-tail``).
 
 ``finger-instances``
    Magic extracts one device a finger, so the drawn cell came out with 330 MOS instances against the schematic's 54,
@@ -387,6 +399,8 @@ Output buffer
 
 Behavioural stand-ins
 ---------------------
+
+The stand-ins served the split loop run and have since been removed with it.
 
 ``bias-sinks``
    The all-behavioural loop crashed ngspice 45 in its operating point, because the stand-in bias sank 20 uA from
