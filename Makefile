@@ -4,7 +4,7 @@ CELLS := bias ldo vco pfd charge_pump loop_filter div2_cml div2_tspc div6_tspc o
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout test loop logic model-tables crossings push-transients clean
+.PHONY: all netlists rtl layout test loop logic flow model-tables crossings push-transients clean
 
 RTL := $(sort $(wildcard rtl/*.sv))
 CONDITIONS := tt ss_hot ff_cold ss_cold ff_hot ss_hot_rclow ff_cold_rchigh ss_cold_rclow ff_hot_rchigh
@@ -53,6 +53,10 @@ build/rtl/gaurel_ctrl.json: $(RTL)
 # the logic bench on its own
 logic: rtl
 	signoff sim signoff/gaurel.toml logic
+
+# the logic through the stock OpenROAD flow
+flow:
+	signoff sim signoff/gaurel.toml flow
 
 # generated inputs of the logic bench
 model-tables:
