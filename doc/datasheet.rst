@@ -438,6 +438,32 @@ predicted lock point, when CTRL bit 4 is set) and sets icp = round(2420 / D) - 1
 count difference. The fcnt counters are 4 bits wide and Gray-coded in a second register stage, and the reference
 domain samples them through two-flop synchronisers on its falling edge and adds each cycle's advance.
 
+The logic (about 1,850 cells of sky130_fd_sc_hd) is placed and routed by the stock OpenROAD flow through
+``flow/flow.py`` and its configuration, and timed after routing at the ss_100C_1v60 and ff_n40C_1v95 Liberty
+corners with a 5% derate, early and late. REF is constrained at 102 MHz, and paths between its two edges carry 5% of
+the period as uncertainty for the 45 to 55% duty. The fcnt domain is timed at 2.5 ns. OpenSTA has no bus skew check,
+so every bit of both Gray buses must reach its first synchroniser stage between 0.1 and 1.35 ns after its fcnt
+edge. That bounds their spread to about 1.1 ns, under half an fcnt period, and the routed bits spread by 0.23 ns at
+the slow corner and 0.08 ns at the fast one. A window tight enough to prove the 0.82 ns of Tref/12 could not be met,
+because the capture flop's setup alone is 0.40 ns at the slow corner. Synthesis merges Gray bit 0 with counter
+bit 1, since both take the same next value, which makes it the slowest bit of the bus (0.83 ns at the slow corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Flow bench (``signoff sim signoff/gaurel.toml flow``)
+     - slow
+     - fast
+   * - worst setup slack (ns)
+     - 0.120
+     - 1.007
+   * - worst hold slack (ns)
+     - 0.349
+     - 0.030
+
+The routed layout has no detailed-route or antenna violations, and the run takes about 3.5 CPU minutes.
+
 Bring-up code
 -------------
 
