@@ -2,6 +2,7 @@
 """Gaurel noise bench: the oscillator's impulse sensitivity and device noise, LDO, pump and PFD noise, then the budget."""
 
 import importlib.util
+import itertools
 import json
 import math
 import os
@@ -20,12 +21,13 @@ import pump  # noqa: E402
 import push  # noqa: E402
 import vco  # noqa: E402
 import waveform  # noqa: E402
-from common import ROOT, Corner, Failure, controls, oscillator_cells, oscillator_runs, run_deck, simulate  # noqa: E402
+from common import (ROOT, Corner, Failure, controls, nearest_band, oscillator_cells, oscillator_runs,  # noqa: E402
+                    run_deck, simulate)
 
 DIVIDE = 24
 BANDS = 16
 
-# Lock point: every band at the search level, then a bracket and a 20 mV pair on the chosen band
+# Lock point: the nearest band at the search level, then a bracket and a 20 mV pair on it
 SEARCH_VTUNE = 0.8
 BRACKET = 0.2
 PAIR_HALF_SPAN = 0.01
@@ -255,9 +257,12 @@ def sampled_phase_noise(sigma_t, fref):
 
 def lock_point(corner):
     target = DIVIDE * corner.fref
-    search = vco.run_split(corner, [(band, SEARCH_VTUNE) for band in range(BANDS)], False, "noise_search")
-    frequencies = [run["frequency"] for run in search]
-    band = min(range(BANDS), key=lambda b: abs(frequencies[b] - target))
+    sessions = itertools.count()
+
+    def measure(points):
+        return [run["frequency"] for run in vco.run_split(corner, points, False, f"noise_search_{next(sessions)}")]
+
+    band, frequencies = nearest_band(target, measure, SEARCH_VTUNE, BANDS)
     levels = [SEARCH_VTUNE - BRACKET, SEARCH_VTUNE, SEARCH_VTUNE + BRACKET]
     bracket = settled_frequencies(corner, [(band, v) for v in levels], "noise_bracket")
     vtune = solve_quadratic(dict(zip(levels, bracket)), target)
@@ -459,7 +464,7 @@ write {path}
 
 def vreg_pushing(corner, band, vtune):
     """df/dvreg of the oscillator at the lock point, measured as the push bench measures it."""
-    return push.forced_vreg(corner, band, vtune)["kvreg"]
+    return push.vreg_pushing(corner, band, vtune)["kvreg"]
 
 
 # Pump and PFD

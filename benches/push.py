@@ -2,6 +2,7 @@
 """Gaurel frequency pushing from the 1.8 V rail through the LDO, at one corner."""
 
 import argparse
+import itertools
 import math
 import os
 import resource
@@ -13,10 +14,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
-from common import Corner, Failure, oscillator_points, run_deck  # noqa: E402
+from common import Corner, Failure, nearest_band, oscillator_runs, run_deck  # noqa: E402
 
-# Preset
+# Preset band at vtune 0.8 V, from short oscillator runs
 VTUNE = 0.8
+PRESET_STEP = 2e-12
+PRESET_STOP = 12e-9
+PRESET_CYCLES = 12
+PRESET_INITIAL = 0.05
 
 # Rail steps and the forced vreg
 RAIL_STEP = 0.05
@@ -24,15 +29,18 @@ VREG_LOW = 1.30
 VREG_HIGH = 1.40
 VREG_NOMINAL = 1.35
 
-# Oscillating runs: frequency over the window after start-up
+# Oscillating runs: frequency over the window after start-up. Reading on to 30 ns moved the DC figures by under
+# 1% at tt and ss_hot.
 STEP = 1e-12
 SETTLE = 10e-9
-STOP = 30e-9
+STOP = 20e-9
 
-# Rail ripple runs
+# Rail ripple runs: one ripple period fitted from 50 ns. Fits that start earlier still carry the start-up (from
+# 20 ns the run around the LDO read 36% low at tt, and the run through it 4% low at ss_hot), and a second period
+# changed the figures by at most 3% at tt and ss_hot.
 RIPPLE = 0.03
-RIPPLE_START = 40e-9
-RIPPLE_PERIODS = {10e6: 2, 1e6: 1, 100e3: 1}
+RIPPLE_START = 50e-9
+RIPPLE_PERIODS = 1
 
 # Load currents for the loop gain
 LOOP_LOADS = {"0m5": 0.5e-3, "6m": 6e-3}
@@ -90,7 +98,7 @@ def pushing(f_low, f_high, v_low, v_high):
     return (f_high - f_low) / (v_high - v_low)
 
 
-def bound(transfer, from_vreg, direct):
+def estimate(transfer, from_vreg, direct):
     """Pushing through the LDO plus the direct paths, added as magnitudes."""
     return abs(transfer) * abs(from_vreg) + abs(direct)
 
@@ -121,13 +129,6 @@ def phase_margin(frequency, magnitude, phase_deg):
     fraction = y0 / (y0 - y1)
     crossing = math.exp(x0 + fraction * (x1 - x0))
     return 180 + phase[i - 1] + fraction * (phase[i] - phase[i - 1]), crossing
-
-
-def nearest_band(frequencies, target):
-    """The band whose frequency lies nearest the target; the lower band on a tie."""
-    if not frequencies:
-        raise ValueError("no bands")
-    return min(sorted(frequencies), key=lambda band: abs(frequencies[band] - target))
 
 
 def figure(figures, name, deck):
@@ -216,18 +217,40 @@ def rail_dc(corner, band, vtune):
                    corner.vdd - RAIL_STEP, corner.vdd + RAIL_STEP)
 
 
-def forced_vreg(corner, band, vtune):
-    """vreg from a bench source: the oscillator's own pushing from vreg and its average supply current,
-    the rail's direct paths, and the cell's DC current that the ac run sees."""
+def vreg_pushing(corner, band, vtune):
+    """vreg from a bench source either side of nominal: the oscillator's own pushing from vreg and its average
+    supply current and conductance."""
     runs = {"vreg_low": [f"alter vvreg dc = {VREG_LOW}"],
-            "vreg_high": [f"alter vvreg dc = {VREG_HIGH}"],
-            "rail_low": [f"alter vvreg dc = {VREG_NOMINAL}", f"alter vdd dc = {corner.vdd - RAIL_STEP:.4f}"],
-            "rail_high": [f"alter vdd dc = {corner.vdd + RAIL_STEP:.4f}"]}
+            "vreg_high": [f"alter vvreg dc = {VREG_HIGH}"]}
     save = ["v(tank_p)", "v(tank_n)", "i(vvreg)"]
-    body = common(corner, band, vtune, corner.vdd, VREG_NOMINAL)
-    # DC currents of the non-oscillating cell first, in their own session
+    records = oscillating(corner, "push_vreg", common(corner, band, vtune, corner.vdd, VREG_NOMINAL), runs, STOP, save)
+    averages = {}
+    for label, record in records.items():
+        time, signals = record
+        averages[label] = waveform.average_power(time, signals["i(vvreg)"], 1.0, SETTLE, time[-1])
+    return {
+        "kvreg": pushing(tank_frequency(records["vreg_low"]), tank_frequency(records["vreg_high"]),
+                         VREG_LOW, VREG_HIGH),
+        "g_osc": (averages["vreg_high"] - averages["vreg_low"]) / (VREG_HIGH - VREG_LOW),
+        "i_osc": (averages["vreg_high"] + averages["vreg_low"]) / 2,
+    }
+
+
+def direct_dc(corner, band, vtune):
+    """Rail steps with vreg held at nominal: the paths around the LDO at DC."""
+    runs = {"low": [f"alter vdd dc = {corner.vdd - RAIL_STEP:.4f}"],
+            "high": [f"alter vdd dc = {corner.vdd + RAIL_STEP:.4f}"]}
+    records = oscillating(corner, "push_direct", common(corner, band, vtune, corner.vdd, VREG_NOMINAL), runs, STOP,
+                          ["v(tank_p)", "v(tank_n)"])
+    return pushing(tank_frequency(records["low"]), tank_frequency(records["high"]),
+                   corner.vdd - RAIL_STEP, corner.vdd + RAIL_STEP)
+
+
+def idle_supply(corner, band, vtune):
+    """Supply current and conductance of the cell on a forced vreg at its operating point, where it does not
+    oscillate."""
     text = f"""* Gaurel push: vreg_op at {corner.name}
-{body}
+{common(corner, band, vtune, corner.vdd, VREG_NOMINAL)}
 .control
 set num_threads=1
 alter vvreg dc = {VREG_LOW}
@@ -242,23 +265,8 @@ print idc_high
 .end
 """
     figures = run_deck(corner, "push_vreg_op", text)
-    dc_low, dc_high = (figure(figures, name, "push_vreg_op") for name in ("idc_low", "idc_high"))
-
-    records = oscillating(corner, "push_vreg", body, runs, STOP, save)
-    averages = {}
-    for label in ("vreg_low", "vreg_high"):
-        time, signals = records[label]
-        averages[label] = waveform.average_power(time, signals["i(vvreg)"], 1.0, SETTLE, time[-1])
-    return {
-        "kvreg": pushing(tank_frequency(records["vreg_low"]), tank_frequency(records["vreg_high"]),
-                         VREG_LOW, VREG_HIGH),
-        "direct": pushing(tank_frequency(records["rail_low"]), tank_frequency(records["rail_high"]),
-                          corner.vdd - RAIL_STEP, corner.vdd + RAIL_STEP),
-        "g_osc": (averages["vreg_high"] - averages["vreg_low"]) / (VREG_HIGH - VREG_LOW),
-        "i_osc": (averages["vreg_high"] + averages["vreg_low"]) / 2,
-        "g_dc": (dc_high - dc_low) / (VREG_HIGH - VREG_LOW),
-        "i_dc": (dc_high + dc_low) / 2,
-    }
+    low, high = (figure(figures, name, "push_vreg_op") for name in ("idc_low", "idc_high"))
+    return {"g_dc": (high - low) / (VREG_HIGH - VREG_LOW), "i_dc": (high + low) / 2}
 
 
 def transfer(corner, band, vtune, load):
@@ -337,7 +345,7 @@ set wr_vecnames
 def ripple(corner, band, vtune, frequency, vreg_source=None):
     """Rail ripple through the LDO (or, with vreg from a bench source, through the paths around it); frequency per
     tank cycle fitted with a sine at the ripple frequency."""
-    periods = RIPPLE_PERIODS[frequency]
+    periods = RIPPLE_PERIODS
     stop = RIPPLE_START + periods / frequency
     name = f"push_ripple_{frequency / 1e6:g}m".replace(".", "p") + ("_direct" if vreg_source is not None else "")
     supply = f"dc {corner.vdd} sin({corner.vdd} {RIPPLE} {frequency:.6e})"
@@ -355,10 +363,23 @@ def ripple(corner, band, vtune, frequency, vreg_source=None):
 def preset(corner, band):
     if band is not None:
         return band, VTUNE
-    frequencies = dict(enumerate(oscillator_points(corner, [(band, VTUNE) for band in range(16)])))
+    sessions = itertools.count()
+
+    def measure(points):
+        halves = [half for half in (points[0::2], points[1::2]) if half]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(oscillator_runs, corner, half, PRESET_STEP, PRESET_STOP, PRESET_CYCLES,
+                                PRESET_INITIAL, False, f"push_band_{next(sessions)}") for half in halves]
+            results = [job.result() for job in jobs]
+        merged = [None] * len(points)
+        for k, result in enumerate(results):
+            merged[k::2] = [run["frequency"] for run in result]
+        return merged
+
+    chosen, frequencies = nearest_band(24 * corner.fref, measure, VTUNE)
     for number, frequency in frequencies.items():
         print(f"f_band{number:02d}_ghz = {frequency / 1e9:.5f}")
-    return nearest_band(frequencies, 24 * corner.fref), VTUNE
+    return chosen, VTUNE
 
 
 # Bench
@@ -368,34 +389,60 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def lap(cpu, name, since):
+    now = cpu_seconds()
+    cpu[name] = now - since
+    return now
+
+
 def signoff(corner, band, vtune):
+    # Stages run one after another, so that each one's CPU time is its own ngspice runs'.
+    cpu = {}
+    mark = cpu_seconds()
     with ThreadPoolExecutor(max_workers=2) as pool:
+        # 10 MHz ripple through the LDO and around it
         fast = pool.submit(ripple, corner, band, vtune, 10e6)
         around = ripple(corner, band, vtune, 10e6, VREG_NOMINAL)
-        load = forced_vreg(corner, band, vtune)
-        dc = rail_dc(corner, band, vtune)
-        vreg_op, h = transfer(corner, band, vtune, load)
-        margins = loop_gain(corner)
         f10m = fast.result()
+        mark = lap(cpu, "ripple", mark)
+
+        # DC steps of the rail and of the forced vreg
+        jobs = [pool.submit(function, corner, band, vtune)
+                for function in (vreg_pushing, direct_dc, rail_dc, idle_supply)]
+        from_vreg, direct_step, dc, idle = (job.result() for job in jobs)
+        load = from_vreg | idle
+        mark = lap(cpu, "dc", mark)
+
+        # rail-to-vreg transfer and the LDO loop
+        margin_job = pool.submit(loop_gain, corner)
+        vreg_op, h = transfer(corner, band, vtune, load)
+        margins = margin_job.result()
+        lap(cpu, "ac", mark)
 
     print(f"vreg_v = {vreg_op:.5f}")
     print(f"vco_supply_ma = {load['i_osc'] * 1e3:.4f}")
     print(f"vco_supply_ms = {load['g_osc'] * 1e3:.4f}")
     print(f"dc_mhz_per_v = {abs(dc) / 1e6:.4f}")
     print(f"kvreg_mhz_per_v = {abs(load['kvreg']) / 1e6:.4f}")
-    print(f"direct_mhz_per_v = {abs(load['direct']) / 1e6:.4f}")
+    print(f"direct_mhz_per_v = {abs(direct_step) / 1e6:.4f}")
     print(f"direct_10m_mhz_per_v = {abs(around) / 1e6:.4f}")
-    # The paths around the LDO are capacitive or resistive, so their 10 MHz figure bounds them at 100 kHz and 1 MHz,
-    # where a DC step alone would miss the capacitive part.
-    direct = max(abs(load["direct"]), abs(around))
+    # The 100 kHz and 1 MHz figures are estimates, not bounds. Both terms are small-signal figures at the
+    # oscillator's average supply conductance, and a transient can read above their sum. The paths around the LDO
+    # are capacitive or resistive, so we take them at the larger of their DC and 10 MHz figures, because a DC step
+    # alone would miss the capacitive part.
+    direct = max(abs(direct_step), abs(around))
+    print("note: f100k_mhz_per_v and f1m_mhz_per_v are estimates, the LDO's .ac transfer times the pushing from "
+          "vreg plus the direct paths; make push-transients runs them as transients")
     for label in ("100k", "1m"):
-        print(f"f{label}_mhz_per_v = {bound(h[label], load['kvreg'], direct) / 1e6:.4f}")
+        print(f"f{label}_mhz_per_v = {estimate(h[label], load['kvreg'], direct) / 1e6:.4f}")
     print(f"f10m_mhz_per_v = {abs(f10m) / 1e6:.4f}")
     for label in TRANSFER_POINTS:
         print(f"rejection_{label}_db = {rejection_db(h[label]):.3f}")
     for label, (margin, crossing) in margins.items():
         print(f"pm_{label}_deg = {margin:.3f}")
         print(f"ugf_{label}_mhz = {crossing / 1e6:.4f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
 
 
 def main():
@@ -412,6 +459,7 @@ def main():
         band, vtune = preset(corner, arguments.band)
         print(f"preset_band = {band}")
         print(f"preset_vtune_v = {vtune:.4f}")
+        print(f"cpu_preset_s = {cpu_seconds() - began:.1f}")
         # make push-transients reaches this through signoff sim, which passes the environment on
         if arguments.transients or os.environ.get("GAUREL_PUSH_TRANSIENTS") == "1":
             with ThreadPoolExecutor(max_workers=2) as pool:

@@ -219,6 +219,55 @@ def test_quadratic_lock_point():
         noise.solve_quadratic({0.6: 2.42e9, 0.8: 2.41e9, 1.0: 2.42e9}, 2.3e9)
 
 
+
+# lock point from the nearest band
+
+def tuning(band, vtune):
+    """A bank of 16 bands 1.1% apart falling by 48 MHz/V in vtune."""
+    return 2.62e9 / (1.011 ** band) - 48e6 * (vtune - 0.8)
+
+
+class Search:
+    def __init__(self, frequency=tuning):
+        self.points, self.frequency = [], frequency
+
+    def __call__(self, corner, points, tail, name):
+        self.points += points
+        return [{"frequency": self.frequency(band, vtune)} for band, vtune in points]
+
+
+class Place:
+    def __init__(self, fref):
+        self.fref, self.name = fref, "tt"
+
+
+@pytest.mark.parametrize("band", [0, 7, 15])
+def test_lock_point_on_the_nearest_band(monkeypatch, band):
+    search = Search()
+    monkeypatch.setattr(noise.vco, "run_split", search)
+    monkeypatch.setattr(noise, "settled_frequencies", lambda corner, points, name: [tuning(*p) for p in points])
+    target = tuning(band, 0.9)
+    lock = noise.lock_point(Place(target / 24))
+    assert lock["band"] == band
+    assert lock["vtune"] == pytest.approx(0.9, abs=1e-6)
+    assert lock["gain"] == pytest.approx(48e6, rel=1e-6)
+    assert lock["frequency"] == pytest.approx(target, rel=1e-9)
+    assert len(search.points) <= 6
+    assert {vtune for _, vtune in search.points} == {noise.SEARCH_VTUNE}
+    assert set(lock["search"]) == {b for b, _ in search.points}
+
+
+def test_lock_point_fails_on_a_dead_search_or_an_unreachable_target(monkeypatch):
+    monkeypatch.setattr(noise, "settled_frequencies", lambda corner, points, name: [tuning(*p) for p in points])
+    monkeypatch.setattr(noise.vco, "run_split", Search(lambda band, vtune: float("nan")))
+    with pytest.raises(noise.Failure):
+        noise.lock_point(Place(2.4e9 / 24))
+    # beyond the highest band by more than the pump's range can reach
+    monkeypatch.setattr(noise.vco, "run_split", Search())
+    with pytest.raises(noise.Failure, match="outside the pump's range"):
+        noise.lock_point(Place(tuning(0, 0.8) * 1.02 / 24))
+
+
 # pump noise windowed by the on-time
 
 def test_switched_white_noise_keeps_the_duty():

@@ -86,10 +86,10 @@ def test_pushing_sign_and_scale():
         push.pushing(2.4e9, 2.4e9, 1.8, 1.8)
 
 
-def test_bound_adds_magnitudes():
-    assert push.bound(0.05, -60e6, 0.2e6) == pytest.approx(3.2e6)
-    assert push.bound(0.05, 60e6, -0.2e6) == pytest.approx(3.2e6)
-    assert push.bound(0.1, 60e6, 0.0) == pytest.approx(6e6)
+def test_estimate_adds_magnitudes():
+    assert push.estimate(0.05, -60e6, 0.2e6) == pytest.approx(3.2e6)
+    assert push.estimate(0.05, 60e6, -0.2e6) == pytest.approx(3.2e6)
+    assert push.estimate(0.1, 60e6, 0.0) == pytest.approx(6e6)
 
 
 def test_rejection():
@@ -138,13 +138,105 @@ def test_phase_margin_without_crossing_fails():
 
 # preset band
 
-def test_nearest_band_both_orders():
-    assert push.nearest_band({7: 2.41e9, 8: 2.39e9}, 2.392e9) == 8
-    assert push.nearest_band({8: 2.39e9, 7: 2.41e9}, 2.392e9) == 8
-    assert push.nearest_band({7: 2.41e9, 8: 2.39e9}, 2.408e9) == 7
-    assert push.nearest_band({8: 2.39e9, 7: 2.41e9}, 2.408e9) == 7
-    with pytest.raises(ValueError):
-        push.nearest_band({}, 2.4e9)
+def bank(band):
+    """Tank frequency of a 2 nH coil on 1.55 pF plus 35 fF a band step."""
+    return 1 / (2 * math.pi * math.sqrt(2e-9 * (1.55e-12 + band * 35e-15)))
+
+
+class Oscillator:
+    """Stands in for the oscillator runs; records every session's points and settings."""
+
+    def __init__(self, frequency=bank):
+        self.sessions, self.frequency = [], frequency
+
+    def __call__(self, corner, points, step, stop, cycles, ic, tail, name):
+        self.sessions.append({"points": list(points), "step": step, "stop": stop, "cycles": cycles, "ic": ic,
+                              "name": name})
+        return [{"frequency": self.frequency(band), "amplitude": 0.8} for band, _ in points]
+
+
+class Place:
+    def __init__(self, fref, folder):
+        self.fref, self.folder, self.name = fref, folder, "tt"
+
+
+@pytest.mark.parametrize("band", [0, 3, 7, 12, 15])
+def test_preset_measures_only_the_bands_it_needs(monkeypatch, tmp_path, capsys, band):
+    oscillator = Oscillator()
+    monkeypatch.setattr(push, "oscillator_runs", oscillator)
+    assert push.preset(Place(bank(band) / 24 * 1.0005, tmp_path), None) == (band, push.VTUNE)
+    measured = [b for session in oscillator.sessions for b, _ in session["points"]]
+    assert len(measured) <= 6
+    assert len({session["name"] for session in oscillator.sessions}) == len(oscillator.sessions)
+    for session in oscillator.sessions:
+        assert (session["step"], session["stop"], session["cycles"], session["ic"]) == (2e-12, 12e-9, 12, 0.05)
+        assert {v for _, v in session["points"]} == {push.VTUNE}
+    # every printed band keeps its own frequency, so halves merged in the wrong order show
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert {int(name[6:8]) for name in printed} == set(measured)
+    for name, value in printed.items():
+        assert float(value) == pytest.approx(bank(int(name[6:8])) / 1e9, abs=1e-5)
+
+
+def test_preset_takes_a_given_band(monkeypatch, tmp_path):
+    oscillator = Oscillator()
+    monkeypatch.setattr(push, "oscillator_runs", oscillator)
+    assert push.preset(Place(100e6, tmp_path), 9) == (9, push.VTUNE)
+    assert oscillator.sessions == []
+
+
+def test_preset_fails_on_a_dead_oscillator(monkeypatch, tmp_path):
+    monkeypatch.setattr(push, "oscillator_runs", Oscillator(lambda band: float("nan")))
+    with pytest.raises(push.Failure):
+        push.preset(Place(100e6, tmp_path), None)
+
+
+# sign-off figures from the stages
+
+def stand_in_stages(monkeypatch, direct_step, around):
+    ripples = {None: 1.1e6, push.VREG_NOMINAL: around}
+    monkeypatch.setattr(push, "ripple", lambda corner, band, vtune, frequency, vreg_source=None: ripples[vreg_source])
+    monkeypatch.setattr(push, "vreg_pushing", lambda *_: {"kvreg": -26e6, "g_osc": 13e-3, "i_osc": 4.5e-3})
+    monkeypatch.setattr(push, "direct_dc", lambda *_: direct_step)
+    monkeypatch.setattr(push, "rail_dc", lambda *_: 0.49e6)
+    monkeypatch.setattr(push, "idle_supply", lambda *_: {"g_dc": 1e-3, "i_dc": 2e-3})
+    transfer = {"dc": 0.006, "100k": 0.0086, "1m": 0.02, "10m": 0.032}
+    monkeypatch.setattr(push, "transfer", lambda corner, band, vtune, load: (1.349, transfer))
+    monkeypatch.setattr(push, "loop_gain", lambda corner: {"0m5": (71.9, 5.6e6), "6m": (68.0, 22.6e6)})
+
+
+def printed_figures(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if not line.startswith("note:"))}
+
+
+def test_signoff_takes_the_larger_direct_path(monkeypatch, capsys):
+    # the 10 MHz direct path larger than the DC step, then the other way round
+    for direct_step, around, larger in ((-0.08e6, 0.11e6, 0.11), (0.11e6, -0.08e6, 0.11)):
+        stand_in_stages(monkeypatch, direct_step, around)
+        push.signoff(None, 7, 0.8)
+        out = capsys.readouterr().out
+        figures = printed_figures(out)
+        assert figures["f100k_mhz_per_v"] == pytest.approx(0.0086 * 26 + larger, abs=1e-4)
+        assert figures["f1m_mhz_per_v"] == pytest.approx(0.02 * 26 + larger, abs=1e-4)
+        assert figures["f10m_mhz_per_v"] == pytest.approx(1.1, abs=1e-4)
+        assert figures["dc_mhz_per_v"] == pytest.approx(0.49, abs=1e-4)
+        assert figures["direct_mhz_per_v"] == pytest.approx(abs(direct_step) / 1e6, abs=1e-4)
+        assert figures["direct_10m_mhz_per_v"] == pytest.approx(abs(around) / 1e6, abs=1e-4)
+        assert figures["rejection_1m_db"] == pytest.approx(-33.979, abs=1e-3)
+        assert figures["pm_6m_deg"] == pytest.approx(68.0)
+        assert {"cpu_ripple_s", "cpu_dc_s", "cpu_ac_s"} <= set(figures)
+        assert "f100k_mhz_per_v and f1m_mhz_per_v are estimates" in out
+
+
+def test_signoff_fails_when_a_stage_fails(monkeypatch):
+    def dead(*_):
+        raise push.Failure("push_direct: ngspice failed")
+
+    stand_in_stages(monkeypatch, 0.08e6, 0.11e6)
+    monkeypatch.setattr(push, "direct_dc", dead)
+    with pytest.raises(push.Failure):
+        push.signoff(None, 7, 0.8)
 
 
 # inputs from ngspice
