@@ -29,15 +29,15 @@ VREG_LOW = 1.30
 VREG_HIGH = 1.40
 VREG_NOMINAL = 1.35
 
-# Oscillating runs: frequency over the window after start-up. Reading on to 30 ns moved the DC figures by under
-# 1% at tt and ss_hot.
+# Oscillating runs: frequency over the window after start-up. Reading on to 30 ns moved the DC figures by at most
+# 1.1% at the three corners.
 STEP = 1e-12
 SETTLE = 10e-9
 STOP = 20e-9
 
 # Rail ripple runs: one ripple period fitted from 50 ns. Fits that start earlier still carry the start-up (from
-# 20 ns the run around the LDO read 36% low at tt, and the run through it 4% low at ss_hot), and a second period
-# changed the figures by at most 3% at tt and ss_hot.
+# 20 ns the run around the LDO read 36% low at tt, and the run through it 4% low at ss_hot). Against two periods
+# from 40 ns, the figures moved by at most 3% at the three corners.
 RIPPLE = 0.03
 RIPPLE_START = 50e-9
 RIPPLE_PERIODS = 1
