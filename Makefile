@@ -87,14 +87,15 @@ push-transients: netlists layout
 
 # what CI runs
 test: netlists rtl layout
-	python3 -m pytest -q tests
 	@mkdir -p build
-	# the drawn VCO's short configuration runs beside the long one, and its log follows it
+	# the unit tests and the drawn VCO's short configuration run beside the long one, and their logs follow it
 	status=0; \
+	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/gaurel_vco.toml > build/signoff_vco.log 2>&1 & vco=$$!; \
 	signoff run signoff/gaurel.toml || status=1; \
+	wait $$tests || status=1; \
 	wait $$vco || status=1; \
-	cat build/signoff_vco.log; \
+	cat build/pytest.log build/signoff_vco.log; \
 	exit $$status
 
 clean:
