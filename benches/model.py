@@ -19,6 +19,7 @@ DURATION = 75e-6
 HALF_CHORD = False
 SETTLED_CYCLES = 50
 GAIN_SPAN = 0.02
+PASSES = 5
 
 
 def producer(module, name):
@@ -79,26 +80,70 @@ xloop_filter vtune 0 loop_filter
 
 # Block benches at the corner
 
-def gather(corner):
-    tables = producer("vco", "tables")(corner)
+def cal_levels(corner):
+    """The replica buffer's three levels, which come from the bias cell's ladder on VBG."""
+    return [corner.vbg / 3, 2 * corner.vbg / 3, corner.vbg]
+
+
+class Oscillator:
+    """The vco bench's oscillator at the corner, at its own step and length, counting its runs."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.run_split = producer("vco", "run_split")
+        self.runs = 0
+        self.rounds = 0
+
+    def __call__(self, points):
+        self.rounds += 1
+        found = self.run_split(self.corner, points, False, f"model_oscillator_{self.rounds:02d}")
+        if len(found) != len(points):
+            raise Failure(f"{len(points)} oscillator points gave {len(found)} frequencies")
+        self.runs += len(points)
+        return [run["frequency"] for run in found]
+
+
+class Stages:
+    """CPU seconds of each step, the script and its simulators together."""
+
+    def __init__(self):
+        self.last = cpu_seconds()
+        self.seconds = {}
+
+    def mark(self, name):
+        now = cpu_seconds()
+        self.seconds[name] = self.seconds.get(name, 0.0) + now - self.last
+        self.last = now
+
+
+def table_lists(tables):
+    """{band: {vtune: Hz}} as the model's sorted [vtune, Hz] lists, band 0 first."""
+    return [[[v, tables[band][v]] for v in sorted(tables[band])] for band in range(simulate.BANDS)]
+
+
+def gather(corner, tables, lockable, stages):
+    loads = producer("vco", "vtune_ac")(corner, lockable[len(lockable) // 2], levels=(0.8,))
+    stages.mark("vtune_load")
     pump = producer("pump", "pump_parameters")(corner)
+    stages.mark("pump")
     divider_delay = producer("blocks", "divider_delay")(corner)
+    stages.mark("divider")
     pfd_reset = producer("blocks", "pfd_reset")(corner)
+    stages.mark("pfd")
     _, bias_to_vreg_us, ldo_to_vreg_us = startup(corner)
+    stages.mark("startup")
     r, c1, c2 = loop_filter(corner)
-    if "bands" not in tables or "cvtune_f" not in tables:
-        raise Failure("benches/vco.py tables() gave no bands or no cvtune_f")
+    stages.mark("filter")
     return {
         "corner": corner.name,
         "fref_hz": corner.fref,
-        "vco": {"bands": tables["bands"]},
+        "vco": {"bands": table_lists(tables)},
         "pump": pump,
-        "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": tables["cvtune_f"]},
+        "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": loads[0.8][0]},
         "pfd": {"reset_s": pfd_reset},
         "divider": {"delay_s": divider_delay},
         "startup": {"vreg_s": bias_to_vreg_us * 1e-6, "ldo_s": ldo_to_vreg_us * 1e-6},
-        # the replica buffer's levels come from the bias cell's ladder on VBG
-        "cal_levels_v": [corner.vbg / 3, 2 * corner.vbg / 3, corner.vbg],
+        "cal_levels_v": cal_levels(corner),
     }
 
 
@@ -127,13 +172,14 @@ def pump_current(pump, code, vtune):
     return (up + down) / 2
 
 
-def midpoint_references(bands, low=FREFS[0], high=FREFS[-1]):
-    """References whose 24 x fref falls midway between two adjacent bands' 0.8 V frequencies."""
+def midpoint_references(middle, low=FREFS[0], high=FREFS[-1]):
+    """References whose 24 x fref falls midway between two adjacent bands' 0.8 V frequencies, from {band: Hz}."""
     references = []
-    for upper, lower in zip(bands, bands[1:]):
-        middle = (interpolate(upper, 0.8) + interpolate(lower, 0.8)) / 2 / 24
-        if low <= middle <= high:
-            references.append(middle)
+    for band in sorted(middle):
+        if band + 1 in middle:
+            reference = (middle[band] + middle[band + 1]) / 2 / 24
+            if low <= reference <= high:
+                references.append(reference)
     return references
 
 
@@ -165,6 +211,27 @@ def problems(result):
     return found
 
 
+def table_reach(bands, result):
+    """How far the run read a band beyond its measured points, as (volts, band, vtune), from vtune and the band
+    in force at every reference edge once vreg is up."""
+    changes = [(time, int(value)) for name, time, value in result["events"] if name == "band"]
+    start = next((time for name, time, _ in result["events"] if name == "vreg_valid"), None)
+    if start is None or not result["cycle_time_s"]:
+        raise Failure("the run has no cycles after vreg came up, so its table reach is unknown")
+    worst, band, number = (0.0, None, None), 0, 0
+    for time, vtune in zip(result["cycle_time_s"], result["vtune_v"]):
+        while number < len(changes) and changes[number][0] <= time:
+            band = changes[number][1]
+            number += 1
+        if time < start:
+            continue
+        points = bands[band]
+        distance = max(points[0][0] - vtune, vtune - points[-1][0], 0.0)
+        if distance > worst[0]:
+            worst = (distance, band, vtune)
+    return worst
+
+
 def evaluate(parameters, binary, folder, references):
     """Run every reference from reset; return one record a reference."""
     records = []
@@ -173,11 +240,46 @@ def evaluate(parameters, binary, folder, references):
                 "duration_s": DURATION}
         result = simulate.run(parameters, case, Path(folder) / f"case_{number:02d}", binary)
         record = {"fref_hz": fref, "problems": problems(result), "coldstart_s": result["coldstart_s"],
-                  "gain_count": result["gain_count"], "band": result["band"], "icp": result["icp"]}
+                  "gain_count": result["gain_count"], "band": result["band"], "icp": result["icp"],
+                  "reach": table_reach(parameters["vco"]["bands"], result)}
         if result["locked"] and not result["failed"]:
             record |= lock_point(parameters, result)
         records.append(record)
     return records
+
+
+def missing_points(records, tables, levels, points_around):
+    """(band, vtune) points that the runs read and the tables lack: the final band at the calibration levels and
+    the grid points around each lock point."""
+    wanted = set()
+    for record in records:
+        band = record["band"]
+        wanted |= {(band, level) for level in levels}
+        if "vtune_v" in record:
+            wanted |= {(band, v) for v in points_around(record["vtune_v"], GAIN_SPAN / 2)}
+    return sorted((band, v) for band, v in wanted if v not in tables[band])
+
+
+def settle(parameters, tables, binary, folder, references, oscillator, levels, stages):
+    """Run the references until no run reads a point of its final band that was not measured; return the last
+    pass's records and the number of passes.
+
+    The tables start with what band search and lockability need. The loops then show where they sit, and we
+    measure the chosen band's calibration levels and the vco bench's grid points around each lock point (over the
+    local gain's 20 mV), so that every lock point reads the same segments as the vco bench's full table. Each pass
+    can move a lock point a little, so we go on until a pass needs nothing new."""
+    points_around = producer("vco", "points_around")
+    for number in range(PASSES):
+        parameters["vco"]["bands"] = table_lists(tables)
+        records = evaluate(parameters, binary, Path(folder) / f"pass_{number}", references)
+        stages.mark("model")
+        missing = missing_points(records, tables, levels, points_around)
+        if not missing:
+            return records, number + 1
+        for (band, v), frequency in zip(missing, oscillator(missing)):
+            tables[band][v] = frequency
+        stages.mark("oscillator")
+    raise Failure(f"after {PASSES} passes the runs still read points not measured: {missing}")
 
 
 def summary(records):
@@ -202,13 +304,26 @@ def cpu_seconds():
 
 def main():
     corner = Corner()
-    parameters = gather(corner)
-    blocks_cpu = cpu_seconds()
-    (corner.folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
+    stages = Stages()
+    oscillator = Oscillator(corner)
+    levels = [round(level, 4) for level in cal_levels(corner)]
 
+    # every band at the search's level, then 0.4, 0.8 and 1.2 V on the bands around the output range
+    search = oscillator([(band, levels[1]) for band in range(simulate.BANDS)])
+    tables = {band: {levels[1]: frequency} for band, frequency in enumerate(search)}
+    lockable = producer("vco", "lockable_bands")(tables, oscillator)
+    stages.mark("oscillator")
+
+    parameters = gather(corner, tables, lockable, stages)
     binary = simulate.build(corner.folder / "model_build")
-    references = [*FREFS, *midpoint_references(parameters["vco"]["bands"])]
-    records = evaluate(parameters, binary, corner.folder / "model_runs", references)
+    stages.mark("build")
+
+    # bands without a 0.8 V point lie beyond a band that cannot lock, so their midpoints are out of range
+    middle = {band: table[0.8] for band, table in tables.items() if 0.8 in table}
+    references = [*FREFS, *midpoint_references(middle)]
+    records, passes = settle(parameters, tables, binary, corner.folder / "model_runs", references, oscillator,
+                             levels, stages)
+    (corner.folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
 
     print("fref_mhz band icp gain_count vtune_v gain_mhz_per_v icp_ua crossover_mhz margin_deg coldstart_us")
     for record in records:
@@ -221,6 +336,12 @@ def main():
             fields += ["-"] * 5
         fields.append(f"{record['coldstart_s'] * 1e6:.3f}" if record["coldstart_s"] is not None else "-")
         print("  ".join(fields) + ("  " + "; ".join(record["problems"]) if record["problems"] else ""))
+    for record in records:
+        distance, band, vtune = record["reach"]
+        if distance > 0:
+            print(f"at {record['fref_hz'] / 1e6:.4f} MHz the model read band {band} at {vtune:.4f} V, "
+                  f"{distance * 1e3:.1f} mV beyond its measured points")
+    print(f"table_reach_mv = {max(record['reach'][0] for record in records) * 1e3:.2f}")
 
     figures = summary(records)
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "coldstart_us"):
@@ -233,8 +354,13 @@ def main():
         worst = max(locked, key=lambda record: record["gain_hz_per_v"])
         spur_dbc = producer("spur", "spur")(corner, worst["gain_hz_per_v"], worst["vtune_v"], icp=worst["icp"])
         print(f"spur_dbc = {spur_dbc:.2f}")
+    stages.mark("spur")
+
+    print(f"oscillator_runs = {oscillator.runs}")
+    print(f"model_passes = {passes}")
+    for name, seconds in stages.seconds.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    print(f"blocks_cpu_s = {blocks_cpu:.1f}")
 
     if not figures["complete"] or spur_dbc is None:
         print("model bench: some references did not lock cleanly, so their figures are missing", file=sys.stderr)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Gaurel vco bench: every band over the tuning range at one corner, with local gain and the tail's region."""
 
+import bisect
 import math
 import resource
 import sys
@@ -210,11 +211,86 @@ def report(corner, tables, spans, lockable, runs, loads, output_range):
     print(f"gate_lag_deg_max = {max(lag for c, lag in loads.values()):.4f}")
 
 
-def tables(corner):
-    """Band tables (band 0 highest, points sorted by vtune, the 20 mV pairs included) and vtune's capacitance."""
-    found, spans, lockable, runs, loads, output_range = measure(corner)
-    bands = [[[v, table[v]] for v in sorted(table)] for table in found]
-    return {"bands": bands, "cvtune_f": loads[0.8][0]}
+# Reduced tables for the model bench
+
+def table_grid():
+    """Every vtune point that measure() gives a band that can lock, sorted."""
+    points = set(TRIM_LEVELS)
+    for centre in PAIR_CENTRES:
+        points |= {round(centre - PAIR_HALF_SPAN, 4), round(centre + PAIR_HALF_SPAN, 4)}
+    return sorted(points)
+
+
+def points_around(vtune, half_span, grid=None):
+    """The grid points that a piecewise-linear reading over vtune +/- half_span interpolates between.
+
+    With these points measured, the reading equals the one from measure()'s full table. Beyond the grid's ends the
+    end segment is the one extended."""
+    grid = table_grid() if grid is None else sorted(grid)
+    if len(grid) < 2 or not (math.isfinite(vtune) and half_span >= 0):
+        raise Failure(f"no points around {vtune} V over +/-{half_span} V")
+    low, high = vtune - half_span, vtune + half_span
+    needed = {v for v in grid if low - 1e-9 <= v <= high + 1e-9}
+    for edge in (low, high):
+        if any(abs(edge - v) <= 1e-9 for v in grid):
+            continue
+        index = min(max(bisect.bisect_right(grid, edge) - 1, 0), len(grid) - 2)
+        needed |= {grid[index], grid[index + 1]}
+    return sorted(needed)
+
+
+def lockable_bands(tables, measure, output_range=None):
+    """The bands that can lock, by measure()'s rule, with 0.4, 0.8 and 1.2 V measured only near the output range.
+
+    tables holds every band's table so far ({band: {vtune: Hz}}, one level on every band) and gains the points
+    measured here. measure takes (band, vtune) points and returns their frequencies. Since the bank falls at every
+    vtune, the bands that reach the output range are adjacent. We start from those whose first level lies in the
+    range and go outward, one band a side at a time, until a band on each side misses it."""
+    if output_range is None:
+        output_range = tuple(DIVIDE_RATIO * f for f in REFERENCE_RANGE)
+    if sorted(tables) != list(range(BANDS)):
+        raise Failure(f"need a table for each of the {BANDS} bands, not {sorted(tables)}")
+    common = set.intersection(*(set(table) for table in tables.values()))
+    if not common:
+        raise Failure("the bands share no vtune level")
+    level = min(common, key=lambda v: abs(v - 0.8))
+    first = [tables[band][level] for band in range(BANDS)]
+    if not all(math.isfinite(f) and f > 0 for f in first) or any(b >= a for a, b in zip(first, first[1:])):
+        raise Failure(f"band frequencies at {level} V do not fall from band 0 to band {BANDS - 1}: {first}")
+
+    inside = [band for band, f in enumerate(first) if output_range[0] <= f <= output_range[1]]
+    if not inside:
+        centre = sum(output_range) / 2
+        inside = [min(range(BANDS), key=lambda band: abs(first[band] - centre))]
+    wanted = [band for band in range(inside[0] - 1, inside[-1] + 2) if 0 <= band < BANDS]
+    tried = set()
+    while wanted:
+        points = [(band, v) for band in wanted for v in TRIM_LEVELS if v not in tables[band]]
+        if points:
+            found = measure(points)
+            if len(found) != len(points) or not all(math.isfinite(f) and f > 0 for f in found):
+                raise Failure(f"band frequencies are missing or not finite: {found}")
+            for (band, v), f in zip(points, found):
+                tables[band][v] = f
+        tried |= set(wanted)
+        low, high = min(tried), max(tried)
+        wanted = []
+        if low > 0 and can_lock(span(tables[low]), output_range):
+            wanted.append(low - 1)
+        if high < BANDS - 1 and can_lock(span(tables[high]), output_range):
+            wanted.append(high + 1)
+
+    order = sorted(tried)
+    for v in TRIM_LEVELS:
+        values = [tables[band][v] for band in order]
+        if any(b >= a for a, b in zip(values, values[1:])):
+            raise Failure(f"band frequencies at {v} V do not fall with the band: {values}")
+    lockable = [band for band in order if can_lock(span(tables[band]), output_range)]
+    if not lockable:
+        raise Failure("no band covers any of the output range")
+    if lockable != list(range(lockable[0], lockable[-1] + 1)):
+        raise Failure(f"the bands that can lock are not adjacent: {lockable}")
+    return lockable
 
 
 def main():

@@ -14,6 +14,9 @@ spec.loader.exec_module(bench)
 from model import simulate  # noqa: E402
 from test_model import formula_parameters  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from vco import points_around  # noqa: E402
+
 
 def admittance(frequency, r, c1, c2):
     w = 2 * math.pi * frequency
@@ -50,8 +53,112 @@ def test_pump_current_is_the_mean_of_up_and_down_at_vtune():
 
 
 def test_midpoint_references_between_adjacent_bands():
-    bands = [[(0.4, f + 20e6), (1.2, f - 20e6)] for f in (2.46e9, 2.42e9, 2.38e9, 2.34e9)]
-    assert bench.midpoint_references(bands) == pytest.approx([2.44e9 / 24, 2.40e9 / 24, 2.36e9 / 24])
+    middle = {3: 2.46e9, 4: 2.42e9, 5: 2.38e9, 6: 2.34e9}
+    assert bench.midpoint_references(middle) == pytest.approx([2.44e9 / 24, 2.40e9 / 24, 2.36e9 / 24])
+    # a band without its 0.8 V point breaks the pairs on either side of it
+    del middle[5]
+    assert bench.midpoint_references(middle) == pytest.approx([2.44e9 / 24])
+
+
+def run_result(samples, bands_at=((0.0, 8),), vreg=1e-6):
+    # a model result with vtune sampled at the given (time, vtune) reference edges
+    events = [("band", time, float(band)) for time, band in bands_at] + [("vreg_valid", vreg, vreg)]
+    return {"events": sorted(events, key=lambda event: event[1]), "cycle_time_s": [t for t, v in samples],
+            "vtune_v": [v for t, v in samples]}
+
+
+REACH_BANDS = [[[0.8, 2.4e9]] if band != 8 else [[0.396, 2.42e9], [0.8, 2.4e9], [1.188, 2.38e9]]
+               for band in range(16)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_reach_takes_the_farthest_reading_in_either_order(order):
+    samples = [(2e-6, 0.390), (3e-6, 0.8), (4e-6, 1.200)][::order]
+    times = sorted(t for t, v in samples)
+    samples = [(time, v) for time, (_, v) in zip(times, samples)]
+    assert bench.table_reach(REACH_BANDS, run_result(samples)) == pytest.approx((0.012, 8, 1.2))
+    samples = [(2e-6, 0.380), (3e-6, 1.190)][::order]
+    samples = [(time, v) for time, (_, v) in zip((2e-6, 3e-6), samples)]
+    assert bench.table_reach(REACH_BANDS, run_result(samples)) == pytest.approx((0.016, 8, 0.38))
+
+
+def test_table_reach_follows_the_band_and_ignores_edges_before_vreg():
+    # band 3 holds one point, so any other vtune on it is a reading beyond what was measured
+    samples = [(0.5e-6, 0.1), (2e-6, 0.792), (3e-6, 0.85)]
+    result = run_result(samples, bands_at=((0.0, 8), (1.5e-6, 3), (2.5e-6, 8)))
+    assert bench.table_reach(REACH_BANDS, result) == pytest.approx((0.008, 3, 0.792))
+    inside = run_result([(2e-6, 0.6), (3e-6, 1.0)])
+    assert bench.table_reach(REACH_BANDS, inside)[0] == 0
+
+
+def test_table_reach_of_a_run_without_vreg_fails():
+    result = run_result([(2e-6, 0.8)])
+    result["events"] = [event for event in result["events"] if event[0] != "vreg_valid"]
+    with pytest.raises(bench.Failure):
+        bench.table_reach(REACH_BANDS, result)
+    with pytest.raises(bench.Failure):
+        bench.table_reach(REACH_BANDS, run_result([]))
+
+
+def test_missing_points_are_the_calibration_levels_and_the_grid_around_each_lock():
+    tables = {band: {0.8: 2.4e9} for band in range(16)}
+    tables[7] |= {0.4: 2.42e9, 1.2: 2.38e9, 0.83: 2.4e9}
+    records = [{"band": 7, "vtune_v": 0.853}, {"band": 9}, {"band": 7, "vtune_v": 0.5558}]
+    missing = bench.missing_points(records, tables, [0.4, 0.8, 1.2], points_around)
+    assert missing == [(7, 0.53), (7, 0.59), (7, 0.85), (7, 0.91), (9, 0.4), (9, 1.2)]
+
+
+class FakeOscillator:
+    def __init__(self):
+        self.asked = []
+
+    def __call__(self, points):
+        self.asked.append(list(points))
+        return [2.4e9 - 50e6 * (v - 0.8) for band, v in points]
+
+
+class Clock:
+    def mark(self, name):
+        pass
+
+
+def test_settle_measures_until_the_runs_read_only_measured_points(monkeypatch):
+    tables = {band: {0.8: 2.4e9} for band in range(16)}
+    tables[7] |= {0.4: 2.42e9, 1.2: 2.38e9}
+    passes = []
+
+    def evaluate(parameters, binary, folder, references):
+        # the lock point moves once the grid around the first estimate is in the table
+        passes.append(len(parameters["vco"]["bands"][7]))
+        vtune = 0.853 if 0.85 not in tables[7] else 0.905
+        return [{"band": 7, "vtune_v": vtune, "fref_hz": fref} for fref in references]
+
+    monkeypatch.setattr(bench, "evaluate", evaluate)
+    oscillator = FakeOscillator()
+    records, count = bench.settle({"vco": {}}, tables, None, "unused", [100e6], oscillator, [0.4, 0.8, 1.2],
+                                  Clock())
+    assert count == 3 and passes == [3, 6, 7]
+    assert oscillator.asked == [[(7, 0.83), (7, 0.85), (7, 0.91)], [(7, 0.93)]]
+    assert records[0]["vtune_v"] == 0.905
+
+
+def test_settle_fails_when_the_lock_point_never_rests(monkeypatch):
+    tables = {band: {0.8: 2.4e9} for band in range(16)}
+    tables[7] |= {0.4: 2.42e9, 1.2: 2.38e9}
+    moves = iter([0.45, 0.55, 0.65, 0.75, 0.95, 1.05, 1.15])
+    monkeypatch.setattr(bench, "evaluate", lambda parameters, binary, folder, references:
+                        [{"band": 7, "vtune_v": next(moves)}])
+    with pytest.raises(bench.Failure, match="passes"):
+        bench.settle({"vco": {}}, tables, None, "unused", [100e6], FakeOscillator(), [0.4, 0.8, 1.2], Clock())
+
+
+def test_oscillator_refuses_a_short_answer(monkeypatch):
+    oscillator = bench.Oscillator(None)
+    oscillator.run_split = lambda corner, points, tail, name: [{"frequency": 2.4e9}] * (len(points) - 1)
+    with pytest.raises(bench.Failure):
+        oscillator([(7, 0.8), (8, 0.8)])
+    oscillator.run_split = lambda corner, points, tail, name: [{"frequency": 2.4e9}] * len(points)
+    assert oscillator([(7, 0.8), (8, 0.8)]) == [2.4e9, 2.4e9] and oscillator.runs == 2
 
 
 @pytest.mark.parametrize("order", [1, -1])

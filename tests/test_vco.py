@@ -128,24 +128,95 @@ def test_capacitance_from_current():
         vco.capacitance_from_current(current, 0)
 
 
-def test_tables_shape(monkeypatch):
-    found = [band(50e6, offset=-20e6 * number) for number in range(vco.BANDS)]
-    for table in found[1:]:
-        for centre in vco.PAIR_CENTRES:
-            table.pop(round(centre - vco.PAIR_HALF_SPAN, 4))
-            table.pop(round(centre + vco.PAIR_HALF_SPAN, 4))
-    loads = {0.4: (3.1e-12, 1.8), 0.8: (3.5e-12, 2.0), 1.2: (3.8e-12, 2.2)}
-    monkeypatch.setattr(vco, "measure", lambda corner: (found, None, None, None, loads, None))
-    result = vco.tables(None)
-    assert result["cvtune_f"] == pytest.approx(3.5e-12)
-    assert len(result["bands"]) == 16
-    assert len(result["bands"][0]) == 3 + 2 * len(vco.PAIR_CENTRES)
-    assert len(result["bands"][5]) == 3
-    for points in result["bands"]:
-        voltages = [v for v, f in points]
-        assert voltages == sorted(voltages)
-    # band 0 highest
-    assert result["bands"][0][0][1] > result["bands"][15][0][1]
+def test_table_grid_holds_the_trim_levels_and_every_pair():
+    grid = vco.table_grid()
+    assert len(grid) == 3 + 2 * len(vco.PAIR_CENTRES)
+    assert grid == sorted(grid) and grid[0] == 0.4 and grid[-1] == 1.2
+    assert {0.43, 0.45, 0.77, 0.8, 0.83, 1.15, 1.17} <= set(grid)
+
+
+@pytest.mark.parametrize("vtune, expected", [
+    (0.853, [0.83, 0.85, 0.91]),     # between pairs, 3 mV past 0.85
+    (0.5558, [0.53, 0.59]),          # inside one gap between pairs
+    (0.44, [0.43, 0.45]),            # on a pair centre
+    (0.80, [0.77, 0.8, 0.83]),       # on the middle trim level, between two pairs
+    (0.35, [0.4, 0.43]),             # below the grid: its first segment
+    (1.25, [1.17, 1.2]),             # above the grid: its last segment
+])
+def test_points_around_known_answers(vtune, expected):
+    assert vco.points_around(vtune, 0.01) == pytest.approx(expected)
+
+
+def test_points_around_a_wider_span_takes_every_point_inside():
+    assert vco.points_around(0.8, 0.05) == pytest.approx([0.75, 0.77, 0.8, 0.83, 0.85])
+
+
+@pytest.mark.parametrize("vtune, half_span, grid", [(float("nan"), 0.01, None), (0.8, -0.01, None),
+                                                    (0.8, 0.01, [0.8])])
+def test_points_around_refuses_nonsense(vtune, half_span, grid):
+    with pytest.raises(Failure):
+        vco.points_around(vtune, half_span, grid)
+
+
+def straight_bank(top=2.65e9, step=28e6, gain=54e6):
+    return lambda band, v: top - step * band - gain * (v - 0.8)
+
+
+def full_rule(frequency, output_range):
+    # the vco bench's own rule on all 16 bands at 0.4, 0.8 and 1.2 V
+    spans = [vco.span({v: frequency(band, v) for v in vco.TRIM_LEVELS}) for band in range(vco.BANDS)]
+    return [band for band in range(vco.BANDS) if vco.can_lock(spans[band], output_range)]
+
+
+@pytest.mark.parametrize("top", [2.65e9, 2.50e9, 2.78e9])
+def test_lockable_bands_match_the_full_rule_with_fewer_runs(top):
+    frequency = straight_bank(top)
+    output_range = (2.352e9, 2.448e9)
+    tables = {band: {0.8: frequency(band, 0.8)} for band in range(vco.BANDS)}
+    measured = []
+
+    def measure(points):
+        measured.extend(points)
+        return [frequency(band, v) for band, v in points]
+
+    found = vco.lockable_bands(tables, measure, output_range)
+    assert found == full_rule(frequency, output_range)
+    assert all(tables[band][v] == frequency(band, v) for band in found for v in vco.TRIM_LEVELS)
+    # one band either side is tried and found out of reach, and no 0.8 V point is measured again
+    tried = sorted({band for band, v in measured})
+    assert tried == [band for band in range(found[0] - 1, found[-1] + 2) if 0 <= band < vco.BANDS]
+    assert all(v != 0.8 for band, v in measured)
+
+
+def test_lockable_bands_at_the_search_level_of_another_corner():
+    frequency = straight_bank()
+    output_range = (2.352e9, 2.448e9)
+    tables = {band: {0.792: frequency(band, 0.792)} for band in range(vco.BANDS)}
+    found = vco.lockable_bands(tables, lambda points: [frequency(band, v) for band, v in points], output_range)
+    assert found == full_rule(frequency, output_range)
+    assert all(0.8 in tables[band] for band in found)
+
+
+@pytest.mark.parametrize("fault", ["rising_bank", "missing_band", "short_answer", "not_finite", "mixed_levels"])
+def test_lockable_bands_refuse_garbled_input(fault):
+    frequency = straight_bank()
+    tables = {band: {0.8: frequency(band, 0.8)} for band in range(vco.BANDS)}
+
+    def measure(points):
+        return [frequency(band, v) for band, v in points]
+
+    if fault == "rising_bank":
+        tables[9][0.8], tables[10][0.8] = tables[10][0.8], tables[9][0.8]
+    elif fault == "missing_band":
+        del tables[15]
+    elif fault == "short_answer":
+        measure = lambda points: [frequency(band, v) for band, v in points[:-1]]  # noqa: E731
+    elif fault == "not_finite":
+        measure = lambda points: [float("nan")] * len(points)  # noqa: E731
+    else:
+        tables[3] = {0.79: frequency(3, 0.79)}
+    with pytest.raises(Failure):
+        vco.lockable_bands(tables, measure, (2.352e9, 2.448e9))
 
 
 def test_report_fails_without_a_lock_point(capsys):
