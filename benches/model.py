@@ -211,22 +211,28 @@ def problems(result):
     return found
 
 
-def table_reach(bands, result):
-    """How far the run read a band beyond its measured points, as (volts, band, vtune), from vtune and the band
-    in force at every reference edge once vreg is up."""
+def readings_beyond(bands, result):
+    """(band, vtune) at every reference edge, once vreg is up, where the run read a band beyond its measured
+    points."""
     changes = [(time, int(value)) for name, time, value in result["events"] if name == "band"]
     start = next((time for name, time, _ in result["events"] if name == "vreg_valid"), None)
     if start is None or not result["cycle_time_s"]:
-        raise Failure("the run has no cycles after vreg came up, so its table reach is unknown")
-    worst, band, number = (0.0, None, None), 0, 0
+        raise Failure("the run has no cycles after vreg came up, so where it read its bands is unknown")
+    found, band, number = [], 0, 0
     for time, vtune in zip(result["cycle_time_s"], result["vtune_v"]):
         while number < len(changes) and changes[number][0] <= time:
             band = changes[number][1]
             number += 1
-        if time < start:
-            continue
-        points = bands[band]
-        distance = max(points[0][0] - vtune, vtune - points[-1][0], 0.0)
+        if time >= start and not bands[band][0][0] <= vtune <= bands[band][-1][0]:
+            found.append((band, vtune))
+    return found
+
+
+def table_reach(bands, readings):
+    """The farthest of the readings from its band's measured points, as (volts, band, vtune)."""
+    worst = (0.0, None, None)
+    for band, vtune in readings:
+        distance = max(bands[band][0][0] - vtune, vtune - bands[band][-1][0])
         if distance > worst[0]:
             worst = (distance, band, vtune)
     return worst
@@ -241,7 +247,8 @@ def evaluate(parameters, binary, folder, references):
         result = simulate.run(parameters, case, Path(folder) / f"case_{number:02d}", binary)
         record = {"fref_hz": fref, "problems": problems(result), "coldstart_s": result["coldstart_s"],
                   "gain_count": result["gain_count"], "band": result["band"], "icp": result["icp"],
-                  "reach": table_reach(parameters["vco"]["bands"], result)}
+                  "beyond": readings_beyond(parameters["vco"]["bands"], result)}
+        record["reach"] = table_reach(parameters["vco"]["bands"], record["beyond"])
         if result["locked"] and not result["failed"]:
             record |= lock_point(parameters, result)
         records.append(record)
@@ -249,14 +256,20 @@ def evaluate(parameters, binary, folder, references):
 
 
 def missing_points(records, tables, levels, points_around):
-    """(band, vtune) points that the runs read and the tables lack: the final band at the calibration levels and
-    the grid points around each lock point."""
+    """(band, vtune) points that the runs read and the tables lack, on the vco bench's grid: around the final
+    band's calibration levels where they were not measured themselves, around each lock point, and around any
+    reading beyond a band's points. Beyond the grid's ends these are its end segment, so a run extrapolates along
+    the same slope as on the full table."""
     wanted = set()
     for record in records:
         band = record["band"]
-        wanted |= {(band, level) for level in levels}
+        for level in levels:
+            if level not in tables[band]:
+                wanted |= {(band, v) for v in points_around(level, 0.0)}
         if "vtune_v" in record:
             wanted |= {(band, v) for v in points_around(record["vtune_v"], GAIN_SPAN / 2)}
+        for other, vtune in record["beyond"]:
+            wanted |= {(other, v) for v in points_around(vtune, 0.0)}
     return sorted((band, v) for band, v in wanted if v not in tables[band])
 
 

@@ -73,39 +73,47 @@ REACH_BANDS = [[[0.8, 2.4e9]] if band != 8 else [[0.396, 2.42e9], [0.8, 2.4e9], 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_table_reach_takes_the_farthest_reading_in_either_order(order):
-    samples = [(2e-6, 0.390), (3e-6, 0.8), (4e-6, 1.200)][::order]
-    times = sorted(t for t, v in samples)
-    samples = [(time, v) for time, (_, v) in zip(times, samples)]
-    assert bench.table_reach(REACH_BANDS, run_result(samples)) == pytest.approx((0.012, 8, 1.2))
-    samples = [(2e-6, 0.380), (3e-6, 1.190)][::order]
-    samples = [(time, v) for time, (_, v) in zip((2e-6, 3e-6), samples)]
-    assert bench.table_reach(REACH_BANDS, run_result(samples)) == pytest.approx((0.016, 8, 0.38))
+    readings = [(8, 0.390), (8, 0.8), (8, 1.200), (3, 0.805)][::order]
+    assert bench.table_reach(REACH_BANDS, readings) == pytest.approx((0.012, 8, 1.2))
+    readings = [(8, 0.380), (8, 1.190)][::order]
+    assert bench.table_reach(REACH_BANDS, readings) == pytest.approx((0.016, 8, 0.38))
+    assert bench.table_reach(REACH_BANDS, []) == (0.0, None, None)
 
 
-def test_table_reach_follows_the_band_and_ignores_edges_before_vreg():
+def test_readings_beyond_follow_the_band_and_ignore_edges_before_vreg():
     # band 3 holds one point, so any other vtune on it is a reading beyond what was measured
-    samples = [(0.5e-6, 0.1), (2e-6, 0.792), (3e-6, 0.85)]
+    samples = [(0.5e-6, 0.1), (2e-6, 0.792), (3e-6, 0.85), (4e-6, 0.39)]
     result = run_result(samples, bands_at=((0.0, 8), (1.5e-6, 3), (2.5e-6, 8)))
-    assert bench.table_reach(REACH_BANDS, result) == pytest.approx((0.008, 3, 0.792))
-    inside = run_result([(2e-6, 0.6), (3e-6, 1.0)])
-    assert bench.table_reach(REACH_BANDS, inside)[0] == 0
+    assert bench.readings_beyond(REACH_BANDS, result) == [(3, 0.792), (8, 0.39)]
+    assert bench.readings_beyond(REACH_BANDS, run_result([(2e-6, 0.6), (3e-6, 1.0)])) == []
 
 
-def test_table_reach_of_a_run_without_vreg_fails():
+def test_readings_of_a_run_without_vreg_or_cycles_fail():
     result = run_result([(2e-6, 0.8)])
     result["events"] = [event for event in result["events"] if event[0] != "vreg_valid"]
     with pytest.raises(bench.Failure):
-        bench.table_reach(REACH_BANDS, result)
+        bench.readings_beyond(REACH_BANDS, result)
     with pytest.raises(bench.Failure):
-        bench.table_reach(REACH_BANDS, run_result([]))
+        bench.readings_beyond(REACH_BANDS, run_result([]))
 
 
 def test_missing_points_are_the_calibration_levels_and_the_grid_around_each_lock():
     tables = {band: {0.8: 2.4e9} for band in range(16)}
     tables[7] |= {0.4: 2.42e9, 1.2: 2.38e9, 0.83: 2.4e9}
-    records = [{"band": 7, "vtune_v": 0.853}, {"band": 9}, {"band": 7, "vtune_v": 0.5558}]
+    records = [{"band": 7, "vtune_v": 0.853, "beyond": []}, {"band": 9, "beyond": []},
+               {"band": 7, "vtune_v": 0.5558, "beyond": []}]
     missing = bench.missing_points(records, tables, [0.4, 0.8, 1.2], points_around)
     assert missing == [(7, 0.53), (7, 0.59), (7, 0.85), (7, 0.91), (9, 0.4), (9, 1.2)]
+
+
+def test_missing_points_at_levels_off_the_grid_and_beyond_the_points():
+    # levels of a corner whose VBG is 1.188 V: the search level is measured itself, the trim's are read from the
+    # grid as on the full table
+    tables = {band: {0.792: 2.4e9} for band in range(16)}
+    tables[7] |= {0.4: 2.42e9, 0.8: 2.4e9, 1.2: 2.38e9}
+    records = [{"band": 7, "beyond": [(7, 0.31), (7, 0.33), (8, 0.8)]}]
+    missing = bench.missing_points(records, tables, [0.396, 0.792, 1.188], points_around)
+    assert missing == [(7, 0.43), (7, 1.17), (8, 0.8)]
 
 
 class FakeOscillator:
@@ -131,7 +139,7 @@ def test_settle_measures_until_the_runs_read_only_measured_points(monkeypatch):
         # the lock point moves once the grid around the first estimate is in the table
         passes.append(len(parameters["vco"]["bands"][7]))
         vtune = 0.853 if 0.85 not in tables[7] else 0.905
-        return [{"band": 7, "vtune_v": vtune, "fref_hz": fref} for fref in references]
+        return [{"band": 7, "vtune_v": vtune, "fref_hz": fref, "beyond": []} for fref in references]
 
     monkeypatch.setattr(bench, "evaluate", evaluate)
     oscillator = FakeOscillator()
@@ -147,7 +155,7 @@ def test_settle_fails_when_the_lock_point_never_rests(monkeypatch):
     tables[7] |= {0.4: 2.42e9, 1.2: 2.38e9}
     moves = iter([0.45, 0.55, 0.65, 0.75, 0.95, 1.05, 1.15])
     monkeypatch.setattr(bench, "evaluate", lambda parameters, binary, folder, references:
-                        [{"band": 7, "vtune_v": next(moves)}])
+                        [{"band": 7, "vtune_v": next(moves), "beyond": []}])
     with pytest.raises(bench.Failure, match="passes"):
         bench.settle({"vco": {}}, tables, None, "unused", [100e6], FakeOscillator(), [0.4, 0.8, 1.2], Clock())
 
