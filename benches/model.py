@@ -274,13 +274,14 @@ def missing_points(records, tables, levels, points_around):
 
 
 def settle(parameters, tables, binary, folder, references, oscillator, levels, stages):
-    """Run the references until no run reads a point of its final band that was not measured; return the last
-    pass's records and the number of passes.
+    """Run the references until a pass reads nothing that the tables lack; return that pass's records and the
+    number of passes.
 
-    The tables start with what band search and lockability need. The loops then show where they sit, and we
-    measure the chosen band's calibration levels and the vco bench's grid points around each lock point (over the
-    local gain's 20 mV), so that every lock point reads the same segments as the vco bench's full table. Each pass
-    can move a lock point a little, so we go on until a pass needs nothing new."""
+    The tables start with what band search and lockability need. The runs then show where they calibrate and
+    lock, and we measure the vco bench's grid points around the chosen band's trim levels and around each lock
+    point (over the local gain's 20 mV), so that every lock point reads the same segments as the vco bench's full
+    table, and the grid's end segment wherever a run goes beyond a band's points. Each pass can move a lock point
+    a little, so we go on until a pass needs nothing new."""
     points_around = producer("vco", "points_around")
     for number in range(PASSES):
         parameters["vco"]["bands"] = table_lists(tables)
