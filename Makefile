@@ -88,10 +88,11 @@ push-transients: netlists layout
 # what CI runs
 test: netlists rtl layout
 	@mkdir -p build
-	# the unit tests and the drawn VCO's short configuration run beside the long one, and their logs follow it
+	# the unit tests and the drawn VCO's short configuration run beside the long one, below the loop bench's
+	# priority, and their logs follow it
 	status=0; \
-	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
-	signoff run signoff/gaurel_vco.toml > build/signoff_vco.log 2>&1 & vco=$$!; \
+	nice -n 5 python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	nice -n 5 signoff run signoff/gaurel_vco.toml > build/signoff_vco.log 2>&1 & vco=$$!; \
 	signoff run signoff/gaurel.toml || status=1; \
 	wait $$tests || status=1; \
 	wait $$vco || status=1; \

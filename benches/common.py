@@ -15,6 +15,7 @@ import waveform  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 COIL = ROOT / "circuits/coil/coil.spice"
 TOP = ROOT / "circuits/gaurel_analog/gaurel_analog.spice"
+LOOP_PRIORITY_GAP = 5
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 class Failure(Exception):
@@ -42,6 +43,14 @@ class Corner:
         """The corner, the cells and the coil, and the analog top where a deck needs it."""
         paths = [self.header, self.netlist, COIL, *([TOP] if top else [])]
         return "\n".join(f".include {path}" for path in paths)
+
+
+def yield_to_loop():
+    """Lower this bench's priority, and its simulators', below the loop bench's.
+
+    The loop bench's single transient is the longest run of the sign-off and sets its wall time, while the other
+    benches run several simulators each, so without this the transient gets only about 80% of a core."""
+    os.nice(LOOP_PRIORITY_GAP)
 
 
 def run_deck(corner, name, text):

@@ -7,6 +7,7 @@ import importlib.util
 import json
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -108,6 +109,24 @@ def tuning_curve(corner, band, vtune, points):
 
 
 def loop(corner):
+    # The model's block runs and its build need nothing from the loop, so they go beside the preset and the
+    # transient, which hold the bench's wall time.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(model_blocks, corner)
+        run_loop(corner, blocks)
+
+
+def model_blocks(corner):
+    """The model's pump, PFD reset, divider delay and filter at the corner, and its binary."""
+    bench = model_bench()
+    return {"pump": bench.producer("pump", "pump_parameters")(corner),
+            "pfd_reset": bench.producer("blocks", "pfd_reset")(corner),
+            "divider_delay": bench.producer("blocks", "divider_delay")(corner),
+            "filter": bench.loop_filter(corner),
+            "binary": bench.simulate.build(corner.folder / "model_build")}
+
+
+def run_loop(corner, blocks):
     began = cpu_time()
     period = 1 / corner.fref
 
@@ -124,8 +143,6 @@ def loop(corner):
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
     curve = tuning_curve(corner, band, vtune, points)
-    chain_delay = model_bench().producer("blocks", "divider_delay")(corner)
-    print(f"divider_delay_ps = {chain_delay * 1e12:.1f}")
     varactor_resistance, cvtune, pump_capacitance = vtune_load(corner, band, vtune)
     print(f"vtune_capacitance_pf = {cvtune * 1e12:.4f}")
     print(f"varactor_r_ohm = {varactor_resistance:.1f}")
@@ -154,7 +171,7 @@ def loop(corner):
     vtune_start = waveform.time_average(time, signals["v(xgaurel.vtune)"], edges[0] - VTUNE_START_WINDOW, edges[0])
     print(f"model_vtune_start_v = {vtune_start:.5f}")
     model = model_trajectory(corner, band, vtune_start, measured, curve, offsets[0], len(offsets), started,
-                             chain_delay, loads)
+                             blocks.result(), loads)
     print(f"step_error_pct = {waveform.step_error_pct(offsets, model):.3f}")
     finished = cpu_time()
     print(f"cpu_model_s = {finished - loop_done:.1f}")
@@ -283,16 +300,15 @@ def model_bands(band, curve, measured, bands=16):
             for number in range(bands)]
 
 
-def model_trajectory(corner, band, vtune, measured, curve, initial, cycles, startup, divider_delay, loads):
+def model_trajectory(corner, band, vtune, measured, curve, initial, cycles, startup, blocks, loads):
     """The model in manual mode from the loop's start, with parameters measured at the corner."""
     bench = model_bench()
-    pump = bench.producer("pump", "pump_parameters")(corner)
-    pfd_reset = bench.producer("blocks", "pfd_reset")(corner)
     if not curve or startup is None:
         raise Failure("model comparison: the oscillator and the start-up must run on transistors")
 
-    r, c1, c2 = bench.loop_filter(corner)
+    r, c1, c2 = blocks["filter"]
     cvtune, varactor_resistance, pump_capacitance = loads
+    print(f"divider_delay_ps = {blocks['divider_delay'] * 1e12:.1f}")
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}")
@@ -300,11 +316,11 @@ def model_trajectory(corner, band, vtune, measured, curve, initial, cycles, star
         "corner": corner.name,
         "fref_hz": corner.fref,
         "vco": {"bands": model_bands(band, curve, measured)},
-        "pump": pump,
+        "pump": blocks["pump"],
         "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": cvtune, "varactor_r_ohm": varactor_resistance,
                    "pump_c_f": pump_capacitance},
-        "pfd": {"reset_s": pfd_reset},
-        "divider": {"delay_s": divider_delay},
+        "pfd": {"reset_s": blocks["pfd_reset"]},
+        "divider": {"delay_s": blocks["divider_delay"]},
         "startup": {"vreg_s": startup[0] * 1e-6, "ldo_s": startup[1] * 1e-6},
         "cal_levels_v": [corner.vbg / 3, 2 * corner.vbg / 3, corner.vbg],
     }
@@ -316,7 +332,7 @@ def model_trajectory(corner, band, vtune, measured, curve, initial, cycles, star
     folder.mkdir(exist_ok=True)
     (folder / "parameters.json").write_text(json.dumps({"parameters": parameters, "case": case}, indent=1))
     try:
-        result = bench.simulate.run(parameters, case, folder)
+        result = bench.simulate.run(parameters, case, folder, blocks["binary"])
     except bench.simulate.ModelError as error:
         raise Failure(f"model comparison: {error}") from None
     trajectory = result["phase_error_s"]

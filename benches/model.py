@@ -6,10 +6,11 @@ import json
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ROOT, Corner, Failure, run_deck, startup  # noqa: E402
+from common import ROOT, Corner, Failure, run_deck, startup, yield_to_loop  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from model import loop_response, simulate  # noqa: E402
@@ -20,6 +21,9 @@ HALF_CHORD = False
 SETTLED_CYCLES = 50
 GAIN_SPAN = 0.02
 PASSES = 5
+# The pump fault reruns this bench at every corner on a share of the cores, after every other bench, so its
+# oscillator runs go four at a time
+SESSIONS = 4
 
 
 def producer(module, name):
@@ -96,7 +100,7 @@ class Oscillator:
 
     def __call__(self, points):
         self.rounds += 1
-        found = self.run_split(self.corner, points, False, f"model_oscillator_{self.rounds:02d}")
+        found = self.run_split(self.corner, points, False, f"model_oscillator_{self.rounds:02d}", SESSIONS)
         if len(found) != len(points):
             raise Failure(f"{len(points)} oscillator points gave {len(found)} frequencies")
         self.runs += len(points)
@@ -121,27 +125,36 @@ def table_lists(tables):
     return [[[v, tables[band][v]] for v in sorted(tables[band])] for band in range(simulate.BANDS)]
 
 
-def gather(corner, tables, lockable, stages):
-    loads = producer("vco", "vtune_ac")(corner, lockable[len(lockable) // 2], levels=(0.8,))
-    stages.mark("vtune_load")
-    pump = producer("pump", "pump_parameters")(corner)
-    stages.mark("pump")
-    divider_delay = producer("blocks", "divider_delay")(corner)
-    stages.mark("divider")
-    pfd_reset = producer("blocks", "pfd_reset")(corner)
-    stages.mark("pfd")
+def timing_blocks(corner):
+    """Divider delay, PFD reset, bias and LDO start-up and the filter at the corner."""
     _, bias_to_vreg_us, ldo_to_vreg_us = startup(corner)
-    stages.mark("startup")
-    r, c1, c2 = loop_filter(corner)
-    stages.mark("filter")
+    return {
+        "divider_delay": producer("blocks", "divider_delay")(corner),
+        "pfd_reset": producer("blocks", "pfd_reset")(corner),
+        "startup_us": (bias_to_vreg_us, ldo_to_vreg_us),
+        "filter": loop_filter(corner),
+    }
+
+
+def block_parameters(pool, corner):
+    """The pump, the timing blocks and the model's binary, each as a job of the pool."""
+    return {"pump": pool.submit(producer("pump", "pump_parameters"), corner),
+            "timing": pool.submit(timing_blocks, corner),
+            "binary": pool.submit(simulate.build, corner.folder / "model_build")}
+
+
+def gather(corner, tables, lockable, pump, blocks):
+    loads = producer("vco", "vtune_ac")(corner, lockable[len(lockable) // 2], levels=(0.8,))
+    r, c1, c2 = blocks["filter"]
+    bias_to_vreg_us, ldo_to_vreg_us = blocks["startup_us"]
     return {
         "corner": corner.name,
         "fref_hz": corner.fref,
         "vco": {"bands": table_lists(tables)},
         "pump": pump,
         "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": loads[0.8][0]},
-        "pfd": {"reset_s": pfd_reset},
-        "divider": {"delay_s": divider_delay},
+        "pfd": {"reset_s": blocks["pfd_reset"]},
+        "divider": {"delay_s": blocks["divider_delay"]},
         "startup": {"vreg_s": bias_to_vreg_us * 1e-6, "ldo_s": ldo_to_vreg_us * 1e-6},
         "cal_levels_v": cal_levels(corner),
     }
@@ -318,19 +331,23 @@ def cpu_seconds():
 
 def main():
     corner = Corner()
+    yield_to_loop()
     stages = Stages()
     oscillator = Oscillator(corner)
     levels = [round(level, 4) for level in cal_levels(corner)]
 
-    # every band at the search's level, then 0.4, 0.8 and 1.2 V on the bands around the output range
-    search = oscillator([(band, levels[1]) for band in range(simulate.BANDS)])
-    tables = {band: {levels[1]: frequency} for band, frequency in enumerate(search)}
-    lockable = producer("vco", "lockable_bands")(tables, oscillator)
-    stages.mark("oscillator")
+    # The block runs and the model's build need no band table, so they go beside the oscillator runs, which
+    # hold the bench's wall time.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = block_parameters(pool, corner)
 
-    parameters = gather(corner, tables, lockable, stages)
-    binary = simulate.build(corner.folder / "model_build")
-    stages.mark("build")
+        # every band at the search's level, then 0.4, 0.8 and 1.2 V on the bands around the output range
+        search = oscillator([(band, levels[1]) for band in range(simulate.BANDS)])
+        tables = {band: {levels[1]: frequency} for band, frequency in enumerate(search)}
+        lockable = producer("vco", "lockable_bands")(tables, oscillator)
+        parameters = gather(corner, tables, lockable, jobs["pump"].result(), jobs["timing"].result())
+        binary = jobs["binary"].result()
+    stages.mark("blocks")
 
     # bands without a 0.8 V point lie beyond a band that cannot lock, so their midpoints are out of range
     middle = {band: table[0.8] for band, table in tables.items() if 0.8 in table}

@@ -22,7 +22,7 @@ import push  # noqa: E402
 import vco  # noqa: E402
 import waveform  # noqa: E402
 from common import (ROOT, Corner, Failure, controls, nearest_band, oscillator_cells, oscillator_runs,  # noqa: E402
-                    run_deck, simulate)
+                    run_deck, simulate, yield_to_loop)
 
 DIVIDE = 24
 BANDS = 16
@@ -741,6 +741,7 @@ def main():
     began = cpu_seconds()
     try:
         corner = Corner()
+        yield_to_loop()
         corner.folder.mkdir(parents=True, exist_ok=True)
         inputs, facts = measure(corner)
         report(inputs, facts)

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
-from common import Corner, Failure, nearest_band, oscillator_runs, run_deck  # noqa: E402
+from common import Corner, Failure, nearest_band, oscillator_runs, run_deck, yield_to_loop  # noqa: E402
 
 # Preset band at vtune 0.8 V, from short oscillator runs
 VTUNE = 0.8
@@ -454,6 +454,7 @@ def main():
     arguments = parser.parse_args()
     try:
         corner = Corner()
+        yield_to_loop()
         corner.folder.mkdir(parents=True, exist_ok=True)
         began = cpu_seconds()
         band, vtune = preset(corner, arguments.band)

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
-from common import Corner, Failure, controls, oscillator_runs, run_deck, trapezoid_correction  # noqa: E402
+from common import Corner, Failure, controls, oscillator_runs, run_deck, trapezoid_correction, yield_to_loop  # noqa: E402
 
 TRIM_LEVELS = (0.4, 0.8, 1.2)
 PAIR_CENTRES = tuple(round(0.44 + 0.08 * k, 2) for k in range(10))
@@ -125,16 +125,16 @@ def vtune_ac(corner, band, levels=TRIM_LEVELS):
     return found
 
 
-def run_split(corner, points, tail, name):
-    """The points in two ngspice sessions at once."""
-    halves = [points[0::2], points[1::2]]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(oscillator_runs, corner, half, STEP, STOP, CYCLES, INITIAL, tail, f"{name}_{k}")
-                for k, half in enumerate(halves) if half]
+def run_split(corner, points, tail, name, sessions=2):
+    """The points in several ngspice sessions at once, two unless told."""
+    shares = [points[k::sessions] for k in range(sessions)]
+    with ThreadPoolExecutor(max_workers=sessions) as pool:
+        jobs = [pool.submit(oscillator_runs, corner, share, STEP, STOP, CYCLES, INITIAL, tail, f"{name}_{k}")
+                for k, share in enumerate(shares) if share]
         results = [job.result() for job in jobs]
     merged = [None] * len(points)
     for k, result in enumerate(results):
-        merged[k::2] = result
+        merged[k::sessions] = result
     for run in merged:
         run["frequency"] = trapezoid_correction(run["frequency"], STEP)
     return merged
@@ -296,6 +296,7 @@ def lockable_bands(tables, measure, output_range=None):
 def main():
     try:
         corner = Corner()
+        yield_to_loop()
         report(corner, *measure(corner))
     except (Failure, waveform.WaveformError) as error:
         print(f"vco.py: {error}", file=sys.stderr)

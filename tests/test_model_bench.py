@@ -162,10 +162,10 @@ def test_settle_fails_when_the_lock_point_never_rests(monkeypatch):
 
 def test_oscillator_refuses_a_short_answer(monkeypatch):
     oscillator = bench.Oscillator(None)
-    oscillator.run_split = lambda corner, points, tail, name: [{"frequency": 2.4e9}] * (len(points) - 1)
+    oscillator.run_split = lambda corner, points, tail, name, sessions: [{"frequency": 2.4e9}] * (len(points) - 1)
     with pytest.raises(bench.Failure):
         oscillator([(7, 0.8), (8, 0.8)])
-    oscillator.run_split = lambda corner, points, tail, name: [{"frequency": 2.4e9}] * len(points)
+    oscillator.run_split = lambda corner, points, tail, name, sessions: [{"frequency": 2.4e9}] * len(points)
     assert oscillator([(7, 0.8), (8, 0.8)]) == [2.4e9, 2.4e9] and oscillator.runs == 2
 
 
