@@ -169,8 +169,10 @@ wire loads before the drawing.
 
 The push bench holds the extracted VCO on the schematic LDO and bias, with the divider and buffer inputs on the same
 rail. The rows judge the magnitude of the output frequency's change per volt of the 1.8 V rail. The figures are from
-the sign-off run of 2026-12-23. DC and 10 MHz come from transients, and 100 kHz and 1 MHz are estimates from the LDO's
-``.ac`` rail-to-vreg transfer times the VCO's pushing from vreg, plus the rail's direct paths.
+the clean-clone sign-off run of 2026-12-23 with every part in. DC and 10 MHz come from transients, and 100 kHz and
+1 MHz are estimates, not bounds, from the LDO's ``.ac`` rail-to-vreg transfer times the VCO's pushing from vreg, plus
+the rail's direct paths. On an earlier design the 1 MHz transient at tt read 1.52 MHz/V where the estimate gave
+1.42. The bench runs only the band nearest 24 x fref and its neighbours to find its preset.
 
 .. list-table::
    :header-rows: 1
@@ -187,15 +189,15 @@ the sign-off run of 2026-12-23. DC and 10 MHz come from transients, and 100 kHz 
    * - pushing at 100 kHz, estimate (MHz/V, at most 5)
      - 0.34
      - 0.30
-     - 0.41
+     - 0.40
    * - pushing at 1 MHz, estimate (MHz/V, at most 5)
      - 0.65
-     - 0.48
+     - 0.49
      - 0.78
    * - pushing at 10 MHz (MHz/V, at most 5)
-     - 1.09
-     - 0.98
-     - 0.91
+     - 1.11
+     - 0.99
+     - 0.93
    * - VCO pushing from vreg, preset band (MHz/V)
      - 26.3
      - 10.6
@@ -244,7 +246,7 @@ crossover of 1.99 MHz and 55.6 degrees of margin.
    * - PFD receivers
      - 0.029
      - 4.6
-   * - LDO through the pushing from vreg (26.1 MHz/V)
+   * - LDO through the pushing from vreg (26.6 MHz/V)
      - 0.026
      - 3.9
    * - total (row jitter, at most 1.5 ps, stretch 1.2 ps)
@@ -267,12 +269,17 @@ The pump's unit is 34.5 uA, so the 16 codes span 552 to 1070 uA, and the filter 
 C2 of 0.25 pF. The varactors add 3.3 to 4.7 pF on vtune behind their gate resistors (vco bench, extracted). The gain trim holds
 Icp x K near 40.7 mA MHz/V, which centres the loop on 2.0 MHz over the 38 to 74 MHz/V that the bands can show.
 
-The model bench measures the blocks on transistors at its corner (band tables with 20 mV gain pairs, vtune
-capacitance, pump current per code and over vtune, divider delay, PFD reset, bias and LDO start-up), runs the
-real-number model with the logic from reset at 98, 100 and 102 MHz and at three references whose targets fall
-midway between bands, and reads the crossover and margin of the linear loop at the lock point that the logic
-reached, with the code that its trim chose. The figures below are from that bench in the sign-off run of
-2026-12-23 (model fitted to block runs on transistors, the VCO extracted).
+The model bench measures the blocks on transistors at its corner (vtune capacitance, pump current per code and over
+vtune, divider delay, PFD reset, bias and LDO start-up), runs the real-number model with the logic from reset at 98,
+100 and 102 MHz and at the references whose targets fall midway between bands, and reads the crossover and margin
+of the linear loop at the lock point that the logic reached, with the code that its trim chose. It measures the
+oscillator only where the model reads it: every band at the search level, the bands that can lock at 0.4, 0.8 and
+1.2 V, and the vco bench's grid points around each run's trim levels and lock point (over the local gain's 20 mV),
+adding points and running the model again until a pass reads nothing new (48 to 66 oscillator runs in two or three
+passes). Each lock point therefore reads the same table segments as the vco bench's full table. Where a run reads a
+band beyond its measured points (up to 63 mV below 0.4 V during acquisition), the bench prints it. The figures below
+are from that bench in the clean-clone sign-off run of 2026-12-23 (model fitted to block runs on transistors, the
+VCO extracted).
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +300,7 @@ reached, with the code that its trim chose. The figures below are from that benc
    * - cold start to within 100 ppm, worst (us)
      - 44.3
      - 45.6
-     - 43.3
+     - 43.2
    * - reference spur (dBc)
      - -88.9
      - -85.4
@@ -308,23 +315,20 @@ the chord that the trim measured. The half-chord trim (CTRL bit 4) measures the 
 start spends about 5 us on bias and LDO, 15 us on band search and 21 us on the gain trim, and the loop then pulls in
 from vtune 0.8 V within about 1 us.
 
-The loop bench starts from the band and vtune that its own oscillator runs pick on the extracted VCO, with the
-reference edge 0.5 ns ahead of the divider's. The whole loop on transistors with the extracted VCO takes 37 CPU
-minutes at tt, over the 30 minutes that a corner may take, so the bench makes two runs from that start at every
-corner. The settling run keeps the bias, LDO, PFD, pump and filter on transistors and replaces the oscillator and the
-dividers with an event-driven stand-in, fitted at the corner to the preset band's tuning curve (measured on the
-extracted VCO every 50 mV around the start), to the divider chain's delay and to the varactors' load on vtune
-(their capacitance and series resistance by ``.ac``). It runs to the corner's settling plus 20 judged cycles, and
-gives the rows lock, lock_phase, lock_offset and model_agreement. The transistor run holds every block on
-transistors, with the extracted VCO, for the first ten reference cycles. It must count 24 output cycles in every
-divider cycle and shrink the phase error without overshoot, and it gives the power. The two runs' phase errors over
-those ten cycles are printed as ``stand_in_departure_ps``. ``make loop`` runs the whole loop on transistors at tt.
+The loop bench runs the whole loop on transistors with the extracted VCO at every corner. It starts from the band
+nearest 24 x fref at 0.8 V (found from the bank's ends and the guessed band's neighbours) and the vtune that its
+own oscillator runs on that band put on 24 x fref, with the reference edge 0.5 ns ahead of the divider's. It runs
+until the offset has settled and then 20 judged cycles, and it fails if the offset's drift across those cycles,
+from a straight-line fit, exceeds 1 ps, a fifth of the spread row. The settling times are 1.45 us at tt, 1.7 us
+at ss_hot and 0.9 us at ff_cold. The model then runs in manual mode from the same start, with vtune taken as the
+mean over the last 3.5 ns before the first compared edge, and the two phase-error trajectories are compared.
+``make loop`` runs the bench at tt and draws the lock transient and the step.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Loop bench, sign-off run of 2026-12-23
+   * - Loop bench, clean-clone sign-off run of 2026-12-23
      - tt
      - ss_hot
      - ff_cold
@@ -332,50 +336,45 @@ those ten cycles are printed as ``stand_in_departure_ps``. ``make loop`` runs th
      - 7, 0.853
      - 2, 0.532
      - 14, 0.940
-   * - output frequency error, last 20 cycles (ppm), settling run
-     - 14.6
-     - 18.6
-     - 0.67
-   * - reference-to-feedback spread, last 20 cycles (ps), settling run
-     - 2.80
-     - 3.48
-     - 0.16
-   * - mean reference-to-feedback offset (ps), settling run
-     - 0.04
-     - 4.24
-     - 5.22
-   * - settling within 5 ps of the final offset (us), settling run
-     - 0.88
-     - 1.07
-     - 0.80
-   * - model against the settling run, largest difference (% of the start)
-     - 12.8
-     - 34.6 (unmet)
-     - 11.6
-   * - output cycles a divider cycle, transistor run
-     - 24
-     - 24
-     - 24
-   * - phase error left after ten cycles (share of the start), transistor run
-     - 0.41
-     - 0.64
-     - 0.38
-   * - stand-in against transistors over those cycles (ps)
-     - 8.5
-     - 3.9
-     - 6.2
-   * - power from the 1.8 V rail (mW), transistor run
-     - 22.9
-     - 20.0
+   * - output frequency error, last 20 cycles (ppm)
+     - 5.43
+     - 3.83
+     - 0.49
+   * - reference-to-feedback spread, last 20 cycles (ps)
+     - 0.86
+     - 0.83
+     - 0.23
+   * - mean reference-to-feedback offset (ps)
+     - 0.27
+     - 0.48
+     - -7.96
+   * - drift of the offset across the judged cycles (ps)
+     - 0.92
+     - 0.86
+     - -0.12
+   * - settling within 5 ps of the final offset (us)
+     - 0.98
+     - 1.32
+     - 0.76
+   * - undershoot of the 0.5 ns step (ps)
+     - 101
+     - 86
+     - 119
+   * - model against the whole loop, largest difference (% of the start)
+     - 12.5
+     - 33.9 (unmet)
+     - 11.7
+   * - power from the 1.8 V rail (mW)
+     - 23.0
+     - 20.1
      - 27.2
    * - CPU time of the bench (minutes)
-     - 12.6
-     - 12.9
-     - 13.4
+     - 23.1
+     - 22.2
+     - 18.2
 
-Outside CI the whole loop on transistors with the extracted VCO (one instance a finger) was run once at tt, before
-the bench was split: it locked with 17.5 ppm, a spread of 3.2 ps, a mean offset of 2.2 ps and 23.0 mW, in 37 CPU
-minutes.
+The model's step misses its 20% at ss_hot because the model's pump is a rectangle at its held-output current, while
+on transistors a 0.5 ns pulse into the real vtune load delivers only 0.39 to 0.53 of that charge there.
 
 Logic (gaurel_ctrl)
 -------------------

@@ -25,33 +25,35 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 every other block is a schematic of the SKY130 kit. Rows marked model come from the real-number model with the logic,
 fitted to block benches run on transistors at the same corner. The limits are the specification's. The run's last
 lines were SIGNOFF PASS for `signoff/gaurel_vco.toml` and SIGNOFF OPEN for `signoff/gaurel.toml`, and what failed
-stands in `signoff/pending`. The run took 44 minutes on 8 cores (262 CPU minutes), over the 30 minutes that CI
-aims at, mostly in the push, loop and model benches and the pump fault's three model runs.
+stands in `signoff/pending`. CI_TIME_SENTENCE
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 14.6 | 18.6 | 0.67 | loop, settling run |
-| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 2.80 | 3.48 | 0.16 | loop, settling run |
-| lock_offset: mean reference-to-feedback offset, last 20 cycles (ps) | 20 | 0.04 | 4.24 | 5.22 | loop, settling run |
-| model_agreement: largest phase-step difference, model against the settling run (%) | 20 | 12.8 | 34.6 (unmet) | 11.6 | loop |
-| power from the 1.8 V rail (mW, judged at tt) | 36 | 22.9 | (20.0) | (27.2) | loop, transistor run |
+| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 5.43 | 3.83 | 0.49 | loop, whole loop on transistors |
+| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 0.86 | 0.83 | 0.23 | loop, whole loop on transistors |
+| lock_offset: mean reference-to-feedback offset, last 20 cycles (ps) | 20 | 0.27 | 0.48 | 7.96 | loop, whole loop on transistors |
+| model_agreement: largest phase-step difference, model against the whole loop on transistors (%) | 20 | 12.5 | 33.9 (unmet) | 11.7 | loop |
+| power from the 1.8 V rail (mW, judged at tt) | 36 | 23.0 | (20.1) | (27.2) | loop, whole loop on transistors |
 | tank_low: lowest frequency of the lowest band (GHz) | at most 2.35 | 2.200 | 2.094 | 2.323 | vco, extracted |
 | tank_high: highest frequency of the highest band (GHz) | at least 2.45 | 2.649 | 2.528 | 2.771 | vco, extracted |
 | tank_high_extracted: highest band at vtune 0.4 V, vco cell alone, vreg held (GHz) | at least 2.45 | 2.651 | 2.531 | 2.772 | tank, extracted |
 | band_overlap: smallest overlap of adjacent bands (MHz) | at least 1 | 12.6 | 13.0 | 12.7 | vco, extracted |
 | bandwidth_low, bandwidth_high: crossover after trim over 98, 100, 102 MHz and band midpoints (MHz) | 1.5 to 2.5 | 1.73 to 2.04 | 1.79 to 1.86 | 1.78 to 2.16 | model |
 | phase_margin, lowest (degrees) | at least 50 | 55.9 | 54.3 | 56.8 | model |
-| cold_start: reset to within 100 ppm, worst (us) | 50 | 44.3 | 45.6 | 43.3 | model with the logic |
+| cold_start: reset to within 100 ppm, worst (us) | 50 | 44.3 | 45.6 | 43.2 | model with the logic |
 | reference_spur (dBc) | -42 | -88.9 | -85.4 | -98.2 | model bench, PFD, pump and filter on transistors |
 | pushing_dc (MHz/V) | 3 (stretch 1.5) | 0.49 | 0.41 | 0.44 | push, extracted VCO |
-| pushing_100k (MHz/V) | 5 | 0.34 | 0.30 | 0.41 | push, estimate from .ac |
-| pushing_1m (MHz/V) | 5 | 0.65 | 0.48 | 0.78 | push, estimate from .ac |
-| pushing_10m (MHz/V) | 5 | 1.09 | 0.98 | 0.91 | push, transient |
+| pushing_100k (MHz/V) | 5 | 0.34 | 0.30 | 0.40 | push, estimate from .ac |
+| pushing_1m (MHz/V) | 5 | 0.65 | 0.49 | 0.78 | push, estimate from .ac |
+| pushing_10m (MHz/V) | 5 | 1.11 | 0.99 | 0.93 | push, transient |
 | duty_cycle_corners (%) | 47 to 53 | 49.8 | 50.7 | 48.9 | duty, extracted VCO |
 | duty_cycle, 30 mismatch seeds at tt (%) | 47 to 53 | 48.8 to 50.8 | | | duty, extracted VCO |
 | jitter, 10 kHz to 50 MHz (ps rms, estimate) | 1.5 (stretch 1.2) | 0.135 | | | noise |
 | logic_bench, logic_calibration_failure, logic_reset | 0, 1, 0 | 0, 1, 0 | | | logic (no corner) |
-| logic flow and driver rows | | not built | | | |
+| logic_setup_slow, logic_hold_slow: worst slack at ss_100C_1v60, routed (ns) | at least 0 | 0.120, 0.349 | | | flow (no corner) |
+| logic_setup_fast, logic_hold_fast: worst slack at ff_n40C_1v95, routed (ns) | at least 0 | 1.007, 0.030 | | | flow (no corner) |
+| logic_derate (%), logic_routing (violations) | at least 5, 0 | 5, 0 | | | flow (no corner) |
+| driver_bring_up (failed cases), driver_out_of_range (reported cases) | 0, at least 1 | 0 of 17, 6 | | | driver, C code against the model with the RTL |
 | vco.area_um2 (drawn VCO core, no limit) | | 251 695 | | | layout |
 
 The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from charge kicks on
@@ -59,18 +61,18 @@ the extracted VCO, `.noise` at the cycle's bias points, the LDO's noise through 
 and filter resistor's noise through the loop's linear response), not a periodic noise analysis. By source it is
 0.109 ps from the charge pump, 0.062 ps from the VCO, 0.031 ps from the filter resistor, 0.029 ps from the PFD
 receivers and 0.026 ps from the LDO. Pushing at 100 kHz and 1 MHz is an estimate, the LDO's .ac transfer from the
-rail to vreg times the VCO's pushing from vreg plus the rail's direct paths. `make push-transients` runs those
-ripples as transients; they have not been run on the present design.
+rail to vreg times the VCO's pushing from vreg plus the rail's direct paths, and at tt a 1 MHz transient once read
+1.52 MHz/V where the estimate gave 1.42 on an earlier design. `make push-transients` runs those ripples as
+transients; they have not been run on the present design.
 
-The whole loop on transistors with the extracted VCO takes 37 CPU minutes at tt, so the loop bench makes the
-specification's split run at every corner. The settling run replaces the oscillator and dividers with an
-event-driven stand-in fitted at the corner (the preset band's tuning curve on the extracted VCO, the divider chain's
-delay and the varactors' load on vtune) and gives the lock, phase, offset and model rows. The transistor run holds
-every block on transistors for the first ten reference cycles from the same start, and shows 24 output cycles in
-every divider cycle and a correction of the right sign (0.41, 0.64 and 0.38 of the start left after ten cycles) at
-every corner, and gives the power. Outside CI, the whole loop on transistors locked at tt with 17.5 ppm, 3.2 ps of
-spread and 2.2 ps of offset. The VCO's extraction shift, its layout and the noise estimate are in the datasheet
-(`doc/datasheet.rst`). The block benches at the crossings of the specification's ranges are in `doc/crossings.rst`.
+The loop bench runs the whole loop on transistors with the extracted VCO at every corner. It starts from its own
+preset band and vtune (chosen from the bands nearest 24 x fref) with a 0.5 ns phase error, runs until the offset has
+settled and drifts by at most 1 ps across the 20 judged cycles (1.45 us at tt, 1.7 us at ss_hot and 0.9 us at
+ff_cold), and gives every lock row, the power and the model's agreement from that run. The model's step misses its
+20% at ss_hot, because the model's pump still delivers its held-output charge while a 0.5 ns pulse into the real
+vtune load delivers much less. The VCO's extraction shift, its layout, the noise estimate, the logic's routed timing
+and the bring-up code are in the datasheet, and the block benches at the crossings of the specification's ranges
+in the crossings document, both under `doc/`.
 
 Other figures of the same run:
 
@@ -82,19 +84,20 @@ Other figures of the same run:
 | largest vtune capacitance (pF) | 4.33 | 4.70 | 3.99 |
 | VCO pushing from vreg, preset band (MHz/V) | 26.3 | 10.6 | 39.9 |
 | LDO loop phase margin at 0.5 and 6 mA (degrees) | 71.9, 68.0 | 70.5, 71.4 | 73.6, 65.4 |
-| push bench CPU time (minutes) | 22.4 | 22.4 | 22.5 |
 | preset band and vtune of the loop runs (V) | 7, 0.853 | 2, 0.532 | 14, 0.940 |
-| settling within 5 ps of the final offset (us) | 0.88 | 1.07 | 0.80 |
-| stand-in against transistors over the first ten cycles (ps) | 8.5 | 3.9 | 6.2 |
-| loop bench CPU time (minutes) | 12.6 | 12.9 | 13.4 |
-| vco bench CPU time (minutes) | 10.9 | 10.9 | 13.4 |
+| settling within 5 ps of the final offset (us) | 0.98 | 1.32 | 0.76 |
+| drift of the offset across the judged 20 cycles (ps) | 0.92 | 0.86 | -0.12 |
+| loop bench CPU time (minutes) | 23.1 | 22.2 | 18.2 |
+| vco bench CPU time (minutes) | 9.9 | 9.7 | 12.0 |
+| push bench CPU time (minutes) | 12.7 | 12.6 | 12.5 |
+| model bench CPU time (minutes) | 6.9 | 8.0 | 8.6 |
 | free-running phase noise at 1 MHz, VCO and LDO (dBc/Hz, estimate) | -123.5 | | |
 
 ![Tuning curves](doc/tuning_tt.png)
 
 ![Lock transient](doc/lock_transient_tt.png)
 
-![Phase step, stand-in loop and model](doc/step_tt.png)
+![Phase step, whole loop on transistors and model](doc/step_tt.png)
 
 ![Phase noise by source](doc/phase_noise_tt.png)
 
@@ -103,16 +106,18 @@ Other figures of the same run:
 ## Commands
 
 ```
-make loop    # the whole loop at typical on transistors with the extracted VCO (37 CPU minutes), with its figures
-make test    # what CI runs: the unit tests, then signoff run on signoff/gaurel_vco.toml and signoff/gaurel.toml
+make loop    # the whole loop at typical on transistors with the extracted VCO (about 23 CPU minutes), with its figures
+make test    # what CI runs: the unit tests and signoff run on signoff/gaurel_vco.toml and signoff/gaurel.toml
 ```
 
 `make test` builds every netlist from its xschem schematic and the VCO's layout from its Magic script first. It needs
-ngspice, xschem, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and `signoff`, the sign-off command of this
-machine, which judges every row of the specification at the typical, slow-hot and fast-cold corners, and the drawn
-VCO's DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`, which lists every row, cell and fault not met or not built yet,
-each with its reason.
+ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys, a C compiler, the OpenROAD flow scripts
+under `$FLOW_HOME` (default `/opt/orfs/flow`), the SKY130 kit under `$PDK_ROOT` and `signoff`, the sign-off command
+of this machine, which judges every row of the specification at the typical, slow-hot and fast-cold corners, and the
+drawn VCO's DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`, which lists every row not met and every open finding of the
+design review, each with its reason. `make flow` and `make driver` run the logic's OpenROAD flow and the bring-up
+code's bench alone.
 
 ## Layout of the repository
 
@@ -122,8 +127,10 @@ each with its reason.
 | `layout/` | the VCO core's Magic script, its extraction for simulation and the layout picture's generator |
 | `rtl/` | the logic `gaurel_ctrl` in SystemVerilog, a module a file |
 | `tb/` | the logic's Icarus testbenches (reset, registers, sampling, restart) |
-| `model/` | the real-number SystemVerilog model of `gaurel_analog`, its build and run script, the linear loop response and the noise budget |
-| `benches/` | ngspice decks of the blocks, the scripts of the vco, push, loop, model and logic benches, the crossing runner and waveform measurements |
+| `model/` | the real-number SystemVerilog model of `gaurel_analog`, its build and run script, the driver bench's top, the linear loop response and the noise budget |
+| `sw/` | the C bring-up code and its lock-step DPI bridge to the model |
+| `flow/` | the logic's OpenROAD flow script, its configuration and constraints |
+| `benches/` | ngspice decks of the blocks, the scripts of the vco, push, loop, model, noise, logic and driver benches, the crossing runner and waveform measurements |
 | `signoff/` | the sign-off configurations (the whole design, and the drawn VCO), their locked limits and the open items |
 | `doc/` | datasheet, design review, design failures, crossings, plots |
-| `tests/` | unit tests of the measurement and model code, the logic bench's generated tables (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `tests/` | unit tests of the measurement and model code, the project's own test inputs (`tests/cases/`), excerpts of the flow's reports (`tests/fixtures/`) and the planted faults (`tests/faults/`) |
