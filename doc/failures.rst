@@ -409,3 +409,20 @@ The stand-ins served the split loop run and have since been removed with it.
 ``flop-delay``
    The stand-in detector's reset pulse came out 1.2 ns wide, because XSPICE's d_dff has 1 ns output delays by
    default. Its rise and fall delays are now set.
+
+Sign-off run
+------------
+
+``ci-length``
+   A clean-clone run of CI took 44.7 minutes and about 260 CPU minutes, over the 35 minutes on 8 cores that CI must
+   hold. The push, loop and noise benches measured all 16 bands to choose their band, the model bench repeated the
+   vco bench's whole table, and the duty deck stepped 1 ps. These benches now measure only the band nearest
+   24 x fref and the bands they need beside it, the model bench measures the oscillator only where its runs read it,
+   and the duty deck steps 2 ps (about 200 steps a cycle, and within 0.003% of duty against 1 ps). With the whole
+   loop on transistors at every corner, the flow and the driver added, the next clean-clone run took 40.3 minutes and
+   207 CPU minutes. Its faults took 11 minutes after every other bench, because the sign-off gives each of the three
+   faults an equal share of the cores, so the pump fault ran its three model benches two at a time, and the loop's
+   transient got only about 80% of a core while the other benches ran several simulators each. The model bench now
+   runs its block benches beside its oscillator runs and those four at a time, the loop bench runs the model's block
+   benches beside its transient, and the other benches lower their own priority below the loop's. Runs: clean-clone
+   CI, and the model and loop benches at ff_cold.
