@@ -90,8 +90,8 @@ test: netlists rtl layout
 	@mkdir -p build
 	# the unit tests and the drawn VCO's short configuration run beside the long one, below the loop bench's
 	# priority, and their logs follow it. The sign-off shares its jobs equally among the three faults, so one job
-	# more than the cores lets the pump fault run its three model benches at once. The benches that run several
-	# simulators each lower their priority below the loop bench's, so the extra job does not slow the loop.
+	# more than the cores lets the pump fault run its three model benches at once, and every bench but the loop
+	# runs below the loop's priority, so the extra job does not slow the loop.
 	status=0; \
 	nice -n 5 python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	nice -n 5 signoff run signoff/gaurel_vco.toml > build/signoff_vco.log 2>&1 & vco=$$!; \
