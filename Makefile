@@ -89,13 +89,11 @@ push-transients: netlists layout
 test: netlists rtl layout
 	@mkdir -p build
 	# the unit tests and the drawn VCO's short configuration run beside the long one, below the loop bench's
-	# priority, and their logs follow it. The sign-off shares its jobs equally among the three faults, so one job
-	# more than the cores lets the pump fault run its three model benches at once, and every bench but the loop
-	# runs below the loop's priority, so the extra job does not slow the loop.
+	# priority, and their logs follow it
 	status=0; \
 	nice -n 5 python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	nice -n 5 signoff run signoff/gaurel_vco.toml > build/signoff_vco.log 2>&1 & vco=$$!; \
-	signoff run -j $$(( $$(nproc) + 1 )) signoff/gaurel.toml || status=1; \
+	signoff run signoff/gaurel.toml || status=1; \
 	wait $$tests || status=1; \
 	wait $$vco || status=1; \
 	cat build/pytest.log build/signoff_vco.log; \
