@@ -339,19 +339,19 @@ mean over the last 3.5 ns before the first compared edge, and the two phase-erro
    * - output frequency error, last 20 cycles (ppm)
      - 5.43
      - 3.83
-     - 0.49
+     - 0.21
    * - reference-to-feedback spread, last 20 cycles (ps)
      - 0.86
      - 0.83
-     - 0.23
+     - 0.10
    * - mean reference-to-feedback offset (ps)
      - 0.27
      - 0.48
-     - -7.96
+     - -7.98
    * - drift of the offset across the judged cycles (ps)
      - 0.92
      - 0.86
-     - -0.12
+     - 0.01
    * - settling within 5 ps of the final offset (us)
      - 0.98
      - 1.32
@@ -369,9 +369,9 @@ mean over the last 3.5 ns before the first compared edge, and the two phase-erro
      - 20.1
      - 27.2
    * - CPU time of the bench (minutes)
-     - 23.1
-     - 22.2
-     - 18.2
+     - 24.5
+     - 23.8
+     - 18.8
 
 The model's step misses its 20% at ss_hot because the model's pump is a rectangle at its held-output current, while
 on transistors a 0.5 ns pulse into the real vtune load delivers only 0.39 to 0.53 of that charge there.

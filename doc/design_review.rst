@@ -282,12 +282,13 @@ the case stands in ``signoff/pending`` until that part lands.
        It stands in ``signoff/pending``.
      - The datasheet, from the model bench's run (open).
    * - R39
-     - A clean-clone CI run took 44.7 minutes and about 260 CPU minutes, so on a machine of this kind with 2 cores the run
-       would take longer than CI's 120 minutes.
+     - A clean-clone CI run took 44.7 minutes and about 260 CPU minutes, so on a machine of this kind with 2 cores
+       the run would take longer than CI's 120 minutes.
      - serious
-     - The push, loop and noise benches measure only the bands they need, the model bench measures only the tables
-       that its model runs use, the duty deck steps 2 ps, faults aim at short benches, and the two configurations run
-       side by side.
+     - The push, loop and noise benches measure only the band nearest 24 x fref and the bands beside it, the model
+       bench measures the oscillator only where its runs read it, and the duty deck steps 2 ps. Block runs go beside
+       the long runs inside the loop and model benches, the other benches lower their priority below the loop's, and
+       the unit tests and the two configurations run side by side.
      - The run's own wall and CPU times, given in the README.
    * - R40
      - The bypass network's series resistance is about 11.6 Ohm by estimate and 14.8 Ohm in Magic's RC extraction

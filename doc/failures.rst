@@ -424,5 +424,6 @@ Sign-off run
    faults an equal share of the cores, so the pump fault ran its three model benches two at a time, and the loop's
    transient got only about 80% of a core while the other benches ran several simulators each. The model bench now
    runs its block benches beside its oscillator runs and those four at a time, the loop bench runs the model's block
-   benches beside its transient, and the other benches lower their own priority below the loop's. Runs: clean-clone
-   CI, and the model and loop benches at ff_cold.
+   benches beside its transient, and the other benches lower their own priority below the loop's. The next
+   clean-clone run took 35.1 minutes and 233 CPU minutes, with the faults at 7.3 minutes, which is still over the
+   35 minutes and stands in ``signoff/pending``. Runs: clean-clone CI, and the model and loop benches at ff_cold.

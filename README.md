@@ -25,13 +25,15 @@ Every figure below comes from the sign-off run that `.ci/run` made on a clean cl
 every other block is a schematic of the SKY130 kit. Rows marked model come from the real-number model with the logic,
 fitted to block benches run on transistors at the same corner. The limits are the specification's. The run's last
 lines were SIGNOFF PASS for `signoff/gaurel_vco.toml` and SIGNOFF OPEN for `signoff/gaurel.toml`, and what failed
-stands in `signoff/pending`. CI_TIME_SENTENCE
+stands in `signoff/pending`. The run took 35.1 minutes on 8 cores (2109 s) and 233 CPU minutes, just over the 35 minutes and the
+about 200 CPU minutes that CI must hold, so the sign-off run's length stands in `signoff/pending`. The loop at
+ff_cold moves slightly from run to run (0.21 to 0.69 ppm and 7.92 to 7.98 ps in three runs of the same deck).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 5.43 | 3.83 | 0.49 | loop, whole loop on transistors |
-| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 0.86 | 0.83 | 0.23 | loop, whole loop on transistors |
-| lock_offset: mean reference-to-feedback offset, last 20 cycles (ps) | 20 | 0.27 | 0.48 | 7.96 | loop, whole loop on transistors |
+| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 5.43 | 3.83 | 0.21 | loop, whole loop on transistors |
+| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 0.86 | 0.83 | 0.10 | loop, whole loop on transistors |
+| lock_offset: mean reference-to-feedback offset, last 20 cycles (ps) | 20 | 0.27 | 0.48 | 7.98 | loop, whole loop on transistors |
 | model_agreement: largest phase-step difference, model against the whole loop on transistors (%) | 20 | 12.5 | 33.9 (unmet) | 11.7 | loop |
 | power from the 1.8 V rail (mW, judged at tt) | 36 | 23.0 | (20.1) | (27.2) | loop, whole loop on transistors |
 | tank_low: lowest frequency of the lowest band (GHz) | at most 2.35 | 2.200 | 2.094 | 2.323 | vco, extracted |
@@ -86,11 +88,11 @@ Other figures of the same run:
 | LDO loop phase margin at 0.5 and 6 mA (degrees) | 71.9, 68.0 | 70.5, 71.4 | 73.6, 65.4 |
 | preset band and vtune of the loop runs (V) | 7, 0.853 | 2, 0.532 | 14, 0.940 |
 | settling within 5 ps of the final offset (us) | 0.98 | 1.32 | 0.76 |
-| drift of the offset across the judged 20 cycles (ps) | 0.92 | 0.86 | -0.12 |
-| loop bench CPU time (minutes) | 23.1 | 22.2 | 18.2 |
-| vco bench CPU time (minutes) | 9.9 | 9.7 | 12.0 |
-| push bench CPU time (minutes) | 12.7 | 12.6 | 12.5 |
-| model bench CPU time (minutes) | 6.9 | 8.0 | 8.6 |
+| drift of the offset across the judged 20 cycles (ps) | 0.92 | 0.86 | 0.01 |
+| loop bench CPU time (minutes) | 24.5 | 23.8 | 18.8 |
+| vco bench CPU time (minutes) | 11.9 | 11.9 | 14.3 |
+| push bench CPU time (minutes) | 13.4 | 13.5 | 13.4 |
+| model bench CPU time (minutes) | 8.2 | 9.2 | 11.6 |
 | free-running phase noise at 1 MHz, VCO and LDO (dBc/Hz, estimate) | -123.5 | | |
 
 ![Tuning curves](doc/tuning_tt.png)
@@ -106,7 +108,7 @@ Other figures of the same run:
 ## Commands
 
 ```
-make loop    # the whole loop at typical on transistors with the extracted VCO (about 23 CPU minutes), with its figures
+make loop    # the whole loop at typical on transistors with the extracted VCO (about 24 CPU minutes), with its figures
 make test    # what CI runs: the unit tests and signoff run on signoff/gaurel_vco.toml and signoff/gaurel.toml
 ```
 
