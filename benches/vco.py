@@ -197,7 +197,8 @@ def report(corner, tables, spans, lockable, runs, loads, output_range):
     print(f"gain_local_max_mhz_per_v = {max(local) / 1e6:.3f}")
     print(f"gain_local_departure_full_pct = {worst[False] * 100:.2f}")
     print(f"gain_local_departure_half_pct = {worst[True] * 100:.2f}")
-    print(f"gain_local_departure_max_pct = {min(worst.values()) * 100:.2f}")
+    # the trim measures the full chord unless told otherwise, so that is the departure the loop sees
+    print(f"gain_local_departure_max_pct = {worst[False] * 100:.2f}")
 
     ratios = [run["tail_ratio"] for run in runs]
     print(f"tail_vds_ratio_min = {min(low for low, high in ratios):.4f}")

@@ -258,3 +258,18 @@ def test_tail_device_missing_fails():
         common.tail_device(".subckt vco a b\nXM1 a b a a sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends\n")
     with pytest.raises(common.Failure):
         common.tail_device("")
+
+
+def test_report_prints_the_full_chord_departure_even_where_the_half_chord_is_smaller(capsys):
+    # gain 40 MHz/V below 0.8 V and 60 above: the full chord departs by 20%, each half chord by nothing
+    def frequency(v):
+        return 2.4e9 - 40e6 * v if v <= 0.8 else 2.4e9 - 40e6 * 0.8 - 60e6 * (v - 0.8)
+    table = {v: frequency(v) for v in band(50e6)}
+    tables = [table] * vco.BANDS
+    spans = [vco.span(t) for t in tables]
+    runs = [{"tail_ratio": (0.7, 0.8), "amplitude": 0.8}]
+    vco.report(None, tables, spans, [0], runs, {0.8: (3.5e-12, 2.0)}, (1e9, 4e9))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["gain_local_departure_full_pct"]) == pytest.approx(20.0)
+    assert float(figures["gain_local_departure_half_pct"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(figures["gain_local_departure_max_pct"]) == pytest.approx(20.0)
