@@ -15,14 +15,16 @@ from pump import bias_block, top_instances  # noqa: E402
 
 # Trim constant: 38 MHz/V at 31 units and 74 MHz/V at 16 units both give about 1181 units x MHz/V.
 TRIM_UNITS_MHZ = 1181
-SEARCH_CYCLES = (3, 4)
+SEARCH_CYCLES = (3, 2)
 FINAL_CYCLES = (3, 12)
 FOURIER_CYCLES = 10
 FIRST_EDGE = 2e-9
 MAX_STEP = 10e-12
+FIRST_OFFSET = 0.25e-9
 OFFSET_TRY = 30e-12
 CHARGE_TOLERANCE = 1e-15
-SEARCH_RUNS = 3
+SEARCH_RUNS = 2
+FINAL_RUNS = 2
 RESISTOR_LENGTHS = (5.0, 20.0)
 CAPACITOR_SIDES = (20.0, 40.0)
 
@@ -77,6 +79,22 @@ def reference_spur(time, vtune, fref, gain_hz_per_v, cycles=FOURIER_CYCLES):
 
 
 # Transistor runs
+
+def next_offset(tried):
+    """Where fdiv goes next, from the (offset, net charge per cycle) runs so far: the last offset if its charge is
+    within tolerance, a fixed step after the first run, else the secant through the last two."""
+    if not tried:
+        raise Failure("no run to take the divider's offset from")
+    offset, charge = tried[-1]
+    if abs(charge) < CHARGE_TOLERANCE:
+        return offset
+    if len(tried) == 1:
+        return offset + OFFSET_TRY
+    (d0, q0), (d1, q1) = tried[-2], tried[-1]
+    if q1 == q0:
+        raise Failure(f"net charge does not move with the divider's offset ({q0 * 1e15:.3f} fC)")
+    return d1 - q1 * (d1 - d0) / (q1 - q0)
+
 
 def trim_code(gain_hz_per_v):
     """The pump code that the gain trim picks for this gain."""
@@ -213,26 +231,27 @@ def spur_figures(corner, gain_hz_per_v, vtune_v, icp=None):
     code = trim_code(gain_hz_per_v) if icp is None else icp
     load = vco_load(corner, vtune_v)
 
-    # fdiv placed where the net charge per cycle is zero, by the secant through short runs; the final run takes
-    # the next secant step
+    # fdiv placed where the net charge per cycle is zero, by the secant through two short runs. The net charge is
+    # close to linear in the offset, so the final run normally lands within tolerance; where it does not, its own
+    # charge gives the next secant step and the final run is repeated once.
     tried = []
-    offset = 0.25e-9
+    offset = FIRST_OFFSET
     for run in range(SEARCH_RUNS):
         charge, *_ = run_spur_case(corner, f"spur_search{run}", code, vtune_v, load, offset, SEARCH_CYCLES)
         tried.append((offset, charge))
+        offset = next_offset(tried)
         if abs(charge) < CHARGE_TOLERANCE:
             break
-        if len(tried) == 1:
-            offset += OFFSET_TRY
-            continue
-        (d0, q0), (d1, q1) = tried[-2], tried[-1]
-        if q1 == q0:
-            raise Failure(f"net charge does not move with the divider's offset ({q0 * 1e15:.3f} fC)")
-        offset = d1 - q1 * (d1 - d0) / (q1 - q0)
-    if abs(offset - tried[0][0]) > 1e-9:
-        raise Failure(f"no divider offset within 1 ns gives zero net charge: {tried}")
-
-    charge, time, values = run_spur_case(corner, "spur_final", code, vtune_v, load, offset, FINAL_CYCLES)
+    for run in range(FINAL_RUNS):
+        if abs(offset - FIRST_OFFSET) > 1e-9:
+            raise Failure(f"no divider offset within 1 ns gives zero net charge: {tried}")
+        charge, time, values = run_spur_case(corner, f"spur_final{run}", code, vtune_v, load, offset, FINAL_CYCLES)
+        tried.append((offset, charge))
+        if abs(charge) < CHARGE_TOLERANCE:
+            break
+        offset = next_offset(tried)
+    else:
+        raise Failure(f"the spur run is not in lock: net charge {charge * 1e15:.3f} fC a cycle after {tried}")
     worst, (first, second), (sideband1, sideband2) = reference_spur(time, values["v(vtune)"], corner.fref,
                                                                    gain_hz_per_v)
     _, gate_components, gate_sidebands = reference_spur(time, values["v(vgate)"], corner.fref, gain_hz_per_v)
@@ -248,7 +267,8 @@ def spur_figures(corner, gain_hz_per_v, vtune_v, icp=None):
         "vgate_fref_mv": gate_components[0] * 1e3,
         "net_charge_fc": charge * 1e15,
         "static_offset_ps": float(np.mean(offsets)) * 1e12,
-        "search_runs": len(tried),
+        "search_runs": len(tried) - run - 1,
+        "final_runs": run + 1,
         "icp_code": code,
         "vco_gate_ohm": load[0],
         "vco_vtune_pf": load[1] * 1e12,

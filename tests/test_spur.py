@@ -105,3 +105,24 @@ def test_trim_code_ends():
     assert spur.trim_code(38e6) == 15
     assert spur.trim_code(74e6) == 0
     assert spur.trim_code(55e6) == 5
+
+
+def test_next_offset_steps_then_takes_the_secant():
+    # net charge falls 0.55 fC a ps and crosses zero at 266 ps
+    def charge(offset):
+        return -0.55e-15 * (offset - 266e-12) / 1e-12
+    first = [(250e-12, charge(250e-12))]
+    assert spur.next_offset(first) == pytest.approx(280e-12)
+    second = first + [(280e-12, charge(280e-12))]
+    assert spur.next_offset(second) == pytest.approx(266e-12)
+    # either order of the last two gives the same zero
+    assert spur.next_offset(second[::-1]) == pytest.approx(266e-12)
+    # a run within tolerance stays where it is
+    assert spur.next_offset(second + [(266.5e-12, 0.3e-15)]) == pytest.approx(266.5e-12)
+
+
+def test_next_offset_refuses_a_flat_or_missing_search():
+    with pytest.raises(spur.Failure):
+        spur.next_offset([(250e-12, 5e-15), (280e-12, 5e-15)])
+    with pytest.raises(spur.Failure):
+        spur.next_offset([])
