@@ -16,11 +16,21 @@ sys.path.insert(0, str(ROOT))
 from model import loop_response, simulate  # noqa: E402
 
 FREFS = (98e6, 100e6, 102e6)
+SWEEP_STEP = 50e3
 DURATION = 75e-6
 HALF_CHORD = False
 SETTLED_CYCLES = 50
 GAIN_SPAN = 0.02
 PASSES = 5
+# Reference steps of 2% either way once locked, which must take the lock point out of the pump's range
+JUMP = 0.02
+JUMP_AT = 75e-6
+JUMP_DURATION = 100e-6
+# The pump stops this far from each rail, and the model clamps vtune there
+PUMP_HEADROOM = 0.1
+EXTENSION_STEP = 0.1
+# Lock point movement over temperature after calibration, from the varactor threshold
+DRIFT = 0.15
 # The pump fault reruns this bench at every corner on a share of the cores, after every other bench, so its
 # oscillator runs go four at a time
 SESSIONS = 4
@@ -108,11 +118,12 @@ class Oscillator:
 
 
 class Stages:
-    """CPU seconds of each step, the script and its simulators together."""
+    """CPU seconds of each step, the script and its simulators together, and the model runs made."""
 
     def __init__(self):
         self.last = cpu_seconds()
         self.seconds = {}
+        self.runs = 0
 
     def mark(self, name):
         now = cpu_seconds()
@@ -185,8 +196,17 @@ def pump_current(pump, code, vtune):
     return (up + down) / 2
 
 
+def sweep_references(low=FREFS[0], high=FREFS[-1], step=SWEEP_STEP):
+    """low to high, both included, in equal steps of at most step."""
+    if not (high > low and step > 0):
+        raise Failure(f"no sweep from {low} to {high} Hz in steps of {step} Hz")
+    count = math.ceil((high - low) / step - 1e-9)
+    return [low + (high - low) * number / count for number in range(count + 1)]
+
+
 def midpoint_references(middle, low=FREFS[0], high=FREFS[-1]):
-    """References whose 24 x fref falls midway between two adjacent bands' 0.8 V frequencies, from {band: Hz}."""
+    """References whose 24 x fref falls midway between two adjacent bands' frequencies at the search level, from
+    {band: Hz}."""
     references = []
     for band in sorted(middle):
         if band + 1 in middle:
@@ -224,9 +244,8 @@ def problems(result):
     return found
 
 
-def readings_beyond(bands, result):
-    """(band, vtune) at every reference edge, once vreg is up, where the run read a band beyond its measured
-    points."""
+def band_samples(result):
+    """(band, vtune) at every reference edge once vreg is up."""
     changes = [(time, int(value)) for name, time, value in result["events"] if name == "band"]
     start = next((time for name, time, _ in result["events"] if name == "vreg_valid"), None)
     if start is None or not result["cycle_time_s"]:
@@ -236,9 +255,21 @@ def readings_beyond(bands, result):
         while number < len(changes) and changes[number][0] <= time:
             band = changes[number][1]
             number += 1
-        if time >= start and not bands[band][0][0] <= vtune <= bands[band][-1][0]:
+        if time >= start:
             found.append((band, vtune))
     return found
+
+
+def readings_beyond(bands, result):
+    """(band, vtune) at every reference edge, once vreg is up, where the run read a band beyond its measured
+    points."""
+    return [(band, vtune) for band, vtune in band_samples(result)
+            if not bands[band][0][0] <= vtune <= bands[band][-1][0]]
+
+
+def bands_read(result, level):
+    """Bands that the run read anywhere but at the search level, where vtune is held on a measured point."""
+    return {band for band, vtune in band_samples(result) if abs(vtune - level) > 1e-9}
 
 
 def table_reach(bands, readings):
@@ -251,28 +282,82 @@ def table_reach(bands, readings):
     return worst
 
 
+def readings(parameters, result):
+    bands = parameters["vco"]["bands"]
+    beyond = readings_beyond(bands, result)
+    return {"beyond": beyond, "reach": table_reach(bands, beyond),
+            "read": bands_read(result, parameters["cal_levels_v"][1])}
+
+
+def run_case(parameters, binary, folder, fref, **changes):
+    case = {"fref_hz": fref, "ref_duty": 0.5, "mode": "auto", "autorecal": False, "half_chord": HALF_CHORD,
+            "duration_s": DURATION, **changes}
+    return simulate.run(parameters, case, folder, binary)
+
+
 def evaluate(parameters, binary, folder, references):
     """Run every reference from reset; return one record a reference."""
     records = []
     for number, fref in enumerate(references):
-        case = {"fref_hz": fref, "ref_duty": 0.5, "mode": "auto", "autorecal": False, "half_chord": HALF_CHORD,
-                "duration_s": DURATION}
-        result = simulate.run(parameters, case, Path(folder) / f"case_{number:02d}", binary)
+        result = run_case(parameters, binary, Path(folder) / f"case_{number:02d}", fref)
         record = {"fref_hz": fref, "problems": problems(result), "coldstart_s": result["coldstart_s"],
                   "gain_count": result["gain_count"], "band": result["band"], "icp": result["icp"],
-                  "beyond": readings_beyond(parameters["vco"]["bands"], result)}
-        record["reach"] = table_reach(parameters["vco"]["bands"], record["beyond"])
+                  "assertions": len(result["assertions"]), **readings(parameters, result)}
         if result["locked"] and not result["failed"]:
             record |= lock_point(parameters, result)
         records.append(record)
     return records
 
 
+def judge_jump(result, time):
+    """A reference step that takes the lock point out of the pump's range: locked before it, lost after it.
+
+    vtune leaving the pump's range after the step is what the case provokes, so that assertion is expected there
+    and any other assertion fails the case."""
+    found = [f"assertion {a['name']} at {a['time_s'] * 1e6:.3f} us" for a in result["assertions"]
+             if a["time_s"] < time or a["name"] != "vtune_out_of_range"]
+    if not [rise for rise, value in result["lock_events"] if value == 1 and rise < time]:
+        found.append("no lock before the step")
+    lost = [fall for fall in result["lost_events"] if fall >= time]
+    if not lost or not result["lost"]:
+        found.append("lost never set")
+    return found, (lost[0] - time if lost else None)
+
+
+def reference_jump(parameters, binary, folder, fref, jump):
+    """The reference stepped by the fraction jump once locked. The model keeps one reference, so the step is made
+    on the tank instead: every band scaled by 1 / (1 + jump) gives the same ratio of tank to reference, which is
+    all that the loop and its counters see."""
+    bands = [[[v, f / (1 + jump)] for v, f in points] for points in parameters["vco"]["bands"]]
+    result = run_case(parameters, binary, folder, fref, duration_s=JUMP_DURATION,
+                      swap={"time_s": JUMP_AT, "ramp_s": 0.0, "vco": {"bands": bands}})
+    found, delay = judge_jump(result, JUMP_AT)
+    return {"fref_hz": fref, "jump": jump, "problems": found, "lost_after_s": delay, "band": result["band"],
+            "vtune_end_v": result["vtune_final_v"], **readings(parameters, result)}
+
+
+def rail_grid(grid, vdd, headroom=PUMP_HEADROOM, step=EXTENSION_STEP):
+    """The vco bench's grid, extended in steps to where the pump stops, headroom from each rail."""
+    grid = sorted(grid)
+    low, high = headroom, vdd - headroom
+    if not low < grid[0] < grid[-1] < high:
+        raise Failure(f"the grid {grid[0]} to {grid[-1]} V does not lie inside the pump's {low} to {high} V")
+    extension = {round(low, 4), round(high, 4)}
+    v = grid[0] - step
+    while v > low + step / 2:
+        extension.add(round(v, 4))
+        v -= step
+    v = grid[-1] + step
+    while v < high - step / 2:
+        extension.add(round(v, 4))
+        v += step
+    return sorted({*grid, *extension})
+
+
 def missing_points(records, tables, levels, points_around):
-    """(band, vtune) points that the runs read and the tables lack, on the vco bench's grid: around the final
-    band's calibration levels where they were not measured themselves, around each lock point, and around any
-    reading beyond a band's points. Beyond the grid's ends these are its end segment, so a run extrapolates along
-    the same slope as on the full table."""
+    """(band, vtune) points that the runs and the figures read and the tables lack, on the grid of points_around:
+    around the final band's calibration levels where they were not measured themselves, around each lock point and
+    the same point moved by the drift either way, and around any reading beyond a band's points."""
     wanted = set()
     for record in records:
         band = record["band"]
@@ -280,47 +365,94 @@ def missing_points(records, tables, levels, points_around):
             if level not in tables[band]:
                 wanted |= {(band, v) for v in points_around(level, 0.0)}
         if "vtune_v" in record:
-            wanted |= {(band, v) for v in points_around(record["vtune_v"], GAIN_SPAN / 2)}
+            for vtune in (record["vtune_v"] - DRIFT, record["vtune_v"], record["vtune_v"] + DRIFT):
+                wanted |= {(band, v) for v in points_around(vtune, GAIN_SPAN / 2)}
         for other, vtune in record["beyond"]:
             wanted |= {(other, v) for v in points_around(vtune, 0.0)}
     return sorted((band, v) for band, v in wanted if v not in tables[band])
 
 
-def settle(parameters, tables, binary, folder, references, oscillator, levels, stages):
-    """Run the references until a pass reads nothing that the tables lack; return that pass's records and the
-    number of passes.
+def settle(parameters, tables, binary, folder, references, jumps, oscillator, levels, points_around, stages):
+    """Run the references and the reference steps until a pass reads nothing that the tables lack; return the
+    records of both and the number of passes.
 
     The tables start with what band search and lockability need. The runs then show where they calibrate and
-    lock, and we measure the vco bench's grid points around the chosen band's trim levels and around each lock
-    point (over the local gain's 20 mV), so that every lock point reads the same segments as the vco bench's full
-    table, and the grid's end segment wherever a run goes beyond a band's points. Each pass can move a lock point
-    a little, so we go on until a pass needs nothing new."""
-    points_around = producer("vco", "points_around")
+    lock, and we measure the grid's points around the chosen band's trim levels and around each lock point (over
+    the local gain's 20 mV, and again 0.15 V either way for the drift), so that every lock point reads the same
+    segments as the vco bench's full table, and around any reading beyond a band's points. Each pass can move a lock
+    point a little, so we go on until a pass needs nothing new. A run is repeated only where a band that it read
+    off the search level gained points, since the runs are deterministic and read nothing else."""
+    records, jumped = {}, {}
+    sweep, steps = list(references), list(jumps)
     for number in range(PASSES):
         parameters["vco"]["bands"] = table_lists(tables)
-        records = evaluate(parameters, binary, Path(folder) / f"pass_{number}", references)
+        run_folder = Path(folder) / f"pass_{number}"
+        records |= dict(zip(sweep, evaluate(parameters, binary, run_folder, sweep)))
+        for fref, jump in steps:
+            jumped[fref, jump] = reference_jump(parameters, binary, run_folder / f"jump_{jump:+.3f}", fref, jump)
+        stages.runs += len(sweep) + len(steps)
         stages.mark("model")
-        missing = missing_points(records, tables, levels, points_around)
+        missing = missing_points([*records.values(), *jumped.values()], tables, levels, points_around)
         if not missing:
-            return records, number + 1
+            return [records[fref] for fref in references], [jumped[jump] for jump in jumps], number + 1
         for (band, v), frequency in zip(missing, oscillator(missing)):
             tables[band][v] = frequency
         stages.mark("oscillator")
+        changed = {band for band, _ in missing}
+        sweep = [fref for fref in references if records[fref]["read"] & changed]
+        steps = [jump for jump in jumps if jumped[jump]["read"] & changed]
     raise Failure(f"after {PASSES} passes the runs still read points not measured: {missing}")
 
 
+def worst(records, key, pick):
+    """The record with the smallest (pick min) or largest (pick max) value of key, among those that have it."""
+    found = [record for record in records if key in record]
+    return pick(found, key=lambda record: record[key]) if found else None
+
+
 def summary(records):
-    """Worst figures over the records; None where a record could not give one."""
+    """Worst figures over the records and the records that give them; None where no record could give one."""
     locked = [record for record in records if "crossover_hz" in record]
     complete = len(locked) == len(records) and all(not record["problems"] for record in records)
+    where = {"bw_min_mhz": worst(locked, "crossover_hz", min), "bw_max_mhz": worst(locked, "crossover_hz", max),
+             "pm_min_deg": worst(locked, "margin_deg", min)}
     return {
-        "bw_min_mhz": min(record["crossover_hz"] for record in locked) / 1e6 if locked else None,
-        "bw_max_mhz": max(record["crossover_hz"] for record in locked) / 1e6 if locked else None,
-        "pm_min_deg": min(record["margin_deg"] for record in locked) if locked else None,
+        "bw_min_mhz": where["bw_min_mhz"]["crossover_hz"] / 1e6 if locked else None,
+        "bw_max_mhz": where["bw_max_mhz"]["crossover_hz"] / 1e6 if locked else None,
+        "pm_min_deg": where["pm_min_deg"]["margin_deg"] if locked else None,
         "coldstart_us": (max(record["coldstart_s"] for record in records) * 1e6
                          if records and all(record["coldstart_s"] is not None for record in records) else None),
         "complete": complete,
+        "where": where,
     }
+
+
+def trim_chord(points, levels):
+    """Falling gain between the trim's two calibration levels, as the default full-chord trim measures it."""
+    low, high = min(levels), max(levels)
+    return (interpolate(points, low) - interpolate(points, high)) / (high - low)
+
+
+def departures(bands, records, levels, drift=DRIFT):
+    """Worst |local gain / trim chord - 1| at the lock points, and at the lock points moved by drift either way,
+    each as (departure, record, vtune); None without a lock point."""
+    at_lock, moved = None, None
+    for record in records:
+        if "vtune_v" not in record:
+            continue
+        points = bands[record["band"]]
+        chord = trim_chord(points, levels)
+        if not chord > 0:
+            raise Failure(f"band {record['band']} has a trim chord of {chord:.4g} Hz/V")
+        vtune = record["vtune_v"]
+        departure = abs(local_gain(points, vtune) / chord - 1)
+        if at_lock is None or departure > at_lock[0]:
+            at_lock = (departure, record, vtune)
+        for shifted in (vtune - drift, vtune + drift):
+            departure = abs(local_gain(points, shifted) / chord - 1)
+            if moved is None or departure > moved[0]:
+                moved = (departure, record, shifted)
+    return at_lock, moved
 
 
 def cpu_seconds():
@@ -329,12 +461,37 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def print_records(records):
+    print("fref_mhz band icp gain_count vtune_v gain_mhz_per_v icp_ua crossover_mhz margin_deg coldstart_us")
+    for record in records:
+        fields = [f"{record['fref_hz'] / 1e6:.4f}", str(record["band"]), str(record["icp"]), str(record["gain_count"])]
+        if "crossover_hz" in record:
+            fields += [f"{record['vtune_v']:.4f}", f"{record['gain_hz_per_v'] / 1e6:.3f}",
+                       f"{record['icp_a'] * 1e6:.2f}", f"{record['crossover_hz'] / 1e6:.4f}",
+                       f"{record['margin_deg']:.2f}"]
+        else:
+            fields += ["-"] * 5
+        fields.append(f"{record['coldstart_s'] * 1e6:.3f}" if record["coldstart_s"] is not None else "-")
+        print("  ".join(fields) + ("  " + "; ".join(record["problems"]) if record["problems"] else ""))
+
+
+def print_where(name, record, vtune=None):
+    print(f"{name}_fref_mhz = {record['fref_hz'] / 1e6:.4f}")
+    print(f"{name}_band = {record['band']}")
+    print(f"{name}_vtune_v = {record['vtune_v'] if vtune is None else vtune:.4f}")
+
+
 def main():
     corner = Corner()
     yield_to_loop()
     stages = Stages()
     oscillator = Oscillator(corner)
     levels = [round(level, 4) for level in cal_levels(corner)]
+    grid = rail_grid(producer("vco", "table_grid")(), corner.vdd)
+    grid_points = producer("vco", "points_around")
+
+    def points_around(vtune, half_span):
+        return grid_points(vtune, half_span, grid)
 
     # The block runs and the model's build need no band table, so they go beside the oscillator runs, which
     # hold the bench's wall time.
@@ -349,54 +506,82 @@ def main():
         binary = jobs["binary"].result()
     stages.mark("blocks")
 
-    # bands without a 0.8 V point lie beyond a band that cannot lock, so their midpoints are out of range
-    middle = {band: table[0.8] for band, table in tables.items() if 0.8 in table}
-    references = [*FREFS, *midpoint_references(middle)]
-    records, passes = settle(parameters, tables, binary, corner.folder / "model_runs", references, oscillator,
-                             levels, stages)
+    midpoints = midpoint_references({band: table[levels[1]] for band, table in tables.items()})
+    sweep = sweep_references()
+    references = sorted({*sweep, *midpoints})
+    jumps = [(corner.fref, JUMP), (corner.fref, -JUMP)]
+    records, jumped, passes = settle(parameters, tables, binary, corner.folder / "model_runs", references, jumps,
+                                     oscillator, levels, points_around, stages)
     (corner.folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
 
-    print("fref_mhz band icp gain_count vtune_v gain_mhz_per_v icp_ua crossover_mhz margin_deg coldstart_us")
-    for record in records:
-        fields = [f"{record['fref_hz'] / 1e6:.4f}", str(record["band"]), str(record["icp"]), str(record["gain_count"])]
-        if "crossover_hz" in record:
-            fields += [f"{record['vtune_v']:.4f}", f"{record['gain_hz_per_v'] / 1e6:.3f}",
-                       f"{record['icp_a'] * 1e6:.2f}", f"{record['crossover_hz'] / 1e6:.4f}",
-                       f"{record['margin_deg']:.2f}"]
-        else:
-            fields += ["-"] * 5
-        fields.append(f"{record['coldstart_s'] * 1e6:.3f}" if record["coldstart_s"] is not None else "-")
-        print("  ".join(fields) + ("  " + "; ".join(record["problems"]) if record["problems"] else ""))
+    print_records(records)
     for record in records:
         distance, band, vtune = record["reach"]
         if distance > 0:
             print(f"at {record['fref_hz'] / 1e6:.4f} MHz the model read band {band} at {vtune:.4f} V, "
                   f"{distance * 1e3:.1f} mV beyond its measured points")
     print(f"table_reach_mv = {max(record['reach'][0] for record in records) * 1e3:.2f}")
+    print(f"references = {len(references)}")
+    print(f"sweep_step_khz = {(sweep[1] - sweep[0]) / 1e3:.3f}")
+    print(f"midpoint_references = {len(midpoints)}")
+    print(f"assertion_runs = {sum(1 for record in records if record['assertions'])}")
 
     figures = summary(records)
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "coldstart_us"):
         if figures[name] is not None:
             print(f"{name} = {figures[name]:.4f}")
+    for name, record in figures["where"].items():
+        if record is not None:
+            print_where(name.rsplit("_", 1)[0], record)
+
+    # departure of the local gain from the full chord that the trim measures, at the lock points and after the
+    # lock point has drifted over temperature
+    at_lock, moved = departures(parameters["vco"]["bands"], records, [levels[0], levels[2]])
+    if at_lock is not None:
+        print(f"gain_departure_pct = {at_lock[0] * 100:.2f}")
+        print_where("gain_departure", at_lock[1], at_lock[2])
+        print(f"gain_drift_departure_pct = {moved[0] * 100:.2f}")
+        print_where("gain_drift_departure", moved[1], moved[2])
+
+    for record in jumped:
+        name = f"step_{'up' if record['jump'] > 0 else 'down'}"
+        print(f"{name}_lost = {int('lost never set' not in record['problems'])}")
+        if record["lost_after_s"] is not None:
+            print(f"{name}_lost_after_us = {record['lost_after_s'] * 1e6:.3f}")
+        if record["vtune_end_v"] is not None:
+            print(f"{name}_vtune_end_v = {record['vtune_end_v']:.4f}")
+        distance, band, vtune = record["reach"]
+        if distance > 0:
+            print(f"the {name} case read band {band} at {vtune:.4f} V, {distance * 1e3:.1f} mV beyond its points")
+        if record["problems"]:
+            print(f"{name}: " + "; ".join(record["problems"]))
 
     spur_dbc = None
     locked = [record for record in records if "gain_hz_per_v" in record]
     if locked:
-        worst = max(locked, key=lambda record: record["gain_hz_per_v"])
-        spur_dbc = producer("spur", "spur")(corner, worst["gain_hz_per_v"], worst["vtune_v"], icp=worst["icp"])
+        steepest = max(locked, key=lambda record: record["gain_hz_per_v"])
+        spur_dbc = producer("spur", "spur")(corner, steepest["gain_hz_per_v"], steepest["vtune_v"],
+                                            icp=steepest["icp"])
         print(f"spur_dbc = {spur_dbc:.2f}")
     stages.mark("spur")
 
     print(f"oscillator_runs = {oscillator.runs}")
+    print(f"model_runs = {stages.runs}")
     print(f"model_passes = {passes}")
     for name, seconds in stages.seconds.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
-    if not figures["complete"] or spur_dbc is None:
-        print("model bench: some references did not lock cleanly, so their figures are missing", file=sys.stderr)
-        return 1
-    return 0
+    failed = []
+    if not figures["complete"]:
+        failed.append("some references did not lock cleanly or raised an assertion")
+    if any(record["problems"] for record in jumped):
+        failed.append("a reference step did not end lost as it should")
+    if spur_dbc is None:
+        failed.append("no spur figure")
+    for reason in failed:
+        print(f"model bench: {reason}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -103,7 +103,9 @@ def test_missing_points_are_the_calibration_levels_and_the_grid_around_each_lock
     records = [{"band": 7, "vtune_v": 0.853, "beyond": []}, {"band": 9, "beyond": []},
                {"band": 7, "vtune_v": 0.5558, "beyond": []}]
     missing = bench.missing_points(records, tables, [0.4, 0.8, 1.2], points_around)
-    assert missing == [(7, 0.53), (7, 0.59), (7, 0.85), (7, 0.91), (9, 0.4), (9, 1.2)]
+    # each lock point, and the same point 0.15 V either way: 0.703 and 1.003, 0.4058 and 0.7058
+    assert missing == [(7, 0.43), (7, 0.53), (7, 0.59), (7, 0.69), (7, 0.75), (7, 0.85), (7, 0.91), (7, 0.99),
+                       (7, 1.01), (7, 1.07), (9, 0.4), (9, 1.2)]
 
 
 def test_missing_points_at_levels_off_the_grid_and_beyond_the_points():
@@ -126,11 +128,15 @@ class FakeOscillator:
 
 
 class Clock:
+    runs = 0
+
     def mark(self, name):
         pass
 
 
 def test_settle_measures_until_the_runs_read_only_measured_points(monkeypatch):
+    # without the drift's points, so that only the lock point's own are asked
+    monkeypatch.setattr(bench, "DRIFT", 0.0)
     tables = {band: {0.8: 2.4e9} for band in range(16)}
     tables[7] |= {0.4: 2.42e9, 1.2: 2.38e9}
     passes = []
@@ -139,15 +145,34 @@ def test_settle_measures_until_the_runs_read_only_measured_points(monkeypatch):
         # the lock point moves once the grid around the first estimate is in the table
         passes.append(len(parameters["vco"]["bands"][7]))
         vtune = 0.853 if 0.85 not in tables[7] else 0.905
-        return [{"band": 7, "vtune_v": vtune, "fref_hz": fref, "beyond": []} for fref in references]
+        return [{"band": 7, "vtune_v": vtune, "fref_hz": fref, "beyond": [], "read": {7}} for fref in references]
 
     monkeypatch.setattr(bench, "evaluate", evaluate)
     oscillator = FakeOscillator()
-    records, count = bench.settle({"vco": {}}, tables, None, "unused", [100e6], oscillator, [0.4, 0.8, 1.2],
-                                  Clock())
-    assert count == 3 and passes == [3, 6, 7]
+    records, jumped, count = bench.settle({"vco": {}}, tables, None, "unused", [100e6], [], oscillator,
+                                          [0.4, 0.8, 1.2], points_around, Clock())
+    assert count == 3 and passes == [3, 6, 7] and jumped == []
     assert oscillator.asked == [[(7, 0.83), (7, 0.85), (7, 0.91)], [(7, 0.93)]]
     assert records[0]["vtune_v"] == 0.905
+
+
+def test_settle_repeats_only_the_runs_that_read_a_band_that_gained_points(monkeypatch):
+    monkeypatch.setattr(bench, "DRIFT", 0.0)
+    tables = {band: {0.8: 2.4e9, 0.4: 2.42e9, 1.2: 2.38e9} for band in range(16)}
+    asked = []
+
+    def evaluate(parameters, binary, folder, references):
+        asked.append(list(references))
+        # band 7 locks at 0.853 V, band 5 at a grid point already measured
+        return [{"band": 7 if fref < 100e6 else 5, "vtune_v": 0.853 if fref < 100e6 else 0.8, "fref_hz": fref,
+                 "beyond": [], "read": {7 if fref < 100e6 else 5}} for fref in references]
+
+    monkeypatch.setattr(bench, "evaluate", evaluate)
+    tables[5] |= {0.77: 2.4e9, 0.83: 2.4e9}
+    records, _, count = bench.settle({"vco": {}}, tables, None, "unused", [99e6, 101e6], [], FakeOscillator(),
+                                     [0.4, 0.8, 1.2], points_around, Clock())
+    assert count == 2 and asked == [[99e6, 101e6], [99e6]]
+    assert [record["band"] for record in records] == [7, 5]
 
 
 def test_settle_fails_when_the_lock_point_never_rests(monkeypatch):
@@ -155,9 +180,10 @@ def test_settle_fails_when_the_lock_point_never_rests(monkeypatch):
     tables[7] |= {0.4: 2.42e9, 1.2: 2.38e9}
     moves = iter([0.45, 0.55, 0.65, 0.75, 0.95, 1.05, 1.15])
     monkeypatch.setattr(bench, "evaluate", lambda parameters, binary, folder, references:
-                        [{"band": 7, "vtune_v": next(moves), "beyond": []}])
+                        [{"band": 7, "vtune_v": next(moves), "beyond": [], "read": {7}}])
     with pytest.raises(bench.Failure, match="passes"):
-        bench.settle({"vco": {}}, tables, None, "unused", [100e6], FakeOscillator(), [0.4, 0.8, 1.2], Clock())
+        bench.settle({"vco": {}}, tables, None, "unused", [100e6], [], FakeOscillator(), [0.4, 0.8, 1.2],
+                     points_around, Clock())
 
 
 def test_oscillator_refuses_a_short_answer(monkeypatch):
@@ -180,6 +206,16 @@ def test_summary_takes_the_worst_in_either_order(order):
     assert figures["pm_min_deg"] == pytest.approx(55.0)
     assert figures["coldstart_us"] == pytest.approx(44.0)
     assert figures["complete"]
+    assert figures["where"]["bw_min_mhz"]["coldstart_s"] == 41e-6
+    assert figures["where"]["bw_max_mhz"]["coldstart_s"] == 44e-6
+    assert figures["where"]["pm_min_deg"]["coldstart_s"] == 44e-6
+
+
+def test_summary_of_a_run_with_an_assertion_is_incomplete():
+    records = [{"crossover_hz": 1.6e6, "margin_deg": 63.0, "coldstart_s": 41e-6, "problems": []},
+               {"crossover_hz": 1.7e6, "margin_deg": 60.0, "coldstart_s": 40e-6,
+                "problems": ["assertion vtune_out_of_range at 50.100 us"]}]
+    assert not bench.summary(records)["complete"]
 
 
 def test_summary_of_a_run_that_never_settled_gives_no_cold_start():
@@ -206,3 +242,138 @@ def test_lock_point_of_the_formula_loop(tmp_path):
     assert record["gain_hz_per_v"] == pytest.approx(50e6)
     assert record["icp_a"] == pytest.approx(34.5e-6 * (16 + record["icp"]))
     assert 1.5e6 < record["crossover_hz"] < 2.5e6
+
+
+def test_sweep_references_cover_the_range_in_equal_steps():
+    references = bench.sweep_references(98e6, 102e6, 50e3)
+    assert len(references) == 81 and references[0] == 98e6 and references[-1] == 102e6
+    assert all(b - a == pytest.approx(50e3) for a, b in zip(references, references[1:]))
+    # a step that does not divide the range is shortened, never lengthened
+    uneven = bench.sweep_references(98e6, 102e6, 70e3)
+    assert len(uneven) == 59 and all(b - a <= 70e3 for a, b in zip(uneven, uneven[1:]))
+    for low, high, step in ((102e6, 98e6, 50e3), (98e6, 102e6, 0.0)):
+        with pytest.raises(bench.Failure):
+            bench.sweep_references(low, high, step)
+
+
+def test_rail_grid_reaches_where_the_pump_stops():
+    grid = bench.rail_grid([0.4, 0.43, 0.8, 1.17, 1.2], 1.71)
+    assert grid == pytest.approx([0.1, 0.2, 0.3, 0.4, 0.43, 0.8, 1.17, 1.2, 1.3, 1.4, 1.5, 1.61])
+    assert bench.rail_grid([0.4, 0.8, 1.2], 1.89)[-3:] == pytest.approx([1.6, 1.7, 1.79])
+    with pytest.raises(bench.Failure):
+        bench.rail_grid([0.05, 0.8], 1.8)
+
+
+def test_bands_read_leave_out_the_search_level():
+    # band 8 sits at the search level before the loop closes, band 3 is trimmed and locked
+    samples = [(0.5e-6, 0.8), (2e-6, 0.792), (3e-6, 0.792), (4e-6, 0.4), (5e-6, 0.61)]
+    result = run_result(samples, bands_at=((0.0, 8), (1.5e-6, 5), (2.5e-6, 3)), vreg=1e-6)
+    assert bench.bands_read(result, 0.792) == {3}
+    assert bench.bands_read(result, 0.8) == {3, 5}
+
+
+def jump_result(lost_events=(80e-6,), lost=True, assertions=(), lock_events=((58e-6, 1), (80e-6, 0))):
+    return {"lost_events": list(lost_events), "lost": lost, "lock_events": list(lock_events),
+            "assertions": [{"name": name, "time_s": time, "value": 0.0} for name, time in assertions]}
+
+
+def test_jump_must_end_lost():
+    found, delay = bench.judge_jump(jump_result(assertions=[("vtune_out_of_range", 76e-6)]), 75e-6)
+    assert found == [] and delay == pytest.approx(5e-6)
+    found, delay = bench.judge_jump(jump_result(lost_events=(), lost=False, lock_events=((58e-6, 1),)), 75e-6)
+    assert found == ["lost never set"] and delay is None
+    # lost before the step does not count
+    assert bench.judge_jump(jump_result(lost_events=(60e-6,)), 75e-6)[0] == ["lost never set"]
+    assert "no lock before the step" in bench.judge_jump(jump_result(lock_events=((90e-6, 1),)), 75e-6)[0]
+
+
+@pytest.mark.parametrize("name, time", [("vtune_out_of_range", 70e-6), ("band_change_while_closed", 80e-6),
+                                        ("lock_with_phase_error", 90e-6)])
+def test_jump_with_any_other_assertion_fails(name, time):
+    found, _ = bench.judge_jump(jump_result(assertions=[(name, time)]), 75e-6)
+    assert len(found) == 1 and name in found[0]
+
+
+def test_reference_jump_scales_the_tank_once_locked(monkeypatch):
+    asked = {}
+
+    def run_case(parameters, binary, folder, fref, **changes):
+        asked.update(changes, fref=fref)
+        result = jump_result(assertions=[("vtune_out_of_range", 80e-6)])
+        return result | run_result([(1e-6, 0.8), (80e-6, 1.5)], bands_at=((0.0, 7),), vreg=0.5e-6) | {
+            "band": 7, "vtune_final_v": 1.5}
+
+    monkeypatch.setattr(bench, "run_case", run_case)
+    parameters = {"vco": {"bands": REACH_BANDS}, "cal_levels_v": [0.4, 0.8, 1.2]}
+    record = bench.reference_jump(parameters, None, "unused", 100e6, 0.02)
+    swapped = asked["swap"]["vco"]["bands"]
+    assert swapped[8][0] == pytest.approx([0.396, 2.42e9 / 1.02])
+    assert len(swapped[3]) == 1 and swapped[3][0] == pytest.approx([0.8, 2.4e9 / 1.02])
+    assert asked["swap"]["time_s"] == bench.JUMP_AT and asked["swap"]["ramp_s"] == 0.0
+    assert asked["fref"] == 100e6 and asked["duration_s"] > bench.JUMP_AT
+    assert record["problems"] == [] and record["lost_after_s"] == pytest.approx(5e-6)
+    assert record["read"] == {7} and record["beyond"] == [(7, 1.5)]
+
+
+def gain_table(gains, start=0.4, step=0.02, top=2.45e9):
+    # falling band whose local gain over each 20 mV segment is given
+    points, frequency = [], top
+    for number, gain in enumerate(gains):
+        points.append([round(start + step * number, 4), frequency])
+        frequency -= gain * step
+    points.append([round(start + step * len(gains), 4), frequency])
+    return points
+
+
+def test_trim_chord_and_departures_known_answers():
+    # 40 segments from 0.4 to 1.2 V: 50 MHz/V except 60 at 0.80 to 0.82 V and 35 at 0.96 to 0.98 V
+    gains = [50e6] * 40
+    gains[20], gains[28] = 60e6, 35e6
+    points = gain_table(gains)
+    chord = bench.trim_chord(points, [0.4, 1.2])
+    assert chord == pytest.approx(50e6 - 15e6 * 0.02 / 0.8 + 10e6 * 0.02 / 0.8)
+    bands = [points] * 16
+    records = [{"band": 4, "vtune_v": 0.81}, {"band": 4, "vtune_v": 0.5}, {"band": 2}]
+    at_lock, moved = bench.departures(bands, records, [0.4, 1.2])
+    assert at_lock[0] == pytest.approx(60e6 / chord - 1) and at_lock[2] == pytest.approx(0.81)
+    # 0.5 V moved up by 0.47 V lands on the 35 MHz/V segment
+    at_lock, moved = bench.departures(bands, records, [0.4, 1.2], drift=0.47)
+    assert moved[0] == pytest.approx(1 - 35e6 / chord) and moved[2] == pytest.approx(0.97)
+    assert moved[1] is records[1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_departures_take_the_worst_in_either_order(order):
+    gains = [50e6] * 40
+    gains[5], gains[30] = 55e6, 40e6
+    bands = [gain_table(gains)] * 16
+    records = [{"band": 1, "vtune_v": 0.51}, {"band": 1, "vtune_v": 1.01}, {"band": 1, "vtune_v": 0.75}][::order]
+    at_lock, moved = bench.departures(bands, records, [0.4, 1.2], drift=0.0)
+    assert at_lock[2] == pytest.approx(1.01) and moved[2] == pytest.approx(1.01)
+
+
+def test_departures_refuse_a_rising_band():
+    points = [[v, f] for v, f in gain_table([50e6] * 40)]
+    rising = [[v, 5e9 - f] for v, f in points]
+    with pytest.raises(bench.Failure):
+        bench.departures([rising] * 16, [{"band": 0, "vtune_v": 0.8}], [0.4, 1.2])
+    assert bench.departures([points] * 16, [{"band": 0}], [0.4, 1.2]) == (None, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_either_end_in_either_order(order):
+    records = [{"crossover_hz": 1.9e6}, {"crossover_hz": 1.6e6}, {}, {"crossover_hz": 2.3e6}][::order]
+    assert bench.worst(records, "crossover_hz", min)["crossover_hz"] == 1.6e6
+    assert bench.worst(records, "crossover_hz", max)["crossover_hz"] == 2.3e6
+    assert bench.worst([{}], "crossover_hz", min) is None
+
+
+@pytest.mark.skipif(not (ROOT / "rtl/gaurel_ctrl.sv").is_file(), reason="rtl/gaurel_ctrl.sv is not in this tree")
+def test_a_run_with_an_assertion_fails_the_sweep(tmp_path):
+    # up current at 0.3 of down: the loop locks with its edges about 0.47 ns apart, which the model asserts on
+    parameters = formula_parameters(up_scale=0.3)
+    binary = simulate.build(tmp_path / "build")
+    record, = bench.evaluate(parameters, binary, tmp_path, [100e6])
+    assert any(problem.startswith("assertion lock_with_phase_error") for problem in record["problems"])
+    assert record["assertions"] >= 1
+    assert not bench.summary([record])["complete"]
