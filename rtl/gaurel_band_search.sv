@@ -4,7 +4,13 @@
 // counted at 256 cycles until neither is nearer the target, which also undoes
 // a wrong early step. An end band that still misses is counted once more at
 // 0.4 or 1.2 V, and the search fails if the target is out of reach there too.
-module gaurel_band_search (
+module gaurel_band_search #(
+  // A slow band's 256-cycle count error is taken this much larger, so that a
+  // target near the middle of two bands goes to the faster one, whose lock
+  // point lies above 0.8 V. The loop closes with the reference ahead by about
+  // the dividers' delay (0.8 ns at ss_hot), which first swings vtune down.
+  parameter int SLOW_BIAS = 4
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
@@ -75,6 +81,8 @@ module gaurel_band_search (
         slow       <= count < TARGET_LONG;
         fast       <= count > TARGET_LONG;
         short_slow <= count < TARGET_SHORT;
+        // a slow band's error with its bias, overriding the plain distance above
+        if (count < TARGET_LONG) error <= TARGET_LONG - count + 13'(SLOW_BIAS);
       end
     end
   end

@@ -221,3 +221,20 @@ def test_fault_patch_says_so_and_applies(tmp_path):
     root = copy_rtl(tmp_path)
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=root, check=True)
     assert (root / "rtl/gaurel_band_search.sv").read_text() != (ROOT / "rtl/gaurel_band_search.sv").read_text()
+
+
+@pytest.fixture(scope="module")
+def model_binary(tmp_path_factory):
+    return logic.simulate.build(tmp_path_factory.mktemp("logic_model"))
+
+
+@pytest.mark.parametrize("fraction, chosen", [(0.42, 9), (0.58, 9), (0.75, 10)])
+def test_band_search_leans_to_the_faster_band_near_a_midpoint(model_binary, tmp_path, fraction, chosen):
+    # A target 58% of the way from band 9 to band 10 is nearer band 10, but band 10 is slow and its error carries
+    # the 4-count bias (6.3 MHz at 101 MHz against the 22 MHz step), so band 9 wins up to about 64%.
+    tables = logic.load_tables()
+    fref = logic.midpoint_reference(tables["vco"]["nominal"], 9, fraction)
+    case = {"fref_hz": fref, "ref_duty": 0.5, "mode": "auto", "autorecal": False, "half_chord": False,
+            "duration_s": 30e-6}
+    found = logic.simulate.run(logic.parameters(tables), case, tmp_path, model_binary)
+    assert found["band"] == chosen
