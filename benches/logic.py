@@ -36,6 +36,8 @@ GAIN_MAX = 165
 CODES = 16
 
 LOCK_WINDOW = 256
+# the band search's extra count error on a slow band (rtl/gaurel_band_search.sv)
+SLOW_BIAS = 4
 COUNTS_PER_CYCLE = 6
 REFERENCES = (98e6, 100e6, 102e6)
 LOCK_POINT_V = 0.8
@@ -105,8 +107,12 @@ def count(points, vtune, fref, cycles):
 
 
 def expected_band(bands, fref):
+    """The band search's choice: the least count error at 0.8 V, a slow band's taken SLOW_BIAS counts larger."""
     target = COUNTS_PER_CYCLE * LOCK_WINDOW
-    errors = [abs(count(points, LOCK_POINT_V, fref, LOCK_WINDOW) - target) for points in bands]
+    errors = []
+    for points in bands:
+        counted = count(points, LOCK_POINT_V, fref, LOCK_WINDOW)
+        errors.append(abs(counted - target) + (SLOW_BIAS if counted < target else 0))
     return errors.index(min(errors))
 
 

@@ -18,10 +18,11 @@ def binary(tmp_path_factory):
 
 
 # With the formula bands (2.56 GHz - 20 MHz x band at 0.8 V, falling 50 MHz/V) the nearest lock points to 0.8 V
-# are band 10 at 0.96 V for 98 MHz, band 8 at 0.80 V for 100 MHz and band 6 at 0.64 V for 102 MHz. The trim
+# are band 10 at 0.96 V for 98 MHz and band 8 at 0.80 V for 100 MHz. For 102 MHz band 6 (0.64 V) is slow at 0.8 V
+# by 5.0 counts and band 5 (1.04 V) fast by 7.5, so the slow band's 4-count bias gives band 5. The trim
 # counts 0.8 V x 50 MHz/V / 4 / fref x 1024 = 104.5, 102.4 and 100.4.
 @pytest.mark.parametrize("fref, band, lock_point, gain_count", [(98e6, 10, 0.96, 104.5), (100e6, 8, 0.80, 102.4),
-                                                                (102e6, 6, 0.64, 100.4)])
+                                                                (102e6, 5, 1.04, 100.4)])
 def test_cold_start_picks_the_nearest_band(binary, tmp_path, fref, band, lock_point, gain_count):
     result = simulate.run(formula_parameters(), {"fref_hz": fref, "duration_s": 70e-6}, tmp_path, binary)
     assert result["locked"] and result["done"] and not result["failed"]
