@@ -29,8 +29,6 @@ JUMP_DURATION = 100e-6
 # The pump stops this far from each rail, and the model clamps vtune there
 PUMP_HEADROOM = 0.1
 EXTENSION_STEP = 0.1
-# Lock point movement over temperature after calibration, from the varactor threshold
-DRIFT = 0.15
 # The pump fault reruns this bench at every corner on a share of the cores, after every other bench, so its
 # oscillator runs go four at a time
 SESSIONS = 4
@@ -356,8 +354,8 @@ def rail_grid(grid, vdd, headroom=PUMP_HEADROOM, step=EXTENSION_STEP):
 
 def missing_points(records, tables, levels, points_around):
     """(band, vtune) points that the runs and the figures read and the tables lack, on the grid of points_around:
-    around the final band's calibration levels where they were not measured themselves, around each lock point and
-    the same point moved by the drift either way, and around any reading beyond a band's points."""
+    around the final band's calibration levels where they were not measured themselves, around each lock point,
+    and around any reading beyond a band's points."""
     wanted = set()
     for record in records:
         band = record["band"]
@@ -365,8 +363,7 @@ def missing_points(records, tables, levels, points_around):
             if level not in tables[band]:
                 wanted |= {(band, v) for v in points_around(level, 0.0)}
         if "vtune_v" in record:
-            for vtune in (record["vtune_v"] - DRIFT, record["vtune_v"], record["vtune_v"] + DRIFT):
-                wanted |= {(band, v) for v in points_around(vtune, GAIN_SPAN / 2)}
+            wanted |= {(band, v) for v in points_around(record["vtune_v"], GAIN_SPAN / 2)}
         for other, vtune in record["beyond"]:
             wanted |= {(other, v) for v in points_around(vtune, 0.0)}
     return sorted((band, v) for band, v in wanted if v not in tables[band])
@@ -378,7 +375,7 @@ def settle(parameters, tables, binary, folder, references, jumps, oscillator, le
 
     The tables start with what band search and lockability need. The runs then show where they calibrate and
     lock, and we measure the grid's points around the chosen band's trim levels and around each lock point (over
-    the local gain's 20 mV, and again 0.15 V either way for the drift), so that every lock point reads the same
+    the local gain's 20 mV), so that every lock point reads the same
     segments as the vco bench's full table, and around any reading beyond a band's points. Each pass can move a lock
     point a little, so we go on until a pass needs nothing new. A run is repeated only where a band that it read
     off the search level gained points, since the runs are deterministic and read nothing else."""
@@ -433,10 +430,10 @@ def trim_chord(points, levels):
     return (interpolate(points, low) - interpolate(points, high)) / (high - low)
 
 
-def departures(bands, records, levels, drift=DRIFT):
-    """Worst |local gain / trim chord - 1| at the lock points, and at the lock points moved by drift either way,
-    each as (departure, record, vtune); None without a lock point."""
-    at_lock, moved = None, None
+def departure(bands, records, levels):
+    """Worst |local gain / trim chord - 1| at the lock points, as (departure, record, vtune); None without a lock
+    point."""
+    worst = None
     for record in records:
         if "vtune_v" not in record:
             continue
@@ -444,15 +441,10 @@ def departures(bands, records, levels, drift=DRIFT):
         chord = trim_chord(points, levels)
         if not chord > 0:
             raise Failure(f"band {record['band']} has a trim chord of {chord:.4g} Hz/V")
-        vtune = record["vtune_v"]
-        departure = abs(local_gain(points, vtune) / chord - 1)
-        if at_lock is None or departure > at_lock[0]:
-            at_lock = (departure, record, vtune)
-        for shifted in (vtune - drift, vtune + drift):
-            departure = abs(local_gain(points, shifted) / chord - 1)
-            if moved is None or departure > moved[0]:
-                moved = (departure, record, shifted)
-    return at_lock, moved
+        value = abs(local_gain(points, record["vtune_v"]) / chord - 1)
+        if worst is None or value > worst[0]:
+            worst = (value, record, record["vtune_v"])
+    return worst
 
 
 def cpu_seconds():
@@ -534,14 +526,12 @@ def main():
         if record is not None:
             print_where(name.rsplit("_", 1)[0], record)
 
-    # departure of the local gain from the full chord that the trim measures, at the lock points and after the
-    # lock point has drifted over temperature
-    at_lock, moved = departures(parameters["vco"]["bands"], records, [levels[0], levels[2]])
+    # Departure of the local gain from the full chord that the trim measures, at the lock points. A lock point that
+    # drifts over temperature after calibration can reach the whole window, where the vco bench judges it.
+    at_lock = departure(parameters["vco"]["bands"], records, [levels[0], levels[2]])
     if at_lock is not None:
         print(f"gain_departure_pct = {at_lock[0] * 100:.2f}")
         print_where("gain_departure", at_lock[1], at_lock[2])
-        print(f"gain_drift_departure_pct = {moved[0] * 100:.2f}")
-        print_where("gain_drift_departure", moved[1], moved[2])
 
     for record in jumped:
         name = f"step_{'up' if record['jump'] > 0 else 'down'}"

@@ -103,9 +103,8 @@ def test_missing_points_are_the_calibration_levels_and_the_grid_around_each_lock
     records = [{"band": 7, "vtune_v": 0.853, "beyond": []}, {"band": 9, "beyond": []},
                {"band": 7, "vtune_v": 0.5558, "beyond": []}]
     missing = bench.missing_points(records, tables, [0.4, 0.8, 1.2], points_around)
-    # each lock point, and the same point 0.15 V either way: 0.703 and 1.003, 0.4058 and 0.7058
-    assert missing == [(7, 0.43), (7, 0.53), (7, 0.59), (7, 0.69), (7, 0.75), (7, 0.85), (7, 0.91), (7, 0.99),
-                       (7, 1.01), (7, 1.07), (9, 0.4), (9, 1.2)]
+    # 0.843 to 0.863 V reads 0.83 to 0.91 V, 0.5458 to 0.5658 V reads 0.53 to 0.59 V
+    assert missing == [(7, 0.53), (7, 0.59), (7, 0.85), (7, 0.91), (9, 0.4), (9, 1.2)]
 
 
 def test_missing_points_at_levels_off_the_grid_and_beyond_the_points():
@@ -135,8 +134,6 @@ class Clock:
 
 
 def test_settle_measures_until_the_runs_read_only_measured_points(monkeypatch):
-    # without the drift's points, so that only the lock point's own are asked
-    monkeypatch.setattr(bench, "DRIFT", 0.0)
     tables = {band: {0.8: 2.4e9} for band in range(16)}
     tables[7] |= {0.4: 2.42e9, 1.2: 2.38e9}
     passes = []
@@ -157,7 +154,6 @@ def test_settle_measures_until_the_runs_read_only_measured_points(monkeypatch):
 
 
 def test_settle_repeats_only_the_runs_that_read_a_band_that_gained_points(monkeypatch):
-    monkeypatch.setattr(bench, "DRIFT", 0.0)
     tables = {band: {0.8: 2.4e9, 0.4: 2.42e9, 1.2: 2.38e9} for band in range(16)}
     asked = []
 
@@ -325,7 +321,7 @@ def gain_table(gains, start=0.4, step=0.02, top=2.45e9):
     return points
 
 
-def test_trim_chord_and_departures_known_answers():
+def test_trim_chord_and_departure_known_answers():
     # 40 segments from 0.4 to 1.2 V: 50 MHz/V except 60 at 0.80 to 0.82 V and 35 at 0.96 to 0.98 V
     gains = [50e6] * 40
     gains[20], gains[28] = 60e6, 35e6
@@ -334,30 +330,30 @@ def test_trim_chord_and_departures_known_answers():
     assert chord == pytest.approx(50e6 - 15e6 * 0.02 / 0.8 + 10e6 * 0.02 / 0.8)
     bands = [points] * 16
     records = [{"band": 4, "vtune_v": 0.81}, {"band": 4, "vtune_v": 0.5}, {"band": 2}]
-    at_lock, moved = bench.departures(bands, records, [0.4, 1.2])
-    assert at_lock[0] == pytest.approx(60e6 / chord - 1) and at_lock[2] == pytest.approx(0.81)
-    # 0.5 V moved up by 0.47 V lands on the 35 MHz/V segment
-    at_lock, moved = bench.departures(bands, records, [0.4, 1.2], drift=0.47)
-    assert moved[0] == pytest.approx(1 - 35e6 / chord) and moved[2] == pytest.approx(0.97)
-    assert moved[1] is records[1]
+    worst = bench.departure(bands, records, [0.4, 1.2])
+    assert worst[0] == pytest.approx(60e6 / chord - 1) and worst[2] == pytest.approx(0.81)
+    assert worst[1] is records[0]
+    # the 35 MHz/V segment departs further once a lock point sits on it
+    records.append({"band": 4, "vtune_v": 0.97})
+    worst = bench.departure(bands, records, [0.4, 1.2])
+    assert worst[0] == pytest.approx(1 - 35e6 / chord) and worst[1] is records[3]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_departures_take_the_worst_in_either_order(order):
+def test_departure_takes_the_worst_in_either_order(order):
     gains = [50e6] * 40
     gains[5], gains[30] = 55e6, 40e6
     bands = [gain_table(gains)] * 16
     records = [{"band": 1, "vtune_v": 0.51}, {"band": 1, "vtune_v": 1.01}, {"band": 1, "vtune_v": 0.75}][::order]
-    at_lock, moved = bench.departures(bands, records, [0.4, 1.2], drift=0.0)
-    assert at_lock[2] == pytest.approx(1.01) and moved[2] == pytest.approx(1.01)
+    assert bench.departure(bands, records, [0.4, 1.2])[2] == pytest.approx(1.01)
 
 
-def test_departures_refuse_a_rising_band():
+def test_departure_refuses_a_rising_band():
     points = [[v, f] for v, f in gain_table([50e6] * 40)]
     rising = [[v, 5e9 - f] for v, f in points]
     with pytest.raises(bench.Failure):
-        bench.departures([rising] * 16, [{"band": 0, "vtune_v": 0.8}], [0.4, 1.2])
-    assert bench.departures([points] * 16, [{"band": 0}], [0.4, 1.2]) == (None, None)
+        bench.departure([rising] * 16, [{"band": 0, "vtune_v": 0.8}], [0.4, 1.2])
+    assert bench.departure([points] * 16, [{"band": 0}], [0.4, 1.2]) is None
 
 
 @pytest.mark.parametrize("order", [1, -1])
