@@ -4,7 +4,7 @@ CELLS := bias ldo vco pfd charge_pump loop_filter div2_cml div2_tspc div6_tspc o
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout test loop logic flow driver model-tables crossings push-transients clean
+.PHONY: all netlists rtl layout test loop logic flow driver model-tables crossings push-transients pairs clean
 
 RTL := $(sort $(wildcard rtl/*.sv))
 CONDITIONS := tt ss_hot ff_cold ss_cold ff_hot ss_hot_rclow ff_cold_rchigh ss_cold_rclow ff_hot_rchigh
@@ -84,6 +84,13 @@ loop: netlists layout
 # the 100 kHz and 1 MHz rail ripples as transients at typical, hours long; the log is recorded in the README
 push-transients: netlists layout
 	GAUREL_PUSH_TRANSIENTS=1 signoff sim signoff/gaurel.toml push --corner tt
+
+# the +/-100 ps pairs on the whole transistor loop (about 35 CPU minutes a corner), outside CI; figures go into
+# doc/loop_pairs.rst by hand
+pairs: netlists layout
+	for corner in tt ss_hot ff_cold; do \
+	    python3 benches/crossing.py $$corner build/pairs/$$corner python3 benches/pair.py || exit 1; \
+	done
 
 # what CI runs
 test: netlists rtl layout
