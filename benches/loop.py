@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 import waveform  # noqa: E402
-from common import ROOT, Corner, Failure, controls, nearest_band, oscillator_points, run_deck, simulate, startup  # noqa: E402
+from common import ROOT, Corner, Failure, controls, nearest_band, oscillator_points, run_deck, simulate  # noqa: E402
 
 # Loop run
 PHASE_ERROR = 0.5e-9
@@ -109,32 +109,15 @@ def tuning_curve(corner, band, vtune, points):
 
 
 def loop(corner):
-    # The model's block runs and its build need nothing from the loop, so they go beside the preset and the
-    # transient, which hold the bench's wall time.
+    # The model bench's block runs and its build need nothing from the loop, so they go one at a time beside the
+    # preset and the transient, which hold the bench's wall time.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(model_blocks, corner)
-        run_loop(corner, blocks)
-
-
-def model_blocks(corner):
-    """The model's pump, PFD reset, divider delay and filter at the corner, and its binary."""
-    bench = model_bench()
-    return {"pump": bench.producer("pump", "pump_parameters")(corner),
-            "pfd_reset": bench.producer("blocks", "pfd_reset")(corner),
-            "divider_delay": bench.producer("blocks", "divider_delay")(corner),
-            "filter": bench.loop_filter(corner),
-            "binary": bench.simulate.build(corner.folder / "model_build")}
+        run_loop(corner, model_bench().block_parameters(pool, corner))
 
 
 def run_loop(corner, blocks):
     began = cpu_time()
     period = 1 / corner.fref
-
-    final, bias_to_vreg, ldo_to_vreg = startup(corner)
-    started = (bias_to_vreg, ldo_to_vreg)
-    print(f"vreg_v = {final:.4f}")
-    print(f"startup_us = {bias_to_vreg:.3f}")
-    print(f"ldo_startup_us = {ldo_to_vreg:.3f}")
 
     # preset
     band, vtune, measured, points = preset(corner)
@@ -148,6 +131,11 @@ def run_loop(corner, blocks):
     print(f"varactor_r_ohm = {varactor_resistance:.1f}")
     print(f"pump_capacitance_ff = {pump_capacitance * 1e15:.2f}")
     loads = (cvtune, varactor_resistance, pump_capacitance)
+    timing = blocks["timing"].result()
+    bias_to_vreg, ldo_to_vreg = timing["startup_us"]
+    print(f"vreg_v = {timing['vreg_v']:.4f}")
+    print(f"startup_us = {bias_to_vreg:.3f}")
+    print(f"ldo_startup_us = {ldo_to_vreg:.3f}")
     preset_done = cpu_time()
 
     # whole loop on transistors
@@ -170,8 +158,8 @@ def run_loop(corner, blocks):
     # the mean over the last few nanoseconds before the first compared edge.
     vtune_start = waveform.time_average(time, signals["v(xgaurel.vtune)"], edges[0] - VTUNE_START_WINDOW, edges[0])
     print(f"model_vtune_start_v = {vtune_start:.5f}")
-    model = model_trajectory(corner, band, vtune_start, measured, curve, offsets[0], len(offsets), started,
-                             blocks.result(), loads)
+    model = model_trajectory(corner, band, vtune_start, measured, curve, offsets[0], len(offsets), timing,
+                             blocks["pump"].result(), blocks["binary"].result(), loads)
     print(f"step_error_pct = {waveform.step_error_pct(offsets, model):.3f}")
     finished = cpu_time()
     print(f"cpu_model_s = {finished - loop_done:.1f}")
@@ -300,15 +288,15 @@ def model_bands(band, curve, measured, bands=16):
             for number in range(bands)]
 
 
-def model_trajectory(corner, band, vtune, measured, curve, initial, cycles, startup, blocks, loads):
-    """The model in manual mode from the loop's start, with parameters measured at the corner."""
+def model_trajectory(corner, band, vtune, measured, curve, initial, cycles, timing, pump, binary, loads):
+    """The model in manual mode from the loop's start, with the model bench's block parameters at the corner."""
     bench = model_bench()
-    if not curve or startup is None:
+    if not curve or timing.get("startup_us") is None:
         raise Failure("model comparison: the oscillator and the start-up must run on transistors")
 
-    r, c1, c2 = blocks["filter"]
+    r, c1, c2 = timing["filter"]
     cvtune, varactor_resistance, pump_capacitance = loads
-    print(f"divider_delay_ps = {blocks['divider_delay'] * 1e12:.1f}")
+    print(f"divider_delay_ps = {timing['divider_delay'] * 1e12:.1f}")
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}")
@@ -316,13 +304,13 @@ def model_trajectory(corner, band, vtune, measured, curve, initial, cycles, star
         "corner": corner.name,
         "fref_hz": corner.fref,
         "vco": {"bands": model_bands(band, curve, measured)},
-        "pump": blocks["pump"],
+        "pump": pump,
         "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": cvtune, "varactor_r_ohm": varactor_resistance,
                    "pump_c_f": pump_capacitance},
-        "pfd": {"reset_s": blocks["pfd_reset"]},
-        "divider": {"delay_s": blocks["divider_delay"]},
-        "startup": {"vreg_s": startup[0] * 1e-6, "ldo_s": startup[1] * 1e-6},
-        "cal_levels_v": [corner.vbg / 3, 2 * corner.vbg / 3, corner.vbg],
+        "pfd": {"reset_s": timing["pfd_reset"]},
+        "divider": {"delay_s": timing["divider_delay"]},
+        "startup": {"vreg_s": timing["startup_us"][0] * 1e-6, "ldo_s": timing["startup_us"][1] * 1e-6},
+        "cal_levels_v": bench.cal_levels(corner),
     }
     period = 1 / corner.fref
     case = {"fref_hz": corner.fref, "ref_duty": 0.5, "mode": "manual", "band": band, "icp": 8,
@@ -332,7 +320,7 @@ def model_trajectory(corner, band, vtune, measured, curve, initial, cycles, star
     folder.mkdir(exist_ok=True)
     (folder / "parameters.json").write_text(json.dumps({"parameters": parameters, "case": case}, indent=1))
     try:
-        result = bench.simulate.run(parameters, case, folder, blocks["binary"])
+        result = bench.simulate.run(parameters, case, folder, binary)
     except bench.simulate.ModelError as error:
         raise Failure(f"model comparison: {error}") from None
     trajectory = result["phase_error_s"]

@@ -20,6 +20,8 @@ DURATION = 75e-6
 HALF_CHORD = False
 SETTLED_CYCLES = 50
 GAIN_SPAN = 0.02
+# the charge table's slope is read across the reset pulse, over widths of +/- this
+CHARGE_SPAN = 20e-12
 PASSES = 5
 # The pump fault reruns this bench at every corner on a share of the cores, after every other bench, so its
 # oscillator runs go four at a time
@@ -126,20 +128,21 @@ def table_lists(tables):
 
 
 def timing_blocks(corner):
-    """Divider delay, PFD reset, bias and LDO start-up and the filter at the corner."""
-    _, bias_to_vreg_us, ldo_to_vreg_us = startup(corner)
+    """Divider delay, PFD reset, bias and LDO start-up (with the final vreg) and the filter at the corner."""
+    vreg_v, bias_to_vreg_us, ldo_to_vreg_us = startup(corner)
     return {
         "divider_delay": producer("blocks", "divider_delay")(corner),
         "pfd_reset": producer("blocks", "pfd_reset")(corner),
         "startup_us": (bias_to_vreg_us, ldo_to_vreg_us),
+        "vreg_v": vreg_v,
         "filter": loop_filter(corner),
     }
 
 
 def block_parameters(pool, corner):
-    """The pump, the timing blocks and the model's binary, each as a job of the pool."""
-    return {"pump": pool.submit(producer("pump", "pump_parameters"), corner),
-            "timing": pool.submit(timing_blocks, corner),
+    """The timing blocks, the pump and the model's binary, each as a job of the pool, in that order."""
+    return {"timing": pool.submit(timing_blocks, corner),
+            "pump": pool.submit(producer("pump", "pump_parameters"), corner),
             "binary": pool.submit(simulate.build, corner.folder / "model_build")}
 
 
@@ -179,10 +182,35 @@ def local_gain(points, vtune):
 
 
 def pump_current(pump, code, vtune):
-    """Mean of the up and down currents of a code at vtune."""
-    up = pump["up_a"][code] * interpolate(list(zip(pump["vtune_v"], pump["up_scale"])), vtune)
-    down = pump["down_a"][code] * interpolate(list(zip(pump["vtune_v"], pump["down_scale"])), vtune)
-    return (up + down) / 2
+    """The pump's gain (A) of a code at vtune: the slope of its charge table across the reset pulse where the
+    parameters carry a table, else the mean of the up and down currents held at vtune.
+
+    The table's row is interpolated in starting vtune as the model does, and beyond its end rows the end row
+    follows the held currents' drift. Another code than the table's scales the gain by the held current at 0.8 V,
+    since the model gives it the table's charge at the width that holds the same charge."""
+    def drift(v):
+        return (interpolate(list(zip(pump["vtune_v"], pump["up_scale"])), v)
+                + interpolate(list(zip(pump["vtune_v"], pump["down_scale"])), v)) / 2
+
+    def held(number):
+        return (pump["up_a"][number] + pump["down_a"][number]) / 2
+
+    if "charge" not in pump:
+        up = pump["up_a"][code] * interpolate(list(zip(pump["vtune_v"], pump["up_scale"])), vtune)
+        down = pump["down_a"][code] * interpolate(list(zip(pump["vtune_v"], pump["down_scale"])), vtune)
+        return (up + down) / 2
+    table = pump["charge"]
+    vtunes = table["vtune_v"]
+    slopes = [(interpolate(row, -CHARGE_SPAN) - interpolate(row, CHARGE_SPAN)) / (2 * CHARGE_SPAN)
+              for row in table["rows"]]
+    if vtune <= vtunes[0] or vtune >= vtunes[-1]:
+        end = 0 if vtune <= vtunes[0] else -1
+        gain = slopes[end] * drift(vtune) / drift(vtunes[end])
+    else:
+        gain = interpolate(list(zip(vtunes, slopes)), vtune)
+    if not gain > 0:
+        raise Failure(f"the pump's charge table gives no gain at {vtune:.3f} V")
+    return gain * held(code) / held(table["code"])
 
 
 def midpoint_references(middle, low=FREFS[0], high=FREFS[-1]):

@@ -3,8 +3,9 @@
 // One process moves the analog state from event to event: reference edges, the logic's outputs settling after
 // them, tank edges at the divider's boundaries, divider outputs after their delay, and the PFD's reset. Between
 // events the pump current is constant, so the filter is solved exactly and the tank's phase is the integral of
-// its frequency over the filter's trajectory. The reference source sits here because the event loop must know
-// its edges ahead.
+// its frequency over the filter's trajectory. Each comparison of the detector delivers the net charge that the
+// pump gave on transistors for that pulse width and starting vtune. The reference source sits here because the
+// event loop must know its edges ahead.
 `timescale 1ps / 1fs
 
 module gaurel_analog_model (
@@ -26,12 +27,15 @@ module gaurel_analog_model (
   localparam int BANDS = 16;
   localparam int CODES = 16;
   localparam int MAX_POINTS = 512;
+  localparam int CHARGE_ROWS = 16;
   localparam real NEVER = 1.0e9;
 
   // The logic's outputs are read this long after each reference edge, as their clock-to-output delay.
   localparam real LOGIC_DELAY = 1.0e-12;
   // Lock is flagged as false when it is declared with the last compared edges further apart than this.
   localparam real LOCK_PHASE_LIMIT = 100.0e-12;
+  // The pump follows its charge table's slope over this much width.
+  localparam real SLOPE_STEP = 1.0e-12;
   localparam real VTUNE_LOW = 0.27;
   localparam real VTUNE_HIGH = 1.33;
   // Half a period of fcnt is 4 tank cycles, and fdiv rises every 6 of those.
@@ -49,6 +53,13 @@ module gaurel_analog_model (
   real pump_vtune [MAX_POINTS];
   real up_scale [MAX_POINTS];
   real down_scale [MAX_POINTS];
+  int  charge_rows, charge_code;
+  real charge_vtune [CHARGE_ROWS];
+  int  charge_points [CHARGE_ROWS];
+  real charge_width [CHARGE_ROWS][MAX_POINTS];
+  real charge_value [CHARGE_ROWS][MAX_POINTS];
+  bit  clamp_given;
+  real stop_low, stop_high;
   int  band_points [2][BANDS];
   real band_vtune [2][BANDS][MAX_POINTS];
   real band_frequency [2][BANDS][MAX_POINTS];
@@ -66,6 +77,7 @@ module gaurel_analog_model (
   real pump;
   bit  ref_flag, div_flag;
   real ref_flag_time, div_flag_time;
+  real pulse_start, pulse_vtune, pulse_charge, reset_current;
   bit  running;
   real vreg_time, bias_time, ldo_time;
   bit  bias_seen, ldo_seen;
@@ -124,6 +136,9 @@ module gaurel_analog_model (
     fcnt_offset = 0.0;
     varactor_resistance = 0.0;
     pump_capacitance = 0.0;
+    charge_rows = 0;
+    charge_code = -1;
+    clamp_given = 0;
     while (!ended) begin
       code = $fscanf(fd, " %s %d", key, count);
       if (code != 2) fail("unreadable line in the parameter file");
@@ -180,6 +195,28 @@ module gaurel_analog_model (
             down_scale[i] = values[3 * i + 2];
           end
         end
+        "charge_row": begin
+          // starting vtune, then width and charge pairs; rows in rising vtune
+          if (count < 5 || count % 2 != 1) fail("charge_row needs a vtune and pairs");
+          if (charge_rows == CHARGE_ROWS) fail("too many charge rows");
+          if (charge_rows > 0 && values[0] <= charge_vtune[charge_rows - 1]) fail("charge rows are not sorted by vtune");
+          charge_vtune[charge_rows] = values[0];
+          charge_points[charge_rows] = (count - 1) / 2;
+          for (int i = 0; i < (count - 1) / 2; i++) begin
+            charge_width[charge_rows][i] = values[1 + 2 * i];
+            charge_value[charge_rows][i] = values[2 + 2 * i];
+            if (i > 0 && charge_width[charge_rows][i] <= charge_width[charge_rows][i - 1])
+              fail("charge_row points are not sorted by width");
+          end
+          charge_rows++;
+        end
+        "charge_code": charge_code = int'(single(key, count, values[0]));
+        "pump_stop_v": begin
+          if (count != 2 || !(values[0] < values[1])) fail("pump_stop_v needs a low and a high vtune");
+          clamp_given = 1;
+          stop_low = values[0];
+          stop_high = values[1];
+        end
         "vco_band", "swap_band": begin
           // band, then vtune and frequency pairs
           set_index = (key == "vco_band") ? 0 : 1;
@@ -218,6 +255,7 @@ module gaurel_analog_model (
     if (!(pump_points >= 2)) fail("pump_scale missing");
     for (int i = 0; i < CODES; i++)
       if (!(up_current[i] > 0.0 && down_current[i] > 0.0)) fail("pump currents missing");
+    if ((charge_rows > 0) != (charge_code >= 0 && charge_code < CODES)) fail("charge rows need their pump code");
   endtask
 
   function automatic real single(string key, int count, real value);
@@ -263,16 +301,68 @@ module gaurel_analog_model (
 
   // Pump and PFD
   // A reference edge ahead of the divider means the tank is slow, so that flag sinks current from vtune
-  // (frequency falls as vtune rises).
+  // (frequency falls as vtune rises). Width is the divider's edge less the reference's.
+  //
+  // With a charge table the pump delivers, for each comparison, the net charge that it gave on transistors into
+  // the filter and the varactors for that width, starting from that vtune. While one flag is up it follows the
+  // table's slope at the width reached so far, and from the second edge to the reset it delivers the rest as a
+  // constant current, so that the charge of every pulse is exact and the wide pulses of acquisition stay smooth.
+  // Without a table it is an ideal rectangle at the held-output currents.
+
+  function automatic real held_current(int code);
+    return 0.5 * (up_current[code] + down_current[code]);
+  endfunction
+
+  function automatic real row_charge(int r, real w);
+    int n, i;
+    n = charge_points[r];
+    i = 0;
+    while (i < n - 2 && w > charge_width[r][i + 1]) i++;
+    return charge_value[r][i] + (w - charge_width[r][i]) * (charge_value[r][i + 1] - charge_value[r][i])
+           / (charge_width[r][i + 1] - charge_width[r][i]);
+  endfunction
+
+  // Another code gives the table's charge at the width that holds the same held-output charge, so the swing on
+  // vtune is the same. Beyond the end rows the end row follows the held current's drift with vtune.
+  function automatic real pulse_charge_at(real w, real v);
+    real scaled, q, weight;
+    int r, last;
+    scaled = w * held_current(int'(icp_now)) / held_current(charge_code);
+    last = charge_rows - 1;
+    if (v <= charge_vtune[0] || v >= charge_vtune[last]) begin
+      r = (v <= charge_vtune[0]) ? 0 : last;
+      q = row_charge(r, scaled);
+      return q * pump_scale_at(q > 0.0, v) / pump_scale_at(q > 0.0, charge_vtune[r]);
+    end
+    r = 0;
+    while (v > charge_vtune[r + 1]) r++;
+    weight = (v - charge_vtune[r]) / (charge_vtune[r + 1] - charge_vtune[r]);
+    return (1.0 - weight) * row_charge(r, scaled) + weight * row_charge(r + 1, scaled);
+  endfunction
 
   function automatic real pump_current();
-    real i;
+    real i, elapsed;
     i = 0.0;
     if (!pfd_now || cal_now) return 0.0;
-    if (div_flag) i += up_current[icp_now] * pump_scale_at(1, vtune);
-    if (ref_flag) i -= down_current[icp_now] * pump_scale_at(0, vtune);
-    return i;
+    if (charge_rows == 0) begin
+      if (div_flag) i += up_current[icp_now] * pump_scale_at(1, vtune);
+      if (ref_flag) i -= down_current[icp_now] * pump_scale_at(0, vtune);
+      return i;
+    end
+    if (ref_flag && div_flag) return reset_current;
+    elapsed = now - pulse_start;
+    if (div_flag) return (pulse_charge_at(-elapsed - SLOPE_STEP, pulse_vtune) - pulse_charge_at(-elapsed, pulse_vtune))
+                         / SLOPE_STEP;
+    if (ref_flag) return (pulse_charge_at(elapsed + SLOPE_STEP, pulse_vtune) - pulse_charge_at(elapsed, pulse_vtune))
+                         / SLOPE_STEP;
+    return 0.0;
   endfunction
+
+  task automatic start_pulse();
+    pulse_start = now;
+    pulse_vtune = vtune;
+    pulse_charge = 0.0;
+  endtask
 
   // Filter
   // The pump drives vtune, which holds C2 and the pump's own capacitance. C1 hangs behind R and the varactors
@@ -382,6 +472,10 @@ module gaurel_analog_model (
     if (h <= 0.0) return;
     phase += phase_gained(h);
     filter_at(h, v, v1, vv);
+    pulse_charge += pump * h;
+    // vtune goes no further than where the pump stops
+    if (clamp_given && v < stop_low) v = stop_low;
+    if (clamp_given && v > stop_high) v = stop_high;
     vtune = v;
     vc1 = v1;
     vvaractor = vv;
@@ -445,7 +539,7 @@ module gaurel_analog_model (
     if (pfd_now && !ref_flag) begin
       ref_flag = 1;
       ref_flag_time = now;
-      if (div_flag) compare_edges();
+      if (div_flag) compare_edges(); else start_pulse();
     end
     next_ref_rise = now + 1.0 / fref;
     next_ref_fall = now + ref_duty / fref;
@@ -462,7 +556,7 @@ module gaurel_analog_model (
     if (pfd_now && !div_flag) begin
       div_flag = 1;
       div_flag_time = now;
-      if (ref_flag) compare_edges();
+      if (ref_flag) compare_edges(); else start_pulse();
     end
   endtask
 
@@ -470,6 +564,8 @@ module gaurel_analog_model (
     last_phase_error = div_flag_time - ref_flag_time;
     $fdisplay(results, "phase %.12e %.9e", ref_flag_time, last_phase_error);
     next_reset = now + reset_delay;
+    if (charge_rows > 0)
+      reset_current = (pulse_charge_at(last_phase_error, pulse_vtune) - pulse_charge) / reset_delay;
   endtask
 
   function automatic real magnitude(real x);
@@ -630,6 +726,10 @@ module gaurel_analog_model (
     fdiv_pending = 0;
     ref_flag = 0;
     div_flag = 0;
+    pulse_start = 0.0;
+    pulse_vtune = vtune_start;
+    pulse_charge = 0.0;
+    reset_current = 0.0;
     band_now = 0;
     icp_now = 0;
     cal_now = 0;

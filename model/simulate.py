@@ -95,6 +95,38 @@ def band_lines(key, bands):
     return lines
 
 
+def charge_lines(pump):
+    """The pump's charge table, its code and where the pump stops, where the pump parameters carry them."""
+    lines = []
+    if "stop_v" in pump:
+        low, high = numbers(pump["stop_v"], "pump.stop_v", 2)
+        if not low < high:
+            raise ModelError(f"pump.stop_v must rise, not {pump['stop_v']}")
+        lines.append(("pump_stop_v", [low, high]))
+    if "charge" not in pump:
+        return lines
+    table = pump["charge"]
+    vtunes = numbers(field(table, "vtune_v"), "pump.charge.vtune_v")
+    rows = field(table, "rows")
+    if not isinstance(rows, (list, tuple)) or len(rows) != len(vtunes) or not vtunes:
+        raise ModelError("pump.charge needs one row a starting vtune")
+    if any(b <= a for a, b in zip(vtunes, vtunes[1:])):
+        raise ModelError("pump.charge rows are not sorted by vtune")
+    for vtune, row in zip(vtunes, rows):
+        if not isinstance(row, (list, tuple)) or len(row) < 2:
+            raise ModelError(f"pump.charge row at {vtune} V needs two points")
+        flat = [value for point in row for value in numbers(point, f"pump.charge row at {vtune} V", 2)]
+        widths = flat[0::2]
+        if any(b <= a for a, b in zip(widths, widths[1:])):
+            raise ModelError(f"pump.charge row at {vtune} V is not sorted by width")
+        lines.append(("charge_row", [vtune, *flat]))
+    code = number(field(table, "code"), "pump.charge.code")
+    if code != int(code) or not 0 <= code < CODES:
+        raise ModelError(f"pump.charge.code {code} is not a pump code")
+    lines.append(("charge_code", [code]))
+    return lines
+
+
 def parameter_text(parameters, case):
     """The model's parameter file: a title line, then one 'key count values' line each, then 'end 0'."""
     fref = case.get("fref_hz", parameters.get("fref_hz"))
@@ -121,6 +153,7 @@ def parameter_text(parameters, case):
         ("down_a", numbers(field(pump, "down_a"), "pump.down_a", CODES)),
         ("pump_scale", [value for triple in zip(scale_points, up_scale, down_scale) for value in triple]),
     ]
+    lines += charge_lines(pump)
     if "ldo_s" in parameters["startup"]:
         lines.append(("ldo_s", [number(parameters["startup"]["ldo_s"], "startup.ldo_s")]))
     lines += band_lines("vco_band", field(parameters, "vco.bands"))

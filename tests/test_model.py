@@ -175,3 +175,93 @@ def test_negative_varactor_resistance_fails(binary, tmp_path):
     parameters["filter"]["varactor_r_ohm"] = -1.0
     with pytest.raises(simulate.ModelError):
         simulate.run(parameters, manual_case(duration_s=0.2e-6), tmp_path, binary)
+
+
+# Charge table
+
+TABLE_WIDTHS = [-2e-9, -0.5e-9, -0.1e-9, 0.0, 0.1e-9, 0.5e-9, 2e-9]
+
+
+def charge_parameters(gains=(400e-6, 800e-6), offset=-3e-15, code=8, stop=None):
+    """Formula parameters with a charge table of two rows (0.4 and 1.2 V), each linear in width."""
+    parameters = formula_parameters()
+    parameters["pump"]["charge"] = {
+        "vtune_v": [0.4, 1.2], "code": code,
+        "rows": [[[width, offset - gain * width] for width in TABLE_WIDTHS] for gain in gains]}
+    if stop is not None:
+        parameters["pump"]["stop_v"] = stop
+    return parameters
+
+
+def first_pulse(result, folder):
+    """Phase error and starting vtune of the first comparison, and the charge that the filter gained over that
+    reference cycle, from the model's own record of vtune and vc1."""
+    records = simulate.read_results(Path(folder) / "results.txt")
+    edge, width = records["phase"][0]
+    cycles = records["cycle"]
+    number = next(k for k, cycle in enumerate(cycles) if abs(cycle[0] - edge) < 1e-15)
+    (_, v0, c0, _), (_, v1, c1, _) = cycles[number], cycles[number + 1]
+    node = 0.25e-12 + 3e-12
+    return width, v0, node * (v1 - v0) + 47e-12 * (c1 - c0)
+
+
+@pytest.mark.parametrize("icp, scale", [(8, 1.0), (0, 16 / 24)])
+def test_each_comparison_delivers_the_table_charge(binary, tmp_path, icp, scale):
+    result = simulate.run(charge_parameters(), manual_case(icp=icp, duration_s=0.3e-6), tmp_path, binary)
+    width, start, charge = first_pulse(result, tmp_path)
+    assert width == pytest.approx(0.5e-9, abs=5e-12)
+    assert start == pytest.approx(0.8, abs=1e-6)
+    # midway between the rows, and another code takes the width that holds the same charge
+    wanted = -3e-15 - 600e-6 * width * scale
+    assert charge == pytest.approx(wanted, rel=0.002)
+
+
+def test_a_table_of_the_held_rectangle_gives_the_plain_pump(binary, tmp_path):
+    plain = simulate.run(formula_parameters(), manual_case(duration_s=1e-6), tmp_path / "plain", binary)
+    held = 34.5e-6 * 24
+    table = simulate.run(charge_parameters(gains=(held, held), offset=0.0), manual_case(duration_s=1e-6),
+                         tmp_path / "table", binary)
+    assert table["phase_error_s"] == pytest.approx(plain["phase_error_s"], abs=0.5e-12)
+
+
+def test_half_the_charge_halves_the_first_correction(binary, tmp_path):
+    held = 34.5e-6 * 24
+    full = simulate.run(charge_parameters(gains=(held, held), offset=0.0), manual_case(duration_s=0.1e-6),
+                        tmp_path / "full", binary)
+    half = simulate.run(charge_parameters(gains=(held / 2, held / 2), offset=0.0), manual_case(duration_s=0.1e-6),
+                        tmp_path / "half", binary)
+    _, _, full_charge = first_pulse(full, tmp_path / "full")
+    _, _, half_charge = first_pulse(half, tmp_path / "half")
+    assert half_charge == pytest.approx(full_charge / 2, rel=0.01)
+    assert full_charge < 0
+
+
+def test_vtune_stops_where_the_pump_stops(binary, tmp_path):
+    # band 2 drives vtune far past 1.33 V, and the pump stops at 1.5 V
+    result = simulate.run(charge_parameters(stop=[0.2, 1.5]), manual_case(band=2, duration_s=2e-6), tmp_path,
+                          binary)
+    assert max(result["vtune_v"]) <= 1.5 + 1e-9
+    assert max(result["vtune_v"]) > 1.45
+    assert "vtune_out_of_range" in [assertion["name"] for assertion in result["assertions"]]
+
+
+def test_a_garbled_charge_table_fails(binary, tmp_path):
+    parameters = charge_parameters()
+    parameters["pump"]["charge"]["rows"][1] = parameters["pump"]["charge"]["rows"][1][::-1]
+    with pytest.raises(simulate.ModelError, match="sorted"):
+        simulate.parameter_text(parameters, manual_case())
+    parameters = charge_parameters()
+    del parameters["pump"]["charge"]["code"]
+    with pytest.raises(simulate.ModelError, match="code"):
+        simulate.parameter_text(parameters, manual_case())
+    with pytest.raises(simulate.ModelError):
+        simulate.parameter_text(charge_parameters(stop=[1.5, 0.2]), manual_case())
+    text = simulate.parameter_text(charge_parameters(), manual_case())
+    for number_, garbled in enumerate([text.replace("charge_code 1 8\n", ""),
+                                       text.replace("charge_row 15 0.4", "charge_row 14 0.4", 1)]):
+        folder = tmp_path / f"garbled{number_}"
+        folder.mkdir()
+        (folder / "parameters.txt").write_text(garbled)
+        done = subprocess.run([str(binary), f"+parameters={folder / 'parameters.txt'}",
+                               f"+results={folder / 'results.txt'}"], capture_output=True)
+        assert done.returncode != 0
