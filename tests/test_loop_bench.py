@@ -119,3 +119,37 @@ def test_model_bands_need_both_ends_and_the_preset_band():
         loop.model_bands(6, curve, {0: 2.6e9, 6: 2.4e9})
     with pytest.raises(Failure):
         loop.model_bands(6, curve, {0: 2.6e9, 7: 2.38e9, 15: 2.2e9})
+
+
+def test_model_comparison_takes_the_model_bench_blocks(tmp_path, monkeypatch, capsys):
+    captured = {}
+
+    class Bench:
+        class simulate:
+            ModelError = RuntimeError
+
+            @staticmethod
+            def run(parameters, case, folder, binary):
+                captured.update(parameters=parameters, case=case, binary=binary)
+                return {"phase_error_s": [0.5e-9, 0.4e-9], "assertions": []}
+
+        @staticmethod
+        def cal_levels(corner):
+            return [0.41, 0.82, 1.23]
+
+    monkeypatch.setattr(loop, "model_bench", lambda: Bench)
+    corner = SimpleNamespace(name="tt", fref=FREF, vdd=1.8, vbg=1.2, folder=tmp_path)
+    timing = {"filter": (8e3, 47e-12, 0.25e-12), "divider_delay": 150e-12, "pfd_reset": 200e-12,
+              "startup_us": (6.0, 2.0), "vreg_v": 1.35}
+    pump = {"up_a": [1e-3] * 16, "charge": {"code": 8}}
+    measured = {0: 2.5e9, 6: 2.4e9, 15: 2.3e9}
+    trajectory = loop.model_trajectory(corner, 6, 0.8, measured, [(0.8, 2.4e9)], 0.5e-9, 2, timing, pump,
+                                       "binary", (4e-12, 800.0, 0.3e-12))
+    assert trajectory == [0.5e-9, 0.4e-9]
+    parameters = captured["parameters"]
+    assert parameters["cal_levels_v"] == [0.41, 0.82, 1.23]
+    assert parameters["pump"] is pump
+    assert parameters["pfd"]["reset_s"] == 200e-12 and parameters["divider"]["delay_s"] == 150e-12
+    assert parameters["startup"] == {"vreg_s": pytest.approx(6e-6), "ldo_s": pytest.approx(2e-6)}
+    assert parameters["filter"]["varactor_r_ohm"] == 800.0
+    assert captured["binary"] == "binary" and captured["case"]["vtune0_v"] == 0.8

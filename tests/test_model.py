@@ -265,3 +265,27 @@ def test_a_garbled_charge_table_fails(binary, tmp_path):
         done = subprocess.run([str(binary), f"+parameters={folder / 'parameters.txt'}",
                                f"+results={folder / 'results.txt'}"], capture_output=True)
         assert done.returncode != 0
+
+
+def model_bench():
+    import importlib.util
+    root = Path(__file__).resolve().parent.parent
+    spec = importlib.util.spec_from_file_location("model_bench_gain", root / "benches/model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_gain_is_the_table_slope_across_the_reset_pulse():
+    bench = model_bench()
+    pump = charge_parameters(gains=(400e-6, 800e-6))["pump"]
+    # midway between the rows, at the table's code and at a code with 16 of its 24 units
+    assert bench.pump_current(pump, 8, 0.8) == pytest.approx(600e-6, rel=1e-9)
+    assert bench.pump_current(pump, 0, 0.8) == pytest.approx(400e-6, rel=1e-9)
+    assert bench.pump_current(pump, 8, 0.5) == pytest.approx(450e-6, rel=1e-9)
+    # a table whose charge rises with width gives no gain and fails
+    upside = charge_parameters(gains=(-400e-6, -800e-6))["pump"]
+    with pytest.raises(bench.Failure):
+        bench.pump_current(upside, 8, 0.8)
+    del pump["charge"]
+    assert bench.pump_current(pump, 8, 0.8) == pytest.approx(34.5e-6 * 24)
