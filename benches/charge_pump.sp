@@ -220,73 +220,86 @@ echo "mismatch_outer_max_pct = $mismatch_outer_max"
 echo "dump_error_max_mv = $dump_max"
 echo "replica_error_max_mv = $replica_max"
 
-* charge per pulse with vtune held: up and down alone for 200 and 400 ps, then both together for 200 ps, as the
-* detector's reset pulse gives in lock. The part of the charge that does not scale with the width is the switches'
-* feedthrough and injection.
+* charge per pulse with vtune held, at codes 0, 7 and 15 and five points over the lock window
+* In lock the detector turns up and down on together for its reset pulse (158 to 287 ps over the corners), and the
+* loop settles where their net charge is cancelled by the phase offset, so the offset is about that charge over Icp.
+* Slots 10 ns apart: both together for 150, 200, 250 and 300 ps, then up and down alone for 200 and 400 ps. The part
+* of a lone pulse's charge that does not scale with its width is the switches' feedthrough and injection.
+alter @Vup[pwl] = [ 0 0 5n 0 5.03n $vh 5.15n $vh 5.18n 0 15n 0 15.03n $vh 15.2n $vh 15.23n 0 25n 0 25.03n $vh 25.25n $vh 25.28n 0 35n 0 35.03n $vh 35.3n $vh 35.33n 0 45n 0 45.03n $vh 45.2n $vh 45.23n 0 55n 0 55.03n $vh 55.4n $vh 55.43n 0 ]
+alter @Vupb[pwl] = [ 0 $vh 5n $vh 5.03n 0 5.15n 0 5.18n $vh 15n $vh 15.03n 0 15.2n 0 15.23n $vh 25n $vh 25.03n 0 25.25n 0 25.28n $vh 35n $vh 35.03n 0 35.3n 0 35.33n $vh 45n $vh 45.03n 0 45.2n 0 45.23n $vh 55n $vh 55.03n 0 55.4n 0 55.43n $vh ]
+alter @Vdn[pwl] = [ 0 0 5n 0 5.03n $vh 5.15n $vh 5.18n 0 15n 0 15.03n $vh 15.2n $vh 15.23n 0 25n 0 25.03n $vh 25.25n $vh 25.28n 0 35n 0 35.03n $vh 35.3n $vh 35.33n 0 65n 0 65.03n $vh 65.2n $vh 65.23n 0 75n 0 75.03n $vh 75.4n $vh 75.43n 0 ]
+alter @Vdnb[pwl] = [ 0 $vh 5n $vh 5.03n 0 5.15n 0 5.18n $vh 15n $vh 15.03n 0 15.2n 0 15.23n $vh 25n $vh 25.03n 0 25.25n 0 25.28n $vh 35n $vh 35.03n 0 35.3n 0 35.33n $vh 65n $vh 65.03n 0 65.2n 0 65.23n $vh 75n $vh 75.03n 0 75.4n 0 75.43n $vh ]
+set charge_match_max = 0
+set charge_match_case = none
 set charge_diff_max = 0
-set charge_both_max = 0
 set offset_diff_max = 0
-foreach case c15v042 c15v080 c15v118 c00v080
-  strcmp lowcode $case c00v080
-  if $lowcode = 0
-    alter Vicp0 dc = 0
-    alter Vicp1 dc = 0
-    alter Vicp2 dc = 0
-    alter Vicp3 dc = 0
-  else
-    alter Vicp0 dc = $vh
-    alter Vicp1 dc = $vh
-    alter Vicp2 dc = $vh
-    alter Vicp3 dc = $vh
+set charge_runs = 0
+foreach code 00 07 15
+  let b0 = $code - 2*floor($code/2)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b3 = floor($code/8)
+  set s0 = "$&b0"
+  set s1 = "$&b1"
+  set s2 = "$&b2"
+  set s3 = "$&b3"
+  alter Vicp0 dc = $s0*$vh
+  alter Vicp1 dc = $s1*$vh
+  alter Vicp2 dc = $s2*$vh
+  alter Vicp3 dc = $s3*$vh
+  foreach level 042 061 080 099 118
+    let vlevel = $level/100
+    alter Vvt dc = $&vlevel
+    tran 5p 84n 0 5p
+    let ipump = i(Vsense)
+    let base = -1
+    meas tran base avg ipump from=3n to=4.5n
+    if base = -1
+      echo "error: no baseline current at code $code, vtune 0.$level V"
+    end
+    let inet = ipump - base
+    meas tran q150 integ inet from=4.5n to=14.5n
+    meas tran q200 integ inet from=14.5n to=24.5n
+    meas tran q250 integ inet from=24.5n to=34.5n
+    meas tran q300 integ inet from=34.5n to=44.5n
+    meas tran qup2 integ inet from=44.5n to=54.5n
+    meas tran qup4 integ inet from=54.5n to=64.5n
+    meas tran qdn2 integ inet from=64.5n to=74.5n
+    meas tran qdn4 integ inet from=74.5n to=83.9n
+    foreach width 150 200 250 300
+      let net = q{$width}*1e15
+      echo "charge_net_c{$code}_v{$level}_w{$width}_fc = $&net"
+      let net_abs = abs(net)
+      if net_abs > $charge_match_max
+        set charge_match_max = "$&net_abs"
+        set charge_match_case = c{$code}_v{$level}_w{$width}
+      end
+    end
+    let up200 = qup2*1e15
+    let dn200 = -qdn2*1e15
+    let offset_up = (2*qup2 - qup4)*1e15
+    let offset_dn = -(2*qdn2 - qdn4)*1e15
+    let diff = abs(up200 - dn200)
+    let offset_diff = abs(offset_up - offset_dn)
+    echo "charge_up_c{$code}_v{$level}_fc = $&up200"
+    echo "charge_dn_c{$code}_v{$level}_fc = $&dn200"
+    echo "offset_up_c{$code}_v{$level}_fc = $&offset_up"
+    echo "offset_dn_c{$code}_v{$level}_fc = $&offset_dn"
+    if diff > $charge_diff_max
+      set charge_diff_max = "$&diff"
+    end
+    if offset_diff > $offset_diff_max
+      set offset_diff_max = "$&offset_diff"
+    end
+    let runs = $charge_runs + 1
+    set charge_runs = "$&runs"
+    destroy $curplot
   end
-  alter Vvt dc = 0.8
-  strcmp low $case c15v042
-  if $low = 0
-    alter Vvt dc = 0.42
-  end
-  strcmp high $case c15v118
-  if $high = 0
-    alter Vvt dc = 1.18
-  end
-  alter @Vup[pwl] = [ 0 0 5n 0 5.03n $vh 5.2n $vh 5.23n 0 15n 0 15.03n $vh 15.4n $vh 15.43n 0 45n 0 45.03n $vh 45.2n $vh 45.23n 0 ]
-  alter @Vupb[pwl] = [ 0 $vh 5n $vh 5.03n 0 5.2n 0 5.23n $vh 15n $vh 15.03n 0 15.4n 0 15.43n $vh 45n $vh 45.03n 0 45.2n 0 45.23n $vh ]
-  alter @Vdn[pwl] = [ 0 0 25n 0 25.03n $vh 25.2n $vh 25.23n 0 35n 0 35.03n $vh 35.4n $vh 35.43n 0 45n 0 45.03n $vh 45.2n $vh 45.23n 0 ]
-  alter @Vdnb[pwl] = [ 0 $vh 25n $vh 25.03n 0 25.2n 0 25.23n $vh 35n $vh 35.03n 0 35.4n 0 35.43n $vh 45n $vh 45.03n 0 45.2n 0 45.23n $vh ]
-  tran 5p 54n 0 5p
-  let ipump = i(Vsense)
-  meas tran base avg ipump from=3n to=4.5n
-  let inet = ipump - base
-  meas tran qup2 integ inet from=4.5n to=13n
-  meas tran qup4 integ inet from=14.5n to=23n
-  meas tran qdn2 integ inet from=24.5n to=33n
-  meas tran qdn4 integ inet from=34.5n to=43n
-  meas tran qboth integ inet from=44.5n to=53n
-  let up200 = qup2*1e15
-  let dn200 = -qdn2*1e15
-  let both = qboth*1e15
-  let offset_up = (2*qup2 - qup4)*1e15
-  let offset_dn = -(2*qdn2 - qdn4)*1e15
-  let diff = abs(up200 - dn200)
-  let both_abs = abs(both)
-  let offset_diff = abs(offset_up - offset_dn)
-  echo "charge_up_{$case}_fc = $&up200"
-  echo "charge_dn_{$case}_fc = $&dn200"
-  echo "charge_both_{$case}_fc = $&both"
-  echo "offset_up_{$case}_fc = $&offset_up"
-  echo "offset_dn_{$case}_fc = $&offset_dn"
-  if diff > $charge_diff_max
-    set charge_diff_max = "$&diff"
-  end
-  if both_abs > $charge_both_max
-    set charge_both_max = "$&both_abs"
-  end
-  if offset_diff > $offset_diff_max
-    set offset_diff_max = "$&offset_diff"
-  end
-  destroy $curplot
 end
+echo "charge_runs = $charge_runs"
+echo "charge_match_max_fc = $charge_match_max"
+echo "charge_match_worst = $charge_match_case"
 echo "charge_difference_max_fc = $charge_diff_max"
-echo "charge_both_max_fc = $charge_both_max"
 echo "feedthrough_imbalance_max_fc = $offset_diff_max"
 
 * calibration levels forced onto the filter, vtune released by the bench from 1.3 V at 50 ns
