@@ -65,7 +65,26 @@ Loop
    recorded transistor runs. With the drawn VCO and the split run, the sign-off run of 2026-12-23 gave 12.8% at tt,
    34.6% at ss_hot and 11.6% at ff_cold against the stand-in settling run. Against the whole loop on transistors,
    with the model started from vtune's mean over the last 3.5 ns, the loop bench gives 12.5% at tt, 33.9% at ss_hot
-   and 11.7% at ff_cold (loop bench at each corner, outside CI).
+   and 11.7% at ff_cold (loop bench at each corner, outside CI). The model now delivers the net charge per
+   reference cycle that the pump bench measures on transistors into the filter, the pump's own output and the
+   varactors behind their resistance, against the width between REF and fdiv and the starting vtune. On the earlier
+   pump the loop bench then gave 3.0% at tt and 4.6% at ss_hot (loop bench at tt and ss_hot, outside CI).
+
+``closing-dip``
+   The reference sweep fired the model's vtune_out_of_range assertion at ss_hot 98.30 MHz (band 5, lock point
+   0.540 V) and ff_cold 99.80 MHz (band 13, 0.601 V). The dividers restart as the loop closes, so the reference
+   leads by their delay plus up to one tank cycle (0.75 to 1.29 ns at ss_hot), and the first pulses pull vtune about
+   0.5 V below 0.8 V. A low lock point adds to that. Parking vtune at the level nearest the lock point made it worse
+   (0.07 V), because the phase step pulls down from any start. Band search now takes a slow band's count error 4
+   counts larger, so a target near the middle of two bands goes to the faster band, whose lock point lies above
+   0.8 V. The lowest vtune after closing is then 0.303 V at ss_hot, 0.342 V at tt and 0.379 V at ff_cold. Run: model
+   bench at each corner.
+
+``pair-spiceinit``
+   The first +/-100 ps pair ran its decks in subfolders that lacked the run folder's ngspice start-up file. The
+   oscillator's start-up then took other steps, and the divider's first edge moved by one tank cycle (6.028 to
+   5.634 ns at tt), so the pair started at -298 and -498 ps. Every deck of the pair now runs in the corner's own
+   folder. Run: pair bench at tt.
 
 ``bypass-resistor``
    With 15 Ohm in series with the 1 nF bypass, the LDO kept only 58.7 degrees at ff_cold and 6 mA, and 20 Ohm gave
@@ -373,6 +392,26 @@ Phase detector and pump
    one opens. Up and down charge then match within 1.2 fC at 0.8 V and tt, but not across vtune: 23 fC at tt, 34 fC at
    ss_hot and 18 fC at ff_cold at the worst point, against 2 fC. Five driver sizings were tried. A sink with less
    capacitance on the steered node and a second replica loop are left to try. Open in ``signoff/pending``.
+
+``pump-charge-match``
+   Coincident up and down pulses of 150 to 300 ps, as the detector gives them in lock, left 11.9 fC of net charge at
+   tt, 22.6 fC at ss_hot and 57 fC at ss, -40 C and 1.71 V, against 2 fC. Switch drivers built alike for each pair
+   with regular switches failed at ss, -40 C (58 fC), because both up switches opened together at the gate crossing
+   and the up source node rose 0.16 V. Cross-coupled make-before-break drivers were too slow through their series
+   stack and lost up to 120 fC of a 150 ps pulse. Delayed off-edges overlapped both switches for 100 to 230 ps at
+   ss, -40 C, so the dump node was not held and the error went erratic (70 fC). Up switches in lvt at L 0.35 with
+   two-stage drivers (16u against 4u, so that the on-edge is fast and the off-edge slow) leave 6.4 fC at tt, 17.6 fC
+   at ss_hot, 5.4 fC at ff_cold, 18.8 fC at ss, -40 C and 9.0 fC at ff, 110 C. Short pulses still lose charge while
+   the switches' source nodes recharge, and at ss_hot and high vtune the down switch is weak. The loop's offset at
+   ss, -40 C, 1.71 V fell from +22.1 ps to +16.5 ps. Open in ``signoff/pending``. Runs: pump block bench at five
+   conditions, whole loop at ss, -40 C, 1.71 V and ff, 110 C, 1.71 V.
+
+``pump-held-sweep``
+   The pump bench's dc sweeps of vtune took 42 CPU seconds at tt, because Newton did not settle the bias cell's
+   VBG/R amplifier and the pump's own bias loops from the last point, so every point fell to gmin stepping (about
+   650 to 850 iterations a point, even for a 10 uV step). Loads on the unused bias outputs, rshunt and KLU changed
+   nothing. A transient that holds each state for 1.6 us reads the same currents within 0.004% at ss_hot and the
+   per-code currents within 0.27% of the operating points, in about 7 CPU seconds. Run: pump bench at ss_hot.
 
 ``replica-buffer-sink``
    A 0.9 mA sink in the replica buffer could not take a code-15 current of 1.07 mA, and the dump node rose 0.8 V in
