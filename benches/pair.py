@@ -7,13 +7,14 @@ import contextlib
 import copy
 import io
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 import loop  # noqa: E402
 import waveform  # noqa: E402
-from common import Corner, Failure, simulate, startup  # noqa: E402
+from common import Corner, Failure, simulate  # noqa: E402
 
 STEP = 100e-12
 SIDES = (("plus", 1), ("minus", -1))
@@ -119,11 +120,12 @@ def transistor_run(corner, name, band, vtune, ref_delay, pfd_on):
 
 
 def model_odd(sides, runs, setup, blocks, cycles):
-    """The model's odd part from each run's own start and vtune, and the pump scale given in blocks."""
+    """The model's odd part from each run's own start and vtune, with the timing, pump and binary in blocks."""
     trajectories = []
     for (side, _), (_, offsets, vtune_start) in zip(sides, runs):
         trajectory = loop.model_trajectory(side, setup["band"], vtune_start, setup["measured"], setup["curve"],
-                                           offsets[0], cycles, setup["startup"], blocks, setup["loads"])
+                                           offsets[0], cycles, blocks["timing"], blocks["pump"], blocks["binary"],
+                                           setup["loads"])
         trajectories.append(np.asarray(trajectory, dtype=float))
     plus, minus = trajectories
     if min(plus.size, minus.size) < cycles:
@@ -132,18 +134,18 @@ def model_odd(sides, runs, setup, blocks, cycles):
 
 
 def scaled_pump(blocks, scale):
+    """The blocks with the pump's held currents and its charge table scaled alike."""
     scaled = dict(blocks)
-    scaled["pump"] = dict(blocks["pump"], up_a=[scale * a for a in blocks["pump"]["up_a"]],
-                          down_a=[scale * a for a in blocks["pump"]["down_a"]])
+    pump = blocks["pump"]
+    scaled["pump"] = dict(pump, up_a=[scale * a for a in pump["up_a"]], down_a=[scale * a for a in pump["down_a"]])
+    if "charge" in pump:
+        rows = [[[width, scale * charge] for width, charge in row] for row in pump["charge"]["rows"]]
+        scaled["pump"]["charge"] = dict(pump["charge"], rows=rows)
     return scaled
 
 
-def pair(corner):
-    began = loop.cpu_time()
-    period = 1 / corner.fref
-
-    # preset and the model's blocks
-    _, bias_to_vreg, ldo_to_vreg = startup(corner)
+def preset_side(corner):
+    """The loop bench's preset band and vtune, its tuning curve and the vtune load there."""
     band, vtune, measured, points = loop.preset(corner)
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
@@ -152,7 +154,18 @@ def pair(corner):
     below, above = max(v for v in table if v < vtune), min(v for v in table if v > vtune)
     print(f"table_gain_mhz_per_v = {abs(table[above] - table[below]) / (above - below) / 1e6:.3f}")
     varactor_resistance, cvtune, pump_capacitance = loop.vtune_load(corner, band, vtune)
-    blocks = loop.model_blocks(corner)
+    return band, vtune, measured, curve, (cvtune, varactor_resistance, pump_capacitance)
+
+
+def pair(corner):
+    began = loop.cpu_time()
+    period = 1 / corner.fref
+
+    # preset, and the model's blocks one at a time beside it
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        jobs = loop.model_bench().block_parameters(pool, corner)
+        band, vtune, measured, curve, loads = preset_side(corner)
+        blocks = {name: job.result() for name, job in jobs.items()}
     ref_delay, pfd_on = loop.reference_timing(corner, band, vtune)
     preset_done = loop.cpu_time()
 
@@ -177,12 +190,10 @@ def pair(corner):
         print(f"{name}_vtune_start_v = {vtune_start:.5f}")
 
     # the model's odd part from the same starts, with its block figures printed once
-    started = (bias_to_vreg, ldo_to_vreg)
-    loads = (cvtune, varactor_resistance, pump_capacitance)
     sides = [(side_corner(corner, f"model_{name}"), sign) for name, sign in SIDES]
 
     def model(scaled, shown=False):
-        setup = dict(band=band, measured=measured, curve=curve, startup=started, loads=loads)
+        setup = dict(band=band, measured=measured, curve=curve, loads=loads)
         output = io.StringIO()
         with contextlib.redirect_stdout(output):
             predicted = model_odd(sides, runs, setup, scaled, cycles)

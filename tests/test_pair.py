@@ -140,18 +140,20 @@ def test_unsettled_odd_part_fails():
 
 # model odd part
 
+BLOCKS = {"timing": {}, "pump": {}, "binary": None}
+
 def test_model_odd_cancels_the_model_offset(monkeypatch):
     calls = []
 
-    def trajectory(corner, band, vtune, measured, curve, initial, cycles, startup, blocks, loads):
+    def trajectory(corner, band, vtune, measured, curve, initial, cycles, timing, pump, binary, loads):
         calls.append((corner, initial, vtune))
         return list(initial * np.exp(-np.arange(cycles + 2) / 5.0) - 6e-12)
 
     monkeypatch.setattr(pair.loop, "model_trajectory", trajectory)
     sides = [("plus corner", 1), ("minus corner", -1)]
     runs = [(None, decay(103e-12), 0.53), (None, -decay(97e-12), 0.54)]
-    setup = dict(band=7, measured={}, curve=[], startup=(1.0, 1.0), loads=(4e-12, 800.0, 0.3e-12))
-    odd = pair.model_odd(sides, runs, setup, {}, CYCLES)
+    setup = dict(band=7, measured={}, curve=[], loads=(4e-12, 800.0, 0.3e-12))
+    odd = pair.model_odd(sides, runs, setup, BLOCKS, CYCLES)
     assert np.allclose(odd, decay(), rtol=0, atol=1e-18)
     assert calls == [("plus corner", 103e-12, 0.53), ("minus corner", -97e-12, 0.54)]
 
@@ -159,9 +161,9 @@ def test_model_odd_cancels_the_model_offset(monkeypatch):
 def test_short_model_run_fails(monkeypatch):
     monkeypatch.setattr(pair.loop, "model_trajectory", lambda *arguments: [1e-10, 5e-11])
     runs = [(None, decay(), 0.53), (None, -decay(), 0.53)]
-    setup = dict(band=7, measured={}, curve=[], startup=(1.0, 1.0), loads=(4e-12, 800.0, 0.3e-12))
+    setup = dict(band=7, measured={}, curve=[], loads=(4e-12, 800.0, 0.3e-12))
     with pytest.raises(Failure):
-        pair.model_odd([("plus", 1), ("minus", -1)], runs, setup, {}, CYCLES)
+        pair.model_odd([("plus", 1), ("minus", -1)], runs, setup, BLOCKS, CYCLES)
 
 
 # pump scale
@@ -186,3 +188,12 @@ def test_scaled_pump_scales_both_branches_and_keeps_the_rest():
     assert scaled["pump"]["vtune_v"] == [0.2, 1.4]
     assert scaled["pfd_reset"] == 1e-10
     assert blocks["pump"]["up_a"] == [1e-3, 2e-3]
+
+
+def test_scaled_pump_scales_the_charge_table():
+    charge = {"vtune_v": [0.8], "rows": [[[-1e-10, 6e-14], [1e-10, -4e-14]]], "code": 8}
+    blocks = {"pump": {"up_a": [1e-3], "down_a": [1e-3], "charge": charge}}
+    scaled = pair.scaled_pump(blocks, 0.8)
+    assert scaled["pump"]["charge"]["rows"] == [[[-1e-10, pytest.approx(4.8e-14)], [1e-10, pytest.approx(-3.2e-14)]]]
+    assert scaled["pump"]["charge"]["code"] == 8
+    assert charge["rows"][0][0][1] == 6e-14
