@@ -30,7 +30,7 @@ TESTBENCH_CASES = {
 }
 
 # gaurel_ctrl's defaults
-TRIM_PRODUCT = 2420
+TRIM_PRODUCT = 2970
 GAIN_MIN = 70
 GAIN_MAX = 165
 CODES = 16

@@ -433,7 +433,7 @@ a loss of lock starts the band search again. The band search counts both edges o
 cycle at lock holds 6 counts. Its first three binary steps count 64 cycles, and the last step and the checks of the
 neighbouring bands count 256 cycles, until no neighbour lies nearer 1536. Each count waits 32 cycles after a band or
 level change. The gain trim counts 1024 cycles at 0.4 and at 1.2 V (or over the half of that range that brackets the
-predicted lock point, when CTRL bit 4 is set) and sets icp = round(2420 / D) - 16, clamped to 0 to 15, where D is the
+predicted lock point, when CTRL bit 4 is set) and sets icp = round(2970 / D) - 16, clamped to 0 to 15, where D is the
 count difference. The fcnt counters are 4 bits wide and Gray-coded in a second register stage, and the reference
 domain samples them through two-flop synchronisers on its falling edge and adds each cycle's advance.
 

@@ -4,7 +4,7 @@
 // own domain; their Gray codes cross to REF through falling-edge synchronisers
 // and one window counter serves calibration and lock detection in turn.
 module gaurel_ctrl #(
-  parameter int TRIM_PRODUCT = 2420,  // (16 + icp) x gain count difference over 0.4..1.2 V, 1024 cycles
+  parameter int TRIM_PRODUCT = 2970,  // (16 + icp) x gain count difference over 0.4..1.2 V, 1024 cycles
   parameter int GAIN_MIN = 70,        // count difference below this: gain under the trim's range (code 3)
   parameter int GAIN_MAX = 165,       // above this: gain over the trim's range (code 4)
   parameter int BIAS_WAIT = 204,      // reference cycles, counted at 102 MHz (2 us)

@@ -4,7 +4,7 @@
 // point. The pump code round(TRIM_PRODUCT / D) - 16, clamped to 0..15, is
 // found by stepping through the 15 code thresholds instead of dividing.
 module gaurel_gain_trim #(
-  parameter int TRIM_PRODUCT = 2420,
+  parameter int TRIM_PRODUCT = 2970,
   parameter int GAIN_MIN = 70,
   parameter int GAIN_MAX = 165
 ) (

@@ -27,7 +27,8 @@ module gaurel_ctrl_restart_tb;
   always #(PERIOD_PS / 2) ref_clk = ~ref_clk;
 
   // Tank: bands 22 MHz apart from 2.62 GHz at 0.8 V, and exactly 24 x fref once the loop is closed. Its
-  // 56.2 MHz/V gives a gain count of 115, midway between two code thresholds, so the trim always ends alike.
+  // 56.2 MHz/V gives a gain count of 115, between the code thresholds at 112.1 and 116.5, so the trim always
+  // ends alike.
   function automatic real tank_hz();
     real vtune;
     if (pfd_en === 1'b1 && cal_en === 1'b0) return 24.0e12 / PERIOD_PS;
@@ -88,8 +89,8 @@ module gaurel_ctrl_restart_tb;
       if (cycles[offset] != cycles[0] || bands[offset] != bands[0] || codes[offset] != codes[0])
         problems = {problems, $sformatf(" restart %0d cycles after a window: %0d cycles, band %0d, icp %0d;",
                                         FIRST_OFFSET + offset, cycles[offset], bands[offset], codes[offset])};
-    if (bands[0] != 10 || codes[0] != 5)
-      problems = {problems, $sformatf(" band %0d and icp %0d, expected 10 and 5;", bands[0], codes[0])};
+    if (bands[0] != 10 || codes[0] != 10)
+      problems = {problems, $sformatf(" band %0d and icp %0d, expected 10 and 10;", bands[0], codes[0])};
     if (problems.len() == 0) $display("case same_calibration pass");
     else $display("case same_calibration FAIL:%s", problems);
     $display("restart to loop closed: %0d cycles", cycles[0]);

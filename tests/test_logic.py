@@ -60,7 +60,7 @@ def test_expected_band_is_the_nearest_at_0v8(centres, band):
     assert logic.expected_band(flat_bands(centres), 100e6) == band
 
 
-@pytest.mark.parametrize("difference, code", [(112, 6), (121, 4), (100, 8), (165, 0), (70, 15), (40, 15), (300, 0)])
+@pytest.mark.parametrize("difference, code", [(112, 11), (121, 9), (100, 14), (165, 2), (70, 15), (40, 15), (300, 0)])
 def test_trim_code(difference, code):
     assert logic.trim_code(difference) == code
 
@@ -69,7 +69,8 @@ def test_expected_difference_counts_the_chord():
     # 50 MHz/V over 0.8 V is 40 MHz, a quarter of it per cycle over 100 MHz, 1024 cycles
     bands = flat_bands([2.4e9])
     assert logic.expected_difference(bands, 0, 100e6) == pytest.approx(1024 * 40e6 / 4 / 100e6)
-    assert logic.expected_codes(bands, 0, 100e6) == {7, 8}
+    # 2970 / 100.4 to 2970 / 104.4 rounds to 30 down to 28
+    assert logic.expected_codes(bands, 0, 100e6) == {12, 13, 14}
 
 
 @pytest.mark.parametrize("centre, expected", [(2.39e9, 153.6), (2.41e9, 51.2)])
