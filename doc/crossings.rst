@@ -106,6 +106,18 @@ spread, so the core was left as it is.
      - ``benches/pfd.sp``
      - 9 of 9
      - reset pulse 158.2 ps (ff_cold) to 287.4 ps (ss_hot), dead-zone error at most 1.25 ps
+   * - charge_pump
+     - ``benches/charge_pump.sp``
+     - 0 of 5 (tt, ss_hot, ff_cold, ss_cold, ff_hot)
+     - net charge of coincident up and down pulses of 150 to 300 ps at most 6.4 fC (tt), 17.6 fC (ss_hot),
+       5.4 fC (ff_cold), 18.8 fC (ss_cold) and 9.0 fC (ff_hot) against 2 fC. Up and down currents within 1.37% over
+       0.42 to 1.18 V and 9.61% over 0.27 to 1.33 V. The four rc crossings were not run
+   * - whole loop
+     - ``benches/loop.py``
+     - 2 of 2 (ss_cold, ff_hot)
+     - ss_cold: band 2 at 0.704 V, 4.04 ppm, 0.78 ps spread, +16.5 ps offset, 4.30 ps/us drift, model step error
+       4.96%, 16.0 mW, 1624 CPU s. ff_hot: band 14 at 0.665 V, 1.15 ppm, 0.14 ps, 5.9 ps, -0.20 ps/us, 5.69%,
+       27.2 mW, 1603 CPU s
 
 The vco rows come from the vco bench of the sign-off corners (``signoff sim``) and from ``benches/crossing.py`` at
 the crossings, on the schematic with its wire loads, before the cell was drawn. On the extracted and resized cell
@@ -114,7 +126,10 @@ At ff_cold_rchigh it gave fmin 2.098 GHz, fmax 2.551 GHz, a smallest overlap of 
 tail |Vds| 0.78 to 0.93 of Vdsat and a local gain departure of 50.3%. At ss_cold it gave 2.096 and 2.542 GHz, 11.8 MHz,
 0.68 to 0.84 and 32.7%. The other crossings have not been run on the extracted cell. Its local gain at the cold corners stays out of reach, because the varactor section whose diffusion
 sits at VSS cannot place its C-V step below the nfet_01v8 threshold (see the design failures document,
-Oscillator). The charge pump and its spur bench were run at the three sign-off corners only, not at the crossings.
+Oscillator).
+
+The whole loop ran on transistors with the extracted VCO at ss_cold and ff_hot, with the pump of lvt up switches and
+the model on the pump's charge table, outside CI. The spur bench was run at the sign-off corners only.
 
 The output buffer gives no full-swing output from a 300 mVpp tank at the four ss conditions. No budget asks for
 it, since the VCO swings 1.0 to 1.9 Vpp in lock, so the buffer was left as it is. The LDO's 10 MHz rejection at ff, 110 C

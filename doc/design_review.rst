@@ -235,24 +235,34 @@ the case stands in ``signoff/pending`` until that part lands.
      - The model's pump is a rectangle at its held-output current, while on transistors a 0.5 ns pulse swings vtune
        by 0.35 to 0.52 V and delivers 0.39 to 0.53 of that charge at ss_hot, so ``model_agreement`` read 34.6% there.
      - serious
-     - The model is to take the pump's net charge per reference cycle from a table measured on transistors into the
-       real vtune load. This is the next part of the work, and the row stands in ``signoff/pending`` until then.
-     - ``model_agreement`` at every corner (open).
+     - The pump bench measures the net charge per reference cycle on transistors, with the detector's reset pulse
+       as it is, into the filter, the pump's own output and the varactors behind their resistance, against the
+       width between REF and fdiv (20 ps to 1 ns either way) and the starting vtune (0.27 to 1.33 V). The model
+       delivers that charge, and the bandwidth rows take the pump's gain from the table's slope over +/-20 ps at
+       the lock point. The +/-100 ps pairs on the whole transistor loop (``make pairs``) place the ss_hot shortfall
+       in the detector and pump, which deliver 0.84 of the held-output current per ps into the real load, while
+       the vtune node and the VCO's gain in lock match the model within 1.3%. On that gain the trimmed loop fell
+       to 1.25 MHz, so the trim constant went from 2420 to 2970.
+     - ``model_agreement`` at every corner, the bandwidth rows, and the pairs recorded in the loop pairs
+       document.
    * - R33
      - The bandwidth rows sampled six or seven references. Swept every 20 kHz on CI's ff_cold parameters the model
        gives 1.724 to 2.428 MHz, and at ss_hot its vtune_out_of_range assertion fires at 100.84 MHz.
      - serious
-     - The model bench is to sweep the reference in steps of at most 50 kHz plus the band midpoints, with an
-       assertion in any closed-loop run failing the bench. This is the next part of the work, and it stands in
-       ``signoff/pending``.
-     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` (the sweep is open).
+     - The model bench sweeps 98 to 102 MHz in 50 kHz steps with the band midpoints (84 or 85 references a
+       corner), prints the worst with its reference, band and vtune, and fails on any assertion in a closed-loop
+       run. The sweep's closing dip fired vtune_out_of_range at ss_hot and ff_cold, so band search now takes a slow
+       band's count error 4 counts larger (design failures document, closing-dip).
+     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin``.
    * - R34
      - Bands were extrapolated beyond 0.4 to 1.2 V and the pump held flat beyond 0.2 to 1.4 V, so a 2% reference step
        "locked" at -0.18 V or 1.82 V without setting lost.
      - serious
-     - The pump is to be measured to within 0.1 V of the rails and the bands over its whole range, with vtune clamped
-       where the pump stops. This is the next part of the work, and it stands in ``signoff/pending``.
-     - A 2% reference step case at every corner's parameters (open).
+     - The pump is measured from 0.1 to 1.7 V, the bands wherever a run reads them out to 0.1 V from the rails,
+       and the model clamps vtune where the pump's current falls below a tenth of its 0.8 V value. A 2% step up
+       sets lost at every corner, and a step down at tt and ff_cold. At ss_hot the step down relocks on band 2 at
+       1.477 V, where the pump still works, which stands in ``signoff/pending``.
+     - The model bench's 2% reference step cases at every corner.
    * - R35
      - VBG reaches the tank unfiltered at about 41 MHz/V, and the noise decks count no noise on it. 700 nV/rtHz of
        white VBG noise would fail the jitter row.
@@ -271,9 +281,10 @@ the case stands in ``signoff/pending`` until that part lands.
      - The local gain's printed departure (21% tt, 46% ff_cold) comes from a 0.44 V point that band search never
        reaches, and the bench printed the smaller of its full- and half-chord results.
      - minor
-     - The departure is to be taken over the reachable lock points in the trim's default mode, with the model's work.
-       It stands in ``signoff/pending``.
-     - The vco bench's gain figures (open).
+     - The model bench prints the departure over the lock points that its sweep reaches, against the full chord
+       that the trim measures by default. A lock point that drifts after calibration can reach the whole window,
+       where the vco bench prints the full chord's departure and no longer the smaller of the two chords.
+     - The model bench's ``gain_departure_pct`` and the vco bench's ``gain_local_departure_max_pct``.
    * - R38
      - The datasheet's cold-start split did not match the model (7 us of waits, 12 to 14 us of search), and the
        lockable reference span was not given.
@@ -309,15 +320,17 @@ the case stands in ``signoff/pending`` until that part lands.
      - At ss, -40 C and 1.71 V the whole loop locks in frequency but its mean offset is +22.1 ps against 20 ps,
        because the pump's up and down charge per 200 ps pulse differ by up to 28 fC against the plan's 2 fC.
      - serious
-     - The pump is to match its up and down charge within 2 fC over the lock window at every corner and crossing, as
-       the next part of the work. Both stand in ``signoff/pending``.
-     - The pump's block bench and the loop at the crossings (open).
+     - Up switches in lvt with two-stage drivers built alike. Coincident pulses still leave 5.4 to 18.8 fC against
+       2 fC (``signoff/pending``), but the whole loop now holds +16.5 ps at ss, -40 C, 1.71 V and 5.9 ps at ff, 110 C,
+       1.71 V.
+     - The pump's block bench and the loop at the crossings (crossings document).
    * - R43
      - At tt the judged window still drifted (its 20 offsets climb from -4.35 to -1.71 ps), so the spread was drift,
        not ripple.
      - minor
      - The loop bench prints the offset's drift over the judged window and runs each corner until it is small against
-       the spread row, failing otherwise. The model's step at the crossings is recorded again with the model's work.
+       the spread row, failing otherwise. On the pump's charge table the model's step misses by 5.0% at ss, -40 C,
+       1.71 V and 5.7% at ff, 110 C, 1.71 V (crossings document).
      - The loop bench's ``offset_drift_ps_per_us`` at every corner.
    * - R44
      - The model started from one vtune sample 1 ns before the first compared edge, on a node with 9 to 14 mV of

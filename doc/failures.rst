@@ -413,6 +413,15 @@ Phase detector and pump
    nothing. A transient that holds each state for 1.6 us reads the same currents within 0.004% at ss_hot and the
    per-code currents within 0.27% of the operating points, in about 7 CPU seconds. Run: pump bench at ss_hot.
 
+``trim-on-charge``
+   With the model on the pump's measured charge, the sweep gave 1.35 to 1.77 MHz at tt, 1.25 to 1.54 MHz at ss_hot
+   and 1.28 to 2.01 MHz at ff_cold, against 1.5 MHz. Into the real vtune load the detector and pump deliver 0.83 of
+   the held-output current per ps at 0.8 V and 0.6 to 0.65 near 1.12 V, where band search now puts the lowest
+   crossovers, so a trim constant centred on the held current left the loop 20% slow. The constant is now 2970
+   instead of 2420 (codes 12 to 14 at typical gains), which gives 1.60 to 2.10 MHz at tt, 1.503 to 1.83 MHz at
+   ss_hot and 1.54 to 2.41 MHz at ff_cold, with at least 54.5 degrees. Runs: model bench at each corner
+   (``signoff sim``), before and after.
+
 ``replica-buffer-sink``
    A 0.9 mA sink in the replica buffer could not take a code-15 current of 1.07 mA, and the dump node rose 0.8 V in
    the down sweep. The sink is now 1.2 mA.
