@@ -20,9 +20,10 @@ PHASE_ERROR = 0.5e-9
 JUDGED_CYCLES = 20
 # Settling before the judged cycles, from 2 us runs of this bench. The offset enters 5 ps of its final value within
 # 1.4 us, but the filter zero's tail keeps it creeping for longer, and the drift across 20 cycles stays within
-# DRIFT_LIMIT only from 1.43 us on at tt, 1.67 us at ss_hot and 0.83 us at ff_cold. Other conditions take the
-# longest time.
-SETTLE_TIMES = {"tt": 1.45e-6, "ss_hot": 1.7e-6, "ff_cold": 0.9e-6}
+# DRIFT_LIMIT only from 1.43 us on at tt and 1.67 us at ss_hot. With the pump of lvt up switches ff_cold undershoots
+# by 133 ps and still drifts 4.2 ps across the cycles after 0.9 us, with a tail of about 0.17 us. Other conditions
+# take the longest time.
+SETTLE_TIMES = {"tt": 1.45e-6, "ss_hot": 1.7e-6, "ff_cold": 1.5e-6}
 SETTLE_TOLERANCE = 5e-12
 # a fifth of the specification's 5 ps spread, so that the spread row judges ripple rather than the tail
 DRIFT_LIMIT = 1e-12

@@ -270,16 +270,17 @@ C2 of 0.25 pF. The varactors add 3.3 to 4.7 pF on vtune behind their gate resist
 Icp x K near 40.7 mA MHz/V, which centres the loop on 2.0 MHz over the 38 to 74 MHz/V that the bands can show.
 
 The model bench measures the blocks on transistors at its corner (vtune capacitance, pump current per code and over
-vtune, divider delay, PFD reset, bias and LDO start-up), runs the real-number model with the logic from reset at 98,
-100 and 102 MHz and at the references whose targets fall midway between bands, and reads the crossover and margin
-of the linear loop at the lock point that the logic reached, with the code that its trim chose. It measures the
-oscillator only where the model reads it: every band at the search level, the bands that can lock at 0.4, 0.8 and
-1.2 V, and the vco bench's grid points around each run's trim levels and lock point (over the local gain's 20 mV),
-adding points and running the model again until a pass reads nothing new (48 to 66 oscillator runs in two or three
-passes). Each lock point therefore reads the same table segments as the vco bench's full table. Where a run reads a
-band beyond its measured points (up to 63 mV below 0.4 V during acquisition), the bench prints it. The figures below
-are from that bench in the clean-clone sign-off run of 2026-12-23 (model fitted to block runs on transistors, the
-VCO extracted).
+vtune from 0.1 to 1.7 V, the pump's net charge per reference cycle into the filter, its own output and the
+varactors against the width between REF and fdiv and the starting vtune, divider delay, PFD reset, bias and LDO
+start-up). It runs the real-number model with the logic from reset at every reference from 98 to 102 MHz in 50 kHz
+steps and at the references whose targets fall midway between bands, and reads the crossover and margin of the
+linear loop at the lock point that the logic reached, with the code that its trim chose and the pump's gain taken
+from the charge table's slope over +/-20 ps there. Any assertion in these runs fails the bench. It then steps the
+reference by 2% either way once locked, which must set lost. It measures the oscillator only where the model reads
+it: every band at the search level, the bands that can lock at 0.4, 0.8 and 1.2 V, and the vco bench's grid points
+around each run's trim levels and lock point (over the local gain's 20 mV), adding points and running again until
+a pass reads nothing new (100 to 117 oscillator runs). The figures below are from that bench in the clean-clone
+sign-off run of 2026-12-23 (model fitted to block runs on transistors, the VCO extracted).
 
 .. list-table::
    :header-rows: 1
@@ -290,37 +291,40 @@ VCO extracted).
      - ss_hot
      - ff_cold
    * - crossover after trim (MHz)
-     - 1.73 to 2.04
-     - 1.79 to 1.86
-     - 1.78 to 2.16
+     - 1.60 to 2.10
+     - 1.503 to 1.83
+     - 1.54 to 2.41
    * - phase margin, lowest (degrees)
-     - 55.9
-     - 54.3
-     - 56.8
+     - 55.7
+     - 54.5
+     - 56.3
    * - cold start to within 100 ppm, worst (us)
-     - 44.3
      - 45.6
-     - 43.2
+     - 45.6
+     - 45.9
    * - reference spur (dBc)
-     - -88.9
-     - -85.4
-     - -98.2
-   * - pump code chosen
-     - 7
-     - 5 to 6
-     - 9 to 10
+     - -86.2
+     - -68.6
+     - -87.6
+   * - local gain's departure from the full chord at the lock points (%)
+     - 13.1
+     - 5.9
+     - 28.0
+   * - 2% reference step up, down: lost set
+     - yes, yes
+     - yes, no (relocks at 1.477 V)
+     - yes, yes
 
-The widest crossover, 2.16 MHz at ff_cold, comes where the lock point sits at 0.59 V and the local gain lies above
-the chord that the trim measured. The half-chord trim (CTRL bit 4) measures the gain nearer the lock point. Cold
-start spends about 5 us on bias and LDO, 15 us on band search and 21 us on the gain trim, and the loop then pulls in
-from vtune 0.8 V within about 1 us.
+The lowest crossovers come where band search puts the lock point near 1.12 V, where the detector and pump deliver
+0.6 to 0.65 of their held-output current per ps into the real vtune load (0.83 at 0.8 V), and the widest, 2.41 MHz at
+ff_cold, where the lock point sits at 0.73 V. The trim constant is 2970 for that reason.
 
 The loop bench runs the whole loop on transistors with the extracted VCO at every corner. It starts from the band
 nearest 24 x fref at 0.8 V (found from the bank's ends and the guessed band's neighbours) and the vtune that its
 own oscillator runs on that band put on 24 x fref, with the reference edge 0.5 ns ahead of the divider's. It runs
 until the offset has settled and then 20 judged cycles, and it fails if the offset's drift across those cycles,
 from a straight-line fit, exceeds 1 ps, a fifth of the spread row. The settling times are 1.45 us at tt, 1.7 us
-at ss_hot and 0.9 us at ff_cold. The model then runs in manual mode from the same start, with vtune taken as the
+at ss_hot and 1.5 us at ff_cold. The model then runs in manual mode from the same start, with vtune taken as the
 mean over the last 3.5 ns before the first compared edge, and the two phase-error trajectories are compared.
 ``make loop`` runs the bench at tt and draws the lock transient and the step.
 
@@ -337,44 +341,47 @@ mean over the last 3.5 ns before the first compared edge, and the two phase-erro
      - 2, 0.532
      - 14, 0.940
    * - output frequency error, last 20 cycles (ppm)
-     - 5.43
-     - 3.83
-     - 0.21
+     - 3.55
+     - 3.67
+     - 0.81
    * - reference-to-feedback spread, last 20 cycles (ps)
-     - 0.86
-     - 0.83
-     - 0.10
+     - 0.55
+     - 0.79
+     - 0.22
    * - mean reference-to-feedback offset (ps)
-     - 0.27
-     - 0.48
-     - -7.98
+     - 3.12
+     - 11.31
+     - -8.04
    * - drift of the offset across the judged cycles (ps)
-     - 0.92
-     - 0.86
-     - 0.01
+     - 0.70
+     - 0.83
+     - 0.23
    * - settling within 5 ps of the final offset (us)
-     - 0.98
+     - 1.04
      - 1.32
-     - 0.76
+     - 0.84
    * - undershoot of the 0.5 ns step (ps)
      - 101
-     - 86
-     - 119
+     - 79
+     - 133
    * - model against the whole loop, largest difference (% of the start)
-     - 12.5
-     - 33.9 (unmet)
-     - 11.7
+     - 3.60
+     - 5.82
+     - 1.93
    * - power from the 1.8 V rail (mW)
      - 23.0
-     - 20.1
-     - 27.2
+     - 20.2
+     - 27.3
    * - CPU time of the bench (minutes)
-     - 24.5
-     - 23.8
-     - 18.8
+     - 24.6
+     - 23.3
+     - 28.9
 
-The model's step misses its 20% at ss_hot because the model's pump is a rectangle at its held-output current, while
-on transistors a 0.5 ns pulse into the real vtune load delivers only 0.39 to 0.53 of that charge there.
+The tt and ss_hot columns come from the clean-clone sign-off run of 2026-12-23. In that run the ff_cold loop
+stopped after 0.9 us of settling with the offset still drifting 4.2 ps across the judged cycles (the pump of lvt up
+switches undershoots by 133 ps there), so its settling is now 1.5 us and its column comes from
+``signoff sim signoff/gaurel.toml loop --corner ff_cold`` on that change. The model delivers the pump's measured
+charge per reference cycle.
 
 Logic (gaurel_ctrl)
 -------------------

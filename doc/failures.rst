@@ -475,3 +475,9 @@ Sign-off run
    benches beside its transient, and the other benches lower their own priority below the loop's. The next
    clean-clone run took 35.1 minutes and 233 CPU minutes, with the faults at 7.3 minutes, which is still over the
    35 minutes and stands in ``signoff/pending``. Runs: clean-clone CI, and the model and loop benches at ff_cold.
+   With the reference sweep in the model bench and the pump's charge table, the clean-clone run of 2026-12-23 took
+   43.3 minutes and 268 CPU minutes. The sweep's lock points read most of each reachable band's grid, so the model
+   bench measures 100 to 117 oscillator points (14 to 17 CPU minutes a corner), and the pump fault reruns it at every
+   corner. A 2 ps step in the push bench halved its CPU time within 2% on every figure, but the plan fixes that bench
+   at 1 ps, so it was not kept. Oscillator runs started from a kick sized to the settled swing read within 0.5 MHz at
+   5.5 ns only where that swing came from the same point's own long run, so the 8 ns runs stay.

@@ -19,41 +19,44 @@ Technique* (Wang and Bakkaloglu, IEEE RFIC Symposium 2007), Sections II and III.
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-23, at the corners tt
-(1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V, 110 C, resistors and capacitors high, 102 MHz) and ff_cold (ff, 1.89 V,
--40 C, low, 98 MHz). The VCO core is drawn, and every bench that holds it simulates its extracted layout (C only);
-every other block is a schematic of the SKY130 kit. Rows marked model come from the real-number model with the logic,
-fitted to block benches run on transistors at the same corner. The limits are the specification's. The run's last
-lines were SIGNOFF PASS for `signoff/gaurel_vco.toml` and SIGNOFF OPEN for `signoff/gaurel.toml`, and what failed
-stands in `signoff/pending`. The run took 35.1 minutes on 8 cores (2109 s) and 233 CPU minutes, just over the 35 minutes and the
-about 200 CPU minutes that CI must hold, so the sign-off run's length stands in `signoff/pending`. The loop at
-ff_cold moves slightly from run to run (0.21 to 0.69 ppm and 7.92 to 7.98 ps in three runs of the same deck).
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-23 (commit 50e0fd8),
+at the corners tt (1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V, 110 C, resistors and capacitors high, 102 MHz) and
+ff_cold (ff, 1.89 V, -40 C, low, 98 MHz), unless a row says otherwise. The VCO core is drawn, and every bench that
+holds it simulates its extracted layout (C only); every other block is a schematic of the SKY130 kit. Rows marked
+model come from the real-number model with the logic, fitted to block benches run on transistors at the same corner.
+The limits are the specification's. The run's last lines were SIGNOFF PASS for `signoff/gaurel_vco.toml` and
+SIGNOFF FAIL for `signoff/gaurel.toml`: the loop bench at ff_cold stopped because the offset still drifted 4.2 ps
+across the judged cycles after 0.9 us of settling, so the ff_cold lock rows and model_agreement gave no value. The
+settling at ff_cold is now 1.5 us, and the ff_cold loop figures below come from `signoff sim signoff/gaurel.toml loop
+--corner ff_cold` on that change, outside CI. Every other row was met. The run took 43.3 minutes on 8 cores (2600 s)
+and 268 CPU minutes, over the 35 minutes and the about 200 CPU minutes that CI must hold; the reasons stand in
+`signoff/pending` (ci_time).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 5.43 | 3.83 | 0.21 | loop, whole loop on transistors |
-| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 0.86 | 0.83 | 0.10 | loop, whole loop on transistors |
-| lock_offset: mean reference-to-feedback offset, last 20 cycles (ps) | 20 | 0.27 | 0.48 | 7.98 | loop, whole loop on transistors |
-| model_agreement: largest phase-step difference, model against the whole loop on transistors (%) | 20 | 12.5 | 33.9 (unmet) | 11.7 | loop |
-| power from the 1.8 V rail (mW, judged at tt) | 36 | 23.0 | (20.1) | (27.2) | loop, whole loop on transistors |
+| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 3.55 | 3.67 | 0.81 | loop, whole loop on transistors |
+| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 0.55 | 0.79 | 0.22 | loop, whole loop on transistors |
+| lock_offset: mean reference-to-feedback offset, last 20 cycles (ps) | 20 | 3.12 | 11.31 | 8.04 | loop, whole loop on transistors |
+| model_agreement: largest phase-step difference, model against the whole loop on transistors (%) | 20 | 3.60 | 5.82 | 1.93 | loop |
+| power from the 1.8 V rail (mW, judged at tt) | 36 | 23.0 | (20.2) | (27.3) | loop, whole loop on transistors |
 | tank_low: lowest frequency of the lowest band (GHz) | at most 2.35 | 2.200 | 2.094 | 2.323 | vco, extracted |
 | tank_high: highest frequency of the highest band (GHz) | at least 2.45 | 2.649 | 2.528 | 2.771 | vco, extracted |
 | tank_high_extracted: highest band at vtune 0.4 V, vco cell alone, vreg held (GHz) | at least 2.45 | 2.651 | 2.531 | 2.772 | tank, extracted |
 | band_overlap: smallest overlap of adjacent bands (MHz) | at least 1 | 12.6 | 13.0 | 12.7 | vco, extracted |
-| bandwidth_low, bandwidth_high: crossover after trim over 98, 100, 102 MHz and band midpoints (MHz) | 1.5 to 2.5 | 1.73 to 2.04 | 1.79 to 1.86 | 1.78 to 2.16 | model |
-| phase_margin, lowest (degrees) | at least 50 | 55.9 | 54.3 | 56.8 | model |
-| cold_start: reset to within 100 ppm, worst (us) | 50 | 44.3 | 45.6 | 43.2 | model with the logic |
-| reference_spur (dBc) | -42 | -88.9 | -85.4 | -98.2 | model bench, PFD, pump and filter on transistors |
+| bandwidth_low, bandwidth_high: crossover after trim, 98 to 102 MHz in 50 kHz steps and band midpoints (MHz) | 1.5 to 2.5 | 1.60 to 2.10 | 1.503 to 1.83 | 1.54 to 2.41 | model, pump gain from its measured charge |
+| phase_margin, lowest (degrees) | at least 50 | 55.7 | 54.5 | 56.3 | model |
+| cold_start: reset to within 100 ppm, worst (us) | 50 | 45.6 | 45.6 | 45.9 | model with the logic |
+| reference_spur (dBc) | -42 | -86.2 | -68.6 | -87.6 | model bench, PFD, pump and filter on transistors |
 | pushing_dc (MHz/V) | 3 (stretch 1.5) | 0.49 | 0.41 | 0.44 | push, extracted VCO |
 | pushing_100k (MHz/V) | 5 | 0.34 | 0.30 | 0.40 | push, estimate from .ac |
 | pushing_1m (MHz/V) | 5 | 0.65 | 0.49 | 0.78 | push, estimate from .ac |
 | pushing_10m (MHz/V) | 5 | 1.11 | 0.99 | 0.93 | push, transient |
 | duty_cycle_corners (%) | 47 to 53 | 49.8 | 50.7 | 48.9 | duty, extracted VCO |
 | duty_cycle, 30 mismatch seeds at tt (%) | 47 to 53 | 48.8 to 50.8 | | | duty, extracted VCO |
-| jitter, 10 kHz to 50 MHz (ps rms, estimate) | 1.5 (stretch 1.2) | 0.135 | | | noise |
+| jitter, 10 kHz to 50 MHz (ps rms, estimate) | 1.5 (stretch 1.2) | 0.150 | | | noise |
 | logic_bench, logic_calibration_failure, logic_reset | 0, 1, 0 | 0, 1, 0 | | | logic (no corner) |
-| logic_setup_slow, logic_hold_slow: worst slack at ss_100C_1v60, routed (ns) | at least 0 | 0.120, 0.349 | | | flow (no corner) |
-| logic_setup_fast, logic_hold_fast: worst slack at ff_n40C_1v95, routed (ns) | at least 0 | 1.007, 0.030 | | | flow (no corner) |
+| logic_setup_slow, logic_hold_slow: worst slack at ss_100C_1v60, routed (ns) | at least 0 | 0.083, 0.349 | | | flow (no corner) |
+| logic_setup_fast, logic_hold_fast: worst slack at ff_n40C_1v95, routed (ns) | at least 0 | 0.996, 0.030 | | | flow (no corner) |
 | logic_derate (%), logic_routing (violations) | at least 5, 0 | 5, 0 | | | flow (no corner) |
 | driver_bring_up (failed cases), driver_out_of_range (reported cases) | 0, at least 1 | 0 of 17, 6 | | | driver, C code against the model with the RTL |
 | vco.area_um2 (drawn VCO core, no limit) | | 251 695 | | | layout |
@@ -61,18 +64,20 @@ ff_cold moves slightly from run to run (0.21 to 0.69 ppm and 7.92 to 7.98 ps in 
 The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from charge kicks on
 the extracted VCO, `.noise` at the cycle's bias points, the LDO's noise through the pushing, and the pump's, PFD's
 and filter resistor's noise through the loop's linear response), not a periodic noise analysis. By source it is
-0.109 ps from the charge pump, 0.062 ps from the VCO, 0.031 ps from the filter resistor, 0.029 ps from the PFD
-receivers and 0.026 ps from the LDO. Pushing at 100 kHz and 1 MHz is an estimate, the LDO's .ac transfer from the
+0.126 ps from the charge pump, 0.064 ps from the VCO, 0.033 ps from the filter resistor, 0.028 ps from the PFD
+receivers and 0.028 ps from the LDO. Pushing at 100 kHz and 1 MHz is an estimate, the LDO's .ac transfer from the
 rail to vreg times the VCO's pushing from vreg plus the rail's direct paths, and at tt a 1 MHz transient once read
 1.52 MHz/V where the estimate gave 1.42 on an earlier design. `make push-transients` runs those ripples as
 transients; they have not been run on the present design.
 
 The loop bench runs the whole loop on transistors with the extracted VCO at every corner. It starts from its own
 preset band and vtune (chosen from the bands nearest 24 x fref) with a 0.5 ns phase error, runs until the offset has
-settled and drifts by at most 1 ps across the 20 judged cycles (1.45 us at tt, 1.7 us at ss_hot and 0.9 us at
-ff_cold), and gives every lock row, the power and the model's agreement from that run. The model's step misses its
-20% at ss_hot, because the model's pump still delivers its held-output charge while a 0.5 ns pulse into the real
-vtune load delivers much less. The VCO's extraction shift, its layout, the noise estimate, the logic's routed timing
+settled and drifts by at most 1 ps across the 20 judged cycles (1.45 us at tt, 1.7 us at ss_hot and 1.5 us at
+ff_cold), and gives every lock row, the power and the model's agreement from that run. The model delivers the
+pump's net charge per reference cycle, measured on transistors into the real vtune load, and the bandwidth rows take
+the pump's gain from that table's slope at the lock point. The +/-100 ps pairs on the whole transistor loop
+(`make pairs`, the loop pairs document) match the model within 1.7% at tt and 2.9% at ff_cold, and by 10.6% at
+ss_hot, where the model's pump is the weaker. The VCO's extraction shift, its layout, the noise estimate, the logic's routed timing
 and the bring-up code are in the datasheet, and the block benches at the crossings of the specification's ranges
 in the crossings document, both under `doc/`.
 
@@ -81,7 +86,7 @@ Other figures of the same run:
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | bands that can lock at the corner | 5 to 9 | 1 to 5 | 10 to 15 |
-| local gain's worst departure from the trim's gain at the lock points, 20 mV pairs (%) | 21.2 | 8.8 | 46.1 |
+| local gain's worst departure from the trim's full chord at the sweep's lock points (%) | 13.1 | 5.9 | 28.0 |
 | tail \|Vds\| over Vdsat across the cycle | 0.77 to 0.90 | 0.74 to 0.86 | 0.83 to 0.93 |
 | largest vtune capacitance (pF) | 4.33 | 4.70 | 3.99 |
 | VCO pushing from vreg, preset band (MHz/V) | 26.3 | 10.6 | 39.9 |
@@ -89,10 +94,10 @@ Other figures of the same run:
 | preset band and vtune of the loop runs (V) | 7, 0.853 | 2, 0.532 | 14, 0.940 |
 | settling within 5 ps of the final offset (us) | 0.98 | 1.32 | 0.76 |
 | drift of the offset across the judged 20 cycles (ps) | 0.92 | 0.86 | 0.01 |
-| loop bench CPU time (minutes) | 24.5 | 23.8 | 18.8 |
-| vco bench CPU time (minutes) | 11.9 | 11.9 | 14.3 |
-| push bench CPU time (minutes) | 13.4 | 13.5 | 13.4 |
-| model bench CPU time (minutes) | 8.2 | 9.2 | 11.6 |
+| loop bench CPU time (minutes) | 24.6 | 23.3 | 28.9 |
+| vco bench CPU time (minutes) | 12.0 | 11.7 | 14.4 |
+| push bench CPU time (minutes) | 14.7 | 14.7 | 14.6 |
+| model bench CPU time (minutes) | 14.0 | 14.2 | 17.3 |
 | free-running phase noise at 1 MHz, VCO and LDO (dBc/Hz, estimate) | -123.5 | | |
 
 ![Tuning curves](doc/tuning_tt.png)
