@@ -13,8 +13,6 @@ import waveform  # noqa: E402
 from common import Corner, Failure, controls, run_deck  # noqa: E402
 from pump import bias_block, top_instances  # noqa: E402
 
-# Trim constant: 38 MHz/V at 31 units and 74 MHz/V at 16 units both give about 1181 units x MHz/V.
-TRIM_UNITS_MHZ = 1181
 SEARCH_CYCLES = (3, 2)
 FINAL_CYCLES = (3, 12)
 FOURIER_CYCLES = 10
@@ -94,11 +92,6 @@ def next_offset(tried):
     if q1 == q0:
         raise Failure(f"net charge does not move with the divider's offset ({q0 * 1e15:.3f} fC)")
     return d1 - q1 * (d1 - d0) / (q1 - q0)
-
-
-def trim_code(gain_hz_per_v):
-    """The pump code that the gain trim picks for this gain."""
-    return min(15, max(0, round(TRIM_UNITS_MHZ * 1e6 / gain_hz_per_v) - 16))
 
 
 def vco_load(corner, vtune_v):
@@ -219,16 +212,18 @@ def run_spur_case(corner, name, code, vtune_v, load, offset, cycles):
     return charge, time, values
 
 
-def spur(corner, gain_hz_per_v, vtune_v, icp=None):
+def spur(corner, gain_hz_per_v, vtune_v, icp):
     """Reference spur in dBc at this corner, gain and lock point: the larger of the fref and 2 fref sidebands."""
     figures = spur_figures(corner, gain_hz_per_v, vtune_v, icp)
     return figures["spur_dbc"]
 
 
-def spur_figures(corner, gain_hz_per_v, vtune_v, icp=None):
+def spur_figures(corner, gain_hz_per_v, vtune_v, icp):
     if not (gain_hz_per_v > 0 and 0.2 < vtune_v < 1.4):
         raise Failure(f"no spur run for gain {gain_hz_per_v} Hz/V at vtune {vtune_v} V")
-    code = trim_code(gain_hz_per_v) if icp is None else icp
+    if icp not in range(16):
+        raise Failure(f"pump code {icp} is not one of 0 to 15")
+    code = icp
     load = vco_load(corner, vtune_v)
 
     # fdiv placed where the net charge per cycle is zero, by the secant through two short runs. The net charge is
@@ -280,9 +275,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gain", type=float, default=55e6, help="oscillator gain at the lock point (Hz/V)")
     parser.add_argument("--vtune", type=float, default=0.8, help="lock point (V)")
+    parser.add_argument("--icp", type=int, required=True, help="pump code that the gain trim chose")
     arguments = parser.parse_args()
     try:
-        figures = spur_figures(Corner(), arguments.gain, arguments.vtune)
+        figures = spur_figures(Corner(), arguments.gain, arguments.vtune, arguments.icp)
     except (Failure, waveform.WaveformError, ValueError) as error:
         print(f"spur.py: {error}", file=sys.stderr)
         return 1

@@ -101,10 +101,9 @@ def test_bad_sideband_input_fails():
         spur.sideband_dbc(50e6, 1e-3, -1)
 
 
-def test_trim_code_ends():
-    assert spur.trim_code(38e6) == 15
-    assert spur.trim_code(74e6) == 0
-    assert spur.trim_code(55e6) == 5
+def test_spur_refuses_a_code_outside_the_pump():
+    with pytest.raises(spur.Failure):
+        spur.spur_figures(None, 55e6, 0.8, 16)
 
 
 def test_next_offset_steps_then_takes_the_secant():
