@@ -322,17 +322,19 @@ def run_case(parameters, binary, folder, fref, **changes):
 
 
 def evaluate(parameters, binary, folder, references):
-    """Run every reference from reset; return one record a reference."""
-    records = []
-    for number, fref in enumerate(references):
+    """Run every reference from reset, SESSIONS at a time; return one record a reference."""
+    def one(number, fref):
         result = run_case(parameters, binary, Path(folder) / f"case_{number:02d}", fref)
         record = {"fref_hz": fref, "problems": problems(result), "coldstart_s": result["coldstart_s"],
                   "gain_count": result["gain_count"], "band": result["band"], "icp": result["icp"],
                   "assertions": len(result["assertions"]), **readings(parameters, result)}
         if result["locked"] and not result["failed"]:
             record |= lock_point(parameters, result)
-        records.append(record)
-    return records
+        return record
+
+    with ThreadPoolExecutor(max_workers=SESSIONS) as pool:
+        jobs = [pool.submit(one, number, fref) for number, fref in enumerate(references)]
+        return [job.result() for job in jobs]
 
 
 def judge_jump(result, time):
@@ -412,9 +414,11 @@ def settle(parameters, tables, binary, folder, references, jumps, oscillator, le
     for number in range(PASSES):
         parameters["vco"]["bands"] = table_lists(tables)
         run_folder = Path(folder) / f"pass_{number}"
-        records |= dict(zip(sweep, evaluate(parameters, binary, run_folder, sweep)))
-        for fref, jump in steps:
-            jumped[fref, jump] = reference_jump(parameters, binary, run_folder / f"jump_{jump:+.3f}", fref, jump)
+        with ThreadPoolExecutor(max_workers=len(steps) or 1) as pool:
+            jobs = {(fref, jump): pool.submit(reference_jump, parameters, binary, run_folder / f"jump_{jump:+.3f}",
+                                              fref, jump) for fref, jump in steps}
+            records |= dict(zip(sweep, evaluate(parameters, binary, run_folder, sweep)))
+            jumped |= {key: job.result() for key, job in jobs.items()}
         stages.runs += len(sweep) + len(steps)
         stages.mark("model")
         missing = missing_points([*records.values(), *jumped.values()], tables, levels, points_around)
