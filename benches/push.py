@@ -14,14 +14,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveform  # noqa: E402
-from common import Corner, Failure, nearest_band, oscillator_runs, run_deck, yield_to_loop  # noqa: E402
+import vco  # noqa: E402
+from common import Corner, Failure, nearest_band, run_deck, yield_to_loop  # noqa: E402
 
-# Preset band at vtune 0.8 V, from short oscillator runs
+# Preset band at vtune 0.8 V, from the vco bench's oscillator runs
 VTUNE = 0.8
-PRESET_STEP = 2e-12
-PRESET_STOP = 12e-9
-PRESET_CYCLES = 12
-PRESET_INITIAL = 0.05
 
 # Rail steps and the forced vreg
 RAIL_STEP = 0.05
@@ -363,18 +360,10 @@ def ripple(corner, band, vtune, frequency, vreg_source=None):
 def preset(corner, band):
     if band is not None:
         return band, VTUNE
-    sessions = itertools.count()
+    rounds = itertools.count()
 
     def measure(points):
-        halves = [half for half in (points[0::2], points[1::2]) if half]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(oscillator_runs, corner, half, PRESET_STEP, PRESET_STOP, PRESET_CYCLES,
-                                PRESET_INITIAL, False, f"push_band_{next(sessions)}") for half in halves]
-            results = [job.result() for job in jobs]
-        merged = [None] * len(points)
-        for k, result in enumerate(results):
-            merged[k::2] = [run["frequency"] for run in result]
-        return merged
+        return [run["frequency"] for run in vco.run_split(corner, points, False, f"push_band_{next(rounds)}")]
 
     chosen, frequencies = nearest_band(24 * corner.fref, measure, VTUNE)
     for number, frequency in frequencies.items():

@@ -22,9 +22,10 @@ DIVIDE_RATIO = 24
 REFERENCE_RANGE = (98e6, 102e6)
 BANDS = 16
 
-# A 4 ps step is corrected for the trapezoidal rule's warping; against 1 ps runs the corrected frequency
-# moves by under 10 kHz. The .ic starts the tank near its final energy, so 8 ns settle it well enough.
-STEP = 4e-12
+# A 6 ps step (63 or more steps a cycle) is corrected for the trapezoidal rule's warping. At tt the corrected
+# frequency reads 0.07 to 0.35 MHz above corrected 1 ps runs, about 0.23 MHz at 2.4 GHz, and the 20 mV pairs'
+# gains agree within 0.4%. The .ic starts the tank near its final energy, so 8 ns settle it well enough.
+STEP = 6e-12
 STOP = 8e-9
 CYCLES = 8
 INITIAL = 0.03

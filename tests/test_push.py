@@ -163,30 +163,32 @@ class Place:
 @pytest.mark.parametrize("band", [0, 3, 7, 12, 15])
 def test_preset_measures_only_the_bands_it_needs(monkeypatch, tmp_path, capsys, band):
     oscillator = Oscillator()
-    monkeypatch.setattr(push, "oscillator_runs", oscillator)
+    monkeypatch.setattr(push.vco, "oscillator_runs", oscillator)
     assert push.preset(Place(bank(band) / 24 * 1.0005, tmp_path), None) == (band, push.VTUNE)
     measured = [b for session in oscillator.sessions for b, _ in session["points"]]
     assert len(measured) <= 6
     assert len({session["name"] for session in oscillator.sessions}) == len(oscillator.sessions)
     for session in oscillator.sessions:
-        assert (session["step"], session["stop"], session["cycles"], session["ic"]) == (2e-12, 12e-9, 12, 0.05)
+        assert (session["step"], session["stop"], session["cycles"], session["ic"]) == (
+            push.vco.STEP, push.vco.STOP, push.vco.CYCLES, push.vco.INITIAL)
         assert {v for _, v in session["points"]} == {push.VTUNE}
     # every printed band keeps its own frequency, so halves merged in the wrong order show
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert {int(name[6:8]) for name in printed} == set(measured)
     for name, value in printed.items():
-        assert float(value) == pytest.approx(bank(int(name[6:8])) / 1e9, abs=1e-5)
+        corrected = push.vco.trapezoid_correction(bank(int(name[6:8])), push.vco.STEP)
+        assert float(value) == pytest.approx(corrected / 1e9, abs=1e-5)
 
 
 def test_preset_takes_a_given_band(monkeypatch, tmp_path):
     oscillator = Oscillator()
-    monkeypatch.setattr(push, "oscillator_runs", oscillator)
+    monkeypatch.setattr(push.vco, "oscillator_runs", oscillator)
     assert push.preset(Place(100e6, tmp_path), 9) == (9, push.VTUNE)
     assert oscillator.sessions == []
 
 
 def test_preset_fails_on_a_dead_oscillator(monkeypatch, tmp_path):
-    monkeypatch.setattr(push, "oscillator_runs", Oscillator(lambda band: float("nan")))
+    monkeypatch.setattr(push.vco, "oscillator_runs", Oscillator(lambda band: float("nan")))
     with pytest.raises(push.Failure):
         push.preset(Place(100e6, tmp_path), None)
 
