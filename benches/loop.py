@@ -27,6 +27,8 @@ SETTLE_TIMES = {"tt": 1.45e-6, "ss_hot": 1.7e-6, "ff_cold": 1.5e-6}
 SETTLE_TOLERANCE = 5e-12
 # a fifth of the specification's 5 ps spread, so that the spread row judges ripple rather than the tail
 DRIFT_LIMIT = 1e-12
+# the first measured error may miss the intended start by this share of it
+START_TOLERANCE = 0.2
 PRESET_TIME = 45e-9
 QUIET_TIME = 20e-9
 VTUNE_START_WINDOW = 3.5e-9
@@ -104,6 +106,12 @@ def reference_timing(corner, band, vtune):
     return ref_delay, ref_delay + period / 2
 
 
+def check_start(first, intended, name="the loop"):
+    """Fail when the first measured error lies more than START_TOLERANCE of the intended start away from it."""
+    if not abs(first - intended) <= START_TOLERANCE * abs(intended):
+        raise Failure(f"{name} started {first * 1e12:.1f} ps from its reference, not {intended * 1e12:.1f} ps")
+
+
 def tuning_curve(corner, band, vtune, points):
     """The preset band's points with more every 50 mV and a 20 mV pair around the start, where the step swings."""
     nearby = [vtune + offset for offset in NEARBY_POINTS]
@@ -152,6 +160,7 @@ def run_loop(corner, blocks):
     print(f"loop_time_us = {(edges[-1] - pfd_on) * 1e6:.3f}")
     print(f"cpu_preset_s = {preset_done - began:.1f}")
     print(f"cpu_loop_s = {loop_done - preset_done:.1f}")
+    check_start(offsets[0], PHASE_ERROR)
     if not settled:
         raise Failure("the offset is still settling in the judged cycles")
     if not steady:

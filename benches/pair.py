@@ -177,6 +177,8 @@ def pair(corner):
     loop_done = loop.cpu_time()
 
     (plus_edges, plus, _), (minus_edges, minus, _) = runs
+    for (name, sign), (_, offsets, _) in zip(SIDES, runs):
+        loop.check_start(offsets[0], sign * STEP, f"the {name} run")
     odd, even = odd_part(plus, minus)
     cycles = odd.size
     edges = plus_edges[:cycles]

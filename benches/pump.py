@@ -5,7 +5,6 @@ reference cycle into the real vtune load, on transistors at one corner."""
 import json
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -245,9 +244,9 @@ def row_waves(corner, slots, delays):
     return [f"pwl({' '.join(points)})" for points in (ref, fdiv, gate)]
 
 
-def charge_deck(corner, loads, delays, numbers=None):
+def charge_deck(corner, loads, delays):
     """The PFD, pump and filter cells as the top wires them, with the varactors as measured on the VCO behind
-    their gate resistance, one row of cases for each starting vtune (or for those numbered)."""
+    their gate resistance, one row of cases for each starting vtune."""
     instances = top_instances(["xpfd", "xcharge_pump", "xloop_filter"])
     pump = instances["xcharge_pump"].split()
     if pump[-2] != "vtune":
@@ -258,8 +257,6 @@ def charge_deck(corner, loads, delays, numbers=None):
     ref_wave, fdiv_wave, gate_wave = row_waves(corner, slots, delays)
     steps = []
     for number, (vtune, (resistance, capacitance)) in enumerate(zip(CHARGE_VTUNES, loads)):
-        if numbers is not None and number not in numbers:
-            continue
         steps += [f"alter vhold dc = {vtune:.4f}", f"alter rvaractor = {resistance:.4f}",
                   f"alter cvaractor = {capacitance:.6e}",
                   f"tran 2p {slots[-1][4]:.6e} 0 {CHARGE_MAX_STEP:.3e}",
@@ -360,12 +357,7 @@ def cycle_charges(time, ref, fdiv, current, level, slots, period):
 def charge_rows(corner, loads, delays):
     for number in range(len(CHARGE_VTUNES)):
         (corner.folder / f"pump_charge_{number}.dat").unlink(missing_ok=True)
-    # one session a row, so that the table does not hold the model bench's wall time
-    with ThreadPoolExecutor(max_workers=len(CHARGE_VTUNES)) as pool:
-        jobs = [pool.submit(run_deck, corner, f"pump_charge_row{number}", charge_deck(corner, loads, delays, {number}))
-                for number in range(len(CHARGE_VTUNES))]
-        for job in jobs:
-            job.result()
+    run_deck(corner, "pump_charge", charge_deck(corner, loads, delays))
     slots = charge_slots(corner, CHARGE_WIDTHS)
     rows = []
     for number in range(len(CHARGE_VTUNES)):

@@ -4,6 +4,7 @@
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -229,10 +230,15 @@ def spur_figures(corner, gain_hz_per_v, vtune_v, icp):
     # fdiv placed where the net charge per cycle is zero, by the secant through two short runs. The net charge is
     # close to linear in the offset, so the final run normally lands within tolerance; where it does not, its own
     # charge gives the next secant step and the final run is repeated once.
+    # The second search run's offset is the fixed step after the first unless the first lands within tolerance, so
+    # both start at once and the second is dropped in that case.
+    offsets = [FIRST_OFFSET + number * OFFSET_TRY for number in range(SEARCH_RUNS)]
+    with ThreadPoolExecutor(max_workers=SEARCH_RUNS) as pool:
+        jobs = [pool.submit(run_spur_case, corner, f"spur_search{run}", code, vtune_v, load, offset, SEARCH_CYCLES)
+                for run, offset in enumerate(offsets)]
+        searched = [(offset, job.result()[0]) for offset, job in zip(offsets, jobs)]
     tried = []
-    offset = FIRST_OFFSET
-    for run in range(SEARCH_RUNS):
-        charge, *_ = run_spur_case(corner, f"spur_search{run}", code, vtune_v, load, offset, SEARCH_CYCLES)
+    for offset, charge in searched:
         tried.append((offset, charge))
         offset = next_offset(tried)
         if abs(charge) < CHARGE_TOLERANCE:

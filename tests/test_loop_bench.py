@@ -153,3 +153,15 @@ def test_model_comparison_takes_the_model_bench_blocks(tmp_path, monkeypatch, ca
     assert parameters["startup"] == {"vreg_s": pytest.approx(6e-6), "ldo_s": pytest.approx(2e-6)}
     assert parameters["filter"]["varactor_r_ohm"] == 800.0
     assert captured["binary"] == "binary" and captured["case"]["vtune0_v"] == 0.8
+
+
+@pytest.mark.parametrize("first, intended", [(502.4e-12, 0.5e-9), (0.41e-9, 0.5e-9), (-95e-12, -100e-12)])
+def test_start_within_a_fifth_passes(first, intended):
+    loop.check_start(first, intended)
+
+
+@pytest.mark.parametrize("first, intended", [(0.39e-9, 0.5e-9), (0.61e-9, 0.5e-9), (-0.5e-9, 0.5e-9),
+                                             (100e-12, -100e-12), (float("nan"), 0.5e-9)])
+def test_start_off_by_more_than_a_fifth_fails(first, intended):
+    with pytest.raises(loop.Failure):
+        loop.check_start(first, intended)
