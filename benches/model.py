@@ -31,9 +31,9 @@ JUMP_DURATION = 100e-6
 # The pump stops this far from each rail, and the model clamps vtune there
 PUMP_HEADROOM = 0.1
 EXTENSION_STEP = 0.1
-# Oscillator and model runs go two at a time. The sign-off starts this bench beside the loop and vco benches, where
-# more simulators than cores inflated every run's CPU time by up to 40%.
-SESSIONS = 2
+# The pump fault reruns this bench at every corner after every other bench, so its oscillator and model runs go
+# four at a time
+SESSIONS = 4
 
 
 def producer(module, name):
@@ -519,7 +519,7 @@ def main():
 
     # The block runs and the model's build need no band table, so they go beside the oscillator runs, which
     # hold the bench's wall time.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         jobs = block_parameters(pool, corner)
 
         # every band at the search's level, then 0.4, 0.8 and 1.2 V on the bands around the output range

@@ -388,7 +388,7 @@ def signoff(corner, band, vtune):
     # Stages run one after another, so that each one's CPU time is its own ngspice runs'.
     cpu = {}
     mark = cpu_seconds()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         # 10 MHz ripple through the LDO and around it
         fast = pool.submit(ripple, corner, band, vtune, 10e6)
         around = ripple(corner, band, vtune, 10e6, VREG_NOMINAL)

@@ -126,8 +126,8 @@ def vtune_ac(corner, band, levels=TRIM_LEVELS):
     return found
 
 
-def run_split(corner, points, tail, name, sessions=1):
-    """The points in one ngspice session, or in several at once."""
+def run_split(corner, points, tail, name, sessions=2):
+    """The points in several ngspice sessions at once, two unless told."""
     shares = [points[k::sessions] for k in range(sessions)]
     with ThreadPoolExecutor(max_workers=sessions) as pool:
         jobs = [pool.submit(oscillator_runs, corner, share, STEP, STOP, CYCLES, INITIAL, tail, f"{name}_{k}")
