@@ -75,7 +75,7 @@ crossings: netlists
 	    python3 benches/crossing.py $$condition build/xing/vco_$$condition python3 benches/vco.py || exit 1; \
 	done
 
-# the loop bench at typical (25 CPU minutes), with its figures, the lock transient and the phase step
+# the loop bench at typical (about 24 CPU minutes), with its figures, the lock transient and the phase step
 loop: netlists layout
 	signoff sim signoff/gaurel.toml loop --corner tt
 	python3 doc/plots.py lock build/signoff/gaurel.sim.loop/spec/loop/tt doc/lock_transient_tt.png
@@ -93,10 +93,6 @@ pairs: netlists layout
 	done
 
 # what CI runs
-# The sign-off splits its cores evenly among the three faults, so one core more than the machine has gives each a
-# whole third on 8 cores, and the pump fault's three model benches run at once instead of two and then one.
-SIGNOFF_CORES := $(shell echo $$(( $$(nproc) + 1 )))
-
 test: netlists rtl layout
 	@mkdir -p build
 	# the unit tests and the drawn VCO's short configuration run beside the long one, below the loop bench's
@@ -104,7 +100,7 @@ test: netlists rtl layout
 	status=0; \
 	nice -n 5 python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	nice -n 5 signoff run signoff/gaurel_vco.toml > build/signoff_vco.log 2>&1 & vco=$$!; \
-	signoff run -j $(SIGNOFF_CORES) signoff/gaurel.toml || status=1; \
+	signoff run signoff/gaurel.toml || status=1; \
 	wait $$tests || status=1; \
 	wait $$vco || status=1; \
 	cat build/pytest.log build/signoff_vco.log; \
