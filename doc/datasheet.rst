@@ -118,7 +118,8 @@ capacitance around each MIM on the tank (81 fF from tank_p to tank_n beside the 
 straps (68 fF to the tail) and the 43 fF that each varactor gate line carries to VSS. The fixed tank capacitors went
 from 17.6 to 16.3 um, the coupling capacitors from 24.5 to 26 um and the bank's LSB from 7.46 to 7.6 um. The table
 compares the vco bench on the schematic with wire loads (sign-off run of 2026-12-22, before the drawing) with the
-same bench on the resized and extracted cell (sign-off run of 2026-12-23). The local gain, already
+same bench on the resized and extracted cell (clean-clone sign-off run of 2026-12-23, commit a392fdf, whose
+oscillator runs step 6 ps where the schematic's stepped 4 ps). The local gain, already
 outside its 8% budget on the schematic, moved further from the trim's gain, and stays listed as open.
 
 .. list-table::
@@ -146,9 +147,9 @@ outside its 8% budget on the schematic, moved further from the trim's gain, and 
      - 53.1 to 58.8
      - 44.4 to 48.0
    * - local gain's worst departure from the trim's gain (%)
-     - 16.6, 21.2
-     - 7.2, 8.8
-     - 37.8, 46.1
+     - 16.6, 21.3
+     - 7.2, 11.3
+     - 37.8, 47.1
    * - tail \|Vds\| over Vdsat across the cycle
      - 0.73 to 0.87, 0.77 to 0.90
      - 0.72 to 0.83, 0.74 to 0.86
@@ -158,9 +159,9 @@ outside its 8% budget on the schematic, moved further from the trim's gain, and 
      - 4.16, 4.70
      - 3.52, 3.99
    * - vco bench CPU time (minutes)
-     - 8.5, 10.9
-     - 8.3, 10.9
-     - 10.2, 13.4
+     - 8.5, 10.5
+     - 8.3, 10.1
+     - 10.2, 14.2
 
 The tank bench holds the extracted cell alone with its coil, vreg at 1.35 V and vtune at 0.4 V, and reads the
 highest band (row tank_high_extracted, at least 2.45 GHz): 2.651 GHz at tt, 2.531 GHz at ss_hot and
@@ -279,8 +280,8 @@ from the charge table's slope over +/-20 ps there. Any assertion in these runs f
 reference by 2% either way once locked, which must set lost. It measures the oscillator only where the model reads
 it: every band at the search level, the bands that can lock at 0.4, 0.8 and 1.2 V, and the vco bench's grid points
 around each run's trim levels and lock point (over the local gain's 20 mV), adding points and running again until
-a pass reads nothing new (100 to 117 oscillator runs). The figures below are from that bench in the clean-clone
-sign-off run of 2026-12-23 (model fitted to block runs on transistors, the VCO extracted).
+a pass reads nothing new (98 to 117 oscillator runs). The figures below are from that bench in the clean-clone
+sign-off run of 2026-12-23, commit a392fdf (model fitted to block runs on transistors, the VCO extracted).
 
 .. list-table::
    :header-rows: 1
@@ -292,8 +293,8 @@ sign-off run of 2026-12-23 (model fitted to block runs on transistors, the VCO e
      - ff_cold
    * - crossover after trim (MHz)
      - 1.60 to 2.10
-     - 1.503 to 1.83
-     - 1.54 to 2.41
+     - 1.53 to 1.83
+     - 1.55 to 2.42
    * - phase margin, lowest (degrees)
      - 55.7
      - 54.5
@@ -303,20 +304,20 @@ sign-off run of 2026-12-23 (model fitted to block runs on transistors, the VCO e
      - 45.6
      - 45.9
    * - reference spur (dBc)
-     - -86.2
-     - -68.6
-     - -87.6
+     - -86.1
+     - -69.0
+     - -87.5
    * - local gain's departure from the full chord at the lock points (%)
-     - 13.1
+     - 13.5
      - 5.9
-     - 28.0
+     - 28.3
    * - 2% reference step up, down: lost set
      - yes, yes
-     - yes, no (relocks at 1.477 V)
+     - yes, no (relocks at 1.480 V)
      - yes, yes
 
 The lowest crossovers come where band search puts the lock point near 1.12 V, where the detector and pump deliver
-0.6 to 0.65 of their held-output current per ps into the real vtune load (0.83 at 0.8 V), and the widest, 2.41 MHz at
+0.6 to 0.65 of their held-output current per ps into the real vtune load (0.83 at 0.8 V), and the widest, 2.42 MHz at
 ff_cold, where the lock point sits at 0.73 V. The trim constant is 2970 for that reason.
 
 The loop bench runs the whole loop on transistors with the extracted VCO at every corner. It starts from the band
@@ -332,7 +333,7 @@ mean over the last 3.5 ns before the first compared edge, and the two phase-erro
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Loop bench, clean-clone sign-off run of 2026-12-23
+   * - Loop bench, clean-clone sign-off run of 2026-12-23, commit a392fdf
      - tt
      - ss_hot
      - ff_cold
@@ -343,7 +344,7 @@ mean over the last 3.5 ns before the first compared edge, and the two phase-erro
    * - output frequency error, last 20 cycles (ppm)
      - 3.55
      - 3.67
-     - 0.81
+     - 0.94
    * - reference-to-feedback spread, last 20 cycles (ps)
      - 0.55
      - 0.79
@@ -351,11 +352,11 @@ mean over the last 3.5 ns before the first compared edge, and the two phase-erro
    * - mean reference-to-feedback offset (ps)
      - 3.12
      - 11.31
-     - -8.04
+     - -8.05
    * - drift of the offset across the judged cycles (ps)
      - 0.70
      - 0.83
-     - 0.23
+     - 0.16
    * - settling within 5 ps of the final offset (us)
      - 1.04
      - 1.32
@@ -367,21 +368,18 @@ mean over the last 3.5 ns before the first compared edge, and the two phase-erro
    * - model against the whole loop, largest difference (% of the start)
      - 3.60
      - 5.82
-     - 1.93
+     - 1.88
    * - power from the 1.8 V rail (mW)
      - 23.0
      - 20.2
      - 27.3
    * - CPU time of the bench (minutes)
-     - 24.6
-     - 23.3
-     - 28.9
+     - 23.6
+     - 24.0
+     - 27.0
 
-The tt and ss_hot columns come from the clean-clone sign-off run of 2026-12-23. In that run the ff_cold loop
-stopped after 0.9 us of settling with the offset still drifting 4.2 ps across the judged cycles (the pump of lvt up
-switches undershoots by 133 ps there), so its settling is now 1.5 us and its column comes from
-``signoff sim signoff/gaurel.toml loop --corner ff_cold`` on that change. The model delivers the pump's measured
-charge per reference cycle.
+Every column comes from that run. The model delivers the pump's measured charge per reference cycle, and the loop
+deck runs on KLU, which gave the same time points as Sparse in 0.7 to 0.8 of the time.
 
 Logic (gaurel_ctrl)
 -------------------

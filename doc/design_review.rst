@@ -261,7 +261,7 @@ the case stands in ``signoff/pending`` until that part lands.
      - The pump is measured from 0.1 to 1.7 V, the bands wherever a run reads them out to 0.1 V from the rails,
        and the model clamps vtune where the pump's current falls below a tenth of its 0.8 V value. A 2% step up
        sets lost at every corner, and a step down at tt and ff_cold. At ss_hot the step down relocks on band 2 at
-       1.477 V, where the pump still works, which stands in ``signoff/pending``.
+       1.480 V, where the pump still works, which stands in ``signoff/pending``.
      - The model bench's 2% reference step cases at every corner.
    * - R35
      - VBG reaches the tank unfiltered at about 41 MHz/V, and the noise decks count no noise on it. 700 nV/rtHz of
@@ -299,8 +299,11 @@ the case stands in ``signoff/pending`` until that part lands.
      - The push, loop and noise benches measure only the band nearest 24 x fref and the bands beside it, the model
        bench measures the oscillator only where its runs read it, and the duty deck steps 2 ps. Block runs go beside
        the long runs inside the loop and model benches, the other benches lower their priority below the loop's, and
-       the unit tests and the two configurations run side by side.
-     - The run's own wall and CPU times, given in the README.
+       the unit tests and the two configurations run side by side. The loop deck runs on KLU and the oscillator
+       runs step 6 ps. The run stays over both figures (pending ci_time): fewer sessions a bench or more sign-off
+       cores only moved CPU time between benches or added to it.
+     - The run's own wall and CPU times, given in the README, and the runs in the design failures document
+       (ci-length).
    * - R40
      - The bypass network's series resistance is about 11.6 Ohm by estimate and 14.8 Ohm in Magic's RC extraction
        against its 10 Ohm, and 15 Ohm costs the LDO its margin at 6 mA.

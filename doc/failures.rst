@@ -481,3 +481,22 @@ Sign-off run
    corner. A 2 ps step in the push bench halved its CPU time within 2% on every figure, but the plan fixes that bench
    at 1 ps, so it was not kept. Oscillator runs started from a kick sized to the settled swing read within 0.5 MHz at
    5.5 ns only where that swing came from the same point's own long run, so the 8 ns runs stay.
+
+   Two steps then cut the simulators' own work. KLU factors the whole loop's matrix in 0.7 to 0.8 of Sparse's time
+   with the same time points, so the loop deck uses it (on the oscillator alone it gained nothing). The oscillator
+   runs step 6 ps, at least 63 steps a cycle, and take about 0.6 of the 4 ps runs' CPU time. At tt the corrected
+   frequency reads about 0.23 MHz above corrected 1 ps runs at 2.4 GHz (0.10 MHz at 4 ps), and the 20 mV pairs'
+   gains agree within 0.4%. The clean-clone run after both took 41.3 minutes and 281 CPU minutes, so nothing was
+   gained. The CPU time of each run grows with the number of simulators beside it: nine oscillator points took
+   28 CPU s alone, 33 s beside seven copies and 40 s beside fifteen on the 8 cores, and the load average stood at
+   10 to 19 in the runs that were watched. The push bench sets the end of the spec phase, since the sign-off starts it only when a vco or model
+   bench frees its core. A run with one oscillator session in the vco bench and two in the model bench took as much
+   CPU time and ended later, and a run on 9 cores (so that the pump fault's three model benches run at once) took
+   about 20% more CPU time in every bench, and its model bench at ff_cold passed its 20-minute time-out. The
+   sessions are back at two and four on the machine's 8 cores, the push bench's DC runs go together, the spur's two
+   search runs go together, and the model bench's time-out is 30 minutes. A clean-clone run of that state was
+   started and is not recorded here. At about 280 CPU minutes even a perfectly packed run needs 35 minutes on
+   8 cores, and what holds the CPU time is the plan's fixed 1 ps push step, the vco bench's 20 mV pairs at ten
+   points, the pump fault's three reruns of the model bench and the whole loop's 24 to 27 CPU minutes a corner.
+   Runs: clean-clone CI once to its end and twice to the end of its spec phase, the oscillator step at 1, 4, 5, 6
+   and 7 ps on nine points at tt, and the loop's preset and first 250 ns on both solvers.

@@ -19,34 +19,33 @@ Technique* (Wang and Bakkaloglu, IEEE RFIC Symposium 2007), Sections II and III.
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-23 (commit 50e0fd8),
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-23 (commit a392fdf),
 at the corners tt (1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V, 110 C, resistors and capacitors high, 102 MHz) and
 ff_cold (ff, 1.89 V, -40 C, low, 98 MHz), unless a row says otherwise. The VCO core is drawn, and every bench that
 holds it simulates its extracted layout (C only); every other block is a schematic of the SKY130 kit. Rows marked
 model come from the real-number model with the logic, fitted to block benches run on transistors at the same corner.
-The limits are the specification's. The run's last lines were SIGNOFF PASS for `signoff/gaurel_vco.toml` and
-SIGNOFF FAIL for `signoff/gaurel.toml`: the loop bench at ff_cold stopped because the offset still drifted 4.2 ps
-across the judged cycles after 0.9 us of settling, so the ff_cold lock rows and model_agreement gave no value. The
-settling at ff_cold is now 1.5 us, and the ff_cold loop figures below come from `signoff sim signoff/gaurel.toml loop
---corner ff_cold` on that change, outside CI. Every other row was met. The run took 43.3 minutes on 8 cores (2600 s)
-and 268 CPU minutes, over the 35 minutes and the about 200 CPU minutes that CI must hold; the reasons stand in
-`signoff/pending` (ci_time).
+The limits are the specification's. The run's last lines were SIGNOFF PASS for `signoff/gaurel_vco.toml` and for
+`signoff/gaurel.toml`, with every row met and the four faults caught. The commits after it change how many
+simulators run at once, add the loop bench's start check and lengthen the model bench's time-out, and give the same
+figures by construction; a clean-clone run of them was started but is not recorded here. The run took 41.3 minutes
+on 8 cores (2481 s) and 281 CPU minutes, over the 35 minutes and the about 200 CPU minutes that CI must hold; the
+reasons stand in `signoff/pending` (ci_time).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 3.55 | 3.67 | 0.81 | loop, whole loop on transistors |
+| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 3.55 | 3.67 | 0.94 | loop, whole loop on transistors |
 | lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 0.55 | 0.79 | 0.22 | loop, whole loop on transistors |
-| lock_offset: mean reference-to-feedback offset, last 20 cycles (ps) | 20 | 3.12 | 11.31 | 8.04 | loop, whole loop on transistors |
-| model_agreement: largest phase-step difference, model against the whole loop on transistors (%) | 20 | 3.60 | 5.82 | 1.93 | loop |
+| lock_offset: mean reference-to-feedback offset, last 20 cycles (ps) | 20 | 3.12 | 11.31 | 8.05 | loop, whole loop on transistors |
+| model_agreement: largest phase-step difference, model against the whole loop on transistors (%) | 20 | 3.60 | 5.82 | 1.88 | loop |
 | power from the 1.8 V rail (mW, judged at tt) | 36 | 23.0 | (20.2) | (27.3) | loop, whole loop on transistors |
 | tank_low: lowest frequency of the lowest band (GHz) | at most 2.35 | 2.200 | 2.094 | 2.323 | vco, extracted |
 | tank_high: highest frequency of the highest band (GHz) | at least 2.45 | 2.649 | 2.528 | 2.771 | vco, extracted |
 | tank_high_extracted: highest band at vtune 0.4 V, vco cell alone, vreg held (GHz) | at least 2.45 | 2.651 | 2.531 | 2.772 | tank, extracted |
-| band_overlap: smallest overlap of adjacent bands (MHz) | at least 1 | 12.6 | 13.0 | 12.7 | vco, extracted |
-| bandwidth_low, bandwidth_high: crossover after trim, 98 to 102 MHz in 50 kHz steps and band midpoints (MHz) | 1.5 to 2.5 | 1.60 to 2.10 | 1.503 to 1.83 | 1.54 to 2.41 | model, pump gain from its measured charge |
+| band_overlap: smallest overlap of adjacent bands (MHz) | at least 1 | 12.5 | 13.0 | 12.7 | vco, extracted |
+| bandwidth_low, bandwidth_high: crossover after trim, 98 to 102 MHz in 50 kHz steps and band midpoints (MHz) | 1.5 to 2.5 | 1.60 to 2.10 | 1.53 to 1.83 | 1.55 to 2.42 | model, pump gain from its measured charge |
 | phase_margin, lowest (degrees) | at least 50 | 55.7 | 54.5 | 56.3 | model |
 | cold_start: reset to within 100 ppm, worst (us) | 50 | 45.6 | 45.6 | 45.9 | model with the logic |
-| reference_spur (dBc) | -42 | -86.2 | -68.6 | -87.6 | model bench, PFD, pump and filter on transistors |
+| reference_spur (dBc) | -42 | -86.1 | -69.0 | -87.5 | model bench, PFD, pump and filter on transistors |
 | pushing_dc (MHz/V) | 3 (stretch 1.5) | 0.49 | 0.41 | 0.44 | push, extracted VCO |
 | pushing_100k (MHz/V) | 5 | 0.34 | 0.30 | 0.40 | push, estimate from .ac |
 | pushing_1m (MHz/V) | 5 | 0.65 | 0.49 | 0.78 | push, estimate from .ac |
@@ -86,19 +85,19 @@ Other figures of the same run:
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | bands that can lock at the corner | 5 to 9 | 1 to 5 | 10 to 15 |
-| local gain's worst departure from the trim's full chord at the sweep's lock points (%) | 13.1 | 5.9 | 28.0 |
+| local gain's worst departure from the trim's full chord at the sweep's lock points (%) | 13.5 | 5.9 | 28.3 |
 | tail \|Vds\| over Vdsat across the cycle | 0.77 to 0.90 | 0.74 to 0.86 | 0.83 to 0.93 |
 | largest vtune capacitance (pF) | 4.33 | 4.70 | 3.99 |
 | VCO pushing from vreg, preset band (MHz/V) | 26.3 | 10.6 | 39.9 |
 | LDO loop phase margin at 0.5 and 6 mA (degrees) | 71.9, 68.0 | 70.5, 71.4 | 73.6, 65.4 |
 | preset band and vtune of the loop runs (V) | 7, 0.853 | 2, 0.532 | 14, 0.940 |
-| settling within 5 ps of the final offset (us) | 0.98 | 1.32 | 0.76 |
-| drift of the offset across the judged 20 cycles (ps) | 0.92 | 0.86 | 0.01 |
-| loop bench CPU time (minutes) | 24.6 | 23.3 | 28.9 |
-| vco bench CPU time (minutes) | 12.0 | 11.7 | 14.4 |
-| push bench CPU time (minutes) | 14.7 | 14.7 | 14.6 |
-| model bench CPU time (minutes) | 14.0 | 14.2 | 17.3 |
-| free-running phase noise at 1 MHz, VCO and LDO (dBc/Hz, estimate) | -123.5 | | |
+| settling within 5 ps of the final offset (us) | 1.04 | 1.32 | 0.84 |
+| drift of the offset across the judged 20 cycles (ps) | 0.70 | 0.83 | 0.16 |
+| loop bench CPU time (minutes) | 23.6 | 24.0 | 27.0 |
+| vco bench CPU time (minutes) | 10.5 | 10.1 | 14.2 |
+| push bench CPU time (minutes) | 16.2 | 16.4 | 14.9 |
+| model bench CPU time (minutes) | 13.8 | 13.7 | 17.8 |
+| free-running phase noise at 1 MHz, VCO and LDO (dBc/Hz, estimate) | -123.4 | | |
 
 ![Tuning curves](doc/tuning_tt.png)
 
