@@ -26,8 +26,10 @@ holds it simulates its extracted layout (C only); every other block is a schemat
 model come from the real-number model with the logic, fitted to block benches run on transistors at the same corner.
 The limits are the specification's. The run's last lines were SIGNOFF PASS for `signoff/gaurel_vco.toml` and for
 `signoff/gaurel.toml`, with every row met and the four faults caught. The commits after it change how many
-simulators run at once, add the loop bench's start check and lengthen the model bench's time-out, and give the same
-figures by construction; a clean-clone run of them was started but is not recorded here. The run took 41.3 minutes
+simulators run at once, add the loop bench's start check and lengthen the model bench's time-out. The spec phase of
+a clean-clone run of commit 366f15d met every row in 29.1 minutes with the same figures, except the ff_cold loop
+(1.14 ppm, 0.235 ps, 8.05 ps) and model_agreement at tt (3.598%); its faults had not finished when this was
+written. The run of a392fdf took 41.3 minutes
 on 8 cores (2481 s) and 281 CPU minutes, over the 35 minutes and the about 200 CPU minutes that CI must hold; the
 reasons stand in `signoff/pending` (ci_time).
 
