@@ -4,7 +4,8 @@ CELLS := bias ldo vco pfd charge_pump loop_filter div2_cml div2_tspc div6_tspc o
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl layout test loop logic flow driver model-tables crossings push-transients pairs clean
+.PHONY: all netlists rtl layout test loop logic flow driver model-tables crossings push-transients pairs offset-points \
+    clean
 
 RTL := $(sort $(wildcard rtl/*.sv))
 CONDITIONS := tt ss_hot ff_cold ss_cold ff_hot ss_hot_rclow ff_cold_rchigh ss_cold_rclow ff_hot_rchigh
@@ -90,6 +91,15 @@ push-transients: netlists layout
 pairs: netlists layout
 	for corner in tt ss_hot ff_cold; do \
 	    python3 benches/crossing.py $$corner build/pairs/$$corner python3 benches/pair.py || exit 1; \
+	done
+
+# the whole loop on transistors at ss_hot at two references whose lock points lie near 1.1 V, where the pump and
+# detector are least matched (about 25 CPU minutes each), outside CI; figures go into doc/crossings.rst by hand
+OFFSET_REFERENCES := 100.80e6 99.50e6
+
+offset-points: netlists layout
+	for fref in $(OFFSET_REFERENCES); do \
+	    python3 benches/crossing.py ss_hot build/offset/ss_hot_$$fref --fref $$fref -- python3 benches/loop.py || exit 1; \
 	done
 
 # what CI runs

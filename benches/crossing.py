@@ -68,12 +68,17 @@ def main():
     parser.add_argument("--deck", help="a block deck under benches/")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--schematic", action="store_true", help="the vco's schematic in place of its extraction")
+    parser.add_argument("--fref", type=float, help="another reference (Hz) than the condition's own")
     parser.add_argument("command", nargs="*", help="a bench script and its arguments, in place of --deck")
     arguments = parser.parse_args()
     if bool(arguments.deck) == bool(arguments.command):
         parser.error("give either --deck or a command")
 
-    condition = CONDITIONS[arguments.condition]
+    condition = dict(CONDITIONS[arguments.condition])
+    if arguments.fref is not None:
+        if not 90e6 <= arguments.fref <= 110e6:
+            parser.error(f"--fref {arguments.fref} lies outside 90 to 110 MHz")
+        condition["fref"] = arguments.fref
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(arguments.condition, condition, arguments.seed))

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Gaurel loop bench: the whole loop on transistors at one corner, from a preset band and vtune with a phase
-error, and the model from the same start."""
+"""Gaurel loop bench: the whole loop on transistors at one corner, from the band and pump code that the logic picks
+and the vtune that puts the tank on 24 x fref, with a phase error, and the model from the same start."""
 
 import argparse
+import copy
 import importlib.util
 import json
 import resource
@@ -13,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 import waveform  # noqa: E402
-from common import ROOT, Corner, Failure, controls, nearest_band, oscillator_points, run_deck, simulate  # noqa: E402
+from common import ROOT, Corner, Failure, controls, oscillator_points, run_deck, simulate  # noqa: E402
 
 # Loop run
 PHASE_ERROR = 0.5e-9
@@ -25,7 +26,9 @@ JUDGED_CYCLES = 20
 # take the longest time.
 SETTLE_TIMES = {"tt": 1.45e-6, "ss_hot": 1.7e-6, "ff_cold": 1.5e-6}
 SETTLE_TOLERANCE = 5e-12
-# a fifth of the specification's 5 ps spread, so that the spread row judges ripple rather than the tail
+# A fifth of the specification's 5 ps spread, so that the spread row judges ripple rather than the tail. The limit
+# holds for the change still to come as well: the tail decays with about the filter zero's time constant R C1,
+# so the offset has R C1 times the window's slope still to move.
 DRIFT_LIMIT = 1e-12
 # the first measured error may miss the intended start by this share of it
 START_TOLERANCE = 0.2
@@ -37,6 +40,11 @@ VTUNE_START_WINDOW = 3.5e-9
 LOOP_STEP = 10e-12
 VTUNE_POINTS = (0.35, 0.5, 0.65, 0.8, 0.95, 1.1, 1.3)
 NEARBY_POINTS = (-0.15, -0.1, -0.05, -0.01, 0.01, 0.05, 0.1, 0.15)
+# band search reads every band at the search level, the gain trim its band at two levels, and the lock point
+# reads the points around it, so three passes of the model with the logic find the band, the code and the lock point
+PICK_PASSES = 4
+# largest share by which the loop's reference may move to hold the lock point at the loop's step
+REFERENCE_SHIFT = 0.005
 
 
 def top(corner, band, icp, pfd_en, ref_delay, div_release=5e-9):
@@ -62,26 +70,95 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 """
 
 
-def preset(corner):
-    """The band whose 0.8 V frequency lies nearest 24 x fref, the vtune that puts it there, the bands measured on
-    the way and the preset band's points."""
-    target = 24 * corner.fref
-    band, measured = nearest_band(target, lambda points: oscillator_points(corner, points, LOOP_STEP))
-    others = [v for v in VTUNE_POINTS if v != 0.8]
-    points = sorted([(0.8, measured[band]), *zip(others, oscillator_points(corner, [(band, v) for v in others], LOOP_STEP))])
-    for (v_low, f_low), (v_high, f_high) in zip(points, points[1:]):
-        if min(f_low, f_high) <= target <= max(f_low, f_high):
-            return band, v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low), measured, points
-    raise Failure(f"band {band} does not reach {target / 1e9:.4f} GHz between vtune "
-                  f"{points[0][0]} and {points[-1][0]} V ({points[0][1] / 1e9:.4f} to {points[-1][1] / 1e9:.4f} GHz)")
+def logic_pick(corner, pump, timing, binary):
+    """The band and pump code that the logic picks at the corner's reference, its lock point and the search level's
+    frequency of every band, from the model with the RTL on oscillator points measured as the model bench measures
+    them: every band at the search level, then the chosen band at the trim's two levels and around its lock
+    point."""
+    bench = model_bench()
+    oscillator = bench.Oscillator(corner)
+    levels = [round(level, 4) for level in bench.cal_levels(corner)]
+    grid = bench.rail_grid(bench.producer("vco", "table_grid")(), corner.vdd)
+    grid_points = bench.producer("vco", "points_around")
+    search = oscillator([(band, levels[1]) for band in range(bench.simulate.BANDS)])
+    tables = {band: {levels[1]: frequency} for band, frequency in enumerate(search)}
+    parameters = pick_parameters(corner, pump, timing, bench.cal_levels(corner))
+    for number in range(PICK_PASSES):
+        parameters["vco"]["bands"] = bench.table_lists(tables)
+        result = bench.run_case(parameters, binary, corner.folder / f"logic_pick_{number}", corner.fref)
+        record = {"band": result["band"], "beyond": []}
+        if result["locked"]:
+            settled = result["vtune_v"][-bench.SETTLED_CYCLES:]
+            record["vtune_v"] = sum(settled) / len(settled)
+        wanted = bench.missing_points([record], tables, levels, lambda v, half: grid_points(v, half, grid))
+        # the first pass's trim reads a band of one point, so only a pass that read measured points is judged
+        if not wanted:
+            if not result["done"] or result["failed"] or not result["locked"]:
+                raise Failure(f"the logic did not calibrate and lock at {corner.fref / 1e6:.3f} MHz "
+                              f"(status {result['status']:#04x})")
+            return {"band": record["band"], "code": result["icp"], "vtune": record["vtune_v"],
+                    "search": {band: table[levels[1]] for band, table in tables.items()}}
+        for (band, level), frequency in zip(wanted, oscillator(wanted)):
+            tables[band][level] = frequency
+    raise Failure(f"after {PICK_PASSES} passes the logic still reads oscillator points not measured")
 
 
-def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save):
+def pick_parameters(corner, pump, timing, levels):
+    """The model's blocks for picking the band and code. The varactors' capacitance is the pump bench's, measured
+    on the VCO at 0.8 V, since the closed loop that follows does not bear on the pick."""
+    r, c1, c2 = timing["filter"]
+    setup = pump["charge_setup"]
+    middle = min(range(len(setup["varactor_c_f"])), key=lambda number: abs(pump_module().CHARGE_VTUNES[number] - 0.8))
+    return {
+        "corner": corner.name,
+        "fref_hz": corner.fref,
+        "vco": {"bands": []},
+        "pump": pump,
+        "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": setup["varactor_c_f"][middle]},
+        "pfd": {"reset_s": timing["pfd_reset"]},
+        "divider": {"delay_s": timing["divider_delay"]},
+        "startup": {"vreg_s": timing["startup_us"][0] * 1e-6, "ldo_s": timing["startup_us"][1] * 1e-6},
+        "cal_levels_v": levels,
+    }
+
+
+def preset(corner, band, vtune):
+    """The band's points at the loop's own step, which must bracket the lock point."""
+    points = sorted(zip(VTUNE_POINTS, oscillator_points(corner, [(band, v) for v in VTUNE_POINTS], LOOP_STEP)))
+    if not points[0][0] < vtune < points[-1][0]:
+        raise Failure(f"the lock point {vtune:.3f} V lies beyond the preset's points on band {band}")
+    return points
+
+
+def run_reference(corner, vtune, curve):
+    """The reference that puts the band's tank on 24 x fref at vtune in the loop's own transient.
+
+    At the loop's step the trapezoidal rule reads the tank about 0.19% slow, which moves a lock point by some tens
+    of millivolts. The transient's reference is set from the band's curve at that step instead of the corner's, so
+    that the whole loop settles at the logic's own lock point."""
+    voltages, frequencies = zip(*sorted(curve))
+    if not voltages[0] <= vtune <= voltages[-1]:
+        raise Failure(f"the lock point {vtune:.3f} V lies beyond the curve's {voltages[0]} to {voltages[-1]} V")
+    reference = float(np.interp(vtune, voltages, frequencies)) / 24
+    if not abs(reference / corner.fref - 1) <= REFERENCE_SHIFT:
+        raise Failure(f"the lock point {vtune:.3f} V needs a {reference / 1e6:.4f} MHz reference at the loop's "
+                      f"step, more than {REFERENCE_SHIFT:.1%} from {corner.fref / 1e6:.4f} MHz")
+    return reference
+
+
+def at_reference(corner, reference):
+    """The corner with the run's reference in place of its own."""
+    run = copy.copy(corner)
+    run.fref = reference
+    return run
+
+
+def loop_deck(corner, band, code, vtune, pfd_on, ref_delay, stop, save):
     # KLU takes 0.7 to 0.8 of Sparse's time on the whole loop. On the 45 ns preset run and the first 250 ns of the
     # loop at tt it gave the same time points, with waveforms within 25 nV.
     return f"""* Gaurel loop at {corner.name}
 {corner.includes(top=True)}
-{top(corner, band, 8, f"pulse(0 {corner.vdd} {pfd_on:.6e} 100p 100p 1 2)", ref_delay)}
+{top(corner, band, code, f"pulse(0 {corner.vdd} {pfd_on:.6e} 100p 100p 1 2)", ref_delay)}
 .ic v(xgaurel.vtune)={vtune:.5f} v(xgaurel.tank_p)=0.05 v(xgaurel.tank_n)=-0.05
 .save {' '.join(save)}
 .options method=trap klu
@@ -89,13 +166,13 @@ def loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, save):
 """
 
 
-def reference_timing(corner, band, vtune):
+def reference_timing(corner, band, code, vtune):
     """Reference delay that puts a reference edge 0.5 ns ahead of a free-running divider edge, and the PFD's start.
 
     Both runs are identical until the first reference edge, after the oscillator's start-up, whose phase hangs
     on every step it takes."""
     period = 1 / corner.fref
-    deck = loop_deck(corner, band, vtune, 1.0, PRESET_TIME, PRESET_TIME, ["v(fdiv)"])
+    deck = loop_deck(corner, band, code, vtune, 1.0, PRESET_TIME, PRESET_TIME, ["v(fdiv)"])
     time, signals = simulate(corner, "loop_preset", deck, ["v(fdiv)"])
     edges = waveform.crossings(time, signals["v(fdiv)"], corner.vdd / 2, "rise")
     edges = [edge for edge in edges if edge > QUIET_TIME + period + PHASE_ERROR]
@@ -120,29 +197,36 @@ def tuning_curve(corner, band, vtune, points):
 
 
 def loop(corner):
-    # The model bench's block runs and its build need nothing from the loop, so they go one at a time beside the
-    # preset and the transient, which hold the bench's wall time.
+    # The model bench's block runs, its build and the charge table need nothing from the loop, so they go one at a
+    # time beside the oscillator runs and the transient, which hold the bench's wall time.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        run_loop(corner, model_bench().block_parameters(pool, corner))
+        run_loop(corner, pool, model_bench().block_parameters(pool, corner))
 
 
-def run_loop(corner, blocks):
+def run_loop(corner, pool, blocks):
     began = cpu_time()
-    period = 1 / corner.fref
+    bench = model_bench()
 
-    # preset
-    band, vtune, measured, points = preset(corner)
-    for number, frequency in measured.items():
+    # the logic's band and code, and the vtune that puts that band on 24 x fref
+    timing = blocks["timing"].result()
+    pick = logic_pick(corner, blocks["pump"].result(), timing, blocks["binary"].result())
+    band, code = pick["band"], pick["code"]
+    pump = pool.submit(bench.add_charge_tables, corner, blocks["pump"].result(), [code])
+    for number, frequency in pick["search"].items():
         print(f"f_band{number:02d}_ghz = {frequency / 1e9:.5f}")
-    print(f"preset_band = {band}")
-    print(f"preset_vtune_v = {vtune:.4f}")
-    curve = tuning_curve(corner, band, vtune, points)
-    varactor_resistance, cvtune, pump_capacitance = vtune_load(corner, band, vtune)
+    print(f"logic_band = {band}")
+    print(f"logic_code = {code}")
+    vtune = pick["vtune"]
+    print(f"logic_vtune_v = {vtune:.4f}")
+    curve = tuning_curve(corner, band, vtune, preset(corner, band, vtune))
+    run = at_reference(corner, run_reference(corner, vtune, curve))
+    print(f"run_fref_mhz = {run.fref / 1e6:.5f}")
+    print(f"run_fref_shift_ppm = {(run.fref / corner.fref - 1) * 1e6:.1f}")
+    varactor_resistance, cvtune, pump_capacitance = vtune_load(corner, band, code, vtune)
     print(f"vtune_capacitance_pf = {cvtune * 1e12:.4f}")
     print(f"varactor_r_ohm = {varactor_resistance:.1f}")
     print(f"pump_capacitance_ff = {pump_capacitance * 1e15:.2f}")
     loads = (cvtune, varactor_resistance, pump_capacitance)
-    timing = blocks["timing"].result()
     bias_to_vreg, ldo_to_vreg = timing["startup_us"]
     print(f"vreg_v = {timing['vreg_v']:.4f}")
     print(f"startup_us = {bias_to_vreg:.3f}")
@@ -151,11 +235,14 @@ def run_loop(corner, blocks):
 
     # whole loop on transistors
     saved = ["v(ref)", "v(fdiv)", "v(clkout)", "v(xgaurel.vtune)", "i(vdd)"]
-    ref_delay, pfd_on = reference_timing(corner, band, vtune)
+    period = 1 / run.fref
+    ref_delay, pfd_on = reference_timing(run, band, code, vtune)
     settle = SETTLE_TIMES.get(corner.name, max(SETTLE_TIMES.values()))
     stop = pfd_on + settle + JUDGED_CYCLES * period
-    time, signals = simulate(corner, "loop", loop_deck(corner, band, vtune, pfd_on, ref_delay, stop, saved), saved)
-    settled, steady, edges, offsets = measure(corner, time, signals, pfd_on)
+    deck = loop_deck(run, band, code, vtune, pfd_on, ref_delay, stop, saved)
+    time, signals = simulate(run, "loop", deck, saved)
+    resistance, c1, _ = timing["filter"]
+    settled, steady, edges, offsets = measure(run, time, signals, pfd_on, resistance * c1)
     loop_done = cpu_time()
     print(f"loop_time_us = {(edges[-1] - pfd_on) * 1e6:.3f}")
     print(f"cpu_preset_s = {preset_done - began:.1f}")
@@ -164,23 +251,24 @@ def run_loop(corner, blocks):
     if not settled:
         raise Failure("the offset is still settling in the judged cycles")
     if not steady:
-        raise Failure(f"the offset drifts by more than {DRIFT_LIMIT * 1e12:.1f} ps across the judged cycles")
+        raise Failure(f"the offset drifts by more than {DRIFT_LIMIT * 1e12:.1f} ps across the judged cycles, or "
+                      f"its trend has that much still to move")
 
     # The vtune ripple moves a single sample by up to 14 mV with where the edge falls, so the model starts from
     # the mean over the last few nanoseconds before the first compared edge.
     vtune_start = waveform.time_average(time, signals["v(xgaurel.vtune)"], edges[0] - VTUNE_START_WINDOW, edges[0])
     print(f"model_vtune_start_v = {vtune_start:.5f}")
-    model = model_trajectory(corner, band, vtune_start, measured, curve, offsets[0], len(offsets), timing,
-                             blocks["pump"].result(), blocks["binary"].result(), loads)
+    model = model_trajectory(run, band, code, vtune_start, pick["search"], curve, offsets[0], len(offsets),
+                             timing, pump.result()[0], blocks["binary"].result(), loads)
     print(f"step_error_pct = {waveform.step_error_pct(offsets, model):.3f}")
     finished = cpu_time()
     print(f"cpu_model_s = {finished - loop_done:.1f}")
     print(f"cpu_s = {finished - began:.1f}")
 
 
-def measure(corner, time, signals, pfd_on):
+def measure(corner, time, signals, pfd_on, tail_tau):
     """Print the loop's figures; return whether the offset settled before the judged cycles and held still
-    across them, the edges and the offsets."""
+    across them and after them (its slope over the tail's time constant tail_tau), the edges and the offsets."""
     period = 1 / corner.fref
 
     # judged window
@@ -198,6 +286,8 @@ def measure(corner, time, signals, pfd_on):
     drift = waveform.least_squares_slope(edges[-JUDGED_CYCLES:], last)
     print(f"offset_drift_ps_per_us = {drift * 1e6:.3f}")
     print(f"offset_drift_ps = {drift * (window[1] - window[0]) * 1e12:.3f}")
+    print(f"offset_trend_ps = {drift * tail_tau * 1e12:.3f}")
+    print(f"offset_trend_end_ps = {(last.mean() + drift * tail_tau) * 1e12:.3f}")
     power = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vtune_final_v = {signals['v(xgaurel.vtune)'][-1]:.4f}")
@@ -211,11 +301,11 @@ def measure(corner, time, signals, pfd_on):
             table.write(f"{cycle},{edge:.6e},{offset:.6e}\n")
     settle = waveform.settling_time(edges, offsets, last.mean(), SETTLE_TOLERANCE)
     print(f"settle_us = {settle * 1e6:.3f}")
-    steady = abs(drift * (window[1] - window[0])) <= DRIFT_LIMIT
+    steady = max(abs(drift) * (window[1] - window[0]), abs(drift) * tail_tau) <= DRIFT_LIMIT
     return edges[0] + settle <= window[0], steady, edges, offsets
 
 
-def vtune_load(corner, band, vtune):
+def vtune_load(corner, band, code, vtune):
     """Series resistance and capacitance of the varactors on vtune, and the pump's output capacitance, by .ac at
     the lock point.
 
@@ -224,7 +314,7 @@ def vtune_load(corner, band, vtune):
     with its output held at vtune, and its capacitance is read at 10 MHz. A 20 mV ramp with the oscillator running
     read 0.35 pF at ff_cold, below the 2.7 pF of the two coupling capacitors alone, so the charge of a ramp is
     not used."""
-    import pump as pump_bench
+    pump_bench = pump_module()
     text = f"""* Gaurel vtune load at {corner.name}
 {corner.includes()}
 {controls(corner, band)}
@@ -250,11 +340,11 @@ echo "varactor_c_f = $&cr"
     figures = run_deck(corner, "vtune_load", text)
     resistance, varactor_capacitance = figures.get("varactor_r_ohm"), figures.get("varactor_c_f")
 
+    levels = [("up", 0, 300), ("upb", 1, 300), ("dn", 0, 300), ("dnb", 1, 300)]
+    levels += [(f"icp{bit}", (code >> bit) & 1, "1k") for bit in range(4)]
+    levels += [("cal_en", 0, "1k"), ("cal_level0", 0, "1k"), ("cal_level1", 0, "1k")]
     drive = "\n".join(f"v{name} {name}_drive 0 {corner.vdd * level:.4f}\nr{name} {name}_drive {name} {ohms}"
-                      for name, level, ohms in (("up", 0, 300), ("upb", 1, 300), ("dn", 0, 300), ("dnb", 1, 300),
-                                                ("icp0", 0, "1k"), ("icp1", 0, "1k"), ("icp2", 0, "1k"),
-                                                ("icp3", 1, "1k"), ("cal_en", 0, "1k"), ("cal_level0", 0, "1k"),
-                                                ("cal_level1", 0, "1k")))
+                      for name, level, ohms in levels)
     text = f"""* Gaurel pump output capacitance at {corner.name}
 {corner.includes()}
 {pump_bench.bias_block(corner, pump_bench.PUMP_PORTS)}
@@ -287,8 +377,13 @@ def model_bench():
     return module
 
 
+def pump_module():
+    import pump
+    return pump
+
+
 def model_bands(band, curve, measured, bands=16):
-    """Band tables for the model: the preset band's curve, and every other band's 0.8 V point.
+    """Band tables for the model: the preset band's curve, and every other band's point at the search level.
 
     Manual mode never leaves the preset band, but the model wants a table for every band. A band that the preset
     did not measure takes its point between the measured ones, linear in 1/f^2 as the capacitance is."""
@@ -300,7 +395,7 @@ def model_bands(band, curve, measured, bands=16):
             for number in range(bands)]
 
 
-def model_trajectory(corner, band, vtune, measured, curve, initial, cycles, timing, pump, binary, loads):
+def model_trajectory(corner, band, code, vtune, measured, curve, initial, cycles, timing, pump, binary, loads):
     """The model in manual mode from the loop's start, with the model bench's block parameters at the corner."""
     bench = model_bench()
     if not curve or timing.get("startup_us") is None:
@@ -325,7 +420,7 @@ def model_trajectory(corner, band, vtune, measured, curve, initial, cycles, timi
         "cal_levels_v": bench.cal_levels(corner),
     }
     period = 1 / corner.fref
-    case = {"fref_hz": corner.fref, "ref_duty": 0.5, "mode": "manual", "band": band, "icp": 8,
+    case = {"fref_hz": corner.fref, "ref_duty": 0.5, "mode": "manual", "band": band, "icp": code,
             "vtune0_v": vtune, "phase_error_s": float(initial), "autorecal": False, "half_chord": False,
             "duration_s": (cycles + 2) * period}
     folder = corner.folder / "model"

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Gaurel model bench: the block benches at the corner, then the model with the logic over the reference range."""
 
+import functools
 import importlib.util
 import json
 import math
@@ -149,10 +150,21 @@ def timing_blocks(corner):
 
 
 def block_parameters(pool, corner):
-    """The timing blocks, the pump and the model's binary, each as a job of the pool, in that order."""
+    """The timing blocks, the pump and the model's binary, each as a job of the pool, in that order. The pump
+    comes without charge tables, which are measured at the codes that the logic picks once those are known."""
     return {"timing": pool.submit(timing_blocks, corner),
-            "pump": pool.submit(producer("pump", "pump_parameters"), corner),
+            "pump": pool.submit(functools.partial(producer("pump", "pump_parameters"), corner, codes=())),
             "binary": pool.submit(simulate.build, corner.folder / "model_build")}
+
+
+def add_charge_tables(corner, pump, codes):
+    """The pump with charge tables added at those of codes that it lacks; the codes measured."""
+    known = {table["code"] for table in pump.get("charge", [])}
+    wanted = sorted(set(codes) - known)
+    if not wanted:
+        return pump, []
+    tables = producer("pump", "charge_tables")(corner, pump["charge_setup"], wanted, SESSIONS)
+    return producer("pump", "add_tables")(pump, tables), wanted
 
 
 def gather(corner, tables, lockable, pump, blocks):
@@ -190,36 +202,75 @@ def local_gain(points, vtune):
     return abs(interpolate(points, high) - interpolate(points, low)) / GAIN_SPAN
 
 
+def held_drift(pump, v):
+    """Mean of the held up and down currents at v over their values at 0.8 V."""
+    return (interpolate(list(zip(pump["vtune_v"], pump["up_scale"])), v)
+            + interpolate(list(zip(pump["vtune_v"], pump["down_scale"])), v)) / 2
+
+
+def held_current(pump, code, vtune):
+    """Mean of the up and down currents of a code held at vtune."""
+    up = pump["up_a"][code] * interpolate(list(zip(pump["vtune_v"], pump["up_scale"])), vtune)
+    down = pump["down_a"][code] * interpolate(list(zip(pump["vtune_v"], pump["down_scale"])), vtune)
+    return (up + down) / 2
+
+
+def table_for(pump, code):
+    """The charge table at code and the factor on its widths, as the model reads it: the code's own table, or
+    else the table of the nearest code whose widths are scaled by the held currents at 0.8 V, so that it gives
+    the same held-output charge."""
+    tables = pump.get("charge", [])
+    if not tables:
+        return None, 1.0
+    own = [table for table in tables if table["code"] == code]
+    if own:
+        return own[0], 1.0
+    nearest = min(tables, key=lambda table: (abs(table["code"] - code), table["code"]))
+    held = [(pump["up_a"][number] + pump["down_a"][number]) / 2 for number in (code, nearest["code"])]
+    return nearest, held[0] / held[1]
+
+
+def row_at(table, vtune, read):
+    """read(row) interpolated in starting vtune between the table's rows; None beyond the end rows."""
+    vtunes = table["vtune_v"]
+    if not vtunes[0] <= vtune <= vtunes[-1]:
+        return None
+    return interpolate(list(zip(vtunes, [read(row) for row in table["rows"]])), vtune)
+
+
 def pump_current(pump, code, vtune):
     """The pump's gain (A) of a code at vtune: the slope of its charge table across the reset pulse where the
     parameters carry a table, else the mean of the up and down currents held at vtune.
 
     The table's row is interpolated in starting vtune as the model does, and beyond its end rows the end row
-    follows the held currents' drift. Another code than the table's scales the gain by the held current at 0.8 V,
-    since the model gives it the table's charge at the width that holds the same charge."""
-    def drift(v):
-        return (interpolate(list(zip(pump["vtune_v"], pump["up_scale"])), v)
-                + interpolate(list(zip(pump["vtune_v"], pump["down_scale"])), v)) / 2
+    follows the held currents' drift. A code without its own table reads the nearest code's table with its widths
+    scaled by the held currents, as the model does, which scales the gain by the same ratio."""
+    table, scale = table_for(pump, code)
+    if table is None:
+        return held_current(pump, code, vtune)
 
-    def held(number):
-        return (pump["up_a"][number] + pump["down_a"][number]) / 2
+    def slope(row):
+        return (interpolate(row, -CHARGE_SPAN) - interpolate(row, CHARGE_SPAN)) / (2 * CHARGE_SPAN)
 
-    if "charge" not in pump:
-        up = pump["up_a"][code] * interpolate(list(zip(pump["vtune_v"], pump["up_scale"])), vtune)
-        down = pump["down_a"][code] * interpolate(list(zip(pump["vtune_v"], pump["down_scale"])), vtune)
-        return (up + down) / 2
-    table = pump["charge"]
-    vtunes = table["vtune_v"]
-    slopes = [(interpolate(row, -CHARGE_SPAN) - interpolate(row, CHARGE_SPAN)) / (2 * CHARGE_SPAN)
-              for row in table["rows"]]
-    if vtune <= vtunes[0] or vtune >= vtunes[-1]:
-        end = 0 if vtune <= vtunes[0] else -1
-        gain = slopes[end] * drift(vtune) / drift(vtunes[end])
-    else:
-        gain = interpolate(list(zip(vtunes, slopes)), vtune)
+    gain = row_at(table, vtune, slope)
+    if gain is None:
+        end = 0 if vtune < table["vtune_v"][0] else -1
+        gain = slope(table["rows"][end]) * held_drift(pump, vtune) / held_drift(pump, table["vtune_v"][end])
     if not gain > 0:
         raise Failure(f"the pump's charge table gives no gain at {vtune:.3f} V")
-    return gain * held(code) / held(table["code"])
+    return gain * scale
+
+
+def detector_offset(pump, code, vtune):
+    """The pump and detector's net charge with REF and fdiv aligned at the pins, over the held current, at a code
+    and starting vtune (s). Only a code's own table and a vtune between its rows will do."""
+    table = next((table for table in pump.get("charge", []) if table["code"] == code), None)
+    if table is None:
+        raise Failure(f"no charge table at code {code}")
+    charge = row_at(table, vtune, lambda row: interpolate(row, 0.0))
+    if charge is None:
+        raise Failure(f"{vtune:.3f} V lies beyond the charge table's rows at code {code}")
+    return charge / held_current(pump, code, vtune)
 
 
 def sweep_references(low=FREFS[0], high=FREFS[-1], step=SWEEP_STEP):
@@ -242,8 +293,16 @@ def midpoint_references(middle, low=FREFS[0], high=FREFS[-1]):
     return references
 
 
+def settled_offset(result, cycles=SETTLED_CYCLES):
+    """Mean reference-to-feedback offset (s) over a run's last comparisons."""
+    errors = result["phase_error_s"][-cycles:]
+    if len(errors) < cycles or not all(math.isfinite(error) for error in errors):
+        raise Failure(f"the run ends with {len(errors)} finite phase errors, not the {cycles} that settle needs")
+    return sum(errors) / len(errors)
+
+
 def lock_point(parameters, result):
-    """Band, code, vtune, local gain, pump current, crossover and margin of a locked run."""
+    """Band, code, vtune, local gain, pump current, crossover, margin and settled offset of a locked run."""
     band, code = result["band"], result["icp"]
     settled = result["vtune_v"][-SETTLED_CYCLES:]
     vtune = sum(settled) / len(settled)
@@ -255,7 +314,7 @@ def lock_point(parameters, result):
     crossover, margin = loop_response.phase_margin(icp, gain, parameters["filter"]["r_ohm"],
                                                    parameters["filter"]["c1_f"], capacitance, delay=delay)
     return {"band": band, "icp": code, "vtune_v": vtune, "gain_hz_per_v": gain, "icp_a": icp,
-            "crossover_hz": crossover, "margin_deg": margin}
+            "crossover_hz": crossover, "margin_deg": margin, "offset_s": settled_offset(result)}
 
 
 def problems(result):
@@ -361,7 +420,7 @@ def reference_jump(parameters, binary, folder, fref, jump):
                       swap={"time_s": JUMP_AT, "ramp_s": 0.0, "vco": {"bands": bands}})
     found, delay = judge_jump(result, JUMP_AT)
     return {"fref_hz": fref, "jump": jump, "problems": found, "lost_after_s": delay, "band": result["band"],
-            "vtune_end_v": result["vtune_final_v"], **readings(parameters, result)}
+            "icp": result["icp"], "vtune_end_v": result["vtune_final_v"], **readings(parameters, result)}
 
 
 def rail_grid(grid, vdd, headroom=PUMP_HEADROOM, step=EXTENSION_STEP):
@@ -399,7 +458,8 @@ def missing_points(records, tables, levels, points_around):
     return sorted((band, v) for band, v in wanted if v not in tables[band])
 
 
-def settle(parameters, tables, binary, folder, references, jumps, oscillator, levels, points_around, stages):
+def settle(parameters, tables, binary, folder, references, jumps, oscillator, levels, points_around, stages,
+           measure_codes):
     """Run the references and the reference steps until a pass reads nothing that the tables lack; return the
     records of both and the number of passes.
 
@@ -407,8 +467,11 @@ def settle(parameters, tables, binary, folder, references, jumps, oscillator, le
     lock, and we measure the grid's points around the chosen band's trim levels and around each lock point (over
     the local gain's 20 mV), so that every lock point reads the same
     segments as the vco bench's full table, and around any reading beyond a band's points. Each pass can move a lock
-    point a little, so we go on until a pass needs nothing new. A run is repeated only where a band that it read
-    off the search level gained points, since the runs are deterministic and read nothing else."""
+    point a little, so we go on until a pass needs nothing new. The pump's charge tables are measured likewise at
+    every code that the logic picks (measure_codes takes the codes and returns those it added), and a pass without
+    a code's table runs that code on the held currents. A run is repeated only where a band that it read off the
+    search level gained points or its code gained a table, since the runs are deterministic and read nothing
+    else."""
     records, jumped = {}, {}
     sweep, steps = list(references), list(jumps)
     for number in range(PASSES):
@@ -421,16 +484,20 @@ def settle(parameters, tables, binary, folder, references, jumps, oscillator, le
             jumped |= {key: job.result() for key, job in jobs.items()}
         stages.runs += len(sweep) + len(steps)
         stages.mark("model")
-        missing = missing_points([*records.values(), *jumped.values()], tables, levels, points_around)
-        if not missing:
+        every = [*records.values(), *jumped.values()]
+        codes = measure_codes({record["icp"] for record in every})
+        stages.mark("charge")
+        missing = missing_points(every, tables, levels, points_around)
+        if not missing and not codes:
             return [records[fref] for fref in references], [jumped[jump] for jump in jumps], number + 1
-        for (band, v), frequency in zip(missing, oscillator(missing)):
-            tables[band][v] = frequency
-        stages.mark("oscillator")
+        if missing:
+            for (band, v), frequency in zip(missing, oscillator(missing)):
+                tables[band][v] = frequency
+            stages.mark("oscillator")
         changed = {band for band, _ in missing}
-        sweep = [fref for fref in references if records[fref]["read"] & changed]
-        steps = [jump for jump in jumps if jumped[jump]["read"] & changed]
-    raise Failure(f"after {PASSES} passes the runs still read points not measured: {missing}")
+        sweep = [fref for fref in references if records[fref]["read"] & changed or records[fref]["icp"] in codes]
+        steps = [jump for jump in jumps if jumped[jump]["read"] & changed or jumped[jump]["icp"] in codes]
+    raise Failure(f"after {PASSES} passes the runs still read points or codes not measured: {missing} {codes}")
 
 
 def worst(records, key, pick):
@@ -454,6 +521,17 @@ def summary(records):
         "complete": complete,
         "where": where,
     }
+
+
+def offsets(pump, records):
+    """Worst settled offset and worst pump-and-detector offset over the locked records, each as (magnitude in s,
+    record); None without a locked record."""
+    locked = [record for record in records if "offset_s" in record]
+    if not locked:
+        return None, None
+    settled = max(locked, key=lambda record: abs(record["offset_s"]))
+    detector = [(abs(detector_offset(pump, record["icp"], record["vtune_v"])), record) for record in locked]
+    return (abs(settled["offset_s"]), settled), max(detector, key=lambda pair: pair[0])
 
 
 def trim_chord(points, levels):
@@ -486,15 +564,16 @@ def cpu_seconds():
 
 
 def print_records(records):
-    print("fref_mhz band icp gain_count vtune_v gain_mhz_per_v icp_ua crossover_mhz margin_deg coldstart_us")
+    print("fref_mhz band icp gain_count vtune_v gain_mhz_per_v icp_ua crossover_mhz margin_deg offset_ps "
+          "coldstart_us")
     for record in records:
         fields = [f"{record['fref_hz'] / 1e6:.4f}", str(record["band"]), str(record["icp"]), str(record["gain_count"])]
         if "crossover_hz" in record:
             fields += [f"{record['vtune_v']:.4f}", f"{record['gain_hz_per_v'] / 1e6:.3f}",
                        f"{record['icp_a'] * 1e6:.2f}", f"{record['crossover_hz'] / 1e6:.4f}",
-                       f"{record['margin_deg']:.2f}"]
+                       f"{record['margin_deg']:.2f}", f"{record['offset_s'] * 1e12:.2f}"]
         else:
-            fields += ["-"] * 5
+            fields += ["-"] * 6
         fields.append(f"{record['coldstart_s'] * 1e6:.3f}" if record["coldstart_s"] is not None else "-")
         print("  ".join(fields) + ("  " + "; ".join(record["problems"]) if record["problems"] else ""))
 
@@ -502,6 +581,7 @@ def print_records(records):
 def print_where(name, record, vtune=None):
     print(f"{name}_fref_mhz = {record['fref_hz'] / 1e6:.4f}")
     print(f"{name}_band = {record['band']}")
+    print(f"{name}_icp = {record['icp']}")
     print(f"{name}_vtune_v = {record['vtune_v'] if vtune is None else vtune:.4f}")
 
 
@@ -534,8 +614,13 @@ def main():
     sweep = sweep_references()
     references = sorted({*sweep, *midpoints})
     jumps = [(corner.fref, JUMP), (corner.fref, -JUMP)]
+
+    def measure_codes(codes):
+        parameters["pump"], added = add_charge_tables(corner, parameters["pump"], codes)
+        return set(added)
+
     records, jumped, passes = settle(parameters, tables, binary, corner.folder / "model_runs", references, jumps,
-                                     oscillator, levels, points_around, stages)
+                                     oscillator, levels, points_around, stages, measure_codes)
     (corner.folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
 
     print_records(records)
@@ -557,6 +642,15 @@ def main():
     for name, record in figures["where"].items():
         if record is not None:
             print_where(name.rsplit("_", 1)[0], record)
+
+    # Settled offsets of the sweep, and the pump and detector's share of them with REF and fdiv aligned
+    settled, detector = offsets(parameters["pump"], records)
+    print(f"charge_table_codes = {len(parameters['pump'].get('charge', []))}")
+    if settled is not None:
+        print(f"static_offset_worst_ps = {settled[0] * 1e12:.3f}")
+        print_where("static_offset_worst", settled[1])
+        print(f"pump_detector_offset_ps = {detector[0] * 1e12:.3f}")
+        print_where("pump_detector_offset", detector[1])
 
     # Departure of the local gain from the full chord that the trim measures, at the lock points. A lock point that
     # drifts over temperature after calibration can reach the whole window, where the vco bench judges it.

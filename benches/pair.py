@@ -102,7 +102,7 @@ def side_corner(corner, name):
     return side
 
 
-def transistor_run(corner, name, band, vtune, ref_delay, pfd_on):
+def transistor_run(corner, name, band, code, vtune, ref_delay, pfd_on):
     """One whole-loop run from the preset; its reference edges, offsets and the model's vtune start.
 
     The run stays in the corner's own folder, whose .spiceinit the preset runs read too. Without it the
@@ -111,8 +111,8 @@ def transistor_run(corner, name, band, vtune, ref_delay, pfd_on):
     settle = loop.SETTLE_TIMES.get(corner.name, max(loop.SETTLE_TIMES.values()))
     stop = pfd_on + settle + TAIL_CYCLES * period
     saved = ["v(ref)", "v(fdiv)", "v(xgaurel.vtune)"]
-    time, signals = simulate(corner, f"pair_{name}", loop.loop_deck(corner, band, vtune, pfd_on, ref_delay, stop,
-                                                                     saved), saved)
+    time, signals = simulate(corner, f"pair_{name}", loop.loop_deck(corner, band, code, vtune, pfd_on, ref_delay,
+                                                                     stop, saved), saved)
     edges, offsets = waveform.offsets_from(time, signals["v(ref)"], signals["v(fdiv)"], corner.vdd / 2, pfd_on)
     vtune_start = waveform.time_average(time, signals["v(xgaurel.vtune)"], edges[0] - loop.VTUNE_START_WINDOW,
                                         edges[0])
@@ -123,7 +123,8 @@ def model_odd(sides, runs, setup, blocks, cycles):
     """The model's odd part from each run's own start and vtune, with the timing, pump and binary in blocks."""
     trajectories = []
     for (side, _), (_, offsets, vtune_start) in zip(sides, runs):
-        trajectory = loop.model_trajectory(side, setup["band"], vtune_start, setup["measured"], setup["curve"],
+        trajectory = loop.model_trajectory(side, setup["band"], setup["code"], vtune_start, setup["measured"],
+                                           setup["curve"],
                                            offsets[0], cycles, blocks["timing"], blocks["pump"], blocks["binary"],
                                            setup["loads"])
         trajectories.append(np.asarray(trajectory, dtype=float))
@@ -138,42 +139,46 @@ def scaled_pump(blocks, scale):
     scaled = dict(blocks)
     pump = blocks["pump"]
     scaled["pump"] = dict(pump, up_a=[scale * a for a in pump["up_a"]], down_a=[scale * a for a in pump["down_a"]])
-    if "charge" in pump:
-        rows = [[[width, scale * charge] for width, charge in row] for row in pump["charge"]["rows"]]
-        scaled["pump"]["charge"] = dict(pump["charge"], rows=rows)
+    scaled["pump"]["charge"] = [dict(table, rows=[[[width, scale * charge] for width, charge in row]
+                                                  for row in table["rows"]]) for table in pump.get("charge", [])]
     return scaled
 
 
-def preset_side(corner):
-    """The loop bench's preset band and vtune, its tuning curve and the vtune load there."""
-    band, vtune, measured, points = loop.preset(corner)
+def preset_side(corner, blocks):
+    """The loop bench's start (the logic's band and code), its vtune, tuning curve and the vtune load there."""
+    pick = loop.logic_pick(corner, blocks["pump"], blocks["timing"], blocks["binary"])
+    band, code, vtune, measured = pick["band"], pick["code"], pick["vtune"], pick["search"]
     print(f"preset_band = {band}")
+    print(f"preset_code = {code}")
     print(f"preset_vtune_v = {vtune:.4f}")
-    curve = loop.tuning_curve(corner, band, vtune, points)
+    curve = loop.tuning_curve(corner, band, vtune, loop.preset(corner, band, vtune))
     table = dict(curve)
     below, above = max(v for v in table if v < vtune), min(v for v in table if v > vtune)
     print(f"table_gain_mhz_per_v = {abs(table[above] - table[below]) / (above - below) / 1e6:.3f}")
-    varactor_resistance, cvtune, pump_capacitance = loop.vtune_load(corner, band, vtune)
-    return band, vtune, measured, curve, (cvtune, varactor_resistance, pump_capacitance)
+    varactor_resistance, cvtune, pump_capacitance = loop.vtune_load(corner, band, code, vtune)
+    run = loop.at_reference(corner, loop.run_reference(corner, vtune, curve))
+    print(f"run_fref_mhz = {run.fref / 1e6:.5f}")
+    return run, band, code, vtune, measured, curve, (cvtune, varactor_resistance, pump_capacitance)
 
 
 def pair(corner):
     began = loop.cpu_time()
-    period = 1 / corner.fref
 
-    # preset, and the model's blocks one at a time beside it
+    # the model's blocks, then the preset at the logic's band and code with the charge table at that code
+    bench = loop.model_bench()
     with ThreadPoolExecutor(max_workers=1) as pool:
-        jobs = loop.model_bench().block_parameters(pool, corner)
-        band, vtune, measured, curve, loads = preset_side(corner)
+        jobs = bench.block_parameters(pool, corner)
         blocks = {name: job.result() for name, job in jobs.items()}
-    ref_delay, pfd_on = loop.reference_timing(corner, band, vtune)
+    corner, band, code, vtune, measured, curve, loads = preset_side(corner, blocks)
+    blocks["pump"], _ = bench.add_charge_tables(corner, blocks["pump"], [code])
+    ref_delay, pfd_on = loop.reference_timing(corner, band, code, vtune)
     preset_done = loop.cpu_time()
 
     # the two runs, with the reference moved by the step either way and the PFD's start with it
     runs = []
     for name, sign in SIDES:
         shift = loop.PHASE_ERROR - sign * STEP
-        runs.append(transistor_run(corner, name, band, vtune, ref_delay + shift, pfd_on + shift))
+        runs.append(transistor_run(corner, name, band, code, vtune, ref_delay + shift, pfd_on + shift))
     loop_done = loop.cpu_time()
 
     (plus_edges, plus, _), (minus_edges, minus, _) = runs
@@ -195,7 +200,7 @@ def pair(corner):
     sides = [(side_corner(corner, f"model_{name}"), sign) for name, sign in SIDES]
 
     def model(scaled, shown=False):
-        setup = dict(band=band, measured=measured, curve=curve, loads=loads)
+        setup = dict(band=band, code=code, measured=measured, curve=curve, loads=loads)
         output = io.StringIO()
         with contextlib.redirect_stdout(output):
             predicted = model_odd(sides, runs, setup, scaled, cycles)

@@ -5,6 +5,7 @@ reference cycle into the real vtune load, on transistors at one corner."""
 import json
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -244,9 +245,9 @@ def row_waves(corner, slots, delays):
     return [f"pwl({' '.join(points)})" for points in (ref, fdiv, gate)]
 
 
-def charge_deck(corner, loads, delays):
-    """The PFD, pump and filter cells as the top wires them, with the varactors as measured on the VCO behind
-    their gate resistance, one row of cases for each starting vtune."""
+def charge_deck(corner, loads, delays, code, name):
+    """The PFD, pump and filter cells as the top wires them at one pump code, with the varactors as measured on the
+    VCO behind their gate resistance, one row of cases for each starting vtune."""
     instances = top_instances(["xpfd", "xcharge_pump", "xloop_filter"])
     pump = instances["xcharge_pump"].split()
     if pump[-2] != "vtune":
@@ -260,9 +261,9 @@ def charge_deck(corner, loads, delays):
         steps += [f"alter vhold dc = {vtune:.4f}", f"alter rvaractor = {resistance:.4f}",
                   f"alter cvaractor = {capacitance:.6e}",
                   f"tran 2p {slots[-1][4]:.6e} 0 {CHARGE_MAX_STEP:.3e}",
-                  f"wrdata {corner.folder}/pump_charge_{number}.dat v(ref) v(fdiv) i(vsense)", "destroy all"]
-    logic = controls(corner, 0, SWEEP_CODE, pfd_en=f"{corner.vdd}")
-    return f"""* Gaurel pump charge per cycle at {corner.name}
+                  f"wrdata {corner.folder}/{name}_{number}.dat v(ref) v(fdiv) i(vsense)", "destroy all"]
+    logic = controls(corner, 0, code, pfd_en=f"{corner.vdd}")
+    return f"""* Gaurel pump charge per cycle at {corner.name}, code {code}
 {corner.includes()}
 {bias_block(corner, used, enable=False)}
 {logic}
@@ -354,22 +355,23 @@ def cycle_charges(time, ref, fdiv, current, level, slots, period):
     return found
 
 
-def charge_rows(corner, loads, delays):
+def charge_rows(corner, loads, delays, code):
+    name = f"pump_charge_c{code:02d}"
     for number in range(len(CHARGE_VTUNES)):
-        (corner.folder / f"pump_charge_{number}.dat").unlink(missing_ok=True)
-    run_deck(corner, "pump_charge", charge_deck(corner, loads, delays))
+        (corner.folder / f"{name}_{number}.dat").unlink(missing_ok=True)
+    run_deck(corner, name, charge_deck(corner, loads, delays, code, name))
     slots = charge_slots(corner, CHARGE_WIDTHS)
     rows = []
     for number in range(len(CHARGE_VTUNES)):
-        time, signals = waveform.read_wrdata(corner.folder / f"pump_charge_{number}.dat",
+        time, signals = waveform.read_wrdata(corner.folder / f"{name}_{number}.dat",
                                              ["v(ref)", "v(fdiv)", "i(vsense)"])
         rows.append(cycle_charges(time, signals["v(ref)"], signals["v(fdiv)"], signals["i(vsense)"],
                                   corner.vdd / 2, slots, 1 / corner.fref))
     return rows
 
 
-def charge_table(rows, vtunes=CHARGE_VTUNES, widths=CHARGE_WIDTHS):
-    """The model's table: for each starting vtune, (width, charge) pairs sorted by width."""
+def charge_table(rows, code=SWEEP_CODE, vtunes=CHARGE_VTUNES, widths=CHARGE_WIDTHS):
+    """The model's table at one code: for each starting vtune, (width, charge) pairs sorted by width."""
     if len(rows) != len(vtunes):
         raise Failure(f"{len(rows)} charge rows for {len(vtunes)} starting vtunes")
     table = []
@@ -389,30 +391,66 @@ def charge_table(rows, vtunes=CHARGE_VTUNES, widths=CHARGE_WIDTHS):
             raise Failure(f"at {vtune} V the charge does not fall as fdiv comes later: "
                           f"{[round(q * 1e15, 2) for q in charges]} fC")
         table.append([[round(width, 15), charge] for width, charge in pairs])
-    return {"vtune_v": list(vtunes), "rows": table, "code": SWEEP_CODE}
+    return {"code": code, "vtune_v": list(vtunes), "rows": table}
 
 
-def pump_parameters(corner):
+def charge_tables(corner, setup, codes, sessions=1):
+    """Charge tables at the given codes, sorted by code, from the alignment and varactor loads in setup; up to
+    sessions decks at once."""
+    codes = sorted(set(codes))
+    if not all(isinstance(code, int) and 0 <= code < len(CODES) for code in codes):
+        raise Failure(f"no charge table for codes {codes}")
+    loads = list(zip(setup["varactor_r_ohm"], setup["varactor_c_f"]))
+    delays = setup["pin_delays_s"]
+    if len(loads) != len(CHARGE_VTUNES) or len(delays) != 2:
+        raise Failure("the charge set-up needs a varactor load a row and the two pin delays")
+
+    def one(code):
+        return charge_table(charge_rows(corner, loads, delays, code), code)
+
+    with ThreadPoolExecutor(max_workers=max(1, sessions)) as pool:
+        return list(pool.map(one, codes))
+
+
+def table_at(pump, code):
+    """The pump's charge table at code, or None where the parameters carry none."""
+    found = [table for table in pump.get("charge", []) if table["code"] == code]
+    if len(found) > 1:
+        raise Failure(f"the pump carries {len(found)} charge tables at code {code}")
+    return found[0] if found else None
+
+
+def add_tables(pump, tables):
+    """The pump parameters with the tables added, one a code, sorted by code."""
+    known = {table["code"]: table for table in pump.get("charge", [])}
+    for table in tables:
+        if table["code"] in known:
+            raise Failure(f"a second charge table at code {table['code']}")
+        known[table["code"]] = table
+    return dict(pump, charge=[known[code] for code in sorted(known)])
+
+
+def pump_parameters(corner, codes=(SWEEP_CODE,), sessions=1):
     """Up and down current per code at vtune 0.8 V, both relative to 0.8 V over vtune at code 8, where the pump
-    stops, and the charge table."""
+    stops, what the charge runs need, and the charge tables at the given codes."""
     for name in ("pump_held.dat", "pump_alignment.dat"):
         (corner.folder / name).unlink(missing_ok=True)
     run_deck(corner, "pump_held", held_deck(corner))
     time, signals = waveform.read_wrdata(corner.folder / "pump_held.dat", ["i(vsense)"])
     states = held_states()
     currents = held_currents(time, signals["i(vsense)"], HOLD_S, len(states))
-    codes = 2 * len(CODES)
+    coded = 2 * len(CODES)
     figures = {f"{state}_c{code:02d}_a": abs(float(value))
-               for (code, state, _), value in zip(states[:codes], currents[:codes])}
+               for (code, state, _), value in zip(states[:coded], currents[:coded])}
     points = len(sweep_points())
-    up_sweep, down_sweep = currents[codes:codes + points], currents[codes + points:]
+    up_sweep, down_sweep = currents[coded:coded + points], currents[coded + points:]
     result = assemble(figures, sweep_points(), up_sweep, down_sweep)
 
     run_deck(corner, "pump_alignment", alignment_deck(corner))
     loads = varactor_loads(corner, CHARGE_VTUNES)
-    result["charge"] = charge_table(charge_rows(corner, loads, pin_delays(corner)))
-    result["charge"]["varactor_r_ohm"] = [load[0] for load in loads]
-    result["charge"]["varactor_c_f"] = [load[1] for load in loads]
+    result["charge_setup"] = {"pin_delays_s": pin_delays(corner), "varactor_r_ohm": [load[0] for load in loads],
+                              "varactor_c_f": [load[1] for load in loads]}
+    result["charge"] = charge_tables(corner, result["charge_setup"], codes, sessions)
     return result
 
 

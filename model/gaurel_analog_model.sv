@@ -28,6 +28,7 @@ module gaurel_analog_model (
   localparam int CODES = 16;
   localparam int MAX_POINTS = 512;
   localparam int CHARGE_ROWS = 16;
+  localparam int CHARGE_POINTS = 64;
   localparam real NEVER = 1.0e9;
 
   // The logic's outputs are read this long after each reference edge, as their clock-to-output delay.
@@ -53,11 +54,12 @@ module gaurel_analog_model (
   real pump_vtune [MAX_POINTS];
   real up_scale [MAX_POINTS];
   real down_scale [MAX_POINTS];
-  int  charge_rows, charge_code;
-  real charge_vtune [CHARGE_ROWS];
-  int  charge_points [CHARGE_ROWS];
-  real charge_width [CHARGE_ROWS][MAX_POINTS];
-  real charge_value [CHARGE_ROWS][MAX_POINTS];
+  int  charge_tables, charge_code;
+  int  charge_rows [CODES];
+  real charge_vtune [CODES][CHARGE_ROWS];
+  int  charge_points [CODES][CHARGE_ROWS];
+  real charge_width [CODES][CHARGE_ROWS][CHARGE_POINTS];
+  real charge_value [CODES][CHARGE_ROWS][CHARGE_POINTS];
   bit  clamp_given;
   real stop_low, stop_high;
   int  band_points [2][BANDS];
@@ -107,7 +109,7 @@ module gaurel_analog_model (
   real last_cycle_time, last_cycle_phase;
   real last_phase_error;
   int  assertion_count;
-  bit  vtune_outside, unknown_seen;
+  bit  vtune_outside, unknown_seen, table_missing_seen;
 
   // Parameter file
 
@@ -136,8 +138,9 @@ module gaurel_analog_model (
     fcnt_offset = 0.0;
     varactor_resistance = 0.0;
     pump_capacitance = 0.0;
-    charge_rows = 0;
+    charge_tables = 0;
     charge_code = -1;
+    for (int k = 0; k < CODES; k++) charge_rows[k] = 0;
     clamp_given = 0;
     while (!ended) begin
       code = $fscanf(fd, " %s %d", key, count);
@@ -195,22 +198,33 @@ module gaurel_analog_model (
             down_scale[i] = values[3 * i + 2];
           end
         end
+        "charge_code": begin
+          // opens the table of one pump code, whose rows follow
+          if (charge_code >= 0 && charge_rows[charge_code] < 2) fail("a charge table needs two rows");
+          charge_code = int'(single(key, count, values[0]));
+          if (charge_code < 0 || charge_code >= CODES || real'(charge_code) != values[0]) fail("charge_code is not a pump code");
+          if (charge_rows[charge_code] > 0) fail("a second charge table for one code");
+          charge_tables++;
+        end
         "charge_row": begin
           // starting vtune, then width and charge pairs; rows in rising vtune
+          if (charge_code < 0) fail("charge_row before its charge_code");
           if (count < 5 || count % 2 != 1) fail("charge_row needs a vtune and pairs");
-          if (charge_rows == CHARGE_ROWS) fail("too many charge rows");
-          if (charge_rows > 0 && values[0] <= charge_vtune[charge_rows - 1]) fail("charge rows are not sorted by vtune");
-          charge_vtune[charge_rows] = values[0];
-          charge_points[charge_rows] = (count - 1) / 2;
+          if ((count - 1) / 2 > CHARGE_POINTS) fail("too many points in a charge row");
+          if (charge_rows[charge_code] == CHARGE_ROWS) fail("too many charge rows");
+          if (charge_rows[charge_code] > 0 && values[0] <= charge_vtune[charge_code][charge_rows[charge_code] - 1])
+            fail("charge rows are not sorted by vtune");
+          charge_vtune[charge_code][charge_rows[charge_code]] = values[0];
+          charge_points[charge_code][charge_rows[charge_code]] = (count - 1) / 2;
           for (int i = 0; i < (count - 1) / 2; i++) begin
-            charge_width[charge_rows][i] = values[1 + 2 * i];
-            charge_value[charge_rows][i] = values[2 + 2 * i];
-            if (i > 0 && charge_width[charge_rows][i] <= charge_width[charge_rows][i - 1])
+            charge_width[charge_code][charge_rows[charge_code]][i] = values[1 + 2 * i];
+            charge_value[charge_code][charge_rows[charge_code]][i] = values[2 + 2 * i];
+            if (i > 0 && charge_width[charge_code][charge_rows[charge_code]][i]
+                         <= charge_width[charge_code][charge_rows[charge_code]][i - 1])
               fail("charge_row points are not sorted by width");
           end
-          charge_rows++;
+          charge_rows[charge_code]++;
         end
-        "charge_code": charge_code = int'(single(key, count, values[0]));
         "pump_stop_v": begin
           if (count != 2 || !(values[0] < values[1])) fail("pump_stop_v needs a low and a high vtune");
           clamp_given = 1;
@@ -255,7 +269,7 @@ module gaurel_analog_model (
     if (!(pump_points >= 2)) fail("pump_scale missing");
     for (int i = 0; i < CODES; i++)
       if (!(up_current[i] > 0.0 && down_current[i] > 0.0)) fail("pump currents missing");
-    if ((charge_rows > 0) != (charge_code >= 0 && charge_code < CODES)) fail("charge rows need their pump code");
+    if (charge_code >= 0 && charge_rows[charge_code] < 2) fail("a charge table needs two rows");
   endtask
 
   function automatic real single(string key, int count, real value);
@@ -313,38 +327,48 @@ module gaurel_analog_model (
     return 0.5 * (up_current[code] + down_current[code]);
   endfunction
 
-  function automatic real row_charge(int r, real w);
+  function automatic real row_charge(int c, int r, real w);
     int n, i;
-    n = charge_points[r];
+    n = charge_points[c][r];
     i = 0;
-    while (i < n - 2 && w > charge_width[r][i + 1]) i++;
-    return charge_value[r][i] + (w - charge_width[r][i]) * (charge_value[r][i + 1] - charge_value[r][i])
-           / (charge_width[r][i + 1] - charge_width[r][i]);
+    while (i < n - 2 && w > charge_width[c][r][i + 1]) i++;
+    return charge_value[c][r][i] + (w - charge_width[c][r][i]) * (charge_value[c][r][i + 1] - charge_value[c][r][i])
+           / (charge_width[c][r][i + 1] - charge_width[c][r][i]);
   endfunction
 
-  // Another code gives the table's charge at the width that holds the same held-output charge, so the swing on
-  // vtune is the same. Beyond the end rows the end row follows the held current's drift with vtune.
+  // The code's own table, or else the nearest measured code's (the lower one on a tie)
+  function automatic int table_code(int code);
+    for (int d = 0; d < CODES; d++) begin
+      if (code - d >= 0 && charge_rows[code - d] > 0) return code - d;
+      if (code + d < CODES && charge_rows[code + d] > 0) return code + d;
+    end
+    return -1;
+  endfunction
+
+  // A code without its own table gives the nearest table's charge at the width that holds the same held-output
+  // charge, so the swing on vtune is the same. Beyond the end rows the end row follows the held current's drift.
   function automatic real pulse_charge_at(real w, real v);
     real scaled, q, weight;
-    int r, last;
-    scaled = w * held_current(int'(icp_now)) / held_current(charge_code);
-    last = charge_rows - 1;
-    if (v <= charge_vtune[0] || v >= charge_vtune[last]) begin
-      r = (v <= charge_vtune[0]) ? 0 : last;
-      q = row_charge(r, scaled);
-      return q * pump_scale_at(q > 0.0, v) / pump_scale_at(q > 0.0, charge_vtune[r]);
+    int c, r, last;
+    c = table_code(int'(icp_now));
+    scaled = w * held_current(int'(icp_now)) / held_current(c);
+    last = charge_rows[c] - 1;
+    if (v <= charge_vtune[c][0] || v >= charge_vtune[c][last]) begin
+      r = (v <= charge_vtune[c][0]) ? 0 : last;
+      q = row_charge(c, r, scaled);
+      return q * pump_scale_at(q > 0.0, v) / pump_scale_at(q > 0.0, charge_vtune[c][r]);
     end
     r = 0;
-    while (v > charge_vtune[r + 1]) r++;
-    weight = (v - charge_vtune[r]) / (charge_vtune[r + 1] - charge_vtune[r]);
-    return (1.0 - weight) * row_charge(r, scaled) + weight * row_charge(r + 1, scaled);
+    while (v > charge_vtune[c][r + 1]) r++;
+    weight = (v - charge_vtune[c][r]) / (charge_vtune[c][r + 1] - charge_vtune[c][r]);
+    return (1.0 - weight) * row_charge(c, r, scaled) + weight * row_charge(c, r + 1, scaled);
   endfunction
 
   function automatic real pump_current();
     real i, elapsed;
     i = 0.0;
     if (!pfd_now || cal_now) return 0.0;
-    if (charge_rows == 0) begin
+    if (charge_tables == 0) begin
       if (div_flag) i += up_current[icp_now] * pump_scale_at(1, vtune);
       if (ref_flag) i -= down_current[icp_now] * pump_scale_at(0, vtune);
       return i;
@@ -564,7 +588,7 @@ module gaurel_analog_model (
     last_phase_error = div_flag_time - ref_flag_time;
     $fdisplay(results, "phase %.12e %.9e", ref_flag_time, last_phase_error);
     next_reset = now + reset_delay;
-    if (charge_rows > 0)
+    if (charge_tables > 0)
       reset_current = (pulse_charge_at(last_phase_error, pulse_vtune) - pulse_charge) / reset_delay;
   endtask
 
@@ -574,6 +598,10 @@ module gaurel_analog_model (
 
   function automatic bit loop_closed();
     return pfd_now === 1'b1 && cal_now !== 1'b1;
+  endfunction
+
+  function automatic bit loop_closed_now(logic pfd, logic cal);
+    return pfd === 1'b1 && cal !== 1'b1;
   endfunction
 
   task automatic pfd_reset();
@@ -657,6 +685,12 @@ module gaurel_analog_model (
     if (lock !== lock_now) record_event("lock", lock);
     lock_in_phase: assert (!(lock === 1'b1 && lock_now !== 1'b1) || magnitude(last_phase_error) <= LOCK_PHASE_LIMIT)
       else record_assertion("lock_with_phase_error", last_phase_error);
+
+    // a closed loop must run on its own code's charge table where the pump has tables
+    if (loop_closed_now(pfd_en, cal_en) && charge_tables > 0 && !$isunknown(icp) && charge_rows[icp] == 0) begin
+      if (!table_missing_seen) record_assertion("charge_table_missing", icp);
+      table_missing_seen = 1;
+    end
 
     if ($isunknown({band, icp, cal_en, cal_level, pfd_en, div_rst, bias_en, ldo_en}) && rst_n === 1'b1) begin
       if (!unknown_seen) record_assertion("unknown_control", 0);
@@ -743,6 +777,7 @@ module gaurel_analog_model (
     assertion_count = 0;
     vtune_outside = 0;
     unknown_seen = 0;
+    table_missing_seen = 0;
     next_ref_rise = 1.0 / fref;
     next_ref_fall = NEVER;
     next_sample = NEVER;

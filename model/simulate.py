@@ -96,34 +96,37 @@ def band_lines(key, bands):
 
 
 def charge_lines(pump):
-    """The pump's charge table, its code and where the pump stops, where the pump parameters carry them."""
+    """The pump's charge tables, one a code, and where the pump stops, where the pump parameters carry them."""
     lines = []
     if "stop_v" in pump:
         low, high = numbers(pump["stop_v"], "pump.stop_v", 2)
         if not low < high:
             raise ModelError(f"pump.stop_v must rise, not {pump['stop_v']}")
         lines.append(("pump_stop_v", [low, high]))
-    if "charge" not in pump:
-        return lines
-    table = pump["charge"]
-    vtunes = numbers(field(table, "vtune_v"), "pump.charge.vtune_v")
-    rows = field(table, "rows")
-    if not isinstance(rows, (list, tuple)) or len(rows) != len(vtunes) or not vtunes:
-        raise ModelError("pump.charge needs one row a starting vtune")
-    if any(b <= a for a, b in zip(vtunes, vtunes[1:])):
-        raise ModelError("pump.charge rows are not sorted by vtune")
-    for vtune, row in zip(vtunes, rows):
-        if not isinstance(row, (list, tuple)) or len(row) < 2:
-            raise ModelError(f"pump.charge row at {vtune} V needs two points")
-        flat = [value for point in row for value in numbers(point, f"pump.charge row at {vtune} V", 2)]
-        widths = flat[0::2]
-        if any(b <= a for a, b in zip(widths, widths[1:])):
-            raise ModelError(f"pump.charge row at {vtune} V is not sorted by width")
-        lines.append(("charge_row", [vtune, *flat]))
-    code = number(field(table, "code"), "pump.charge.code")
-    if code != int(code) or not 0 <= code < CODES:
-        raise ModelError(f"pump.charge.code {code} is not a pump code")
-    lines.append(("charge_code", [code]))
+    tables = pump.get("charge", [])
+    if not isinstance(tables, (list, tuple)):
+        raise ModelError("pump.charge is not a list of tables")
+    codes = set()
+    for table in tables:
+        code = number(field(table, "code"), "pump.charge.code")
+        if code != int(code) or not 0 <= code < CODES or code in codes:
+            raise ModelError(f"pump.charge.code {code} is not a pump code, or is given twice")
+        codes.add(code)
+        vtunes = numbers(field(table, "vtune_v"), "pump.charge.vtune_v")
+        rows = field(table, "rows")
+        if not isinstance(rows, (list, tuple)) or len(rows) != len(vtunes) or len(vtunes) < 2:
+            raise ModelError(f"the charge table at code {code:.0f} needs one row a starting vtune, and two rows")
+        if any(b <= a for a, b in zip(vtunes, vtunes[1:])):
+            raise ModelError(f"the charge rows at code {code:.0f} are not sorted by vtune")
+        lines.append(("charge_code", [code]))
+        for vtune, row in zip(vtunes, rows):
+            if not isinstance(row, (list, tuple)) or len(row) < 2:
+                raise ModelError(f"pump.charge row at {vtune} V needs two points")
+            flat = [value for point in row for value in numbers(point, f"pump.charge row at {vtune} V", 2)]
+            widths = flat[0::2]
+            if any(b <= a for a, b in zip(widths, widths[1:])):
+                raise ModelError(f"pump.charge row at {vtune} V is not sorted by width")
+            lines.append(("charge_row", [vtune, *flat]))
     return lines
 
 

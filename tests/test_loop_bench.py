@@ -15,6 +15,7 @@ PERIOD = 1 / FREF
 CYCLES = 60
 PFD_ON = 0.0
 STEP = 10e-12
+TAIL_TAU = 0.4e-6
 
 
 def clock(time, rises, high, ramp=50e-12):
@@ -49,10 +50,10 @@ def settled_offsets(final=-3e-12, tail=None):
     return offsets
 
 
-def run(tmp_path, capsys, offsets, ppm=0.0):
+def run(tmp_path, capsys, offsets, ppm=0.0, tail_tau=TAIL_TAU):
     corner = SimpleNamespace(name="tt", fref=FREF, vdd=1.8, folder=tmp_path)
     time, signals = record(offsets, ppm)
-    settled, steady, edges, measured = loop.measure(corner, time, signals, PFD_ON)
+    settled, steady, edges, measured = loop.measure(corner, time, signals, PFD_ON, tail_tau)
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         if match := FIGURE.match(line):
@@ -86,10 +87,25 @@ def test_a_drifting_window_fails_in_either_direction(tmp_path, capsys, across):
 
 def test_a_small_drift_holds(tmp_path, capsys):
     cycles = loop.JUDGED_CYCLES
-    tail = -3e-12 + 0.6e-12 * (np.arange(cycles) - (cycles - 1) / 2) / cycles
+    tail = -3e-12 + 0.3e-12 * (np.arange(cycles) - (cycles - 1) / 2) / cycles
     settled, steady, _, figures = run(tmp_path, capsys, settled_offsets(tail=tail))
     assert settled and steady
-    assert figures["offset_drift_ps"] == pytest.approx(0.6, rel=0.02)
+    assert figures["offset_drift_ps"] == pytest.approx(0.3, rel=0.02)
+    # 1.5 ps/us over the 0.4 us tail leaves 0.6 ps to come, up from -3 ps
+    assert figures["offset_trend_ps"] == pytest.approx(0.6, rel=0.02)
+    assert figures["offset_trend_end_ps"] == pytest.approx(-2.4, abs=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_drift_with_more_to_come_than_the_limit_fails(tmp_path, capsys, sign):
+    # 0.7 ps across the window is 3.5 ps/us: 1.4 ps still to come over a 0.4 us tail, 0.7 ps over 0.2 us
+    cycles = loop.JUDGED_CYCLES
+    tail = -3e-12 + sign * 0.7e-12 * (np.arange(cycles) - (cycles - 1) / 2) / cycles
+    settled, steady, _, figures = run(tmp_path, capsys, settled_offsets(tail=tail))
+    assert settled and not steady
+    assert figures["offset_trend_ps"] == pytest.approx(sign * 1.4, rel=0.02)
+    settled, steady, _, _ = run(tmp_path, capsys, settled_offsets(tail=tail), tail_tau=0.2e-6)
+    assert settled and steady
 
 
 def test_an_offset_still_settling_fails(tmp_path, capsys):
@@ -141,9 +157,9 @@ def test_model_comparison_takes_the_model_bench_blocks(tmp_path, monkeypatch, ca
     corner = SimpleNamespace(name="tt", fref=FREF, vdd=1.8, vbg=1.2, folder=tmp_path)
     timing = {"filter": (8e3, 47e-12, 0.25e-12), "divider_delay": 150e-12, "pfd_reset": 200e-12,
               "startup_us": (6.0, 2.0), "vreg_v": 1.35}
-    pump = {"up_a": [1e-3] * 16, "charge": {"code": 8}}
+    pump = {"up_a": [1e-3] * 16, "charge": [{"code": 11}]}
     measured = {0: 2.5e9, 6: 2.4e9, 15: 2.3e9}
-    trajectory = loop.model_trajectory(corner, 6, 0.8, measured, [(0.8, 2.4e9)], 0.5e-9, 2, timing, pump,
+    trajectory = loop.model_trajectory(corner, 6, 11, 0.8, measured, [(0.8, 2.4e9)], 0.5e-9, 2, timing, pump,
                                        "binary", (4e-12, 800.0, 0.3e-12))
     assert trajectory == [0.5e-9, 0.4e-9]
     parameters = captured["parameters"]
@@ -153,15 +169,117 @@ def test_model_comparison_takes_the_model_bench_blocks(tmp_path, monkeypatch, ca
     assert parameters["startup"] == {"vreg_s": pytest.approx(6e-6), "ldo_s": pytest.approx(2e-6)}
     assert parameters["filter"]["varactor_r_ohm"] == 800.0
     assert captured["binary"] == "binary" and captured["case"]["vtune0_v"] == 0.8
+    assert captured["case"]["icp"] == 11 and captured["case"]["band"] == 6
 
 
-@pytest.mark.parametrize("first, intended", [(502.4e-12, 0.5e-9), (0.41e-9, 0.5e-9), (-95e-12, -100e-12)])
-def test_start_within_a_fifth_passes(first, intended):
-    loop.check_start(first, intended)
+class PickBench:
+    """The model bench's pieces that logic_pick uses, with a logic that searches on the search level alone and
+    trims on the two other levels: band 9 wins, and the code follows the chord that it reads."""
+    SETTLED_CYCLES = 2
+
+    class simulate:
+        BANDS = 16
+
+    def __init__(self, status=0x05):
+        self.status = status
+        self.asked, self.cases = [], []
+
+    def cal_levels(self, corner):
+        return [0.4, 0.8, 1.2]
+
+    def rail_grid(self, grid, vdd):
+        return grid
+
+    def producer(self, module, name):
+        grid = [0.4, 0.7, 0.72, 0.74, 0.76, 0.8, 1.2]
+        return {"table_grid": lambda: grid, "points_around": points_around}[name]
+
+    missing_points = staticmethod(loop.model_bench().missing_points)
+
+    def table_lists(self, tables):
+        return [[[v, tables[band][v]] for v in sorted(tables[band])] for band in range(16)]
+
+    def Oscillator(self, corner):
+        def measure(points):
+            self.asked.append(list(points))
+            return [2.6e9 - 20e6 * band - 50e6 * (v - 0.8) for band, v in points]
+        return measure
+
+    def run_case(self, parameters, binary, folder, fref):
+        bands = parameters["vco"]["bands"]
+        self.cases.append([len(points) for points in bands])
+        band = 9
+        chord = (bands[band][0][1] - bands[band][-1][1]) / 0.8 if len(bands[band]) > 1 else 0.0
+        # a band of one point gives the trim no gain, so that pass ends with a failure code
+        status = self.status if chord else 0x3c
+        return {"done": bool(status & 4), "failed": bool(status & 8), "status": status,
+                "band": band, "icp": 15 if chord == 0.0 else 11, "locked": True, "vtune_v": [0.9, 0.7, 0.75]}
 
 
-@pytest.mark.parametrize("first, intended", [(0.39e-9, 0.5e-9), (0.61e-9, 0.5e-9), (-0.5e-9, 0.5e-9),
-                                             (100e-12, -100e-12), (float("nan"), 0.5e-9)])
-def test_start_off_by_more_than_a_fifth_fails(first, intended):
-    with pytest.raises(loop.Failure):
-        loop.check_start(first, intended)
+PICK_PUMP = {"charge_setup": {"varactor_c_f": [4.1e-12, 4.2e-12, 4.3e-12, 4.4e-12, 4.5e-12]}}
+PICK_TIMING = {"filter": (8e3, 47e-12, 0.25e-12), "divider_delay": 150e-12, "pfd_reset": 200e-12,
+               "startup_us": (6.0, 2.0)}
+
+
+def points_around(vtune, half_span, grid):
+    """The grid points within half_span of vtune, and the pair around each end that lies between points."""
+    low, high = vtune - half_span, vtune + half_span
+    found = {v for v in grid if low - 1e-9 <= v <= high + 1e-9}
+    for edge in (low, high):
+        if not any(abs(edge - v) <= 1e-9 for v in grid):
+            below = max(v for v in grid if v < edge)
+            found |= {below, min(v for v in grid if v > below)}
+    return sorted(found)
+
+
+def test_logic_pick_measures_the_trim_levels_then_the_lock_point(tmp_path, monkeypatch):
+    bench = PickBench()
+    monkeypatch.setattr(loop, "model_bench", lambda: bench)
+    corner = SimpleNamespace(name="tt", fref=FREF, vdd=1.8, vbg=1.2, folder=tmp_path)
+    pick = loop.logic_pick(corner, PICK_PUMP, PICK_TIMING, "binary")
+    assert pick["band"] == 9 and pick["code"] == 11 and pick["vtune"] == pytest.approx(0.725)
+    # the first pass locks at 0.725 V too, so the points around it come with the trim levels
+    assert bench.asked == [[(band, 0.8) for band in range(16)], [(9, 0.4), (9, 0.7), (9, 0.72), (9, 0.74), (9, 1.2)]]
+    assert bench.cases == [[1] * 16, [1] * 9 + [6] + [1] * 6]
+    assert pick["search"][0] == pytest.approx(2.6e9) and len(pick["search"]) == 16
+
+
+@pytest.mark.parametrize("status", [0x01, 0x0d])
+def test_logic_pick_fails_when_calibration_does_not_end_well(tmp_path, monkeypatch, status):
+    monkeypatch.setattr(loop, "model_bench", lambda: PickBench(status))
+    corner = SimpleNamespace(name="tt", fref=FREF, vdd=1.8, vbg=1.2, folder=tmp_path)
+    with pytest.raises(Failure, match="did not calibrate"):
+        loop.logic_pick(corner, PICK_PUMP, PICK_TIMING, "binary")
+
+
+def test_pick_parameters_take_the_varactors_at_0_8_volt():
+    parameters = loop.pick_parameters(SimpleNamespace(name="tt", fref=FREF), PICK_PUMP, PICK_TIMING, [0.4, 0.8, 1.2])
+    assert parameters["filter"]["cvtune_f"] == 4.3e-12
+    assert parameters["startup"] == {"vreg_s": pytest.approx(6e-6), "ldo_s": pytest.approx(2e-6)}
+
+
+def test_preset_needs_points_around_the_lock_point(monkeypatch):
+    monkeypatch.setattr(loop, "oscillator_points", lambda corner, points, step:
+                        [2.41e9 - 50e6 * (v - 0.8) for band, v in points])
+    points = loop.preset(SimpleNamespace(fref=FREF), 6, 0.9)
+    assert [v for v, _ in points] == list(loop.VTUNE_POINTS)
+    with pytest.raises(Failure, match="beyond"):
+        loop.preset(SimpleNamespace(fref=FREF), 6, 1.32)
+
+
+def test_run_reference_puts_the_curve_on_24_fref_at_the_lock_point():
+    curve = [(0.35, 2.43e9), (0.8, 2.4e9), (1.3, 2.37e9)]
+    corner = SimpleNamespace(fref=100.1e6)
+    assert loop.run_reference(corner, 0.8, curve) == pytest.approx(100e6)
+    assert loop.run_reference(corner, 0.65, curve[::-1]) == pytest.approx(2.41e9 / 24)
+    # a curve that misses 24 x fref by more than the allowed shift, or a lock point off the curve, fails
+    with pytest.raises(Failure, match="more than"):
+        loop.run_reference(SimpleNamespace(fref=99e6), 0.8, curve)
+    with pytest.raises(Failure, match="beyond"):
+        loop.run_reference(corner, 1.4, curve)
+
+
+def test_the_run_keeps_the_corner_apart_from_its_reference():
+    corner = SimpleNamespace(name="tt", fref=FREF, vdd=1.8)
+    run = loop.at_reference(corner, 100.2e6)
+    assert run.fref == 100.2e6 and run.name == "tt" and corner.fref == FREF

@@ -185,9 +185,9 @@ TABLE_WIDTHS = [-2e-9, -0.5e-9, -0.1e-9, 0.0, 0.1e-9, 0.5e-9, 2e-9]
 def charge_parameters(gains=(400e-6, 800e-6), offset=-3e-15, code=8, stop=None):
     """Formula parameters with a charge table of two rows (0.4 and 1.2 V), each linear in width."""
     parameters = formula_parameters()
-    parameters["pump"]["charge"] = {
-        "vtune_v": [0.4, 1.2], "code": code,
-        "rows": [[[width, offset - gain * width] for width in TABLE_WIDTHS] for gain in gains]}
+    parameters["pump"]["charge"] = [{
+        "code": code, "vtune_v": [0.4, 1.2],
+        "rows": [[[width, offset - gain * width] for width in TABLE_WIDTHS] for gain in gains]}]
     if stop is not None:
         parameters["pump"]["stop_v"] = stop
     return parameters
@@ -214,6 +214,19 @@ def test_each_comparison_delivers_the_table_charge(binary, tmp_path, icp, scale)
     # midway between the rows, and another code takes the width that holds the same charge
     wanted = -3e-15 - 600e-6 * width * scale
     assert charge == pytest.approx(wanted, rel=0.002)
+    # a closed loop on a code without its own table is flagged
+    missing = [assertion["value"] for assertion in result["assertions"] if assertion["name"] == "charge_table_missing"]
+    assert missing == ([] if icp == 8 else [icp])
+
+
+def test_a_code_with_its_own_table_reads_that_table(binary, tmp_path):
+    parameters = charge_parameters()
+    other = charge_parameters(gains=(200e-6, 200e-6), offset=5e-15, code=0)["pump"]["charge"][0]
+    parameters["pump"]["charge"] = [other, *parameters["pump"]["charge"]]
+    result = simulate.run(parameters, manual_case(icp=0, duration_s=0.3e-6), tmp_path, binary)
+    _, _, charge = first_pulse(result, tmp_path)
+    assert charge == pytest.approx(5e-15 - 200e-6 * 0.5e-9, rel=0.01)
+    assert not [assertion for assertion in result["assertions"] if assertion["name"] == "charge_table_missing"]
 
 
 def test_a_table_of_the_held_rectangle_gives_the_plain_pump(binary, tmp_path):
@@ -247,12 +260,16 @@ def test_vtune_stops_where_the_pump_stops(binary, tmp_path):
 
 def test_a_garbled_charge_table_fails(binary, tmp_path):
     parameters = charge_parameters()
-    parameters["pump"]["charge"]["rows"][1] = parameters["pump"]["charge"]["rows"][1][::-1]
+    parameters["pump"]["charge"][0]["rows"][1] = parameters["pump"]["charge"][0]["rows"][1][::-1]
     with pytest.raises(simulate.ModelError, match="sorted"):
         simulate.parameter_text(parameters, manual_case())
     parameters = charge_parameters()
-    del parameters["pump"]["charge"]["code"]
+    del parameters["pump"]["charge"][0]["code"]
     with pytest.raises(simulate.ModelError, match="code"):
+        simulate.parameter_text(parameters, manual_case())
+    parameters = charge_parameters()
+    parameters["pump"]["charge"] *= 2
+    with pytest.raises(simulate.ModelError, match="twice"):
         simulate.parameter_text(parameters, manual_case())
     with pytest.raises(simulate.ModelError):
         simulate.parameter_text(charge_parameters(stop=[1.5, 0.2]), manual_case())

@@ -142,12 +142,13 @@ def test_settle_measures_until_the_runs_read_only_measured_points(monkeypatch):
         # the lock point moves once the grid around the first estimate is in the table
         passes.append(len(parameters["vco"]["bands"][7]))
         vtune = 0.853 if 0.85 not in tables[7] else 0.905
-        return [{"band": 7, "vtune_v": vtune, "fref_hz": fref, "beyond": [], "read": {7}} for fref in references]
+        return [{"band": 7, "icp": 11, "vtune_v": vtune, "fref_hz": fref, "beyond": [], "read": {7}}
+                for fref in references]
 
     monkeypatch.setattr(bench, "evaluate", evaluate)
     oscillator = FakeOscillator()
     records, jumped, count = bench.settle({"vco": {}}, tables, None, "unused", [100e6], [], oscillator,
-                                          [0.4, 0.8, 1.2], points_around, Clock())
+                                          [0.4, 0.8, 1.2], points_around, Clock(), lambda codes: set())
     assert count == 3 and passes == [3, 6, 7] and jumped == []
     assert oscillator.asked == [[(7, 0.83), (7, 0.85), (7, 0.91)], [(7, 0.93)]]
     assert records[0]["vtune_v"] == 0.905
@@ -160,15 +161,36 @@ def test_settle_repeats_only_the_runs_that_read_a_band_that_gained_points(monkey
     def evaluate(parameters, binary, folder, references):
         asked.append(list(references))
         # band 7 locks at 0.853 V, band 5 at a grid point already measured
-        return [{"band": 7 if fref < 100e6 else 5, "vtune_v": 0.853 if fref < 100e6 else 0.8, "fref_hz": fref,
-                 "beyond": [], "read": {7 if fref < 100e6 else 5}} for fref in references]
+        return [{"band": 7 if fref < 100e6 else 5, "icp": 11, "vtune_v": 0.853 if fref < 100e6 else 0.8,
+                 "fref_hz": fref, "beyond": [], "read": {7 if fref < 100e6 else 5}} for fref in references]
 
     monkeypatch.setattr(bench, "evaluate", evaluate)
     tables[5] |= {0.77: 2.4e9, 0.83: 2.4e9}
     records, _, count = bench.settle({"vco": {}}, tables, None, "unused", [99e6, 101e6], [], FakeOscillator(),
-                                     [0.4, 0.8, 1.2], points_around, Clock())
+                                     [0.4, 0.8, 1.2], points_around, Clock(), lambda codes: set())
     assert count == 2 and asked == [[99e6, 101e6], [99e6]]
     assert [record["band"] for record in records] == [7, 5]
+
+
+def test_settle_measures_each_code_once_and_repeats_only_its_runs(monkeypatch):
+    tables = {band: {0.8: 2.4e9, 0.4: 2.42e9, 1.2: 2.38e9, 0.77: 2.4e9, 0.83: 2.4e9} for band in range(16)}
+    asked, measured = [], []
+    codes = {99e6: 10, 100e6: 11, 101e6: 10}
+
+    def evaluate(parameters, binary, folder, references):
+        asked.append(list(references))
+        return [{"band": 5, "icp": codes[fref], "vtune_v": 0.8, "fref_hz": fref, "beyond": [], "read": {5}}
+                for fref in references]
+
+    def measure_codes(wanted):
+        new = set(wanted) - {11} - set(measured)
+        measured.extend(sorted(new))
+        return new
+
+    monkeypatch.setattr(bench, "evaluate", evaluate)
+    _, _, count = bench.settle({"vco": {}}, tables, None, "unused", [99e6, 100e6, 101e6], [], FakeOscillator(),
+                               [0.4, 0.8, 1.2], points_around, Clock(), measure_codes)
+    assert count == 2 and measured == [10] and asked == [[99e6, 100e6, 101e6], [99e6, 101e6]]
 
 
 def test_settle_fails_when_the_lock_point_never_rests(monkeypatch):
@@ -176,10 +198,10 @@ def test_settle_fails_when_the_lock_point_never_rests(monkeypatch):
     tables[7] |= {0.4: 2.42e9, 1.2: 2.38e9}
     moves = iter([0.45, 0.55, 0.65, 0.75, 0.95, 1.05, 1.15])
     monkeypatch.setattr(bench, "evaluate", lambda parameters, binary, folder, references:
-                        [{"band": 7, "vtune_v": next(moves), "beyond": [], "read": {7}}])
+                        [{"band": 7, "icp": 11, "vtune_v": next(moves), "beyond": [], "read": {7}}])
     with pytest.raises(bench.Failure, match="passes"):
         bench.settle({"vco": {}}, tables, None, "unused", [100e6], [], FakeOscillator(), [0.4, 0.8, 1.2],
-                     points_around, Clock())
+                     points_around, Clock(), lambda codes: set())
 
 
 def test_oscillator_refuses_a_short_answer(monkeypatch):
@@ -219,6 +241,50 @@ def test_summary_of_a_run_that_never_settled_gives_no_cold_start():
                {"coldstart_s": None, "problems": ["no lock"]}]
     figures = bench.summary(records)
     assert figures["coldstart_us"] is None and not figures["complete"]
+
+
+def offset_pump():
+    """Held currents of 34.5 uA a unit, flat over vtune, and tables at codes 10 and 12 whose zero-width charge is
+    -q0 at 0.4 V and +q0 at 1.2 V (q0 = 10 fC at code 10, 20 fC at code 12)."""
+    def table(code, q0):
+        return {"code": code, "vtune_v": [0.4, 1.2],
+                "rows": [[[-1e-10, sign * q0 + 5e-14], [1e-10, sign * q0 - 5e-14]] for sign in (-1, 1)]}
+    return {"up_a": [34.5e-6 * (16 + code) for code in range(16)],
+            "down_a": [34.5e-6 * (16 + code) for code in range(16)],
+            "vtune_v": [0.1, 0.8, 1.7], "up_scale": [1.0, 1.0, 1.0], "down_scale": [1.0, 1.0, 1.0],
+            "charge": [table(10, 10e-15), table(12, 20e-15)]}
+
+
+def test_detector_offset_known_answers():
+    pump = offset_pump()
+    assert bench.detector_offset(pump, 10, 1.2) == pytest.approx(10e-15 / (34.5e-6 * 26))
+    assert bench.detector_offset(pump, 12, 0.4) == pytest.approx(-20e-15 / (34.5e-6 * 28))
+    assert bench.detector_offset(pump, 10, 0.8) == pytest.approx(0.0, abs=1e-18)
+    assert bench.detector_offset(pump, 12, 1.0) == pytest.approx(10e-15 / (34.5e-6 * 28))
+    # another code's table or a vtune beyond the rows will not do
+    with pytest.raises(bench.Failure, match="code 11"):
+        bench.detector_offset(pump, 11, 0.8)
+    with pytest.raises(bench.Failure, match="beyond"):
+        bench.detector_offset(pump, 10, 1.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offsets_take_the_largest_magnitude_in_either_order(order):
+    records = [{"icp": 10, "vtune_v": 0.5, "offset_s": 4e-12}, {"icp": 12, "vtune_v": 0.45, "offset_s": -9e-12},
+               {"icp": 10, "vtune_v": 1.1, "offset_s": 8e-12}, {"problems": ["no lock"]}][::order]
+    settled, detector = bench.offsets(offset_pump(), records)
+    assert settled[0] == pytest.approx(9e-12) and settled[1]["icp"] == 12
+    assert detector[0] == pytest.approx(17.5e-15 / (34.5e-6 * 28)) and detector[1]["vtune_v"] == 0.45
+    assert bench.offsets(offset_pump(), [{"problems": ["no lock"]}]) == (None, None)
+
+
+def test_settled_offset_is_the_mean_of_the_last_comparisons():
+    result = {"phase_error_s": [500e-12] * 10 + [3e-12, 5e-12] * 25}
+    assert bench.settled_offset(result) == pytest.approx(4e-12)
+    with pytest.raises(bench.Failure):
+        bench.settled_offset({"phase_error_s": [3e-12] * 49})
+    with pytest.raises(bench.Failure):
+        bench.settled_offset({"phase_error_s": [3e-12] * 49 + [float("nan")]})
 
 
 def test_missing_producer_fails():
@@ -297,7 +363,7 @@ def test_reference_jump_scales_the_tank_once_locked(monkeypatch):
         asked.update(changes, fref=fref)
         result = jump_result(assertions=[("vtune_out_of_range", 80e-6)])
         return result | run_result([(1e-6, 0.8), (80e-6, 1.5)], bands_at=((0.0, 7),), vreg=0.5e-6) | {
-            "band": 7, "vtune_final_v": 1.5}
+            "band": 7, "icp": 11, "vtune_final_v": 1.5}
 
     monkeypatch.setattr(bench, "run_case", run_case)
     parameters = {"vco": {"bands": REACH_BANDS}, "cal_levels_v": [0.4, 0.8, 1.2]}
@@ -308,7 +374,7 @@ def test_reference_jump_scales_the_tank_once_locked(monkeypatch):
     assert asked["swap"]["time_s"] == bench.JUMP_AT and asked["swap"]["ramp_s"] == 0.0
     assert asked["fref"] == 100e6 and asked["duration_s"] > bench.JUMP_AT
     assert record["problems"] == [] and record["lost_after_s"] == pytest.approx(5e-6)
-    assert record["read"] == {7} and record["beyond"] == [(7, 1.5)]
+    assert record["read"] == {7} and record["beyond"] == [(7, 1.5)] and record["icp"] == 11
 
 
 def gain_table(gains, start=0.4, step=0.02, top=2.45e9):

@@ -145,14 +145,14 @@ BLOCKS = {"timing": {}, "pump": {}, "binary": None}
 def test_model_odd_cancels_the_model_offset(monkeypatch):
     calls = []
 
-    def trajectory(corner, band, vtune, measured, curve, initial, cycles, timing, pump, binary, loads):
+    def trajectory(corner, band, code, vtune, measured, curve, initial, cycles, timing, pump, binary, loads):
         calls.append((corner, initial, vtune))
         return list(initial * np.exp(-np.arange(cycles + 2) / 5.0) - 6e-12)
 
     monkeypatch.setattr(pair.loop, "model_trajectory", trajectory)
     sides = [("plus corner", 1), ("minus corner", -1)]
     runs = [(None, decay(103e-12), 0.53), (None, -decay(97e-12), 0.54)]
-    setup = dict(band=7, measured={}, curve=[], loads=(4e-12, 800.0, 0.3e-12))
+    setup = dict(band=7, code=11, measured={}, curve=[], loads=(4e-12, 800.0, 0.3e-12))
     odd = pair.model_odd(sides, runs, setup, BLOCKS, CYCLES)
     assert np.allclose(odd, decay(), rtol=0, atol=1e-18)
     assert calls == [("plus corner", 103e-12, 0.53), ("minus corner", -97e-12, 0.54)]
@@ -161,7 +161,7 @@ def test_model_odd_cancels_the_model_offset(monkeypatch):
 def test_short_model_run_fails(monkeypatch):
     monkeypatch.setattr(pair.loop, "model_trajectory", lambda *arguments: [1e-10, 5e-11])
     runs = [(None, decay(), 0.53), (None, -decay(), 0.53)]
-    setup = dict(band=7, measured={}, curve=[], loads=(4e-12, 800.0, 0.3e-12))
+    setup = dict(band=7, code=11, measured={}, curve=[], loads=(4e-12, 800.0, 0.3e-12))
     with pytest.raises(Failure):
         pair.model_odd([("plus", 1), ("minus", -1)], runs, setup, BLOCKS, CYCLES)
 
@@ -190,10 +190,12 @@ def test_scaled_pump_scales_both_branches_and_keeps_the_rest():
     assert blocks["pump"]["up_a"] == [1e-3, 2e-3]
 
 
-def test_scaled_pump_scales_the_charge_table():
-    charge = {"vtune_v": [0.8], "rows": [[[-1e-10, 6e-14], [1e-10, -4e-14]]], "code": 8}
+def test_scaled_pump_scales_every_charge_table():
+    charge = [{"code": 8, "vtune_v": [0.8], "rows": [[[-1e-10, 6e-14], [1e-10, -4e-14]]]},
+              {"code": 11, "vtune_v": [0.8], "rows": [[[-1e-10, 1e-13], [1e-10, -1e-13]]]}]
     blocks = {"pump": {"up_a": [1e-3], "down_a": [1e-3], "charge": charge}}
     scaled = pair.scaled_pump(blocks, 0.8)
-    assert scaled["pump"]["charge"]["rows"] == [[[-1e-10, pytest.approx(4.8e-14)], [1e-10, pytest.approx(-3.2e-14)]]]
-    assert scaled["pump"]["charge"]["code"] == 8
-    assert charge["rows"][0][0][1] == 6e-14
+    assert scaled["pump"]["charge"][0]["rows"] == [[[-1e-10, pytest.approx(4.8e-14)], [1e-10, pytest.approx(-3.2e-14)]]]
+    assert scaled["pump"]["charge"][1]["rows"][0][1][1] == pytest.approx(-8e-14)
+    assert [table["code"] for table in scaled["pump"]["charge"]] == [8, 11]
+    assert charge[0]["rows"][0][0][1] == 6e-14

@@ -237,6 +237,29 @@ def test_charge_table_fails_on_a_wrong_width_a_rising_charge_or_a_missing_row():
         pump.charge_table(garbled)
 
 
+def test_tables_are_kept_one_a_code_in_code_order():
+    rows = ideal_rows(pump.CHARGE_VTUNES, pump.CHARGE_WIDTHS)
+    parameters = pump.add_tables({"up_a": [1e-3] * 16}, [pump.charge_table(rows, 12), pump.charge_table(rows, 10)])
+    assert [table["code"] for table in parameters["charge"]] == [10, 12]
+    parameters = pump.add_tables(parameters, [pump.charge_table(rows, 11)])
+    assert [table["code"] for table in parameters["charge"]] == [10, 11, 12]
+    assert pump.table_at(parameters, 11)["code"] == 11 and pump.table_at(parameters, 9) is None
+    with pytest.raises(pump.Failure, match="second"):
+        pump.add_tables(parameters, [pump.charge_table(rows, 10)])
+    with pytest.raises(pump.Failure, match="2 charge tables"):
+        pump.table_at({"charge": parameters["charge"] * 2}, 10)
+
+
+def test_charge_tables_refuse_a_code_outside_the_pump():
+    setup = {"varactor_r_ohm": [800.0] * 5, "varactor_c_f": [4e-12] * 5, "pin_delays_s": [3e-10, 4e-11]}
+    for codes in ([16], [-1], [8.5]):
+        with pytest.raises(pump.Failure, match="no charge table"):
+            pump.charge_tables(CORNER, setup, codes)
+    with pytest.raises(pump.Failure, match="two pin delays"):
+        pump.charge_tables(CORNER, dict(setup, pin_delays_s=[3e-10]), [8])
+    assert pump.charge_tables(CORNER, setup, []) == []
+
+
 def test_row_waves_place_the_edges_at_the_pins():
     slots = pump.charge_slots(CORNER, (0.25e-9, -0.25e-9))
     ref, fdiv, gate = pump.row_waves(CORNER, slots, (0.35e-9, 0.06e-9))
