@@ -1,14 +1,26 @@
-* pfd bench: reset pulse, lead and lag, dead zone
+* pfd bench: reset pulse, lead and lag, dead zone, receiver edges
 .param period = {1/fref}
 .param edge = 0.5n
 .param fdiv_edge = 40p
 .param first = 1.5n
 .param align = 0
 
-.subckt pfd_case enable up upb dn dnb ref_pin fdiv_pin vdd_case vdd_drive VSS offset=0
+* pump switch gates
+.subckt pump_gates up upb dn dnb vdd_gates VSS
+XMPup vdd_gates up vdd_gates vdd_gates sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNup VSS up VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPupb vdd_gates upb vdd_gates vdd_gates sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNupb VSS upb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPdn vdd_gates dn vdd_gates vdd_gates sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNdn VSS dn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPdnb vdd_gates dnb vdd_gates vdd_gates sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNdnb VSS dnb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+.subckt pfd_case enable up upb dn dnb ref_pin fdiv_pin vdd_case vdd_drive VSS offset=0 duty=0.45
 
 * reference through 50 Ohm onto the pad
-Vref ref_source VSS pulse(0 {vdd} {first} {edge} {edge} {0.45*period - edge} {period})
+Vref ref_source VSS pulse(0 {vdd} {first} {edge} {edge} {duty*period - edge} {period})
 Rref ref_source ref_pin 50
 Cpad ref_pin VSS 2p
 
@@ -20,15 +32,15 @@ Cwire fdiv_pin VSS 5f
 
 Xpfd vdd_case VSS ref_pin fdiv_pin enable up upb dn dnb pfd
 
-* pump switch gates
-XMPup vdd_case up vdd_case vdd_case sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNup VSS up VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPupb vdd_case upb vdd_case vdd_case sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNupb VSS upb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPdn vdd_case dn vdd_case vdd_case sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNdn VSS dn VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPdnb vdd_case dnb vdd_case vdd_case sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNdnb VSS dnb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgates up upb dn dnb vdd_case VSS pump_gates
+.ends
+
+* linear edges straight onto both pins, crossing mid-supply together
+.subckt edge_case enable up upb dn dnb ref_pin fdiv_pin vdd_case VSS rise=40p
+Vref ref_pin VSS pulse(0 {vdd} {first} {rise} {rise} {0.5*period - rise} {period})
+Vfdiv fdiv_pin VSS pulse(0 {vdd} {first} {rise} {rise} {period/3 - rise} {period})
+Xpfd vdd_case VSS ref_pin fdiv_pin enable up upb dn dnb pfd
+Xgates up upb dn dnb vdd_case VSS pump_gates
 .ends
 
 * zero error, lead 100 ps, lag 100 ps, lead 10 ps, lag 10 ps, disabled
@@ -47,7 +59,14 @@ Xlead10 enable up3 upb3 dn3 dnb3 ref3 fdiv3 vdd3 vdd_drive 0 pfd_case offset=10p
 Xlag10 enable up4 upb4 dn4 dnb4 ref4 fdiv4 vdd4 vdd_drive 0 pfd_case offset=-10p
 Xoff 0 up5 upb5 dn5 dnb5 ref5 fdiv5 vdd5 vdd_drive 0 pfd_case offset=0
 
-.tran 1p {first + period + 1.5n}
+* REF duty 55%, and linear 40 ps, 0.5 ns and 1 ns edges on both pins
+Vdd6 vdd6 0 {vdd}
+Xduty55 enable up6 upb6 dn6 dnb6 ref6 fdiv6 vdd6 vdd_drive 0 pfd_case offset=0 duty=0.55
+Xedge40 enable up7 upb7 dn7 dnb7 ref7 fdiv7 vdd6 0 edge_case rise=40p
+Xedge500 enable up8 upb8 dn8 dnb8 ref8 fdiv8 vdd6 0 edge_case rise=0.5n
+Xedge1000 enable up9 upb9 dn9 dnb9 ref9 fdiv9 vdd6 0 edge_case rise=1n
+
+.tran 1p {first + period + 2.5n}
 .csparam period = {period}
 .csparam window = {first + period - 1n}
 .csparam half = {vdd/2}
@@ -155,6 +174,56 @@ let crossing_low = vecmin(crossing)
 let crossing_high = vecmax(crossing)
 echo "crossing_low_v = $&crossing_low"
 echo "crossing_high_v = $&crossing_high"
+
+* receiver delays, pin at mid-supply to the output it sets
+foreach k 7 8 9
+  meas tran pin_ref$k when v(ref$k)=half rise=1 td=window
+  meas tran pin_fdiv$k when v(fdiv$k)=half rise=1 td=window
+  meas tran set_up$k when v(up$k)=half rise=1 td=window
+  meas tran set_dn$k when v(dn$k)=half rise=1 td=window
+end
+let ref_delay_40 = 1e12*(set_up7 - pin_ref7)
+let ref_delay_500 = 1e12*(set_up8 - pin_ref8)
+let ref_delay_1000 = 1e12*(set_up9 - pin_ref9)
+let ref_delay_pad = 1e12*(up_rise - tref0)
+let fdiv_delay_40 = 1e12*(set_dn7 - pin_fdiv7)
+let fdiv_delay_500 = 1e12*(set_dn8 - pin_fdiv8)
+let fdiv_delay_1000 = 1e12*(set_dn9 - pin_fdiv9)
+let fdiv_delay_driver = 1e12*(dn_rise - tfdiv0)
+let ref_edge_shift = abs(ref_delay_500 - ref_delay_40)
+let fdiv_edge_shift = abs(fdiv_delay_500 - fdiv_delay_40)
+let ref_pad_shift = ref_delay_pad - ref_delay_40
+let ref_slow_shift = ref_delay_1000 - ref_delay_40
+let fdiv_slow_shift = fdiv_delay_1000 - fdiv_delay_40
+let matches = vector(3)
+let matches[0] = 1e12*abs(set_up7 - set_dn7)
+let matches[1] = 1e12*abs(set_up8 - set_dn8)
+let matches[2] = 1e12*abs(set_up9 - set_dn9)
+let receiver_match = vecmax(matches)
+echo "ref_delay_40_ps = $&ref_delay_40"
+echo "ref_delay_500_ps = $&ref_delay_500"
+echo "ref_delay_1000_ps = $&ref_delay_1000"
+echo "ref_delay_pad_ps = $&ref_delay_pad"
+echo "fdiv_delay_40_ps = $&fdiv_delay_40"
+echo "fdiv_delay_500_ps = $&fdiv_delay_500"
+echo "fdiv_delay_1000_ps = $&fdiv_delay_1000"
+echo "fdiv_delay_driver_ps = $&fdiv_delay_driver"
+echo "ref_edge_shift_ps = $&ref_edge_shift"
+echo "fdiv_edge_shift_ps = $&fdiv_edge_shift"
+echo "ref_pad_shift_ps = $&ref_pad_shift"
+echo "ref_slow_shift_ps = $&ref_slow_shift"
+echo "fdiv_slow_shift_ps = $&fdiv_slow_shift"
+echo "receiver_match_ps = $&receiver_match"
+
+* REF duty 55%, zero error
+meas tran width_up6 trig v(up6) val=half rise=1 td=window targ v(up6) val=half fall=1 td=window
+meas tran width_dn6 trig v(dn6) val=half rise=1 td=window targ v(dn6) val=half fall=1 td=window
+let duty55_up = 1e12*width_up6
+let duty55_dn = 1e12*width_dn6
+let duty55_step = duty55_up - duty55_dn - reset_diff
+echo "duty55_up_ps = $&duty55_up"
+echo "duty55_dn_ps = $&duty55_dn"
+echo "duty55_step_ps = $&duty55_step"
 
 * supply current over one reference cycle
 meas tran idd avg i(Vdd0) from=cycle_start to=cycle_end
