@@ -557,34 +557,36 @@ cdnb dnb 0 5f
 
 
 def pfd_noise(corner):
-    """The PFD's input timing noise: each receiver's first inverter held at its threshold, its integrated output
-    noise referred to the input by its DC gain, over the slope of the input edge in a transient with the bench's REF
-    and fdiv edges (REF at its pin, fdiv at the divider stage's input)."""
-    stages = (("ref", "vref", "xpfd.ref_1", 1), ("fdiv", "vfdiv", "xpfd.fdiv_1", -1))
+    """The PFD's input timing noise: each receiver's two differential stages held at their threshold, the
+    integrated noise between the second stage's outputs referred to the input by their DC gain, over the slope of the
+    input edge in a transient with the bench's REF and fdiv edges (REF at its pin, fdiv at the divider stage's
+    input)."""
+    stages = (("ref", "vref", ("xpfd.ref_a2", "xpfd.ref_b2"), 1), ("fdiv", "vfdiv", ("xpfd.fdiv_a2", "xpfd.fdiv_b2"), -1))
     inputs = {"ref": "v(ref)", "fdiv": "v(fdiv_drive)"}
     time, signals = simulate(corner, "noise_pfd_edges", blocks.pfd_deck(corner, 0.0, 3e-9), list(inputs.values()))
     half = corner.vdd / 2
     slopes = {name: edge_slope(time, signals[vector], half) for name, vector in inputs.items()}
 
-    # threshold by bisection; ref_1 falls as REF rises, fdiv_1 rises with the stage's input
+    # threshold by bisection; the second stage's difference rises with REF and falls with the divider stage's input
     lines = [".control"]
-    for name, source, stage, sense in stages:
+    for name, source, (plus, minus), sense in stages:
+        difference = f"(v({plus}) - v({minus}))"
         # vectors made before the first op live in the constants plot, so that every op plot sees them
         lines += ["let low = 0", f"let high = {corner.vdd}", "let middle = 0", "let above = 0", "let below = 0",
                   "let upper = 0", "let lower = 0", f"let threshold_{name} = 0", f"let gain_{name} = 0", "repeat 16", "let middle = (low + high) / 2",
                   f"alter {source} dc = $&middle", "op",
-                  f"if v({stage}) {'>' if sense > 0 else '<'} {half}", "let low = middle", "else",
-                  "let high = middle", "end", "end", f"let threshold_{name} = middle",
+                  f"if {difference} {'>' if sense > 0 else '<'} 0", "let high = middle", "else",
+                  "let low = middle", "end", "end", f"let threshold_{name} = middle",
                   f"echo threshold_{name} = $&threshold_{name}",
-                  "let above = middle + 0.001", f"alter {source} dc = $&above", "op", f"let upper = v({stage})",
-                  "let below = middle - 0.001", f"alter {source} dc = $&below", "op", f"let lower = v({stage})",
+                  "let above = middle + 0.001", f"alter {source} dc = $&above", "op", f"let upper = {difference}",
+                  "let below = middle - 0.001", f"alter {source} dc = $&below", "op", f"let lower = {difference}",
                   f"let gain_{name} = abs(upper - lower) / 0.002", f"echo gain_{name} = $&gain_{name}",
                   f"alter {source} dc = 0"]
     lines += [".endc", ".end"]
     figures = run_deck(corner, "noise_pfd_threshold", f"* Gaurel noise: PFD receiver thresholds at {corner.name}\n"
                        + pfd_receivers(corner, 0.0, 0.0) + "\n".join(lines))
     variance = 0.0
-    for name, source, stage, _ in stages:
+    for name, source, (plus, minus), _ in stages:
         if f"threshold_{name}" not in figures or not figures.get(f"gain_{name}", 0) > 1:
             raise Failure(f"the PFD threshold run printed no threshold or gain for {name}")
         levels = {"ref": 0.0, "fdiv": 0.0} | {name: figures[f"threshold_{name}"]}
@@ -595,8 +597,9 @@ def pfd_noise(corner):
 .control
 set filetype=ascii
 op
-echo held_{name} = $&v({stage})
-noise v({stage}) {source} dec 10 1e4 1e11
+let held = v({plus}) - v({minus})
+echo held_{name} = $&held
+noise v({plus},{minus}) {source} dec 10 1e4 1e11
 write {path}
 .endc
 .end
