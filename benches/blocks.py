@@ -156,6 +156,12 @@ xloop_filter vtune 0 loop_filter
 
 def pfd_reset(corner):
     """Width of the up and dn pulses with REF and fdiv aligned at the PFD's pins, averaged, in seconds."""
+    return pfd_timing(corner)[0]
+
+
+def pfd_timing(corner):
+    """Width of the up and dn pulses with REF and fdiv aligned at the PFD's pins, and their start after the pins'
+    crossings, each averaged over the two, in seconds."""
     half = corner.vdd / 2
     names = ["v(ref)", "v(fdiv)", "v(late)", "v(early)"]
     time, signals = simulate(corner, "pfd_align", pfd_deck(corner, 0.0, 3e-9), names)
@@ -169,15 +175,17 @@ def pfd_reset(corner):
     fdiv_edge = first_edge(time, signals["v(fdiv)"], half, window)
     if abs(ref_edge - fdiv_edge) > 2e-12:
         raise Failure(f"REF and fdiv are {(ref_edge - fdiv_edge) * 1e12:.1f} ps apart at the PFD")
-    widths = [first_pulse(time, signals[name], half, window)[1] for name in ("v(late)", "v(early)")]
-    return float(np.mean(widths))
+    pulses = [first_pulse(time, signals[name], half, window) for name in ("v(late)", "v(early)")]
+    return float(np.mean([width for _, width in pulses])), float(np.mean([start for start, _ in pulses]) - ref_edge)
 
 
 def main():
     try:
         corner = Corner()
         print(f"divider_delay_ps = {divider_delay(corner) * 1e12:.2f}")
-        print(f"pfd_reset_ps = {pfd_reset(corner) * 1e12:.2f}")
+        reset, delay = pfd_timing(corner)
+        print(f"pfd_reset_ps = {reset * 1e12:.2f}")
+        print(f"pfd_delay_ps = {delay * 1e12:.2f}")
     except (Failure, waveform.WaveformError) as error:
         print(f"blocks.py: {error}", file=sys.stderr)
         return 1

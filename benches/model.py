@@ -140,9 +140,11 @@ def table_lists(tables):
 def timing_blocks(corner):
     """Divider delay, PFD reset, bias and LDO start-up (with the final vreg) and the filter at the corner."""
     vreg_v, bias_to_vreg_us, ldo_to_vreg_us = startup(corner)
+    reset, delay = producer("blocks", "pfd_timing")(corner)
     return {
         "divider_delay": producer("blocks", "divider_delay")(corner),
-        "pfd_reset": producer("blocks", "pfd_reset")(corner),
+        "pfd_reset": reset,
+        "pfd_delay": delay,
         "startup_us": (bias_to_vreg_us, ldo_to_vreg_us),
         "vreg_v": vreg_v,
         "filter": loop_filter(corner),
@@ -177,7 +179,7 @@ def gather(corner, tables, lockable, pump, blocks):
         "vco": {"bands": table_lists(tables)},
         "pump": pump,
         "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "cvtune_f": loads[0.8][0]},
-        "pfd": {"reset_s": blocks["pfd_reset"]},
+        "pfd": {"reset_s": blocks["pfd_reset"], "delay_s": blocks["pfd_delay"]},
         "divider": {"delay_s": blocks["divider_delay"]},
         "startup": {"vreg_s": bias_to_vreg_us * 1e-6, "ldo_s": ldo_to_vreg_us * 1e-6},
         "cal_levels_v": cal_levels(corner),
@@ -309,8 +311,9 @@ def lock_point(parameters, result):
     gain = local_gain(parameters["vco"]["bands"][band], vtune)
     icp = pump_current(parameters["pump"], code, vtune)
     capacitance = parameters["filter"]["c2_f"] + parameters["filter"]["cvtune_f"]
-    # the divider's and the PFD's delays are both counted as loop delay, which costs at most a degree
-    delay = parameters["divider"]["delay_s"] + parameters["pfd"]["reset_s"]
+    # The divider's delay, the PFD's from its pins to the pump and its reset pulse all count as loop delay, which
+    # costs about a degree. The reset pulse stands for where the correction's charge lands inside the pulse.
+    delay = parameters["divider"]["delay_s"] + parameters["pfd"]["delay_s"] + parameters["pfd"]["reset_s"]
     crossover, margin = loop_response.phase_margin(icp, gain, parameters["filter"]["r_ohm"],
                                                    parameters["filter"]["c1_f"], capacitance, delay=delay)
     return {"band": band, "icp": code, "vtune_v": vtune, "gain_hz_per_v": gain, "icp_a": icp,

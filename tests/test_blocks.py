@@ -2,6 +2,8 @@ import importlib.util
 import sys
 from pathlib import Path
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -124,3 +126,38 @@ def test_first_edge_ignores_falling_edges_and_fails_without_a_rise():
     signal = square([2e-9], [5e-9])
     with pytest.raises(WaveformError):
         blocks.first_edge(TIME, signal, 0.9, 3e-9)
+
+
+class PfdRuns:
+    """The two PFD runs of pfd_timing: REF and fdiv at the pins, and the two pulses after them."""
+
+    def __init__(self, starts, widths, skew=0.0):
+        self.starts, self.widths, self.skew = starts, widths, skew
+        self.calls = []
+
+    def __call__(self, corner, name, text, names):
+        self.calls.append(name)
+        edge = 1.5e-9 if name == "pfd_align" else 1.5e-9 + 1 / corner.fref
+        signals = {"v(ref)": square([1.5e-9, 1.5e-9 + 1 / corner.fref], [6e-9]),
+                   "v(fdiv)": square([1.5e-9 + self.skew, 1.5e-9 + 1 / corner.fref + self.skew], [5e-9])}
+        for net, start, width in zip(("v(late)", "v(early)"), self.starts, self.widths):
+            signals[net] = square([edge + start], [edge + start + width])
+        return TIME, signals
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pfd_timing_gives_the_mean_width_and_delay(monkeypatch, order):
+    runs = PfdRuns([0.60e-9, 0.62e-9][::order], [0.20e-9, 0.22e-9][::order])
+    monkeypatch.setattr(blocks, "simulate", runs)
+    corner = SimpleNamespace(fref=100e6, vdd=1.8, vbg=1.2, name="tt", includes=lambda: "")
+    reset, delay = blocks.pfd_timing(corner)
+    assert reset == pytest.approx(0.21e-9, abs=1e-12)
+    assert delay == pytest.approx(0.61e-9, abs=1e-12)
+    assert runs.calls == ["pfd_align", "pfd_reset"]
+
+
+def test_pfd_timing_fails_when_the_pins_are_not_aligned(monkeypatch):
+    monkeypatch.setattr(blocks, "simulate", PfdRuns([0.6e-9, 0.6e-9], [0.2e-9, 0.2e-9], skew=10e-12))
+    corner = SimpleNamespace(fref=100e6, vdd=1.8, vbg=1.2, name="tt", includes=lambda: "")
+    with pytest.raises(blocks.Failure, match="apart"):
+        blocks.pfd_timing(corner)

@@ -28,7 +28,7 @@ def formula_parameters(c2=0.25e-12, cvtune=3e-12, up_scale=1.0):
                  "down_a": [34.5e-6 * (16 + code) for code in range(16)],
                  "vtune_v": [0.2, 0.8, 1.4], "up_scale": [1.0, 1.0, 1.0], "down_scale": [1.0, 1.0, 1.0]},
         "filter": {"r_ohm": 8e3, "c1_f": 47e-12, "c2_f": c2, "cvtune_f": cvtune},
-        "pfd": {"reset_s": 200e-12},
+        "pfd": {"reset_s": 200e-12, "delay_s": 500e-12},
         "divider": {"delay_s": 150e-12},
         "startup": {"vreg_s": 6e-6},
         "cal_levels_v": [0.4, 0.8, 1.2],
