@@ -19,16 +19,13 @@ from common import ROOT, Corner, Failure, controls, oscillator_points, run_deck,
 # Loop run
 PHASE_ERROR = 0.5e-9
 JUDGED_CYCLES = 20
-# Settling before the judged cycles, from 2 us runs of this bench. The offset enters 5 ps of its final value within
-# 1.4 us, but the filter zero's tail keeps it creeping for longer, and the drift across 20 cycles stays within
-# DRIFT_LIMIT only from 1.43 us on at tt and 1.67 us at ss_hot. With the pump of lvt up switches ff_cold undershoots
-# by 133 ps and still drifts 4.2 ps across the cycles after 0.9 us, with a tail of about 0.17 us. Other conditions
-# take the longest time.
-SETTLE_TIMES = {"tt": 1.45e-6, "ss_hot": 1.7e-6, "ff_cold": 1.5e-6}
+# Settling before the judged cycles, from 2.4 us runs of this bench at the logic's lock points. The offset enters
+# 5 ps of its final value within 1.3 us, but the filter zero's tail keeps it creeping for longer, and the drift
+# across 20 cycles stays within DRIFT_LIMIT with some room from 1.45 us on at tt, 1.8 us at ss_hot (band 2 at
+# 0.61 V, the slowest loop) and 1.5 us at ff_cold. Other conditions take the longest time.
+SETTLE_TIMES = {"tt": 1.45e-6, "ss_hot": 1.8e-6, "ff_cold": 1.5e-6}
 SETTLE_TOLERANCE = 5e-12
-# A fifth of the specification's 5 ps spread, so that the spread row judges ripple rather than the tail. The limit
-# holds for the change still to come as well: the tail decays with about the filter zero's time constant R C1,
-# so the offset has R C1 times the window's slope still to move.
+# a fifth of the specification's 5 ps spread, so that the spread row judges ripple rather than the tail
 DRIFT_LIMIT = 1e-12
 # the first measured error may miss the intended start by this share of it
 START_TOLERANCE = 0.2
@@ -251,8 +248,7 @@ def run_loop(corner, pool, blocks):
     if not settled:
         raise Failure("the offset is still settling in the judged cycles")
     if not steady:
-        raise Failure(f"the offset drifts by more than {DRIFT_LIMIT * 1e12:.1f} ps across the judged cycles, or "
-                      f"its trend has that much still to move")
+        raise Failure(f"the offset drifts by more than {DRIFT_LIMIT * 1e12:.1f} ps across the judged cycles")
 
     # The vtune ripple moves a single sample by up to 14 mV with where the edge falls, so the model starts from
     # the mean over the last few nanoseconds before the first compared edge.
@@ -268,7 +264,11 @@ def run_loop(corner, pool, blocks):
 
 def measure(corner, time, signals, pfd_on, tail_tau):
     """Print the loop's figures; return whether the offset settled before the judged cycles and held still
-    across them and after them (its slope over the tail's time constant tail_tau), the edges and the offsets."""
+    across them, the edges and the offsets.
+
+    The judged offset is the larger magnitude of the judged cycles' mean and of where their trend ends. The tail
+    decays with at most the filter zero's time constant tail_tau (R C1), so the settled offset lies between the
+    two, and the larger bounds it."""
     period = 1 / corner.fref
 
     # judged window
@@ -281,13 +281,14 @@ def measure(corner, time, signals, pfd_on, tail_tau):
         raise Failure(f"only {len(offsets)} reference edges after the loop closed")
     last = offsets[-JUDGED_CYCLES:]
     print(f"phase_wander_ps = {waveform.peak_to_peak(last) * 1e12:.3f}")
-    print(f"static_offset_ps = {waveform.static_offset(last) * 1e12:.3f}")
-    print(f"phase_offset_ps = {last.mean() * 1e12:.3f}")
     drift = waveform.least_squares_slope(edges[-JUDGED_CYCLES:], last)
+    trend_end = last.mean() + drift * tail_tau
+    print(f"static_offset_ps = {max(waveform.static_offset(last), abs(trend_end)) * 1e12:.3f}")
+    print(f"phase_offset_ps = {last.mean() * 1e12:.3f}")
     print(f"offset_drift_ps_per_us = {drift * 1e6:.3f}")
     print(f"offset_drift_ps = {drift * (window[1] - window[0]) * 1e12:.3f}")
     print(f"offset_trend_ps = {drift * tail_tau * 1e12:.3f}")
-    print(f"offset_trend_end_ps = {(last.mean() + drift * tail_tau) * 1e12:.3f}")
+    print(f"offset_trend_end_ps = {trend_end * 1e12:.3f}")
     power = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vtune_final_v = {signals['v(xgaurel.vtune)'][-1]:.4f}")
@@ -301,7 +302,7 @@ def measure(corner, time, signals, pfd_on, tail_tau):
             table.write(f"{cycle},{edge:.6e},{offset:.6e}\n")
     settle = waveform.settling_time(edges, offsets, last.mean(), SETTLE_TOLERANCE)
     print(f"settle_us = {settle * 1e6:.3f}")
-    steady = max(abs(drift) * (window[1] - window[0]), abs(drift) * tail_tau) <= DRIFT_LIMIT
+    steady = abs(drift * (window[1] - window[0])) <= DRIFT_LIMIT
     return edges[0] + settle <= window[0], steady, edges, offsets
 
 

@@ -87,25 +87,28 @@ def test_a_drifting_window_fails_in_either_direction(tmp_path, capsys, across):
 
 def test_a_small_drift_holds(tmp_path, capsys):
     cycles = loop.JUDGED_CYCLES
-    tail = -3e-12 + 0.3e-12 * (np.arange(cycles) - (cycles - 1) / 2) / cycles
+    tail = -3e-12 + 0.6e-12 * (np.arange(cycles) - (cycles - 1) / 2) / cycles
     settled, steady, _, figures = run(tmp_path, capsys, settled_offsets(tail=tail))
     assert settled and steady
-    assert figures["offset_drift_ps"] == pytest.approx(0.3, rel=0.02)
-    # 1.5 ps/us over the 0.4 us tail leaves 0.6 ps to come, up from -3 ps
-    assert figures["offset_trend_ps"] == pytest.approx(0.6, rel=0.02)
-    assert figures["offset_trend_end_ps"] == pytest.approx(-2.4, abs=0.02)
+    assert figures["offset_drift_ps"] == pytest.approx(0.6, rel=0.02)
+    # 3 ps/us over the 0.4 us tail leaves 1.2 ps to come, up from -3 ps, so the mean's magnitude is the bound
+    assert figures["offset_trend_ps"] == pytest.approx(1.2, rel=0.02)
+    assert figures["offset_trend_end_ps"] == pytest.approx(-1.8, abs=0.02)
+    assert figures["static_offset_ps"] == pytest.approx(3.0, abs=0.02)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_a_drift_with_more_to_come_than_the_limit_fails(tmp_path, capsys, sign):
-    # 0.7 ps across the window is 3.5 ps/us: 1.4 ps still to come over a 0.4 us tail, 0.7 ps over 0.2 us
+def test_the_judged_offset_bounds_where_the_trend_ends(tmp_path, capsys, sign):
+    # a mean of 3 ps moving away from zero by 0.6 ps across the window: 1.2 ps still to come over 0.4 us, and
+    # 0.6 ps over a 0.2 us tail
     cycles = loop.JUDGED_CYCLES
-    tail = -3e-12 + sign * 0.7e-12 * (np.arange(cycles) - (cycles - 1) / 2) / cycles
-    settled, steady, _, figures = run(tmp_path, capsys, settled_offsets(tail=tail))
-    assert settled and not steady
-    assert figures["offset_trend_ps"] == pytest.approx(sign * 1.4, rel=0.02)
-    settled, steady, _, _ = run(tmp_path, capsys, settled_offsets(tail=tail), tail_tau=0.2e-6)
-    assert settled and steady
+    tail = sign * (3e-12 + 0.6e-12 * (np.arange(cycles) - (cycles - 1) / 2) / cycles)
+    for tau, bound in ((TAIL_TAU, 4.2), (0.2e-6, 3.6)):
+        settled, steady, _, figures = run(tmp_path, capsys, settled_offsets(final=sign * 3e-12, tail=tail),
+                                          tail_tau=tau)
+        assert settled and steady
+        assert figures["static_offset_ps"] == pytest.approx(bound, abs=0.02)
+        assert figures["phase_offset_ps"] == pytest.approx(sign * 3.0, abs=0.02)
 
 
 def test_an_offset_still_settling_fails(tmp_path, capsys):
