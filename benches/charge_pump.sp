@@ -220,6 +220,45 @@ echo "mismatch_outer_max_pct = $mismatch_outer_max"
 echo "dump_error_max_mv = $dump_max"
 echo "replica_error_max_mv = $replica_max"
 
+* where source and sink leave 10% of their own 0.8 V values, code 8, 0.1 to 1.7 V
+alter Vicp0 dc = 0
+alter Vicp1 dc = 0
+alter Vicp2 dc = 0
+alter Vicp3 dc = $vh
+alter Vup dc = $vh
+alter Vupb dc = 0
+dc Vvt 0.1 1.7 0.02
+let iup = i(Vsense)
+set upplot = $curplot
+alter Vup dc = 0
+alter Vupb dc = $vh
+alter Vdn dc = $vh
+alter Vdnb dc = 0
+dc Vvt 0.1 1.7 0.02
+let idn = -i(Vsense)
+let iup = {$upplot}.iup
+let inside = (abs(iup/iup[35] - 1) lt 0.1) * (abs(idn/idn[35] - 1) lt 0.1)
+let low = 35
+while low > 0
+  if inside[low - 1] = 0
+    break
+  end
+  let low = low - 1
+end
+let high = 35
+while high < 80
+  if inside[high + 1] = 0
+    break
+  end
+  let high = high + 1
+end
+let range_low = 0.1 + 0.02*low
+let range_high = 0.1 + 0.02*high
+echo "range10_low_v = $&range_low"
+echo "range10_high_v = $&range_high"
+alter Vdn dc = 0
+alter Vdnb dc = $vh
+
 * charge per pulse with vtune held, at codes 0, 7 and 15 and five points over the lock window
 * In lock the detector turns up and down on together for its reset pulse (158 to 287 ps over the corners), and the
 * loop settles where their net charge is cancelled by the phase offset, so the offset is about that charge over Icp.
@@ -234,6 +273,11 @@ set charge_match_case = none
 set charge_diff_max = 0
 set offset_diff_max = 0
 set charge_runs = 0
+set skew_max = 0
+set cross_up_max = 0
+set cross_dn_min = 2
+set dump_coincident_max = 0
+set dump_lone_max = 0
 foreach code 00 07 15
   let b0 = $code - 2*floor($code/2)
   let b1 = floor($code/2) - 2*floor($code/4)
@@ -293,6 +337,54 @@ foreach code 00 07 15
     end
     let runs = $charge_runs + 1
     set charge_runs = "$&runs"
+
+    * steering instants, 200 ps pair: where the two gates of a pair cross, each switch carries half the current
+    let gate_up = v(xcp.g_uv) - v(xcp.g_ud)
+    let gate_dn = v(xcp.g_dv) - v(xcp.g_dd)
+    let up_on = -1
+    let up_off = -1
+    let dn_on = -1
+    let dn_off = -1
+    meas tran up_on when gate_up=0 fall=1 from=14.9n to=16n
+    meas tran up_off when gate_up=0 rise=1 from=14.9n to=16n
+    meas tran dn_on when gate_dn=0 rise=1 from=14.9n to=16n
+    meas tran dn_off when gate_dn=0 fall=1 from=14.9n to=16n
+    if up_on < 0 | up_off < 0 | dn_on < 0 | dn_off < 0
+      echo "error: no steering instant at code $code, vtune 0.$level V"
+    end
+    let cross_up_on = -1
+    let cross_up_off = -1
+    let cross_dn_on = -1
+    let cross_dn_off = -1
+    meas tran cross_up_on find v(xcp.g_uv) at=up_on
+    meas tran cross_up_off find v(xcp.g_uv) at=up_off
+    meas tran cross_dn_on find v(xcp.g_dv) at=dn_on
+    meas tran cross_dn_off find v(xcp.g_dv) at=dn_off
+    let skew = max(abs(up_on - dn_on), abs(up_off - dn_off))*1e12
+    let cross_up = max(cross_up_on, cross_up_off)
+    let cross_dn = min(cross_dn_on, cross_dn_off)
+    if skew > $skew_max
+      set skew_max = "$&skew"
+    end
+    if cross_up > $cross_up_max
+      set cross_up_max = "$&cross_up"
+    end
+    if cross_dn < $cross_dn_min
+      set cross_dn_min = "$&cross_dn"
+    end
+
+    * dump against vtune through the pulses, from its value at rest
+    let rest = -1
+    meas tran rest find v(xcp.dump) at=4.5n
+    let dump_move = abs(v(xcp.dump) - v(vtune) - (rest - v(vtune)[0]))*1e3
+    meas tran move_coincident max dump_move from=4.5n to=44.5n
+    meas tran move_lone max dump_move from=44.5n to=83.9n
+    if move_coincident > $dump_coincident_max
+      set dump_coincident_max = "$&move_coincident"
+    end
+    if move_lone > $dump_lone_max
+      set dump_lone_max = "$&move_lone"
+    end
     destroy $curplot
   end
 end
@@ -301,6 +393,11 @@ echo "charge_match_max_fc = $charge_match_max"
 echo "charge_match_worst = $charge_match_case"
 echo "charge_difference_max_fc = $charge_diff_max"
 echo "feedthrough_imbalance_max_fc = $offset_diff_max"
+echo "steering_skew_max_ps = $skew_max"
+echo "steering_cross_up_max_v = $cross_up_max"
+echo "steering_cross_dn_min_v = $cross_dn_min"
+echo "dump_move_coincident_max_mv = $dump_coincident_max"
+echo "dump_move_lone_max_mv = $dump_lone_max"
 
 * calibration levels forced onto the filter, vtune released by the bench from 1.3 V at 50 ns
 alter Vicp0 dc = 0
