@@ -67,13 +67,18 @@ flow:
 model-tables:
 	python3 tests/cases/logic_tables.py
 
-# each block bench and the vco bench at the crossings, outside CI; figures go into doc/crossings.rst by hand
+# each block bench, the vco bench and the pump with its detector at the codes that the logic picks, at the crossings,
+# outside CI; figures go into doc/crossings.rst by hand
+DETECTOR_CODES := 10 11 12 13 14 15
+
 crossings: netlists
 	for condition in $(CONDITIONS); do \
 	    for deck in $(BLOCK_DECKS); do \
 	        python3 benches/crossing.py $$condition build/xing/$${deck}_$$condition --deck benches/$$deck.sp || exit 1; \
 	    done; \
 	    python3 benches/crossing.py $$condition build/xing/vco_$$condition python3 benches/vco.py || exit 1; \
+	    python3 benches/crossing.py $$condition build/xing/detector_$$condition -- python3 benches/pump.py \
+	        --codes $(DETECTOR_CODES) --sessions 2 || exit 1; \
 	done
 
 # the loop bench at typical (about 24 CPU minutes), with its figures, the lock transient and the phase step

@@ -2,6 +2,7 @@
 """Charge pump parameters for the model: current per code and its drift with vtune, and the net charge per
 reference cycle into the real vtune load, on transistors at one corner."""
 
+import argparse
 import json
 import math
 import sys
@@ -482,9 +483,36 @@ def assemble(figures, vtune, up_sweep, down_sweep):
     return result
 
 
+def row_offsets(pump, low=0.42, high=1.18):
+    """(code, vtune, s) for every charge row from low to high V: the zero-width charge, REF and fdiv aligned at the
+    pins, over the mean of the held up and down currents of that code at that vtune."""
+    points = pump["vtune_v"]
+    found = []
+    for table in pump.get("charge", []):
+        code = table["code"]
+        for vtune, row in zip(table["vtune_v"], table["rows"]):
+            if not low - 1e-9 <= vtune <= high + 1e-9:
+                continue
+            widths, charges = zip(*row)
+            if not widths[0] < 0 < widths[-1]:
+                raise Failure(f"the row at {vtune} V, code {code}, does not straddle zero width")
+            held = (pump["up_a"][code] * np.interp(vtune, points, pump["up_scale"])
+                    + pump["down_a"][code] * np.interp(vtune, points, pump["down_scale"])) / 2
+            found.append((code, vtune, float(np.interp(0.0, widths, charges)) / held))
+    if not found:
+        raise Failure(f"no charge row lies between {low} and {high} V")
+    return found
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--codes", type=int, nargs="+", default=[SWEEP_CODE],
+                        help="codes whose charge tables are measured")
+    parser.add_argument("--sessions", type=int, default=1)
+    arguments = parser.parse_args()
     try:
-        parameters = pump_parameters(Corner())
+        parameters = pump_parameters(Corner(), arguments.codes, arguments.sessions)
+        offsets = row_offsets(parameters)
     except (Failure, waveform.WaveformError) as error:
         print(f"pump.py: {error}", file=sys.stderr)
         return 1
@@ -493,6 +521,9 @@ def main():
     print(f"icp_c00_ua = {(up[0] + down[0]) / 2 * 1e6:.2f}")
     print(f"icp_c15_ua = {(up[15] + down[15]) / 2 * 1e6:.2f}")
     print(f"icp_unit_ua = {((up[15] + down[15]) - (up[0] + down[0])) / 30 * 1e6:.3f}")
+    for code, vtune, offset in offsets:
+        print(f"detector_offset_c{code:02d}_v{round(vtune * 100):03d}_ps = {offset * 1e12:.3f}")
+    print(f"detector_offset_max_ps = {max(abs(offset) for _, _, offset in offsets) * 1e12:.3f}")
     return 0
 
 

@@ -271,3 +271,28 @@ def test_row_waves_place_the_edges_at_the_pins():
     assert slots[0][2] - slots[0][1] == pytest.approx(0.25e-9)
     assert slots[1][2] - slots[1][1] == pytest.approx(-0.25e-9)
     assert gate.startswith("pwl(0 1 ")
+
+
+def test_row_offsets_are_the_zero_width_charge_over_the_held_current():
+    rows = [[(-1e-10, q0 + 8e-14), (1e-10, q0 - 8e-14)] for q0 in (-2e-15, -1e-15, 0.0, 3e-15, 9e-15)]
+    held = {"up_a": [34.5e-6 * (16 + code) for code in range(16)], "down_a": [34.5e-6 * (16 + code) for code in range(16)],
+            "vtune_v": [0.1, 0.8, 1.7], "up_scale": [1.0, 1.0, 1.0], "down_scale": [1.2, 1.0, 0.8]}
+    parameters = pump.add_tables(held, [pump.charge_table(ideal_rows(pump.CHARGE_VTUNES, pump.CHARGE_WIDTHS), 12),
+                                        {"code": 10, "vtune_v": list(pump.CHARGE_VTUNES), "rows": rows}])
+    offsets = {(code, vtune): value for code, vtune, value in pump.row_offsets(parameters)}
+    # the rows at 0.27 and 1.33 V lie outside the lock window
+    assert sorted(offsets) == [(10, 0.42), (10, 0.8), (10, 1.18), (12, 0.42), (12, 0.8), (12, 1.18)]
+    down_scale = 1 - 0.2 * 0.38 / 0.9
+    assert offsets[(10, 1.18)] == pytest.approx(3e-15 / (34.5e-6 * 26 * (1 + down_scale) / 2))
+    assert offsets[(10, 0.8)] == 0.0
+    assert offsets[(12, 0.42)] == pytest.approx(-5e-15 / (34.5e-6 * 28 * (1 + 1 + 0.2 * 0.38 / 0.7) / 2))
+
+
+def test_row_offsets_fail_without_rows_or_on_a_row_beside_zero():
+    held = {"up_a": [1e-3] * 16, "down_a": [1e-3] * 16, "vtune_v": [0.1, 1.7], "up_scale": [1.0, 1.0],
+            "down_scale": [1.0, 1.0]}
+    with pytest.raises(pump.Failure, match="no charge row"):
+        pump.row_offsets(held)
+    one_sided = {"code": 8, "vtune_v": [0.8], "rows": [[(1e-11, 1e-15), (1e-10, -1e-14)]]}
+    with pytest.raises(pump.Failure, match="straddle"):
+        pump.row_offsets(dict(held, charge=[one_sided]))
