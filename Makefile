@@ -99,12 +99,16 @@ pairs: netlists layout
 	done
 
 # the whole loop on transistors at ss_hot at two references whose lock points lie near 1.1 V, where the pump and
-# detector are least matched (about 25 CPU minutes each), outside CI; figures go into doc/crossings.rst by hand
-OFFSET_REFERENCES := 100.80e6 99.50e6
+# detector are least matched, and at the model sweep's worst settled offset at each corner (static_offset_worst_fref_mhz
+# of the model bench runs of 2026-12-24), about 25 to 36 CPU minutes each, outside CI; figures go into
+# doc/crossings.rst by hand
+OFFSET_POINTS := ss_hot:100.80e6 ss_hot:99.50e6 tt:98.10e6 ss_hot:100.20e6 ff_cold:100.65e6
 
 offset-points: netlists layout
-	for fref in $(OFFSET_REFERENCES); do \
-	    python3 benches/crossing.py ss_hot build/offset/ss_hot_$$fref --fref $$fref -- python3 benches/loop.py || exit 1; \
+	for point in $(OFFSET_POINTS); do \
+	    corner=$${point%%:*}; fref=$${point#*:}; \
+	    python3 benches/crossing.py $$corner build/offset/$${corner}_$$fref --fref $$fref -- python3 benches/loop.py \
+	        || exit 1; \
 	done
 
 # what CI runs

@@ -29,6 +29,9 @@ PASSES = 5
 JUMP = 0.02
 JUMP_AT = 75e-6
 JUMP_DURATION = 100e-6
+# The one step case listed as a miss in signoff/pending (model_range): at ss_hot the step down relocks inside the
+# measured pump's range, so lost is not set
+LISTED_STEP_MISSES = {("ss_hot", "step_down")}
 # The pump stops this far from each rail, and the model clamps vtune there
 PUMP_HEADROOM = 0.1
 EXTENSION_STEP = 0.1
@@ -694,11 +697,18 @@ def main():
     failed = []
     if not figures["complete"]:
         failed.append("some references did not lock cleanly or raised an assertion")
-    # A step that relocks without setting lost is a listed miss (signoff/pending); anything else in the case fails.
-    misses = [record for record in jumped if "lost never set" in record["problems"]]
+    # Only the step listed in signoff/pending (model_range) may relock without setting lost, as a listed miss; a
+    # missing lost flag in any other case fails, and so does anything else that goes wrong in a case.
+    misses = []
+    for record in jumped:
+        name = f"step_{'up' if record['jump'] > 0 else 'down'}"
+        problems = set(record["problems"])
+        if "lost never set" in problems and (corner.name, name) in LISTED_STEP_MISSES:
+            misses.append(record)
+            problems.discard("lost never set")
+        if problems:
+            failed.append(f"the {name} case: " + "; ".join(sorted(problems)))
     print(f"step_cases_missed = {len(misses)}")
-    if any(set(record["problems"]) - {"lost never set"} for record in jumped):
-        failed.append("a reference step case went wrong before or apart from its lost flag")
     if spur_dbc is None:
         failed.append("no spur figure")
     for reason in failed:

@@ -76,13 +76,19 @@ Blocks
        its varactor and tail levels.
    * - charge_pump
      - current-steering pump of 31 sink units of 34.5 uA (W 60 L 4, so the current holds within 3% over vtune 0.42 to
-       1.18 V), a matching amplifier that keeps up and down equal at vtune, and a two-stage replica buffer that also
-       forces the calibration levels and sinks a full code-15 current.
+       1.18 V), a matching amplifier that keeps the held up and down currents equal at vtune, and a two-stage replica
+       buffer that also forces the calibration levels and sinks a full code-15 current. Three-stage switch drivers
+       with cross-coupled keepers and a delayed turn-off bring the up and down switches on together, half-size
+       dummies cancel the switches' gate charge, and 4 pF holds the dump node through a pulse. With ideal drive,
+       coincident pulses leave 2.4 to 4.6 fC over the nine conditions, against the plan's 2 fC (open, see the design
+       failures document, pump-real-path).
    * - loop_filter
      - 8 kOhm res_high_po, 47 pF MIM to the zero, 0.25 pF MIM on vtune. The varactors add 3.3 to 4.7 pF on vtune.
    * - pfd
-     - nine-NAND tri-state PFD with mirrored reset detection, matched three-inverter receivers, a reset path of 160 to
-       290 ps over corners.
+     - nine-NAND tri-state PFD with mirrored reset detection and a reset path of 160 to 290 ps over corners. Each
+       input has a differential receiver, two resistor-loaded lvt pairs against a mid-supply reference and a mirror
+       converter, so that its delay moves by at most 2.91 ps between a 40 ps and a 0.5 ns edge at the nine conditions
+       (PFD block bench); the receivers draw 0.47 to 0.83 mA. Their mismatch has not been run.
    * - div2_cml
      - AC-coupled CML divider with a preamp of gain 3, input common mode from VBG, and a CML-to-CMOS converter.
    * - div2_tspc, div6_tspc
@@ -271,13 +277,19 @@ C2 of 0.25 pF. The varactors add 3.3 to 4.7 pF on vtune behind their gate resist
 Icp x K near 40.7 mA MHz/V, which centres the loop on 2.0 MHz over the 38 to 74 MHz/V that the bands can show.
 
 The model bench measures the blocks on transistors at its corner (vtune capacitance, pump current per code and over
-vtune from 0.1 to 1.7 V, the pump's net charge per reference cycle into the filter, its own output and the
-varactors against the width between REF and fdiv and the starting vtune, divider delay, PFD reset, bias and LDO
-start-up). It runs the real-number model with the logic from reset at every reference from 98 to 102 MHz in 50 kHz
+vtune from 0.1 to 1.7 V, divider delay, PFD reset and its delay from the pins to the pump, bias and LDO start-up),
+and the net charge per reference cycle into the filter, its own output and the varactors against the width between
+REF and fdiv and the starting vtune, through the detector as the loop drives it (REF from its 50 Ohm source with
+0.5 ns edges and the 2 pF pad, fdiv from the divider's output stage, aligned at the pins). That charge table is
+measured at every code that the sweep picks, after a first pass that finds them, and a closed loop on a code
+without its own table is an assertion. It runs the real-number model with the logic from reset at every reference from 98 to 102 MHz in 50 kHz
 steps and at the references whose targets fall midway between bands, and reads the crossover and margin of the
 linear loop at the lock point that the logic reached, with the code that its trim chose and the pump's gain taken
-from the charge table's slope over +/-20 ps there. Any assertion in these runs fails the bench. It then steps the
-reference by 2% either way once locked, which must set lost. It measures the oscillator only where the model reads
+from the charge table's slope over +/-20 ps there. Any assertion in these runs fails the bench. It prints the largest settled offset of the sweep
+(``static_offset_worst_ps``, judged by lock_offset_sweep) and the share of it that the detector and pump give with
+REF and fdiv aligned (``pump_detector_offset_ps``). It then steps the
+reference by 2% either way once locked, which must set lost; only ss_hot's step down, listed in the pending list,
+may relock without it. It measures the oscillator only where the model reads
 it: every band at the search level, the bands that can lock at 0.4, 0.8 and 1.2 V, and the vco bench's grid points
 around each run's trim levels and lock point (over the local gain's 20 mV), adding points and running again until
 a pass reads nothing new (98 to 117 oscillator runs). The figures below are from that bench in the clean-clone
@@ -320,12 +332,18 @@ The lowest crossovers come where band search puts the lock point near 1.12 V, wh
 0.6 to 0.65 of their held-output current per ps into the real vtune load (0.83 at 0.8 V), and the widest, 2.42 MHz at
 ff_cold, where the lock point sits at 0.73 V. The trim constant is 2970 for that reason.
 
-The loop bench runs the whole loop on transistors with the extracted VCO at every corner. It starts from the band
-nearest 24 x fref at 0.8 V (found from the bank's ends and the guessed band's neighbours) and the vtune that its
-own oscillator runs on that band put on 24 x fref, with the reference edge 0.5 ns ahead of the divider's. It runs
-until the offset has settled and then 20 judged cycles, and it fails if the offset's drift across those cycles,
-from a straight-line fit, exceeds 1 ps, a fifth of the spread row. The settling times are 1.45 us at tt, 1.7 us
-at ss_hot and 1.5 us at ff_cold. The model then runs in manual mode from the same start, with vtune taken as the
+The loop bench runs the whole loop on transistors with the extracted VCO at every corner, at the lock point that
+the logic picks. It first runs the model with the RTL at the corner's reference on the oscillator points that band
+search and the gain trim read (every band at the search level, then the trim levels and the grid points around the
+lock point, until a pass reads nothing new), and takes the band, pump code and lock point that the logic reaches.
+The transistor loop starts on that band and code at the vtune that puts the tank on 24 x fref, with the reference
+edge 0.5 ns ahead of the divider's. The loop deck's 10 ps step reads the tank about 0.16% slow at tt, so the run's
+reference is set from the band's curve at that step, which puts the settled loop on the logic's own lock point
+(band 7, code 12, 0.933 V at tt, reference 99.84 MHz). It runs until the offset has settled and then 20 judged
+cycles, and fails if the offset's drift across them, from a straight-line fit, exceeds 1 ps. Because the filter
+zero's tail decays with at most R C1, the settled offset lies between the judged mean and the mean plus R C1 times
+its slope, and lock_offset judges the larger magnitude of the two (``offset_trend_end_ps``). The settling times are
+1.45 us at tt, 1.8 us at ss_hot and 1.5 us at ff_cold, from 2.4 us runs at the logic's lock points. The model then runs in manual mode from the same start, with vtune taken as the
 mean over the last 3.5 ns before the first compared edge, and the two phase-error trajectories are compared.
 ``make loop`` runs the bench at tt and draws the lock transient and the step.
 

@@ -6,7 +6,9 @@ Each fault below came with a failing case, and the plan was changed as the fix c
 R13 and R14 came from a second reading of the plan, R15 to R21 from a review of the first loop that ran
 every block on transistors, and R22 to R28 from one more reading of the revised plan. R29 and R30 came from runs
 outside the benches, R31 to R40 from a review of the drawn VCO, the logic and the model, and R41 to R44 from
-closed-loop runs on transistors that the benches did not make. Where the covering run belongs to a part that is not built yet,
+closed-loop runs on transistors that the benches did not make. R45 to R50 came from a review of the whole loop at
+every corner, which reran the transistor loop at the logic's own lock points, and R51 to R56 from a review of the
+plan's change that followed. Where the covering run belongs to a part that is not built yet,
 the case stands in ``signoff/pending`` until that part lands.
 
 .. list-table::
@@ -341,3 +343,94 @@ the case stands in ``signoff/pending`` until that part lands.
      - minor
      - The model starts from the mean of vtune over the last 3.5 ns before the first compared edge.
      - ``model_agreement`` at every corner.
+   * - R45
+     - The lock rows judged a preset band with pump code 8, while the logic picks codes 10 and 11 at ss_hot and puts
+       many lock points above 0.8 V. At the logic's own points (100.80 MHz, band 2, code 10, 1.034 V and 99.50 MHz,
+       band 3, code 11, 1.028 V) the whole loop on transistors settled at +23.56 and +23.23 ps, and the model's
+       sweep at ss_hot settled beyond 20 ps at 35 of 84 references.
+     - serious
+     - The loop bench picks its band and code with the model and the RTL on the oscillator points that band search
+       and the trim read, and starts at the logic's lock point. The model bench prints the worst settled offset of
+       its sweep, judged by ``lock_offset_sweep``.
+     - ``lock``, ``lock_offset`` and ``lock_offset_sweep`` at every corner, and ``make offset-points`` for the two
+       failing points on transistors.
+   * - R46
+     - The pump's match was judged with ideal complementary steps, not with the detector that drives it. With REF
+       through its pad and fdiv from the divider's stage, code 8 at ss_hot balanced at +17.9 ps at 0.8 V and
+       +37.6 ps at 1.18 V, and about 10 ps of that came from receivers whose delay depends on the input edge.
+     - serious
+     - The pump's charge table, which drives the model, is measured with the detector driven as in the loop, at
+       every code that the logic picks. The receivers' delay must move by at most 3 ps between a 40 ps and a 0.5 ns
+       edge, the up and down drivers reach their switches' thresholds together, and the dump node is held through
+       a pulse.
+     - ``lock_offset_sweep``, the model bench's ``pump_detector_offset_ps``, the PFD and pump block decks.
+   * - R47
+     - The bandwidth rows passed by 2 to 3% on a trim that had run out of codes: at ff_cold 80 of 85 references
+       chose code 15 and one needed code 16, while GAIN_MIN accepted counts that code 15 cannot serve.
+     - serious
+     - The codes are to span the gain range of the bands that can lock with two codes to spare at each end, with
+       GAIN_MIN and GAIN_MAX set to what the trim can reach, and the pairs run at the sweep's extreme crossovers.
+     - ``bandwidth_low``, ``bandwidth_high``, ``phase_margin``, ``make pairs`` (not built, ``signoff/pending``).
+   * - R48
+     - A 2% reference step down at ss_hot relocked on band 2 at 1.48 V, where the model settles at 160 ps and
+       0.63 MHz, and lost was never set, because the frequency count cannot see a lock point outside the window.
+     - serious
+     - A window comparator on vtune read by the logic: lock needs vtune inside, lost is set when it stays outside,
+       and recalibration picks the band again.
+     - The model bench's step cases and the logic bench (not built, ``signoff/pending``).
+   * - R49
+     - The model ran past what was measured: its clamp held vtune alone while the varactors and C1 kept integrating,
+       the charge table was read to 131 ns in a reference gap, and band 11 at ff_cold was read 19 mV below its
+       lowest point between reference edges.
+     - minor
+     - Every node is to stop where the pump stops, a read outside a table is an error, and reach is checked
+       continuously.
+     - The model's tests and the model bench (not built, ``signoff/pending``).
+   * - R50
+     - The model bench excused "lost never set" for every step case at every corner, the pending list held stale
+       figures, and the charge table of code 8 was scaled to every code with that code's zero-width charge.
+     - minor
+     - The model bench measures a charge table at every code that its sweep picks, and a closed loop on a code
+       without its own table raises the model's ``charge_table_missing``. The model bench excuses a missing lost
+       flag only in the case that ``signoff/pending`` lists (ss_hot's step down); anywhere else it fails the bench.
+       The pending list's figures were restated with the runs that made them.
+     - ``lock_offset_sweep``, the model bench's step cases at every corner, the model's tests.
+   * - R51
+     - Window levels of 0.27 and 1.33 V from the VBG ladder cannot be made (no tap reaches 1.33 V) and would trip on a
+       good lock that drifts from 1.18 V.
+     - serious
+     - The comparator sees a divided, filtered copy of the replica buffer's output against ladder taps, with levels
+       near 0.22 and 1.38 V, and the pump holds within 10% from 0.2 to 1.4 V.
+     - The window comparator's bench (not built, ``signoff/pending``).
+   * - R52
+     - After the step of R48 the count is exactly on target, so recalibration that waits for a count error never
+       starts.
+     - serious
+     - Recalibration also starts when a window flag stays asserted for 4 us.
+     - The model bench's step cases with recalibration enabled (not built, ``signoff/pending``).
+   * - R53
+     - With reads outside a table made errors, tables that end at 1 ns and 1.33 V would fail cold start and every
+       2% step.
+     - serious
+     - Pump rows from one pump stop to the other, widths up to one reference period at the highest code, and the
+       held sweep beyond one period.
+     - The model bench (not built, ``signoff/pending``).
+   * - R54
+     - Receivers at their 3 ps budget alone leave 2.4 to 3.2 fC at the codes the logic picks, over the pump's 2 fC.
+     - minor
+     - The pump and detector are judged together as a time, net charge over the pump current of at most 7 ps at
+       every code and lock point that the logic picks, and the pump alone keeps 2 fC with ideal drive.
+     - The model bench's ``pump_detector_offset_ps`` at every corner.
+   * - R55
+     - The 2 ps push step saves about 21 CPU minutes of the 65 that CI must lose.
+     - minor
+     - The plan shares the 200 CPU minutes among the benches and moves runs that no locked row reads to make
+       targets.
+     - The run's own times (open in ``signoff/pending``, ci_time).
+   * - R56
+     - The loop bench judged ``lock_offset`` while the offset still crept about 4.3 ps/us, so ss_hot would have
+       settled 2.1 ps higher.
+     - minor
+     - The tail decays with at most the filter zero's time constant R C1, so the settled offset lies between the
+       judged mean and the mean plus R C1 times its slope. The loop bench judges the larger magnitude of the two.
+     - ``lock_offset`` with the loop bench's ``offset_trend_ps`` at every corner.

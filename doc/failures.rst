@@ -70,6 +70,38 @@ Loop
    varactors behind their resistance, against the width between REF and fdiv and the starting vtune. On the earlier
    pump the loop bench then gave 3.0% at tt and 4.6% at ss_hot (loop bench at tt and ss_hot, outside CI).
 
+``lock-point-choice``
+   The lock rows passed at every corner while judging a lock point that the logic never picks. The loop bench
+   started from the band whose 0.8 V frequency lay nearest 24 x fref with pump code 8, where the logic at ss_hot
+   picks codes 10 and 11 and, with band search's slow-band bias, puts many lock points above 0.8 V, where the pump
+   and detector are least matched. The whole loop on transistors at two of the logic's own points settled at
+   +23.56 ps (100.80 MHz, band 2, code 10) and +23.23 ps (99.50 MHz, band 3, code 11), and the model's sweep at
+   ss_hot settled at up to 30.4 ps, against 20 ps. The loop bench now picks its band and code with the model and
+   the RTL on the oscillator points that band search and the trim read, and the model bench prints the worst
+   settled offset of its sweep. Runs: whole loop at the two points on transistors and the model bench at ss_hot.
+
+``charge-table-code``
+   The model's charge table was measured at code 8 and served every other code with its widths scaled by the held
+   currents, which also scaled the zero-width charge that sets the static offset. With a table measured at each code
+   that the sweep picks, the worst settled offset at ss_hot read 33.0 ps (code 10, 1.109 V) where the scaled table
+   gave 30.4 ps. The model bench now measures a table at every code that its sweep picks, and a closed loop on a code
+   without its own table raises the model's ``charge_table_missing``. Run: model bench at ss_hot, both ways.
+
+``loop-step-lock-point``
+   Started at the logic's band and code, the transient at the loop's 10 ps step settled 74 mV below the logic's lock
+   point at tt (0.853 V against 0.927 V), because the trapezoidal rule reads the tank about 0.19% slow at that step.
+   The loop bench now sets the transient's reference from the band's curve at the loop's step, 0.16% below the
+   corner's at tt, so that the loop settles at the logic's own lock point. Run: loop bench's first 0.4 us at tt.
+
+``offset-trend``
+   The loop bench accepted a judged window whose offset drifted by up to 1 ps across its 20 cycles, about 5 ps/us,
+   while the tail of the filter zero still had R C1 (0.38 to 0.48 us) of that slope to go, so ss_hot would have
+   settled 2.1 ps above its judged mean. Running until that slope times R C1 fell within 1 ps would have taken
+   2.0 us at ss_hot. The tail decays with at most R C1, so the settled offset lies between the judged mean and the
+   mean plus R C1 times its slope, and the bench now judges the larger magnitude of the two. At ss_hot, judged from
+   1.8 us, that bound read 0.93 ps where the run settled at 0.07 ps by 2.4 us. Runs: 2.4 us runs of the loop bench at
+   each corner, outside CI.
+
 ``closing-dip``
    The reference sweep fired the model's vtune_out_of_range assertion at ss_hot 98.30 MHz (band 5, lock point
    0.540 V) and ff_cold 99.80 MHz (band 13, 0.601 V). The dividers restart as the loop closes, so the reference
@@ -405,6 +437,36 @@ Phase detector and pump
    the switches' source nodes recharge, and at ss_hot and high vtune the down switch is weak. The loop's offset at
    ss, -40 C, 1.71 V fell from +22.1 ps to +16.5 ps. Open in ``signoff/pending``. Runs: pump block bench at five
    conditions, whole loop at ss, -40 C, 1.71 V and ff, 110 C, 1.71 V.
+
+``pfd-receiver-edge``
+   In the loop REF reaches its receiver through 50 Ohm and the 2 pF pad with a 0.5 ns edge, and fdiv with a 40 ps
+   one. The inverter first stages switched where each ramp crossed their own threshold, so their delay moved by 25
+   to 55 ps between the two edges over the corners, an offset that the pump's charge deck with ideal steps never
+   saw. A Bazes receiver and a five-transistor amplifier were tried as the converter to full swing and set aside.
+   Each receiver is now two resistor-loaded lvt pairs against a mid-supply reference and a mirror converter; a
+   capacitor on the shared bias line takes the tails' kicks, and vmid sits 0.4% (7 mV) above mid-supply, which
+   cancels the pairs' remaining lag on the slow edge. The delay moves by at most 2.91 ps between the two edges at
+   the nine conditions, for 0.47 to 0.83 mA more supply current. Mismatch of the pairs has not been run. Runs: PFD
+   block bench at the nine conditions.
+
+``pump-real-path``
+   Judged through the detector as the loop drives it, the pump is a new quantity, so its attempts count afresh.
+   With ideal complementary steps, coincident pulses of 150 to 300 ps left 5.4 to 19 fC of net charge over the nine
+   conditions; the up switch's gate reached mid-rail about 100 ps after the down switch's, the steering skew was
+   13 to 22 ps, and a lone pulse moved the dump node by 328 to 371 mV (66 to 97 mV for coincident ones, at the six
+   conditions where the bench printed it). Attempt 1: three-stage switch drivers with a delayed turn-off, half-size
+   dummies that cancel the switches' gate charge and 4 pF on dump, 2.4 to 7.8 fC at tt, ss_hot, ff_cold and ss,
+   -40 C, 1.71 V. Attempt 2: the up switches trimmed to the replica's drop, 2.7 to 4.6 fC at the same four.
+   Attempt 3: cross-coupled keepers on the first driver stage, a slower turn-off on the dump side and the replica
+   switch widened to the merged switch's drop instead of trimming the up switches, 2.4 to 4.6 fC at all nine,
+   still above 2 fC, with the steering skew 5 to 15 ps, a lone pulse moving dump by 77 to 93 mV and a coincident
+   pair by 4.4 to 7.1 mV, and the idle current unchanged at 2.2 mA. Through the earlier detector with both pins
+   given 40 ps edges the net charge over the pump current lay within -4.3 to 5.0 ps at codes 8 to 15 and 0.42 to
+   1.18 V at all nine conditions. Through the mended receivers as the loop drives them (pump.py at codes 10 to 15,
+   0.42, 0.8 and 1.18 V) it reads at most 4.86 ps at ss, -40 C, 1.71 V and 2.95 ps at ff, 110 C, 1.71 V, against
+   the 7 ps that the detector-and-pump deck allows. The 2 fC budget stays open in ``signoff/pending``. Runs: charge
+   pump bench and pump.py's charge deck at the nine conditions, per attempt; pump.py through ``benches/crossing.py``
+   at the two crossings.
 
 ``pump-held-sweep``
    The pump bench's dc sweeps of vtune took 42 CPU seconds at tt, because Newton did not settle the bias cell's

@@ -71,10 +71,15 @@ rail to vreg times the VCO's pushing from vreg plus the rail's direct paths, and
 1.52 MHz/V where the estimate gave 1.42 on an earlier design. `make push-transients` runs those ripples as
 transients; they have not been run on the present design.
 
-The loop bench runs the whole loop on transistors with the extracted VCO at every corner. It starts from its own
-preset band and vtune (chosen from the bands nearest 24 x fref) with a 0.5 ns phase error, runs until the offset has
-settled and drifts by at most 1 ps across the 20 judged cycles (1.45 us at tt, 1.7 us at ss_hot and 1.5 us at
-ff_cold), and gives every lock row, the power and the model's agreement from that run. The model delivers the
+The loop bench runs the whole loop on transistors with the extracted VCO at every corner, at the lock point that the
+logic picks: it first runs the model with the RTL at the corner's reference on the oscillator points that band
+search and the trim read, then starts the transistor loop on the logic's band and pump code, at the vtune that puts
+the tank on 24 x fref, with a 0.5 ns phase error. It runs until the offset has settled and drifts by at most 1 ps
+across the 20 judged cycles (1.45 us at tt, 1.8 us at ss_hot and 1.5 us at ff_cold), judges lock_offset as the
+larger of the judged mean and the offset that its trend reaches within the filter zero's time constant, and gives
+every lock row, the power and the model's agreement from that run. The model bench prints the largest settled
+offset over its whole sweep at the logic's band and code (lock_offset_sweep), with the pump's charge measured at
+each code that the sweep picks through the detector as the loop drives it. The model delivers the
 pump's net charge per reference cycle, measured on transistors into the real vtune load, and the bandwidth rows take
 the pump's gain from that table's slope at the lock point. The +/-100 ps pairs on the whole transistor loop
 (`make pairs`, the loop pairs document) match the model within 1.7% at tt and 2.9% at ff_cold, and by 10.6% at
