@@ -105,13 +105,21 @@ spread, so the core was left as it is.
    * - pfd
      - ``benches/pfd.sp``
      - 9 of 9
-     - reset pulse 158.2 ps (ff_cold) to 287.4 ps (ss_hot), dead-zone error at most 1.25 ps
+     - with the differential receivers: each receiver's delay moves by at most 2.91 ps between a 40 ps and a 0.5 ns
+       edge against 3 ps. The reset pulse (158.2 to 287.4 ps) and dead-zone (at most 1.25 ps) figures were measured
+       with the earlier inverter receivers and have not been restated for the present cell
    * - charge_pump
      - ``benches/charge_pump.sp``
-     - 0 of 5 (tt, ss_hot, ff_cold, ss_cold, ff_hot)
-     - net charge of coincident up and down pulses of 150 to 300 ps at most 6.4 fC (tt), 17.6 fC (ss_hot),
-       5.4 fC (ff_cold), 18.8 fC (ss_cold) and 9.0 fC (ff_hot) against 2 fC. Up and down currents within 1.37% over
-       0.42 to 1.18 V and 9.61% over 0.27 to 1.33 V. The four rc crossings were not run
+     - 0 of 9
+     - on the present cells, run at the nine conditions while the drivers were designed (not through
+       ``make crossings``): net charge of coincident up and down pulses of 150 to 300 ps 2.41 to 4.57 fC against
+       2 fC (4.57 fC at ss_cold_rclow). Up and down currents within 0.60% over 0.42 to 1.18 V and 9.49% over 0.27
+       to 1.33 V; steering skew at most 15.0 ps; idle 2.18 to 2.21 mA
+   * - pump with its detector
+     - ``benches/pump.py`` at codes 10 to 15, 0.42, 0.8 and 1.18 V
+     - 2 of 2 run (ss_cold, ff_hot)
+     - net charge over the pump current, REF and fdiv aligned at the pins, at most 4.86 ps (ss_cold, code 10,
+       0.42 V) and 2.95 ps (ff_hot, code 11, 0.8 V) against 7 ps. The four rc crossings have not been run
    * - whole loop
      - ``benches/loop.py``
      - 2 of 2 (ss_cold, ff_hot)
@@ -129,7 +137,8 @@ sits at VSS cannot place its C-V step below the nfet_01v8 threshold (see the des
 Oscillator).
 
 The whole loop ran on transistors with the extracted VCO at ss_cold and ff_hot, with the pump of lvt up switches and
-the model on the pump's charge table, outside CI. The spur bench was run at the sign-off corners only.
+the model on the pump's charge table, outside CI, before the receivers and the pump's drivers were rebuilt; it has
+not been run at the crossings since. The spur bench was run at the sign-off corners only.
 
 The output buffer gives no full-swing output from a 300 mVpp tank at the four ss conditions. No budget asks for
 it, since the VCO swings 1.0 to 1.9 Vpp in lock, so the buffer was left as it is. The LDO's 10 MHz rejection at ff, 110 C

@@ -293,7 +293,7 @@ may relock without it. It measures the oscillator only where the model reads
 it: every band at the search level, the bands that can lock at 0.4, 0.8 and 1.2 V, and the vco bench's grid points
 around each run's trim levels and lock point (over the local gain's 20 mV), adding points and running again until
 a pass reads nothing new (98 to 117 oscillator runs). The figures below are from that bench in the clean-clone
-sign-off run of 2026-12-23, commit a392fdf (model fitted to block runs on transistors, the VCO extracted).
+CI run of 2026-12-24 (model fitted to block runs on transistors, the VCO extracted).
 
 .. list-table::
    :header-rows: 1
@@ -304,33 +304,47 @@ sign-off run of 2026-12-23, commit a392fdf (model fitted to block runs on transi
      - ss_hot
      - ff_cold
    * - crossover after trim (MHz)
-     - 1.60 to 2.10
-     - 1.53 to 1.83
-     - 1.55 to 2.42
+     - 1.944 to 2.251
+     - 1.670 to 2.161
+     - 1.900 to 2.555 (not met, 2.5)
    * - phase margin, lowest (degrees)
-     - 55.7
-     - 54.5
-     - 56.3
+     - 54.4
+     - 51.4
+     - 55.5
    * - cold start to within 100 ppm, worst (us)
+     - 45.5
      - 45.6
-     - 45.6
-     - 45.9
+     - 45.8
    * - reference spur (dBc)
-     - -86.1
-     - -69.0
+     - -88.6
+     - -84.6
      - -87.5
+   * - largest settled offset over the sweep (ps)
+     - 1.15
+     - 2.03
+     - 1.86
+   * - its detector and pump share, REF and fdiv aligned (ps)
+     - 1.07
+     - 1.90
+     - 1.73
    * - local gain's departure from the full chord at the lock points (%)
      - 13.5
      - 5.9
-     - 28.3
+     - 28.2
    * - 2% reference step up, down: lost set
      - yes, yes
      - yes, no (relocks at 1.480 V)
      - yes, yes
+   * - CPU time of the bench (minutes)
+     - 25.6
+     - 22.5
+     - 28.3
 
-The lowest crossovers come where band search puts the lock point near 1.12 V, where the detector and pump deliver
-0.6 to 0.65 of their held-output current per ps into the real vtune load (0.83 at 0.8 V), and the widest, 2.42 MHz at
-ff_cold, where the lock point sits at 0.73 V. The trim constant is 2970 for that reason.
+The highest crossover at ff_cold, 2.555 MHz at 101.50 MHz (band 11, code 15, 0.733 V), lies on the top code of the
+trim, where the local gain is above the chord that the trim reads; it stays listed in the pending list until the
+trim has codes to spare. The trim constant is 2970 because, on the earlier detector, band search put the lowest
+crossovers near 1.12 V, where the detector and pump delivered 0.6 to 0.65 of their held-output current per ps into
+the real vtune load (0.83 at 0.8 V).
 
 The loop bench runs the whole loop on transistors with the extracted VCO at every corner, at the lock point that
 the logic picks. It first runs the model with the RTL at the corner's reference on the oscillator points that band

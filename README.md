@@ -19,35 +19,37 @@ Technique* (Wang and Bakkaloglu, IEEE RFIC Symposium 2007), Sections II and III.
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone on 2026-12-23 (commit a392fdf),
-at the corners tt (1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V, 110 C, resistors and capacitors high, 102 MHz) and
-ff_cold (ff, 1.89 V, -40 C, low, 98 MHz), unless a row says otherwise. The VCO core is drawn, and every bench that
-holds it simulates its extracted layout (C only); every other block is a schematic of the SKY130 kit. Rows marked
-model come from the real-number model with the logic, fitted to block benches run on transistors at the same corner.
-The limits are the specification's. The run's last lines were SIGNOFF PASS for `signoff/gaurel_vco.toml` and for
-`signoff/gaurel.toml`, with every row met and the four faults caught. The commits after it change how many
-simulators run at once, add the loop bench's start check and lengthen the model bench's time-out. The spec phase of
-a clean-clone run of commit 366f15d met every row in 29.1 minutes with the same figures, except the ff_cold loop
-(1.14 ppm, 0.235 ps, 8.05 ps) and model_agreement at tt (3.598%); its faults had not finished when this was
-written. The run of a392fdf took 41.3 minutes
-on 8 cores (2481 s) and 281 CPU minutes, over the 35 minutes and the about 200 CPU minutes that CI must hold; the
-reasons stand in `signoff/pending` (ci_time).
+The model rows below (bandwidth, lock_offset_sweep, phase_margin, cold_start, reference_spur, local gain and the
+model bench's CPU time) come from the clean-clone CI run of commit 4c9255c on 2026-12-24, and the loop rows at tt
+from `signoff sim signoff/gaurel.toml loop --corner tt` on the same sources, at the logic's lock point (band 7,
+code 12, 0.933 V). The loop rows at ss_hot and ff_cold and every other row come from the sign-off run that `.ci/run`
+made on a clean clone on 2026-12-23 (commit a392fdf), before the PFD's receivers and the pump's drivers were
+rebuilt; its loop runs started from a preset band with pump code 8, not at the logic's lock point. The corners are
+tt (1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V, 110 C, resistors and capacitors high, 102 MHz) and ff_cold (ff,
+1.89 V, -40 C, low, 98 MHz). The VCO core is drawn, and every bench that holds it simulates its extracted layout (C
+only); every other block is a schematic of the SKY130 kit. Rows marked model come from the real-number model with
+the logic, fitted to block benches run on transistors at the same corner. The limits are the specification's.
+bandwidth_high is not met at ff_cold (2.555 MHz against 2.5) and stands in `signoff/pending`, so the sign-off of
+`signoff/gaurel.toml` can at best read SIGNOFF OPEN; only SIGNOFF PASS is signed off. The last whole CI run on
+record before this one (of commit 284cf29) took 52.1 minutes in all, over the 35 minutes and the about 200 CPU
+minutes that CI must hold; the reasons stand in `signoff/pending` (ci_time).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 3.55 | 3.67 | 0.94 | loop, whole loop on transistors |
-| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 0.55 | 0.79 | 0.22 | loop, whole loop on transistors |
-| lock_offset: mean reference-to-feedback offset, last 20 cycles (ps) | 20 | 3.12 | 11.31 | 8.05 | loop, whole loop on transistors |
-| model_agreement: largest phase-step difference, model against the whole loop on transistors (%) | 20 | 3.60 | 5.82 | 1.88 | loop |
-| power from the 1.8 V rail (mW, judged at tt) | 36 | 23.0 | (20.2) | (27.3) | loop, whole loop on transistors |
+| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 2.89 | 3.67 | 0.94 | loop, whole loop on transistors |
+| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 0.65 | 0.79 | 0.22 | loop, whole loop on transistors |
+| lock_offset: reference-to-feedback offset, last 20 cycles, or where its trend ends if larger (ps) | 20 | 2.96 | 11.31 | 8.05 | loop, whole loop on transistors |
+| model_agreement: largest phase-step difference, model against the whole loop on transistors (%) | 20 | 3.74 | 5.82 | 1.88 | loop |
+| power from the 1.8 V rail (mW, judged at tt) | 36 | 24.5 | (20.2) | (27.3) | loop, whole loop on transistors |
 | tank_low: lowest frequency of the lowest band (GHz) | at most 2.35 | 2.200 | 2.094 | 2.323 | vco, extracted |
 | tank_high: highest frequency of the highest band (GHz) | at least 2.45 | 2.649 | 2.528 | 2.771 | vco, extracted |
 | tank_high_extracted: highest band at vtune 0.4 V, vco cell alone, vreg held (GHz) | at least 2.45 | 2.651 | 2.531 | 2.772 | tank, extracted |
 | band_overlap: smallest overlap of adjacent bands (MHz) | at least 1 | 12.5 | 13.0 | 12.7 | vco, extracted |
-| bandwidth_low, bandwidth_high: crossover after trim, 98 to 102 MHz in 50 kHz steps and band midpoints (MHz) | 1.5 to 2.5 | 1.60 to 2.10 | 1.53 to 1.83 | 1.55 to 2.42 | model, pump gain from its measured charge |
-| phase_margin, lowest (degrees) | at least 50 | 55.7 | 54.5 | 56.3 | model |
-| cold_start: reset to within 100 ppm, worst (us) | 50 | 45.6 | 45.6 | 45.9 | model with the logic |
-| reference_spur (dBc) | -42 | -86.1 | -69.0 | -87.5 | model bench, PFD, pump and filter on transistors |
+| bandwidth_low, bandwidth_high: crossover after trim, 98 to 102 MHz in 50 kHz steps and band midpoints (MHz) | 1.5 to 2.5 | 1.944 to 2.251 | 1.670 to 2.161 | 1.900 to **2.555, not met** | model, pump gain from its measured charge |
+| lock_offset_sweep: largest settled offset over the sweep at the logic's band and code (ps) | 20 | 1.15 | 2.03 | 1.86 | model, pump and detector charge measured at the picked codes |
+| phase_margin, lowest (degrees) | at least 50 | 54.4 | 51.4 | 55.5 | model |
+| cold_start: reset to within 100 ppm, worst (us) | 50 | 45.5 | 45.6 | 45.8 | model with the logic |
+| reference_spur (dBc) | -42 | -88.6 | -84.6 | -87.5 | model bench, PFD, pump and filter on transistors |
 | pushing_dc (MHz/V) | 3 (stretch 1.5) | 0.49 | 0.41 | 0.44 | push, extracted VCO |
 | pushing_100k (MHz/V) | 5 | 0.34 | 0.30 | 0.40 | push, estimate from .ac |
 | pushing_1m (MHz/V) | 5 | 0.65 | 0.49 | 0.78 | push, estimate from .ac |
@@ -92,18 +94,18 @@ Other figures of the same run:
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | bands that can lock at the corner | 5 to 9 | 1 to 5 | 10 to 15 |
-| local gain's worst departure from the trim's full chord at the sweep's lock points (%) | 13.5 | 5.9 | 28.3 |
+| local gain's worst departure from the trim's full chord at the sweep's lock points (%) | 13.5 | 5.9 | 28.2 |
 | tail \|Vds\| over Vdsat across the cycle | 0.77 to 0.90 | 0.74 to 0.86 | 0.83 to 0.93 |
 | largest vtune capacitance (pF) | 4.33 | 4.70 | 3.99 |
 | VCO pushing from vreg, preset band (MHz/V) | 26.3 | 10.6 | 39.9 |
 | LDO loop phase margin at 0.5 and 6 mA (degrees) | 71.9, 68.0 | 70.5, 71.4 | 73.6, 65.4 |
-| preset band and vtune of the loop runs (V) | 7, 0.853 | 2, 0.532 | 14, 0.940 |
-| settling within 5 ps of the final offset (us) | 1.04 | 1.32 | 0.84 |
-| drift of the offset across the judged 20 cycles (ps) | 0.70 | 0.83 | 0.16 |
-| loop bench CPU time (minutes) | 23.6 | 24.0 | 27.0 |
+| band, code and vtune of the loop runs (V) | 7, 12, 0.933 | 2, 0.532 | 14, 0.940 |
+| settling within 5 ps of the final offset (us) | 1.01 | 1.32 | 0.84 |
+| drift of the offset across the judged 20 cycles (ps) | 0.69 | 0.83 | 0.16 |
+| loop bench CPU time (minutes) | 36.1 | 24.0 | 27.0 |
 | vco bench CPU time (minutes) | 10.5 | 10.1 | 14.2 |
 | push bench CPU time (minutes) | 16.2 | 16.4 | 14.9 |
-| model bench CPU time (minutes) | 13.8 | 13.7 | 17.8 |
+| model bench CPU time (minutes) | 25.6 | 22.5 | 28.3 |
 | free-running phase noise at 1 MHz, VCO and LDO (dBc/Hz, estimate) | -123.4 | | |
 
 ![Tuning curves](doc/tuning_tt.png)
