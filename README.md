@@ -99,7 +99,7 @@ Other figures of the same run:
 | largest vtune capacitance (pF) | 4.33 | 4.70 | 3.99 |
 | VCO pushing from vreg, preset band (MHz/V) | 26.3 | 10.6 | 39.9 |
 | LDO loop phase margin at 0.5 and 6 mA (degrees) | 71.9, 68.0 | 70.5, 71.4 | 73.6, 65.4 |
-| band, code and vtune of the loop runs (V) | 7, 12, 0.933 | 2, 0.532 | 14, 0.940 |
+| band, code and vtune of the loop runs (V) | 7, 12, 0.933 | 2, 8, 0.532 | 14, 8, 0.940 |
 | settling within 5 ps of the final offset (us) | 1.01 | 1.32 | 0.84 |
 | drift of the offset across the judged 20 cycles (ps) | 0.69 | 0.83 | 0.16 |
 | loop bench CPU time (minutes) | 36.1 | 24.0 | 27.0 |
