@@ -30,8 +30,9 @@ tt (1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V, 110 C, resistors and capacitors h
 only); every other block is a schematic of the SKY130 kit. Rows marked model come from the real-number model with
 the logic, fitted to block benches run on transistors at the same corner. The limits are the specification's.
 bandwidth_high is not met at ff_cold (2.555 MHz against 2.5) and stands in `signoff/pending`, so the sign-off of
-`signoff/gaurel.toml` can at best read SIGNOFF OPEN; only SIGNOFF PASS is signed off. The last whole CI run on
-record before this one (of commit 284cf29) took 52.1 minutes in all, over the 35 minutes and the about 200 CPU
+`signoff/gaurel.toml` can at best read SIGNOFF OPEN; only SIGNOFF PASS is signed off. That clean-clone run of 4c9255c did not finish its spec phase within the benches' time-outs: the loop, noise and
+push benches at tt timed out under a load of 14 to 15 on 8 cores, so CI is not green on it (see ci_time in
+`signoff/pending`). The run of commit 284cf29 took 52.1 minutes in all, over the 35 minutes and the about 200 CPU
 minutes that CI must hold; the reasons stand in `signoff/pending` (ci_time).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
