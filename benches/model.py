@@ -40,6 +40,11 @@ EXTENSION_STEP = 0.1
 SESSIONS = 4
 
 
+def step_name(record):
+    """The name of a reference step case as the bench prints it."""
+    return f"step_{'up' if record['jump'] > 0 else 'down'}"
+
+
 def producer(module, name):
     """A block bench's function, failing loudly while it is not written yet."""
     path = ROOT / "benches" / f"{module}.py"
@@ -666,7 +671,7 @@ def main():
         print_where("gain_departure", at_lock[1], at_lock[2])
 
     for record in jumped:
-        name = f"step_{'up' if record['jump'] > 0 else 'down'}"
+        name = step_name(record)
         print(f"{name}_lost = {int('lost never set' not in record['problems'])}")
         if record["lost_after_s"] is not None:
             print(f"{name}_lost_after_us = {record['lost_after_s'] * 1e6:.3f}")
@@ -701,7 +706,7 @@ def main():
     # missing lost flag in any other case fails, and so does anything else that goes wrong in a case.
     misses = []
     for record in jumped:
-        name = f"step_{'up' if record['jump'] > 0 else 'down'}"
+        name = step_name(record)
         problems = set(record["problems"])
         if "lost never set" in problems and (corner.name, name) in LISTED_STEP_MISSES:
             misses.append(record)
