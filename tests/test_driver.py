@@ -204,21 +204,46 @@ def test_each_outcome_is_reported(fake_platform, mode, statuses, outcome, code):
         assert calls == []
 
 
-# The built bridge against the model with the logic
+# The bridge and the driver on replayed registers
+
+REPLAY_TOP = ROOT / "tests/cases/driver_replay_top.c"
+
+# Registers as the logic drove them in the model's runs of these cases (times in microseconds), with STATUS
+# changing between the same two polls as there. The waits and request counts are what those runs reported.
+REPLAYS = {
+    "timeout_calibration_budget": (
+        "0 status 0x80\n0 icp 8\n0 gain 0\n0 count 1550\n0 band 8\n8.37 band 12\n9.37 band 10\n"
+        "10.37 band 11\n13.29 band 10\n16.21 band 9\n19.13 band 10\n", 20, 52),
+    "out_of_range_nominal_80mhz": (
+        "0 status 0x80\n24.5 status 0x28\n0 icp 8\n0 gain 0\n0 count 1816\n0 band 8\n10.46 band 12\n"
+        "11.71 band 14\n12.96 band 15\n16.61 band 14\n20.26 band 15\n", 24, 60),
+    "out_of_range_nominal_120mhz": (
+        "0 status 0x80\n16.0 status 0x18\n0 icp 8\n0 gain 0\n0 count 1413\n0 band 8\n6.98 band 4\n"
+        "7.81 band 2\n8.64 band 1\n11.08 band 0\n", 16, 44),
+}
+
 
 @pytest.fixture(scope="module")
-def bridge(tmp_path_factory):
-    return driver.build(tmp_path_factory.mktemp("driver_build"))
+def replay_top(tmp_path_factory):
+    binary = tmp_path_factory.mktemp("replay_top") / "driver_replay_top"
+    subprocess.run(["gcc", *driver.C_FLAGS, "-I", str(ROOT / "sw"), str(REPLAY_TOP), *map(str, driver.DRIVER_SOURCES),
+                    "-o", str(binary)], check=True)
+    return binary
 
 
-@pytest.mark.parametrize("name", ["timeout_calibration_budget", "out_of_range_nominal_80mhz",
-                                  "out_of_range_nominal_120mhz"])
-def test_the_built_driver_reports_time_out_and_out_of_range(bridge, tmp_path, name):
+@pytest.mark.parametrize("name", sorted(REPLAYS))
+def test_the_bridge_reports_time_out_and_out_of_range(replay_top, tmp_path, name):
     tables = driver.logic.load_tables()
     selected = [case for case in driver.cases(tables) if case[0] == name]
     assert len(selected) == 1
     _, table, case, options, expected = selected[0]
-    read = driver.run(bridge, driver.logic.parameters(tables, table), case, options, tmp_path)
+    script, waited_us, requests = REPLAYS[name]
+    registers = tmp_path / "registers.txt"
+    registers.write_text(script)
+    read = driver.run(replay_top, driver.logic.parameters(tables, table), case, {**options, "registers": registers},
+                      tmp_path / "run")
     assert read["driver"]["outcome"] == expected["outcome"]
     assert read["driver"]["failure_code"] == expected.get("code", 0)
     assert driver.judge(read, expected) == []
+    assert (read["driver"]["calibration_us"], read["driver"]["requests"]) == (waited_us, requests)
+

@@ -224,11 +224,6 @@ def test_fault_patch_says_so_and_applies(tmp_path):
     assert (root / "rtl/gaurel_band_search.sv").read_text() != (ROOT / "rtl/gaurel_band_search.sv").read_text()
 
 
-@pytest.fixture(scope="module")
-def model_binary(tmp_path_factory):
-    return logic.simulate.build(tmp_path_factory.mktemp("logic_model"))
-
-
 @pytest.mark.parametrize("fraction, chosen", [(0.42, 9), (0.58, 9), (0.75, 10)])
 def test_band_search_leans_to_the_faster_band_near_a_midpoint(model_binary, tmp_path, fraction, chosen):
     # A target 58% of the way from band 9 to band 10 is nearer band 10, but band 10 is slow and its error carries

@@ -35,9 +35,9 @@ def formula_parameters(c2=0.25e-12, cvtune=3e-12, up_scale=1.0):
     }
 
 
-@pytest.fixture(scope="module")
-def binary(tmp_path_factory):
-    return simulate.build(tmp_path_factory.mktemp("manual_build"), controller="manual_driver")
+@pytest.fixture
+def binary(manual_binary):
+    return manual_binary
 
 
 def manual_case(**changes):

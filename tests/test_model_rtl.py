@@ -12,9 +12,9 @@ pytestmark = pytest.mark.skipif(not (simulate.ROOT / "rtl/gaurel_ctrl.sv").is_fi
                                 reason="rtl/gaurel_ctrl.sv is not in this tree")
 
 
-@pytest.fixture(scope="module")
-def binary(tmp_path_factory):
-    return simulate.build(tmp_path_factory.mktemp("rtl_build"))
+@pytest.fixture
+def binary(model_binary):
+    return model_binary
 
 
 # With the formula bands (2.56 GHz - 20 MHz x band at 0.8 V, falling 50 MHz/V) the nearest lock points to 0.8 V
