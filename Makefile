@@ -98,6 +98,19 @@ pairs: netlists layout
 	    python3 benches/crossing.py $$corner build/pairs/$$corner python3 benches/pair.py || exit 1; \
 	done
 
+# the vco bench with its 20 mV pairs on the bands that can lock and vtune's load and gate lag, at the sign-off
+# corners one at a time (about 18 to 21 CPU minutes each), outside CI; figures go into doc/ by hand
+.PHONY: vco-gains
+VCO_GAIN_CORNERS := tt ss_hot ff_cold
+
+vco-gains: netlists layout
+	for corner in $(VCO_GAIN_CORNERS); do \
+	    GAUREL_VCO_GAINS=1 signoff sim signoff/gaurel.toml vco --corner $$corner --out build/vco_gains/$$corner \
+	        || exit 1; \
+	    echo "vco bench with gains at $$corner:"; \
+	    cat build/vco_gains/$$corner/spec/vco/$$corner/command.log; \
+	done
+
 # the whole loop on transistors at ss_hot at two references whose lock points lie near 1.1 V, where the pump and
 # detector are least matched, and at the model sweep's worst settled offset at each corner (static_offset_worst_fref_mhz
 # of the model bench runs of 2026-12-24), about 25 to 36 CPU minutes each, outside CI; figures go into

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Gaurel vco bench: every band over the tuning range at one corner, with local gain and the tail's region."""
+"""Gaurel vco bench: every band over the tuning range at one corner; with --gains, the local gain and vtune's load."""
 
+import argparse
 import bisect
 import math
+import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -141,10 +143,8 @@ def run_split(corner, points, tail, name, sessions=2):
     return merged
 
 
-def measure(corner):
-    output_range = tuple(DIVIDE_RATIO * f for f in REFERENCE_RANGE)
-
-    # every band at the trim's levels
+def measure_bands(corner, output_range):
+    """Every band at the trim's levels, with the tail's region, and the bands that can lock."""
     points = [(band, v) for band in range(BANDS) for v in TRIM_LEVELS]
     runs = run_split(corner, points, True, "trim")
     tables = [{} for _ in range(BANDS)]
@@ -154,6 +154,12 @@ def measure(corner):
     lockable = [band for band in range(BANDS) if can_lock(spans[band], output_range)]
     if not lockable:
         raise Failure("no band covers any of the output range")
+    return tables, spans, lockable, runs
+
+
+def measure(corner):
+    output_range = tuple(DIVIDE_RATIO * f for f in REFERENCE_RANGE)
+    tables, spans, lockable, runs = measure_bands(corner, output_range)
 
     # 20 mV pairs on the bands that can lock
     pairs = [(band, round(c + side * PAIR_HALF_SPAN, 4)) for band in lockable for c in PAIR_CENTRES for side in (-1, 1)]
@@ -164,7 +170,7 @@ def measure(corner):
     return tables, spans, lockable, runs, loads, output_range
 
 
-def report(corner, tables, spans, lockable, runs, loads, output_range):
+def report_bands(tables, spans, lockable, runs):
     for band, table in enumerate(tables):
         for v in TRIM_LEVELS:
             print(f"f_b{band:02d}_v{v * 1000:04.0f}_ghz = {table[v] / 1e9:.6f}")
@@ -174,6 +180,16 @@ def report(corner, tables, spans, lockable, runs, loads, output_range):
     print(f"step_max_mhz = {max(abs(a[1] - b[1]) for a, b in zip(spans, spans[1:])) / 1e6:.3f}")
     print(f"lockable_band_first = {lockable[0]}")
     print(f"lockable_band_last = {lockable[-1]}")
+
+    ratios = [run["tail_ratio"] for run in runs]
+    print(f"tail_vds_ratio_min = {min(low for low, high in ratios):.4f}")
+    print(f"tail_vds_ratio_max = {max(high for low, high in ratios):.4f}")
+    print(f"amplitude_min_v = {min(run['amplitude'] for run in runs):.4f}")
+    print(f"amplitude_max_v = {max(run['amplitude'] for run in runs):.4f}")
+
+
+def report(corner, tables, spans, lockable, runs, loads, output_range):
+    report_bands(tables, spans, lockable, runs)
 
     chords, local, worst, judged = [], [], {False: 0.0, True: 0.0}, 0
     for band in lockable:
@@ -201,11 +217,6 @@ def report(corner, tables, spans, lockable, runs, loads, output_range):
     # the trim measures the full chord unless told otherwise, so that is the departure the loop sees
     print(f"gain_local_departure_max_pct = {worst[False] * 100:.2f}")
 
-    ratios = [run["tail_ratio"] for run in runs]
-    print(f"tail_vds_ratio_min = {min(low for low, high in ratios):.4f}")
-    print(f"tail_vds_ratio_max = {max(high for low, high in ratios):.4f}")
-    print(f"amplitude_min_v = {min(run['amplitude'] for run in runs):.4f}")
-    print(f"amplitude_max_v = {max(run['amplitude'] for run in runs):.4f}")
     for level, (capacitance, lag) in loads.items():
         print(f"cvtune_pf_v{level * 1000:04.0f} = {capacitance * 1e12:.4f}")
         print(f"gate_lag_deg_v{level * 1000:04.0f} = {lag:.4f}")
@@ -296,10 +307,18 @@ def lockable_bands(tables, measure, output_range=None):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--gains", action="store_true",
+                        help="add the 20 mV pairs and vtune's load, as GAUREL_VCO_GAINS=1 does")
+    arguments = parser.parse_args()
     try:
         corner = Corner()
         yield_to_loop()
-        report(corner, *measure(corner))
+        # make vco-gains reaches this through signoff sim, which passes the environment on
+        if arguments.gains or os.environ.get("GAUREL_VCO_GAINS") == "1":
+            report(corner, *measure(corner))
+        else:
+            report_bands(*measure_bands(corner, tuple(DIVIDE_RATIO * f for f in REFERENCE_RANGE)))
     except (Failure, waveform.WaveformError) as error:
         print(f"vco.py: {error}", file=sys.stderr)
         return 1

@@ -273,3 +273,20 @@ def test_report_prints_the_full_chord_departure_even_where_the_half_chord_is_sma
     assert float(figures["gain_local_departure_full_pct"]) == pytest.approx(20.0)
     assert float(figures["gain_local_departure_half_pct"]) == pytest.approx(0.0, abs=1e-6)
     assert float(figures["gain_local_departure_max_pct"]) == pytest.approx(20.0)
+
+
+def test_report_bands_prints_the_rows_figures_and_no_gains(capsys):
+    # three bands 30 MHz apart with a 40 MHz swing: each neighbour overlaps by 10 MHz
+    tables = [{0.4: 2.50e9 - 30e6 * k, 0.8: 2.48e9 - 30e6 * k, 1.2: 2.46e9 - 30e6 * k} for k in range(3)]
+    spans = [vco.span(t) for t in tables]
+    runs = [{"tail_ratio": (0.7, 0.8), "amplitude": 0.8}, {"tail_ratio": (0.75, 0.9), "amplitude": 1.1}]
+    vco.report_bands(tables, spans, [1, 2], runs)
+    lines = capsys.readouterr().out.splitlines()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    assert figures["fmin_ghz"] == pytest.approx(2.40)
+    assert figures["fmax_ghz"] == pytest.approx(2.50)
+    assert figures["overlap_min_mhz"] == pytest.approx(10.0)
+    assert figures["f_b02_v1200_ghz"] == pytest.approx(2.40)
+    assert (figures["lockable_band_first"], figures["lockable_band_last"]) == (1, 2)
+    assert (figures["tail_vds_ratio_min"], figures["tail_vds_ratio_max"]) == pytest.approx((0.7, 0.9))
+    assert not any(name.startswith(("gain", "cvtune", "gate_lag")) for name in figures)
