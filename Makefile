@@ -99,7 +99,7 @@ pairs: netlists layout
 	done
 
 # the vco bench with its 20 mV pairs on the bands that can lock and vtune's load and gate lag, at the sign-off
-# corners one at a time (about 18 to 21 CPU minutes each), outside CI; figures go into doc/ by hand
+# corners one at a time (about 10 to 21 CPU minutes each), outside CI; figures go into doc/ by hand
 .PHONY: vco-gains
 VCO_GAIN_CORNERS := tt ss_hot ff_cold
 
