@@ -76,7 +76,8 @@ crossings: netlists
 	    for deck in $(BLOCK_DECKS); do \
 	        python3 benches/crossing.py $$condition build/xing/$${deck}_$$condition --deck benches/$$deck.sp || exit 1; \
 	    done; \
-	    python3 benches/crossing.py $$condition build/xing/vco_$$condition python3 benches/vco.py || exit 1; \
+	    GAUREL_VCO_GAINS=1 python3 benches/crossing.py $$condition build/xing/vco_$$condition python3 benches/vco.py \
+	        || exit 1; \
 	    python3 benches/crossing.py $$condition build/xing/detector_$$condition -- python3 benches/pump.py \
 	        --codes $(DETECTOR_CODES) --sessions 2 || exit 1; \
 	done

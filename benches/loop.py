@@ -19,13 +19,14 @@ from common import ROOT, Corner, Failure, controls, oscillator_points, run_deck,
 # Loop run
 PHASE_ERROR = 0.5e-9
 JUDGED_CYCLES = 20
-# Settling before the judged cycles, from 2.4 us runs of this bench at the logic's lock points. The offset enters
-# 5 ps of its final value within 1.3 us, but the filter zero's tail keeps it creeping for longer, and the drift
-# across 20 cycles stays within DRIFT_LIMIT with some room from 1.45 us on at tt, 1.8 us at ss_hot (band 2 at
-# 0.61 V, the slowest loop) and 1.5 us at ff_cold. Other conditions take the longest time.
-SETTLE_TIMES = {"tt": 1.45e-6, "ss_hot": 1.8e-6, "ff_cold": 1.5e-6}
+# Settling before the judged cycles, from 1.65 to 2.4 us runs of this bench at the logic's lock points. The offset
+# enters 5 ps of its final value within about 1 us, and the filter zero's tail then decays with at most R C1, so we
+# judge where that tail ends rather than run on until it has gone (about 0.35 us more, a fifth of the run).
+SETTLE_TIMES = {"tt": 1.1e-6, "ss_hot": 1.2e-6, "ff_cold": 1.15e-6}
 SETTLE_TOLERANCE = 5e-12
-# a fifth of the specification's 5 ps spread, so that the spread row judges ripple rather than the tail
+# the tail is fitted over twice the judged cycles, and what the fit leaves may drift by a fifth of the specification's
+# 5 ps spread across the judged cycles, so that the spread row judges ripple and the tail alone is extrapolated
+TAIL_CYCLES = 40
 DRIFT_LIMIT = 1e-12
 # the first measured error may miss the intended start by this share of it
 START_TOLERANCE = 0.2
@@ -248,7 +249,8 @@ def run_loop(corner, pool, blocks):
     if not settled:
         raise Failure("the offset is still settling in the judged cycles")
     if not steady:
-        raise Failure(f"the offset drifts by more than {DRIFT_LIMIT * 1e12:.1f} ps across the judged cycles")
+        raise Failure(f"the offset drifts by more than {DRIFT_LIMIT * 1e12:.1f} ps across the judged cycles about "
+                      "the filter zero's tail")
 
     # The vtune ripple moves a single sample by up to 14 mV with where the edge falls, so the model starts from
     # the mean over the last few nanoseconds before the first compared edge.
@@ -266,9 +268,10 @@ def measure(corner, time, signals, pfd_on, tail_tau):
     """Print the loop's figures; return whether the offset settled before the judged cycles and held still
     across them, the edges and the offsets.
 
-    The judged offset is the larger magnitude of the judged cycles' mean and of where their trend ends. The tail
-    decays with at most the filter zero's time constant tail_tau (R C1), so the settled offset lies between the
-    two, and the larger bounds it."""
+    The tail decays with at most the filter zero's time constant tail_tau (R C1), so the settled offset lies
+    between the judged cycles' mean and where their trend ends, and a decay at tail_tau fitted over TAIL_CYCLES
+    ends beyond it. The judged offset is the largest magnitude of the three, and the loop is steady when what the
+    fit leaves holds still across the judged cycles."""
     period = 1 / corner.fref
 
     # judged window
@@ -277,18 +280,22 @@ def measure(corner, time, signals, pfd_on, tail_tau):
     clock = waveform.frequency(time[judged], signals["v(clkout)"][judged], corner.vdd / 2, 24 * JUDGED_CYCLES - 2)
     print(f"freq_error_ppm = {abs(waveform.freq_error_ppm(clock, 24 * corner.fref)):.4f}")
     edges, offsets = waveform.offsets_from(time, signals["v(ref)"], signals["v(fdiv)"], corner.vdd / 2, pfd_on)
-    if len(offsets) < JUDGED_CYCLES + 1:
+    if len(offsets) < TAIL_CYCLES + 1:
         raise Failure(f"only {len(offsets)} reference edges after the loop closed")
     last = offsets[-JUDGED_CYCLES:]
     print(f"phase_wander_ps = {waveform.peak_to_peak(last) * 1e12:.3f}")
     drift = waveform.least_squares_slope(edges[-JUDGED_CYCLES:], last)
     trend_end = last.mean() + drift * tail_tau
-    print(f"static_offset_ps = {max(waveform.static_offset(last), abs(trend_end)) * 1e12:.3f}")
+    tail_end, residual_drift = tail_fit(edges[-TAIL_CYCLES:], offsets[-TAIL_CYCLES:], tail_tau)
+    static = max(waveform.static_offset(last), abs(trend_end), abs(tail_end))
+    print(f"static_offset_ps = {static * 1e12:.3f}")
     print(f"phase_offset_ps = {last.mean() * 1e12:.3f}")
     print(f"offset_drift_ps_per_us = {drift * 1e6:.3f}")
     print(f"offset_drift_ps = {drift * (window[1] - window[0]) * 1e12:.3f}")
     print(f"offset_trend_ps = {drift * tail_tau * 1e12:.3f}")
     print(f"offset_trend_end_ps = {trend_end * 1e12:.3f}")
+    print(f"offset_tail_end_ps = {tail_end * 1e12:.3f}")
+    print(f"offset_residual_drift_ps = {residual_drift * (window[1] - window[0]) * 1e12:.3f}")
     power = waveform.average_power(time, signals["i(vdd)"], corner.vdd, *window)
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vtune_final_v = {signals['v(xgaurel.vtune)'][-1]:.4f}")
@@ -302,8 +309,18 @@ def measure(corner, time, signals, pfd_on, tail_tau):
             table.write(f"{cycle},{edge:.6e},{offset:.6e}\n")
     settle = waveform.settling_time(edges, offsets, last.mean(), SETTLE_TOLERANCE)
     print(f"settle_us = {settle * 1e6:.3f}")
-    steady = abs(drift * (window[1] - window[0])) <= DRIFT_LIMIT
+    steady = abs(residual_drift * (window[1] - window[0])) <= DRIFT_LIMIT
     return edges[0] + settle <= window[0], steady, edges, offsets
+
+
+def tail_fit(edges, offsets, tail_tau):
+    """Fit offset = end + size exp(-t / tail_tau) to the edges given; return the end and the least-squares slope,
+    over the last JUDGED_CYCLES edges, of what the fit leaves."""
+    decay = np.exp(-(edges - edges[-1]) / tail_tau)
+    basis = np.column_stack([np.ones(edges.size), decay])
+    (end, size), *_ = np.linalg.lstsq(basis, offsets, rcond=None)
+    residual = offsets - (end + size * decay)
+    return float(end), waveform.least_squares_slope(edges[-JUDGED_CYCLES:], residual[-JUDGED_CYCLES:])
 
 
 def vtune_load(corner, band, code, vtune):

@@ -44,7 +44,7 @@ def record(offsets, ppm=0.0):
 
 def settled_offsets(final=-3e-12, tail=None):
     """A 500 ps start that decays every cycle to final, with the judged 20 cycles replaced by tail if given."""
-    offsets = final + (500e-12 - final) * np.exp(-np.arange(CYCLES) / 3.0)
+    offsets = final + (500e-12 - final) * np.exp(-np.arange(CYCLES) / 2.0)
     if tail is not None:
         offsets[-loop.JUDGED_CYCLES:] = tail
     return offsets
@@ -75,14 +75,30 @@ def test_a_still_window_passes_with_its_figures(tmp_path, capsys):
     assert (tmp_path / "loop_offsets.csv").read_text().count("\n") == CYCLES + 1
 
 
-@pytest.mark.parametrize("across", [2.6e-12, -2.6e-12, 1.2e-12, -1.2e-12])
-def test_a_drifting_window_fails_in_either_direction(tmp_path, capsys, across):
+@pytest.mark.parametrize("across", [2.6e-12, -2.6e-12, 1.6e-12, -1.6e-12])
+def test_a_drift_that_is_no_tail_fails_in_either_direction(tmp_path, capsys, across):
     cycles = loop.JUDGED_CYCLES
     tail = -3e-12 + across * (np.arange(cycles) - (cycles - 1) / 2) / cycles
     settled, steady, _, figures = run(tmp_path, capsys, settled_offsets(tail=tail))
     assert settled and not steady
     assert figures["offset_drift_ps"] == pytest.approx(across * 1e12, rel=0.02)
     assert figures["offset_drift_ps_per_us"] == pytest.approx(across * 1e12 / (cycles * PERIOD * 1e6), rel=0.02)
+    assert abs(figures["offset_residual_drift_ps"]) > 1.0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_tail_at_the_filter_zero_holds_and_is_judged_where_it_ends(tmp_path, capsys, sign):
+    # 6 ps still to go at the last edge, decaying over 0.4 us: the judged cycles drift by nearly 2 ps
+    edges = PERIOD * np.arange(CYCLES)
+    offsets = sign * (2e-12 - 6e-12 * np.exp(-(edges - edges[-1]) / TAIL_TAU))
+    offsets[:5] = 500e-12 * np.exp(-np.arange(5) / 2.0)
+    settled, steady, _, figures = run(tmp_path, capsys, offsets)
+    assert settled and steady
+    assert abs(figures["offset_drift_ps"]) > 1.5
+    assert figures["offset_tail_end_ps"] == pytest.approx(sign * 2.0, abs=0.02)
+    assert abs(figures["offset_residual_drift_ps"]) < 0.05
+    # the mean lies 6 to 7.8 ps from zero, so it bounds the judged offset
+    assert figures["static_offset_ps"] == pytest.approx(abs(figures["phase_offset_ps"]), abs=0.001)
 
 
 def test_a_small_drift_holds(tmp_path, capsys):
@@ -91,10 +107,10 @@ def test_a_small_drift_holds(tmp_path, capsys):
     settled, steady, _, figures = run(tmp_path, capsys, settled_offsets(tail=tail))
     assert settled and steady
     assert figures["offset_drift_ps"] == pytest.approx(0.6, rel=0.02)
-    # 3 ps/us over the 0.4 us tail leaves 1.2 ps to come, up from -3 ps, so the mean's magnitude is the bound
+    # 3 ps/us over the 0.4 us tail leaves 1.2 ps to come, up from -3 ps, and the fitted tail ends lower
     assert figures["offset_trend_ps"] == pytest.approx(1.2, rel=0.02)
     assert figures["offset_trend_end_ps"] == pytest.approx(-1.8, abs=0.02)
-    assert figures["static_offset_ps"] == pytest.approx(3.0, abs=0.02)
+    assert figures["static_offset_ps"] == pytest.approx(max(3.0, abs(figures["offset_tail_end_ps"])), abs=0.02)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -107,7 +123,9 @@ def test_the_judged_offset_bounds_where_the_trend_ends(tmp_path, capsys, sign):
         settled, steady, _, figures = run(tmp_path, capsys, settled_offsets(final=sign * 3e-12, tail=tail),
                                           tail_tau=tau)
         assert settled and steady
-        assert figures["static_offset_ps"] == pytest.approx(bound, abs=0.02)
+        assert figures["static_offset_ps"] >= bound - 0.02
+        assert figures["static_offset_ps"] == pytest.approx(
+            max(bound, abs(figures["offset_tail_end_ps"])), abs=0.02)
         assert figures["phase_offset_ps"] == pytest.approx(sign * 3.0, abs=0.02)
 
 
