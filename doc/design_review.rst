@@ -432,5 +432,8 @@ the case stands in ``signoff/pending`` until that part lands.
        settled 2.1 ps higher.
      - minor
      - The tail decays with at most the filter zero's time constant R C1, so the settled offset lies between the
-       judged mean and the mean plus R C1 times its slope. The loop bench judges the larger magnitude of the two.
-     - ``lock_offset`` with the loop bench's ``offset_trend_ps`` at every corner.
+       judged mean and the mean plus R C1 times its slope. The loop bench fits a decay at R C1 over the last 40
+       cycles, judges the largest magnitude of the mean, the trend's end and the fit's end, and needs what the fit
+       leaves to drift by at most 1 ps across the judged cycles.
+     - ``lock_offset`` with the loop bench's ``offset_trend_end_ps``, ``offset_tail_end_ps`` and
+       ``offset_residual_drift_ps`` at every corner.

@@ -102,6 +102,16 @@ Loop
    1.8 us, that bound read 0.93 ps where the run settled at 0.07 ps by 2.4 us. Runs: 2.4 us runs of the loop bench at
    each corner, outside CI.
 
+``loop-cost``
+   Run until its drift fell within 1 ps across the judged cycles (1.45 to 1.8 us), the loop bench took 36 CPU
+   minutes at tt alone, and in the clean-clone run of 4c9255c it had not finished after 50 minutes at a load of 14 to
+   15 on 8 cores. The tail then left is the filter zero's decay, so the bench now fits a decay at R C1 over the last
+   40 cycles, judges the largest of the judged mean, the trend's end and the fitted decay's end, and needs what the
+   fit leaves to drift by at most 1 ps across the judged cycles. It settles for 1.1 us at tt, 1.2 us at ss_hot and
+   1.15 us at ff_cold. On the 1.65 and 2.0 us runs of tt and ss_hot cut at those times, the fitted end lay 0.5 to 1 ps
+   beyond where the runs settled. With the other benches' design runs beside it (load 5 to 13) it took 39.3, 39.7
+   and 46.4 CPU minutes at tt, ss_hot and ff_cold, so it is still over its share. Runs: loop bench at each corner.
+
 ``closing-dip``
    The reference sweep fired the model's vtune_out_of_range assertion at ss_hot 98.30 MHz (band 5, lock point
    0.540 V) and ff_cold 99.80 MHz (band 13, 0.601 V). The dividers restart as the loop closes, so the reference

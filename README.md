@@ -20,11 +20,12 @@ Technique* (Wang and Bakkaloglu, IEEE RFIC Symposium 2007), Sections II and III.
 ## Results
 
 The model rows below (bandwidth, lock_offset_sweep, phase_margin, cold_start, reference_spur, local gain and the
-model bench's CPU time) come from the clean-clone CI run of commit 4c9255c on 2026-12-24, and the loop rows at tt
-from `signoff sim signoff/gaurel.toml loop --corner tt` on the same sources, at the logic's lock point (band 7,
-code 12, 0.933 V). The loop rows at ss_hot and ff_cold and every other row come from the sign-off run that `.ci/run`
+model bench's CPU time) come from the clean-clone CI run of commit 4c9255c on 2026-12-24. The loop rows come from
+`signoff sim signoff/gaurel.toml loop --corner C` at each corner on the sources of commit b573deb, at the logic's
+lock point (band 7, code 12, 0.933 V at tt; band 2, code 10, 0.611 V at ss_hot; band 14, code 15, 1.025 V at
+ff_cold), with other design runs loading the machine. Every other row comes from the sign-off run that `.ci/run`
 made on a clean clone on 2026-12-23 (commit a392fdf), before the PFD's receivers and the pump's drivers were
-rebuilt; its loop runs started from a preset band with pump code 8, not at the logic's lock point. The corners are
+rebuilt. The corners are
 tt (1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V, 110 C, resistors and capacitors high, 102 MHz) and ff_cold (ff,
 1.89 V, -40 C, low, 98 MHz). The VCO core is drawn, and every bench that holds it simulates its extracted layout (C
 only); every other block is a schematic of the SKY130 kit. Rows marked model come from the real-number model with
@@ -37,11 +38,11 @@ minutes that CI must hold; the reasons stand in `signoff/pending` (ci_time).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 2.89 | 3.67 | 0.94 | loop, whole loop on transistors |
-| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 0.65 | 0.79 | 0.22 | loop, whole loop on transistors |
-| lock_offset: reference-to-feedback offset, last 20 cycles, or where its trend ends if larger (ps) | 20 | 2.96 | 11.31 | 8.05 | loop, whole loop on transistors |
-| model_agreement: largest phase-step difference, model against the whole loop on transistors (%) | 20 | 3.74 | 5.82 | 1.88 | loop |
-| power from the 1.8 V rail (mW, judged at tt) | 36 | 24.5 | (20.2) | (27.3) | loop, whole loop on transistors |
+| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 11.37 | 12.37 | 1.26 | loop, whole loop on transistors |
+| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 2.32 | 2.34 | 0.09 | loop, whole loop on transistors |
+| lock_offset: reference-to-feedback offset, last 20 cycles, or where its tail ends if larger (ps) | 20 | 3.87 | 4.44 | 1.20 | loop, whole loop on transistors |
+| model_agreement: largest phase-step difference, model against the whole loop on transistors (%) | 20 | 3.74 | 8.64 | 1.70 | loop |
+| power from the 1.8 V rail (mW, judged at tt) | 36 | 24.5 | (21.2) | (29.5) | loop, whole loop on transistors |
 | tank_low: lowest frequency of the lowest band (GHz) | at most 2.35 | 2.200 | 2.094 | 2.323 | vco, extracted |
 | tank_high: highest frequency of the highest band (GHz) | at least 2.45 | 2.649 | 2.528 | 2.771 | vco, extracted |
 | tank_high_extracted: highest band at vtune 0.4 V, vco cell alone, vreg held (GHz) | at least 2.45 | 2.651 | 2.531 | 2.772 | tank, extracted |
@@ -77,9 +78,10 @@ transients; they have not been run on the present design.
 The loop bench runs the whole loop on transistors with the extracted VCO at every corner, at the lock point that the
 logic picks: it first runs the model with the RTL at the corner's reference on the oscillator points that band
 search and the trim read, then starts the transistor loop on the logic's band and pump code, at the vtune that puts
-the tank on 24 x fref, with a 0.5 ns phase error. It runs until the offset has settled and drifts by at most 1 ps
-across the 20 judged cycles (1.45 us at tt, 1.8 us at ss_hot and 1.5 us at ff_cold), judges lock_offset as the
-larger of the judged mean and the offset that its trend reaches within the filter zero's time constant, and gives
+the tank on 24 x fref, with a 0.5 ns phase error. It runs 1.1 us at tt, 1.2 us at ss_hot and 1.15 us at ff_cold
+before its 20 judged cycles, when the filter zero's decay (R C1) is all that still moves. It fits that decay over
+the last 40 cycles, needs what the fit leaves to drift by at most 1 ps across the judged cycles, judges lock_offset as
+the largest of the judged mean, the offset that the trend reaches within R C1 and the fitted decay's end, and gives
 every lock row, the power and the model's agreement from that run. The model bench prints the largest settled
 offset over its whole sweep at the logic's band and code (lock_offset_sweep), with the pump's charge measured at
 each code that the sweep picks through the detector as the loop drives it. The model delivers the
@@ -100,10 +102,10 @@ Other figures of the same run:
 | largest vtune capacitance (pF) | 4.33 | 4.70 | 3.99 |
 | VCO pushing from vreg, preset band (MHz/V) | 26.3 | 10.6 | 39.9 |
 | LDO loop phase margin at 0.5 and 6 mA (degrees) | 71.9, 68.0 | 70.5, 71.4 | 73.6, 65.4 |
-| band, code and vtune of the loop runs (V) | 7, 12, 0.933 | 2, 8, 0.532 | 14, 8, 0.940 |
-| settling within 5 ps of the final offset (us) | 1.01 | 1.32 | 0.84 |
-| drift of the offset across the judged 20 cycles (ps) | 0.69 | 0.83 | 0.16 |
-| loop bench CPU time (minutes) | 36.1 | 24.0 | 27.0 |
+| band, code and vtune of the loop runs (V) | 7, 12, 0.933 | 2, 10, 0.611 | 14, 15, 1.025 |
+| settling within 5 ps of the judged offset (us) | 0.91 | 1.03 | 0.78 |
+| drift across the judged 20 cycles, whole and about the fitted tail (ps) | 2.55, 0.35 | 2.45, -0.29 | 0.06, -0.25 |
+| loop bench CPU time (minutes) | 39.3 | 39.7 | 46.4 |
 | vco bench CPU time (minutes) | 10.5 | 10.1 | 14.2 |
 | push bench CPU time (minutes) | 16.2 | 16.4 | 14.9 |
 | model bench CPU time (minutes) | 25.6 | 22.5 | 28.3 |
