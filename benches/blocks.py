@@ -14,6 +14,7 @@ from common import Corner, Failure, simulate  # noqa: E402
 TANK_SOURCE_OHM = 150
 # the VCO's differential swing in lock at typical, band 8
 TANK_SWING_VPP = 1.2
+# One fdiv edge after settling is judged. At tt a second edge a cycle later moved the mean by 0.002 ps.
 SETTLE_S = 15e-9
 
 
@@ -110,7 +111,7 @@ cfdiv fdiv 0 10f
 cfcnt fcnt 0 10f
 
 .options method=gear
-.tran 1p {SETTLE_S + 2.2 / corner.fref:.4e} 0 4p
+.tran 1p {SETTLE_S + 1.2 / corner.fref:.4e} 0 4p
 """
     names = ["v(tank_p)", "v(tank_n)", "v(xdiv2_cml.ck_p)", "v(xdiv2_cml.ck_n)", "v(xdiv2_cml.slave_p)",
              "v(xdiv2_cml.slave_n)", "v(div2)", "v(div4)", "v(fdiv)"]
@@ -124,15 +125,10 @@ cfcnt fcnt 0 10f
     return chain_delay(time, stages, SETTLE_S)
 
 
-def pfd_deck(corner, fdiv_delay, stop):
-    """PFD with the charge pump on its outputs, REF through 50 Ohm and the pad, fdiv from a divider output stage."""
+def pfd_sources(corner, fdiv_delay):
+    """REF through 50 Ohm and the pad, fdiv from a divider output stage, and the PFD's enable."""
     period = 1 / corner.fref
-    return f"""* Gaurel PFD reset pulse at {corner.name}
-{corner.includes()}
-{bias_block(corner)}
-xd_cml ib_cml ib_cml vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
-
-vref ref_drive 0 pulse(0 {corner.vdd} 1.5n 0.5n 0.5n {0.45 * period - 0.5e-9:.4e} {period:.4e})
+    return f"""vref ref_drive 0 pulse(0 {corner.vdd} 1.5n 0.5n 0.5n {0.45 * period - 0.5e-9:.4e} {period:.4e})
 rref ref_drive ref 50
 cpad ref 0 2p
 vfdiv fdiv_drive 0 pulse({corner.vdd} 0 {1.5e-9 + fdiv_delay:.5e} 40p 40p {period / 3 - 40e-12:.4e} {period:.4e})
@@ -141,7 +137,17 @@ xfdiv_n fdiv fdiv_drive 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
 cfdiv fdiv 0 5f
 
 vpfd_en pfd_en_drive 0 {corner.vdd}
-rpfd_en pfd_en_drive pfd_en 1k
+rpfd_en pfd_en_drive pfd_en 1k"""
+
+
+def pfd_deck(corner, fdiv_delay, stop):
+    """PFD with the charge pump on its outputs, REF through 50 Ohm and the pad, fdiv from a divider output stage."""
+    return f"""* Gaurel PFD reset pulse at {corner.name}
+{corner.includes()}
+{bias_block(corner)}
+xd_cml ib_cml ib_cml vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1
+
+{pfd_sources(corner, fdiv_delay)}
 vcode_high code_high 0 {corner.vdd}
 vcode_low code_low 0 0
 xpfd vdd 0 ref fdiv pfd_en late lateb early earlyb pfd
@@ -151,6 +157,19 @@ xloop_filter vtune 0 loop_filter
 .ic v(vtune)=0.8
 
 .tran 1p {stop:.4e} 0 2p
+"""
+
+
+def pin_deck(corner):
+    """The PFD alone on the same sources, up to the first edges at its pins. Their crossings matched the deck with
+    the pump and bias within 0.001 ps at tt, at a fifth of the cost."""
+    return f"""* Gaurel PFD input edges at {corner.name}
+{corner.includes()}
+vdd vdd 0 {corner.vdd}
+{pfd_sources(corner, 0.0)}
+xpfd vdd 0 ref fdiv pfd_en late lateb early earlyb pfd
+
+.tran 1p 2.3e-9 0 2p
 """
 
 
@@ -164,7 +183,7 @@ def pfd_timing(corner):
     crossings, each averaged over the two, in seconds."""
     half = corner.vdd / 2
     names = ["v(ref)", "v(fdiv)", "v(late)", "v(early)"]
-    time, signals = simulate(corner, "pfd_align", pfd_deck(corner, 0.0, 3e-9), names)
+    time, signals = simulate(corner, "pfd_align", pin_deck(corner), names[:2])
     ref_edge = first_edge(time, signals["v(ref)"], half, 1e-9)
     fdiv_edge = first_edge(time, signals["v(fdiv)"], half, 1e-9)
 

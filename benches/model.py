@@ -32,6 +32,9 @@ JUMP_DURATION = 100e-6
 # The one step case listed as a miss in signoff/pending (model_range): at ss_hot the step down relocks inside the
 # measured pump's range, so lost is not set
 LISTED_STEP_MISSES = {("ss_hot", "step_down")}
+# The charge table's widths here: the pump bench's reach of +/-1 ns, without its 0.25 and 0.5 ns points. On the
+# tables of the three corners, leaving those out moved the worst cold start by 0.01 us and no other figure.
+CHARGE_WIDTHS = (0.0, 0.02e-9, -0.02e-9, 0.1e-9, -0.1e-9, 1e-9, -1e-9)
 # The pump stops this far from each rail, and the model clamps vtune there
 PUMP_HEADROOM = 0.1
 EXTENSION_STEP = 0.1
@@ -167,13 +170,18 @@ def block_parameters(pool, corner):
             "binary": pool.submit(simulate.build, corner.folder / "model_build")}
 
 
-def add_charge_tables(corner, pump, codes):
-    """The pump with charge tables added at those of codes that it lacks; the codes measured."""
+def add_charge_tables(corner, pump, codes, widths=None):
+    """The pump with charge tables added at those of codes that it lacks, at the pump bench's widths unless told;
+    the codes measured."""
     known = {table["code"] for table in pump.get("charge", [])}
     wanted = sorted(set(codes) - known)
     if not wanted:
         return pump, []
-    tables = producer("pump", "charge_tables")(corner, pump["charge_setup"], wanted, SESSIONS)
+    measure = producer("pump", "charge_tables")
+    if widths is None:
+        tables = measure(corner, pump["charge_setup"], wanted, SESSIONS)
+    else:
+        tables = measure(corner, pump["charge_setup"], wanted, SESSIONS, widths=widths)
     return producer("pump", "add_tables")(pump, tables), wanted
 
 
@@ -281,6 +289,27 @@ def detector_offset(pump, code, vtune):
     if charge is None:
         raise Failure(f"{vtune:.3f} V lies beyond the charge table's rows at code {code}")
     return charge / held_current(pump, code, vtune)
+
+
+def zero_width(row):
+    """Width at which a charge row, falling with width, crosses zero."""
+    for (w0, q0), (w1, q1) in zip(row, row[1:]):
+        if q0 >= 0 >= q1 and q0 > q1:
+            return w0 + q0 * (w1 - w0) / (q0 - q1)
+    raise Failure("a charge row does not cross zero")
+
+
+def spur_start(pump, code, vtune):
+    """fdiv's offset from REF at their sources where the code's charge table gives zero net charge at vtune, and the
+    pump's gain there (A), where the spur run places fdiv first."""
+    table = next((table for table in pump.get("charge", []) if table["code"] == code), None)
+    if table is None:
+        raise Failure(f"no charge table at code {code}")
+    width = row_at(table, vtune, zero_width)
+    if width is None:
+        raise Failure(f"{vtune:.3f} V lies beyond the charge table's rows at code {code}")
+    ref_delay, fdiv_delay = pump["charge_setup"]["pin_delays_s"]
+    return width + ref_delay - fdiv_delay, pump_current(pump, code, vtune)
 
 
 def sweep_references(low=FREFS[0], high=FREFS[-1], step=SWEEP_STEP):
@@ -627,7 +656,7 @@ def main():
     jumps = [(corner.fref, JUMP), (corner.fref, -JUMP)]
 
     def measure_codes(codes):
-        parameters["pump"], added = add_charge_tables(corner, parameters["pump"], codes)
+        parameters["pump"], added = add_charge_tables(corner, parameters["pump"], codes, CHARGE_WIDTHS)
         return set(added)
 
     records, jumped, passes = settle(parameters, tables, binary, corner.folder / "model_runs", references, jumps,
@@ -687,8 +716,9 @@ def main():
     locked = [record for record in records if "gain_hz_per_v" in record]
     if locked:
         steepest = max(locked, key=lambda record: record["gain_hz_per_v"])
+        start = spur_start(parameters["pump"], steepest["icp"], steepest["vtune_v"])
         spur_dbc = producer("spur", "spur")(corner, steepest["gain_hz_per_v"], steepest["vtune_v"],
-                                            icp=steepest["icp"])
+                                            icp=steepest["icp"], start=start)
         print(f"spur_dbc = {spur_dbc:.2f}")
     stages.mark("spur")
 

@@ -246,7 +246,7 @@ def row_waves(corner, slots, delays):
     return [f"pwl({' '.join(points)})" for points in (ref, fdiv, gate)]
 
 
-def charge_deck(corner, loads, delays, code, name):
+def charge_deck(corner, loads, delays, code, name, widths=CHARGE_WIDTHS):
     """The PFD, pump and filter cells as the top wires them at one pump code, with the varactors as measured on the
     VCO behind their gate resistance, one row of cases for each starting vtune."""
     instances = top_instances(["xpfd", "xcharge_pump", "xloop_filter"])
@@ -255,7 +255,7 @@ def charge_deck(corner, loads, delays, code, name):
         raise Failure(f"the top's pump instance does not end on vtune: {instances['xcharge_pump']}")
     pump[-2] = "vpump"
     used = " ".join([instances["xpfd"], " ".join(pump)])
-    slots = charge_slots(corner, CHARGE_WIDTHS)
+    slots = charge_slots(corner, widths)
     ref_wave, fdiv_wave, gate_wave = row_waves(corner, slots, delays)
     steps = []
     for number, (vtune, (resistance, capacitance)) in enumerate(zip(CHARGE_VTUNES, loads)):
@@ -356,12 +356,12 @@ def cycle_charges(time, ref, fdiv, current, level, slots, period):
     return found
 
 
-def charge_rows(corner, loads, delays, code):
+def charge_rows(corner, loads, delays, code, widths=CHARGE_WIDTHS):
     name = f"pump_charge_c{code:02d}"
     for number in range(len(CHARGE_VTUNES)):
         (corner.folder / f"{name}_{number}.dat").unlink(missing_ok=True)
-    run_deck(corner, name, charge_deck(corner, loads, delays, code, name))
-    slots = charge_slots(corner, CHARGE_WIDTHS)
+    run_deck(corner, name, charge_deck(corner, loads, delays, code, name, widths))
+    slots = charge_slots(corner, widths)
     rows = []
     for number in range(len(CHARGE_VTUNES)):
         time, signals = waveform.read_wrdata(corner.folder / f"{name}_{number}.dat",
@@ -395,9 +395,9 @@ def charge_table(rows, code=SWEEP_CODE, vtunes=CHARGE_VTUNES, widths=CHARGE_WIDT
     return {"code": code, "vtune_v": list(vtunes), "rows": table}
 
 
-def charge_tables(corner, setup, codes, sessions=1):
-    """Charge tables at the given codes, sorted by code, from the alignment and varactor loads in setup; up to
-    sessions decks at once."""
+def charge_tables(corner, setup, codes, sessions=1, widths=CHARGE_WIDTHS):
+    """Charge tables at the given codes and widths, sorted by code, from the alignment and varactor loads in setup;
+    up to sessions decks at once."""
     codes = sorted(set(codes))
     if not all(isinstance(code, int) and 0 <= code < len(CODES) for code in codes):
         raise Failure(f"no charge table for codes {codes}")
@@ -407,7 +407,7 @@ def charge_tables(corner, setup, codes, sessions=1):
         raise Failure("the charge set-up needs a varactor load a row and the two pin delays")
 
     def one(code):
-        return charge_table(charge_rows(corner, loads, delays, code), code)
+        return charge_table(charge_rows(corner, loads, delays, code, widths), code, widths=widths)
 
     with ThreadPoolExecutor(max_workers=max(1, sessions)) as pool:
         return list(pool.map(one, codes))

@@ -14,8 +14,10 @@ import waveform  # noqa: E402
 from common import Corner, Failure, controls, run_deck  # noqa: E402
 from pump import bias_block, top_instances  # noqa: E402
 
-SEARCH_CYCLES = (3, 2)
-FINAL_CYCLES = (3, 12)
+# (settling, judged) cycles. The net charge a cycle settles within 0.2 fC after one cycle, and at tt the final
+# run's spur moved by 0.005 dB from (3, 12) to (2, 10).
+SEARCH_CYCLES = (2, 1)
+FINAL_CYCLES = (2, 10)
 FOURIER_CYCLES = 10
 FIRST_EDGE = 2e-9
 MAX_STEP = 10e-12
@@ -79,16 +81,17 @@ def reference_spur(time, vtune, fref, gain_hz_per_v, cycles=FOURIER_CYCLES):
 
 # Transistor runs
 
-def next_offset(tried):
+def next_offset(tried, gain_a=None):
     """Where fdiv goes next, from the (offset, net charge per cycle) runs so far: the last offset if its charge is
-    within tolerance, a fixed step after the first run, else the secant through the last two."""
+    within tolerance, after the first run a fixed step or, given the pump's gain, the step that cancels the charge,
+    else the secant through the last two."""
     if not tried:
         raise Failure("no run to take the divider's offset from")
     offset, charge = tried[-1]
     if abs(charge) < CHARGE_TOLERANCE:
         return offset
-    if len(tried) == 1:
-        return offset + OFFSET_TRY
+    if len(tried) == 1 or tried[-2][0] == offset:
+        return offset + (charge / gain_a if gain_a else OFFSET_TRY)
     (d0, q0), (d1, q1) = tried[-2], tried[-1]
     if q1 == q0:
         raise Failure(f"net charge does not move with the divider's offset ({q0 * 1e15:.3f} fC)")
@@ -213,13 +216,15 @@ def run_spur_case(corner, name, code, vtune_v, load, offset, cycles):
     return charge, time, values
 
 
-def spur(corner, gain_hz_per_v, vtune_v, icp):
+def spur(corner, gain_hz_per_v, vtune_v, icp, start=None):
     """Reference spur in dBc at this corner, gain and lock point: the larger of the fref and 2 fref sidebands."""
-    figures = spur_figures(corner, gain_hz_per_v, vtune_v, icp)
+    figures = spur_figures(corner, gain_hz_per_v, vtune_v, icp, start)
     return figures["spur_dbc"]
 
 
-def spur_figures(corner, gain_hz_per_v, vtune_v, icp):
+def spur_figures(corner, gain_hz_per_v, vtune_v, icp, start=None):
+    """The spur's figures. start, where given, is fdiv's offset from REF at the sources that the pump's charge table
+    expects to give zero net charge, with the pump's gain there (A)."""
     if not (gain_hz_per_v > 0 and 0.2 < vtune_v < 1.4):
         raise Failure(f"no spur run for gain {gain_hz_per_v} Hz/V at vtune {vtune_v} V")
     if icp not in range(16):
@@ -227,20 +232,26 @@ def spur_figures(corner, gain_hz_per_v, vtune_v, icp):
     code = icp
     load = vco_load(corner, vtune_v)
 
-    # fdiv placed where the net charge per cycle is zero, by the secant through two short runs. The net charge is
-    # close to linear in the offset, so the final run normally lands within tolerance; where it does not, its own
-    # charge gives the next secant step and the final run is repeated once.
-    # The second search run's offset is the fixed step after the first unless the first lands within tolerance, so
-    # both start at once and the second is dropped in that case.
-    offsets = [FIRST_OFFSET + number * OFFSET_TRY for number in range(SEARCH_RUNS)]
-    with ThreadPoolExecutor(max_workers=SEARCH_RUNS) as pool:
+    # fdiv placed where the net charge per cycle is zero. Given a start, one short run there and a step of its
+    # charge over the pump's gain; else the secant through two short runs a fixed step apart, which both start at
+    # once (the second is dropped where the first lands within tolerance). The net charge is close to linear in the
+    # offset, so the final run normally lands within tolerance; where it does not, the secant through its own
+    # charge gives the next step and the final run is repeated once.
+    gain_a = None
+    if start is None:
+        offsets = [FIRST_OFFSET + number * OFFSET_TRY for number in range(SEARCH_RUNS)]
+    else:
+        offsets, gain_a = [start[0]], start[1]
+        if not gain_a > 0:
+            raise Failure(f"no spur search from a pump gain of {gain_a} A")
+    with ThreadPoolExecutor(max_workers=len(offsets)) as pool:
         jobs = [pool.submit(run_spur_case, corner, f"spur_search{run}", code, vtune_v, load, offset, SEARCH_CYCLES)
                 for run, offset in enumerate(offsets)]
         searched = [(offset, job.result()[0]) for offset, job in zip(offsets, jobs)]
     tried = []
     for offset, charge in searched:
         tried.append((offset, charge))
-        offset = next_offset(tried)
+        offset = next_offset(tried, gain_a)
         if abs(charge) < CHARGE_TOLERANCE:
             break
     for run in range(FINAL_RUNS):
@@ -250,7 +261,7 @@ def spur_figures(corner, gain_hz_per_v, vtune_v, icp):
         tried.append((offset, charge))
         if abs(charge) < CHARGE_TOLERANCE:
             break
-        offset = next_offset(tried)
+        offset = next_offset(tried, gain_a)
     else:
         raise Failure(f"the spur run is not in lock: net charge {charge * 1e15:.3f} fC a cycle after {tried}")
     worst, (first, second), (sideband1, sideband2) = reference_spur(time, values["v(vtune)"], corner.fref,

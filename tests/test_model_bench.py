@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT / "tests"))
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
-from model import simulate  # noqa: E402
 from test_model import formula_parameters  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -268,6 +267,17 @@ def test_detector_offset_known_answers():
         bench.detector_offset(pump, 10, 1.3)
 
 
+def test_spur_start_is_the_zero_charge_width_moved_to_the_sources():
+    pump = offset_pump() | {"charge_setup": {"pin_delays_s": [350e-12, 60e-12]}}
+    offset, gain = bench.spur_start(pump, 10, 1.2)
+    assert offset == pytest.approx(20e-12 + 290e-12) and gain == pytest.approx(0.5e-3)
+    assert bench.spur_start(pump, 10, 0.6)[0] == pytest.approx(-10e-12 + 290e-12)
+    with pytest.raises(bench.Failure, match="code 11"):
+        bench.spur_start(pump, 11, 0.8)
+    with pytest.raises(bench.Failure, match="cross zero"):
+        bench.zero_width([[-1e-10, 5e-14], [1e-10, 1e-14]])
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_offsets_take_the_largest_magnitude_in_either_order(order):
     records = [{"icp": 10, "vtune_v": 0.5, "offset_s": 4e-12}, {"icp": 12, "vtune_v": 0.45, "offset_s": -9e-12},
@@ -294,15 +304,23 @@ def test_missing_producer_fails():
         bench.producer("no_such_bench", "tables")
 
 
-@pytest.mark.skipif(not (ROOT / "rtl/gaurel_ctrl.sv").is_file(), reason="rtl/gaurel_ctrl.sv is not in this tree")
-def test_lock_point_of_the_formula_loop(tmp_path):
-    parameters = formula_parameters()
-    binary = simulate.build(tmp_path / "build")
-    record, = bench.evaluate(parameters, binary, tmp_path, [100e6])
-    assert record["problems"] == []
-    assert record["band"] == 8 and record["vtune_v"] == pytest.approx(0.8, abs=1e-3)
+def model_result(vtune=0.8, band=8, icp=10, assertions=()):
+    """A run of the model that locks at vtune, as simulate.run returns it."""
+    times = [1e-6 * number for number in range(1, 61)]
+    return {"locked": True, "failed": False, "failure_code": 0, "coldstart_s": 42e-6, "gain_count": 105,
+            "band": band, "icp": icp, "events": [("band", 0.0, float(band)), ("vreg_valid", 0.5e-6, 1.0)],
+            "cycle_time_s": times, "vtune_v": [vtune] * len(times), "phase_error_s": [2e-12] * 60,
+            "assertions": [{"name": name, "time_s": time, "value": 0.0} for name, time in assertions]}
+
+
+def test_lock_point_of_the_formula_loop(monkeypatch):
+    monkeypatch.setattr(bench, "run_case", lambda parameters, binary, folder, fref: model_result())
+    record, = bench.evaluate(formula_parameters(), None, "unused", [100e6])
+    assert record["problems"] == [] and record["read"] == set()
+    assert record["band"] == 8 and record["vtune_v"] == pytest.approx(0.8)
     assert record["gain_hz_per_v"] == pytest.approx(50e6)
-    assert record["icp_a"] == pytest.approx(34.5e-6 * (16 + record["icp"]))
+    assert record["icp_a"] == pytest.approx(34.5e-6 * 26)
+    assert record["offset_s"] == pytest.approx(2e-12)
     assert 1.5e6 < record["crossover_hz"] < 2.5e6
 
 
@@ -430,12 +448,10 @@ def test_worst_picks_either_end_in_either_order(order):
     assert bench.worst([{}], "crossover_hz", min) is None
 
 
-@pytest.mark.skipif(not (ROOT / "rtl/gaurel_ctrl.sv").is_file(), reason="rtl/gaurel_ctrl.sv is not in this tree")
-def test_a_run_with_an_assertion_fails_the_sweep(tmp_path):
-    # up current at 0.3 of down: the loop locks with its edges about 0.47 ns apart, which the model asserts on
-    parameters = formula_parameters(up_scale=0.3)
-    binary = simulate.build(tmp_path / "build")
-    record, = bench.evaluate(parameters, binary, tmp_path, [100e6])
-    assert any(problem.startswith("assertion lock_with_phase_error") for problem in record["problems"])
-    assert record["assertions"] >= 1
+def test_a_run_with_an_assertion_fails_the_sweep(monkeypatch):
+    result = model_result(assertions=[("lock_with_phase_error", 55e-6)])
+    monkeypatch.setattr(bench, "run_case", lambda parameters, binary, folder, fref: result)
+    record, = bench.evaluate(formula_parameters(), None, "unused", [100e6])
+    assert record["problems"] == ["assertion lock_with_phase_error at 55.000 us"]
+    assert record["assertions"] == 1
     assert not bench.summary([record])["complete"]

@@ -120,6 +120,15 @@ def test_next_offset_steps_then_takes_the_secant():
     assert spur.next_offset(second + [(266.5e-12, 0.3e-15)]) == pytest.approx(266.5e-12)
 
 
+def test_next_offset_steps_by_the_pump_gain_where_given():
+    # 0.55 mA moves the net charge 0.55 fC a ps
+    assert spur.next_offset([(250e-12, 8.8e-15)], 0.55e-3) == pytest.approx(266e-12)
+    # a final run repeated at the same offset steps again rather than taking a secant of zero width
+    tried = [(266.5e-12, 1.65e-15), (266.5e-12, -1.1e-15)]
+    assert spur.next_offset(tried, 0.55e-3) == pytest.approx(264.5e-12)
+    assert spur.next_offset(tried) == pytest.approx(266.5e-12 + spur.OFFSET_TRY)
+
+
 def test_next_offset_refuses_a_flat_or_missing_search():
     with pytest.raises(spur.Failure):
         spur.next_offset([(250e-12, 5e-15), (280e-12, 5e-15)])
