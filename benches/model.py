@@ -32,8 +32,8 @@ JUMP_DURATION = 100e-6
 # The one step case listed as a miss in signoff/pending (model_range): at ss_hot the step down relocks inside the
 # measured pump's range, so lost is not set
 LISTED_STEP_MISSES = {("ss_hot", "step_down")}
-# The charge table's widths here: the pump bench's reach of +/-1 ns, without its 0.25 and 0.5 ns points. On the
-# tables of the three corners, leaving those out moved the worst cold start by 0.01 us and no other figure.
+# Charge table widths. The pump bench's reach of +/-1 ns is kept, but not its 0.25 and 0.5 ns points: on the three
+# corners' tables their loss moved the worst cold start by 0.01 us and no other figure.
 CHARGE_WIDTHS = (0.0, 0.02e-9, -0.02e-9, 0.1e-9, -0.1e-9, 1e-9, -1e-9)
 # The pump stops this far from each rail, and the model clamps vtune there
 PUMP_HEADROOM = 0.1
