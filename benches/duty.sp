@@ -23,34 +23,38 @@ cadc clkout 0 200f
 
 .include $ROOT/circuits/coil/coil.spice
 
-.ic v(tank_p)=0.05 v(tank_n)=-0.05
-* 2 ps is about 200 steps a cycle; against 1 ps it moved duty by under 0.003% and the edges by under 0.04 ps
-.tran 2p 16n 0 2p
+* start from the balanced operating point with a 1.7 pC kick, about the tank's charge at its typical 0.77 V.
+* An .ic across the tank charged the coupling capacitors of the buffer, divider and varactors off balance,
+* and they took over 10 ns to bleed back through their bias resistors.
+ikick tank_n tank_p pwl(0 0 10p 172m 20p 0)
 
-* ten cycles from 11 ns, duty from two successive high pulses
-.meas tran t_rise1 when v(clkout)={0.5*vdd} rise=1 td=11n
-.meas tran t_rise2 when v(clkout)={0.5*vdd} rise=2 td=11n
-.meas tran t_rise11 when v(clkout)={0.5*vdd} rise=11 td=11n
-.meas tran t_fall1 when v(clkout)={0.5*vdd} fall=1 td=11n
-.meas tran t_fall2 when v(clkout)={0.5*vdd} fall=2 td=11n
-.meas tran t_fall3 when v(clkout)={0.5*vdd} fall=3 td=11n
+* 2 ps is about 200 steps a cycle; against 1 ps it moved duty by under 0.003% and the edges by under 0.04 ps
+.tran 2p 12n 0 2p
+
+* ten cycles from 7 ns, duty from two successive high pulses
+.meas tran t_rise1 when v(clkout)={0.5*vdd} rise=1 td=7n
+.meas tran t_rise2 when v(clkout)={0.5*vdd} rise=2 td=7n
+.meas tran t_rise11 when v(clkout)={0.5*vdd} rise=11 td=7n
+.meas tran t_fall1 when v(clkout)={0.5*vdd} fall=1 td=7n
+.meas tran t_fall2 when v(clkout)={0.5*vdd} fall=2 td=7n
+.meas tran t_fall3 when v(clkout)={0.5*vdd} fall=3 td=7n
 .meas tran high_time param='t_fall1 > t_rise1 ? t_fall2-t_rise2+t_fall1-t_rise1 : t_fall3-t_rise2+t_fall2-t_rise1'
 .meas tran period param='(t_rise11-t_rise1)/10'
 .meas tran duty_pct param='100*high_time/2/period'
 .meas tran f_ghz param='1e-9/period'
 
 * 20 to 80% edges
-.meas tran t_low_rise when v(clkout)={0.2*vdd} rise=1 td=11n
-.meas tran t_high_rise1 when v(clkout)={0.8*vdd} rise=1 td=11n
-.meas tran t_high_rise2 when v(clkout)={0.8*vdd} rise=2 td=11n
-.meas tran t_high_fall when v(clkout)={0.8*vdd} fall=1 td=11n
-.meas tran t_low_fall1 when v(clkout)={0.2*vdd} fall=1 td=11n
-.meas tran t_low_fall2 when v(clkout)={0.2*vdd} fall=2 td=11n
+.meas tran t_low_rise when v(clkout)={0.2*vdd} rise=1 td=7n
+.meas tran t_high_rise1 when v(clkout)={0.8*vdd} rise=1 td=7n
+.meas tran t_high_rise2 when v(clkout)={0.8*vdd} rise=2 td=7n
+.meas tran t_high_fall when v(clkout)={0.8*vdd} fall=1 td=7n
+.meas tran t_low_fall1 when v(clkout)={0.2*vdd} fall=1 td=7n
+.meas tran t_low_fall2 when v(clkout)={0.2*vdd} fall=2 td=7n
 .meas tran rise_ps param='1e12*(t_high_rise1 > t_low_rise ? t_high_rise1-t_low_rise : t_high_rise2-t_low_rise)'
 .meas tran fall_ps param='1e12*(t_low_fall1 > t_high_fall ? t_low_fall1-t_high_fall : t_low_fall2-t_high_fall)'
 
 * buffer power, about ten cycles
-.meas tran buffer_current avg i(vdd_buffer) from=11n to=15n
+.meas tran buffer_current avg i(vdd_buffer) from=7n to=11n
 .meas tran buffer_power_mw param='-buffer_current*vdd*1e3'
 
 .end
