@@ -21,7 +21,7 @@ import pump  # noqa: E402
 import push  # noqa: E402
 import vco  # noqa: E402
 import waveform  # noqa: E402
-from common import (ROOT, Corner, Failure, controls, nearest_band, oscillator_cells, oscillator_runs,  # noqa: E402
+from common import (ROOT, Corner, Failure, controls, nearest_band, oscillator_cells,  # noqa: E402
                     run_deck, simulate, yield_to_loop)
 
 DIVIDE = 24
@@ -32,19 +32,24 @@ SEARCH_VTUNE = 0.8
 BRACKET = 0.2
 PAIR_HALF_SPAN = 0.01
 VTUNE_RANGE = (0.2, 1.4)
-SETTLED_STOP = 16e-9
+SETTLED_STOP = 10e-9
 SETTLED_CYCLES = 12
 
-# Kicks: 200 steps a cycle; 24 phases plus one kick at twice the charge on the first phase
+# Kicks: 200 steps a cycle; 20 phases plus one kick at twice the charge on the first phase
 STEPS_PER_CYCLE = 200
-KICKS = 24
+KICKS = 20
 KICK_CHARGE = 20e-15
 KICK_STEPS = 4
-KICK_SPACING_CYCLES = 14
-SETTLE = 20e-9
-READ_AFTER = 4.5e-9
-INITIAL = 0.3
+KICK_SPACING_CYCLES = 8
+SETTLE = 8e-9
+READ_AFTER = 2.2e-9
 LINEARITY_LIMIT = 0.1
+
+# Oscillator runs start from the balanced operating point with one differential kick of about the tank's charge
+# at its swing (0.8 V across 2.2 pF). A 0.3 V .ic across the tank charged the coupling capacitors of the buffer,
+# divider and varactors off balance, and left the tank 3 MHz high and still drifting 100 ns later.
+START_CHARGE = 1.7e-12
+START_WIDTH = 20e-12
 
 # Bias points and noise sweeps
 BIAS_POINTS = 12
@@ -248,6 +253,19 @@ def edge_slope(time, values, level):
     return float(abs(values[high] - values[low]) / (time[high] - time[low]))
 
 
+def numerical_frequency(frequency, step):
+    """The frequency that trap shows at a fixed step for a tank at the given frequency: atan(pi f h) / (pi h)."""
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+
+def largest_gap(phases):
+    """The widest stretch of the cycle (rad) between neighbouring phases, across the wrap too."""
+    ordered = np.sort(np.mod(np.asarray(phases, float), 2 * math.pi))
+    if ordered.size == 0:
+        raise Failure("no phases")
+    return float(np.max(np.diff(np.append(ordered, ordered[0] + 2 * math.pi))))
+
+
 def sampled_phase_noise(sigma_t, fref):
     """One-sided phase noise density (rad^2/Hz) of white timing errors sigma_t (s rms) sampled once a cycle."""
     return 2 * (2 * math.pi * fref) ** 2 * sigma_t ** 2 / fref
@@ -275,17 +293,46 @@ def lock_point(corner):
 
 
 def settled_frequencies(corner, points, name):
-    """Frequencies read after the amplitude has settled: the search's short runs from a small start read the tank
-    while it still grows, about 4 MHz away from a long run at typical."""
+    """Frequencies read after the amplitude has settled from the balanced start, in two sessions: the search's
+    short runs from a small start read the tank while it still grows, about 4 MHz away at typical."""
     halves = [points[0::2], points[1::2]]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(oscillator_runs, corner, half, vco.STEP, SETTLED_STOP, SETTLED_CYCLES, INITIAL, False,
-                            f"{name}_{k}") for k, half in enumerate(halves) if half]
+        jobs = [pool.submit(settled_runs, corner, half, f"{name}_{k}") for k, half in enumerate(halves) if half]
         results = [job.result() for job in jobs]
     merged = [None] * len(points)
     for k, result in enumerate(results):
-        merged[k::2] = [vco.trapezoid_correction(run["frequency"], vco.STEP) for run in result]
+        merged[k::2] = [vco.trapezoid_correction(frequency, vco.STEP) for frequency in result]
     return merged
+
+
+def settled_runs(corner, points, name):
+    """Numerical frequency at each (band, vtune) over the last cycles of a run from the balanced start, at the vco
+    bench's step, one ngspice session for every point."""
+    vectors = ["v(tank_p)", "v(tank_n)"]
+    paths = [corner.folder / f"{name}_{number:03d}.dat" for number in range(len(points))]
+    steps = []
+    for path, (band, vtune) in zip(paths, points):
+        path.unlink(missing_ok=True)
+        steps += [f"alter vband{bit} dc = {corner.vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
+        steps += [f"alter vtune dc = {vtune:.5f}", f"tran {vco.STEP:.3e} {SETTLED_STOP:.4e} 0 {vco.STEP:.3e}",
+                  f"wrdata {path} {' '.join(vectors)}", "destroy all"]
+    run_deck(corner, name, f"""* Gaurel noise: {name} at {corner.name}
+{corner.includes()}
+{oscillator_body(corner, 0, SEARCH_VTUNE)}
+{start_source(vco.STEP)}
+.save {' '.join(vectors)}
+.options method=trap
+.control
+set wr_vecnames
+{chr(10).join(steps)}
+.endc
+.end
+""")
+    found = []
+    for path in paths:
+        time, signals = waveform.read_wrdata(path, vectors)
+        found.append(waveform.frequency(time, signals["v(tank_p)"] - signals["v(tank_n)"], 0.0, SETTLED_CYCLES))
+    return found
 
 
 def solve_quadratic(table, target):
@@ -302,8 +349,8 @@ def solve_quadratic(table, target):
 # Oscillator decks
 
 def oscillator_body(corner, band, vtune):
-    """The vco bench's oscillator with an ammeter in the VCO's supply."""
-    text = oscillator_cells(corner, f"vtune vtune 0 dc {vtune:.5f} ac 1", INITIAL)
+    """The vco bench's oscillator with an ammeter in the VCO's supply, without its .ic."""
+    text = oscillator_cells(corner, f"vtune vtune 0 dc {vtune:.5f} ac 1", 0.0).split(".ic ")[0]
     old = "xvco vreg 0 vtune"
     if text.count(old) != 1:
         raise Failure("the oscillator cells have no single xvco on vreg")
@@ -311,10 +358,16 @@ def oscillator_body(corner, band, vtune):
     return f"{controls(corner, band)}\n{text}"
 
 
+def start_source(step):
+    """The balanced start's kick, one step into the run."""
+    return f"istart tank_n tank_p pwl({kick_current([step], [START_CHARGE], START_WIDTH)})"
+
+
 def kick_run(corner, band, vtune, name, kicks, charges, width, step, stop, tail):
     text = f"""* Gaurel noise: {name} at {corner.name}
 {corner.includes()}
 {oscillator_body(corner, band, vtune)}
+{start_source(step)}
 ikick 0 tank_p pwl({kick_current(kicks, charges, width)})
 .save v(tank_p) v(tank_n) v(xvco.{tail}) i(vsupply)
 .options method=trap
@@ -327,7 +380,8 @@ def impulse_sensitivity(corner, band, vtune, frequency, tail):
     """Reference and kicked transients in parallel; sensitivities, the cycle's bias points and the supply current."""
     period = 1 / frequency
     step = period / STEPS_PER_CYCLE
-    kicks = kick_schedule(SETTLE, period)
+    # the phase walks once round only on the period that trap shows at this step, 80 ppm longer at 200 a cycle
+    kicks = kick_schedule(SETTLE, 1 / numerical_frequency(frequency, step))
     charges = [KICK_CHARGE] * KICKS + [2 * KICK_CHARGE]
     stop = kicks[-1] + (KICK_SPACING_CYCLES + 1) * period
     width = KICK_STEPS * step
@@ -341,19 +395,23 @@ def impulse_sensitivity(corner, band, vtune, frequency, tail):
         edges.append(waveform.crossings(time, signals["v(tank_p)"] - signals["v(tank_n)"], 0.0, "rise"))
     centres = [k + width / 2 for k in kicks]
     phases, shifts, numerical_period = phase_shifts(edges[0], edges[1], centres)
+    gap = largest_gap(phases[:-1])
+    if gap > 2 * 2 * math.pi / KICKS:
+        raise Failure(f"the kicks leave {gap / (2 * math.pi):.3f} of the cycle unvisited, so the kick run's "
+                      "frequency is off the lock point's")
     departure = linearity(phases, shifts, charges)
     sensitivity = shifts[:-1] / KICK_CHARGE
 
-    # bias points over the last whole cycle before the first kick
+    # bias points over the quiet run's last whole cycle, where it has settled furthest
     time, signals = reference
-    before = edges[0][edges[0] < kicks[0]]
-    start, end = before[-2], before[-1]
+    quiet = edges[0]
+    start, end = quiet[-2], quiet[-1]
     moments = start + (end - start) * np.arange(BIAS_POINTS) / BIAS_POINTS
     states = [{"tank_p": float(np.interp(t, time, signals["v(tank_p)"])),
                "tank_n": float(np.interp(t, time, signals["v(tank_n)"])),
                "tail": float(np.interp(t, time, signals[f"v(xvco.{tail})"]))} for t in moments]
     bias_phases = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
-    late = (time >= before[-9]) & (time < before[-1])
+    late = (time >= quiet[-9]) & (time < quiet[-1])
     supply = float(np.mean(signals["i(vsupply)"][late]))
     amplitude = float(np.max(np.abs(signals["v(tank_p)"][late] - signals["v(tank_n)"][late])))
     return {"phases": phases[:-1], "sensitivity": sensitivity, "linearity": departure,
@@ -379,7 +437,7 @@ def held_noise(corner, band, vtune, states, tail, frequency):
                           "destroy all"]
     text = f"""* Gaurel noise: tank held at the cycle's bias points at {corner.name}
 {corner.includes()}
-{oscillator_body(corner, band, vtune).split(".ic ")[0]}
+{oscillator_body(corner, band, vtune)}
 vhold_p hold_p 0 0
 vsense_p hold_p tank_p 0
 vhold_n hold_n 0 0
@@ -427,7 +485,7 @@ def supply_noise(corner, band, vtune, supply_current):
     points, low, high = SUPPLY_SWEEP
     path = corner.folder / "noise_supply.raw"
     path.unlink(missing_ok=True)
-    body = oscillator_body(corner, band, vtune).split(".ic ")[0]
+    body = oscillator_body(corner, band, vtune)
     figures = run_deck(corner, "noise_supply_op", f"""* Gaurel noise: VCO cell's idle supply current at {corner.name}
 {corner.includes()}
 {body}
@@ -649,7 +707,7 @@ def vtune_capacitance(corner, band, vtune):
     are probed, so that the extracted VCO serves as well."""
     text = f"""* Gaurel noise: vtune load at {corner.name}
 {corner.includes()}
-{oscillator_body(corner, band, vtune).split(".ic ")[0]}
+{oscillator_body(corner, band, vtune)}
 .control
 ac lin 1 {vco.GAIN_FREQUENCY} {vco.GAIN_FREQUENCY}
 let current = imag(i(vtune))

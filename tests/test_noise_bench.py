@@ -120,6 +120,40 @@ def test_linearity_of_a_doubled_kick():
     assert bent == pytest.approx(abs(single[5]) / np.max(np.abs(single)) / 2, rel=1e-9)
 
 
+
+def test_schedule_on_the_numerical_period_walks_the_phase_once_round():
+    # a tank at 2.4 GHz that trap shows at 200 steps a cycle
+    true_frequency = 2.4e9
+    step = 1 / true_frequency / noise.STEPS_PER_CYCLE
+    shown = noise.numerical_frequency(true_frequency, step)
+    assert noise.vco.trapezoid_correction(shown, step) == pytest.approx(true_frequency, rel=1e-12)
+    assert 1 - shown / true_frequency == pytest.approx((math.pi / noise.STEPS_PER_CYCLE) ** 2 / 3, rel=0.01)
+    times = noise.kick_schedule(8e-9, 1 / shown, count=24, spacing_cycles=14)
+    phases = 2 * math.pi * np.mod(np.array(times[:-1]) * shown, 1.0)
+    assert noise.largest_gap(phases) == pytest.approx(2 * math.pi / 24, rel=1e-6)
+    # scheduled on the true period, the walk falls short of the cycle by 24 x 14 x 82 ppm
+    times = noise.kick_schedule(8e-9, 1 / true_frequency, count=24, spacing_cycles=14)
+    phases = 2 * math.pi * np.mod(np.array(times[:-1]) * shown, 1.0)
+    assert noise.largest_gap(phases) > 2 * math.pi / 24 * 1.5
+
+
+def test_largest_gap_wraps():
+    assert noise.largest_gap([0.1, 3.0, 5.0]) == pytest.approx(3.0 - 0.1)
+    assert noise.largest_gap([1.0]) == pytest.approx(2 * math.pi)
+    assert noise.largest_gap([0.2, 2 * math.pi + 0.4]) == pytest.approx(2 * math.pi - 0.2)
+    with pytest.raises(noise.Failure):
+        noise.largest_gap([])
+
+
+def test_start_kick_carries_the_start_charge():
+    line = noise.start_source(2e-12)
+    assert line.startswith("istart tank_n tank_p pwl(")
+    points = np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(points[:, 0]) > 0)
+    area = np.sum(np.diff(points[:, 0]) * (points[1:, 1] + points[:-1, 1]) / 2)
+    assert area == pytest.approx(noise.START_CHARGE, rel=1e-9)
+
+
 # noise files
 
 RAW = """Title: * held
