@@ -351,6 +351,14 @@ Drawn VCO
 Noise
 -----
 
+``noise-start``
+   The noise bench's bracket, pair and kick runs started from a 0.3 V ``.ic`` across the tank, which put about
+   200 mA in the coil. The tank then ran 3 MHz above its balanced-start frequency and still drifted after 150 ns, so
+   the lock point sat 53 mV off and the kicks were read on a moving oscillator. The runs now start balanced with a
+   1.7 pC differential kick, the kick runs settle 8 ns and kick every 8 cycles, and the bench fails if the kicks
+   leave part of the cycle unvisited. Jitter at tt moved from 0.1986 to 0.1978 ps and the bench's CPU time from 770
+   to 562 s in a paired run. Run: noise bench at tt.
+
 ``pfd-threshold``
    A DC sweep of the PFD, pump and filter deck to find the receivers' threshold needed source stepping at every point
    and ran 10 CPU minutes without finishing. The noise bench now finds the threshold by 16 bisection steps of single
@@ -501,6 +509,14 @@ Phase detector and pump
 Output buffer
 -------------
 
+``duty-start``
+   The duty deck started from 0.05 V across the tank, which charged the coupling capacitors of the output buffer,
+   the divider and the varactors off balance. They bled back with 2 to 3 ns time constants, so the duty read from
+   11 ns was 0.013 points above its settled value at tt and 0.115 at ss_hot. The deck now starts from the balanced
+   operating point with a 1.7 pC differential kick and reads ten cycles from 7 ns, within 0.005 points of a 40 ns run
+   at every corner, in 13 s a run against 18.8 s before. The converter-width fault still fails the corners' duty
+   row (46.27, 45.41 and 45.84%). Runs: duty deck at each corner and with the 30 samples at tt.
+
 ``duty-tracking``
    A single-ended chain after a self-biased inverter gave 47.9 to 54.6% over corners. Two matched sides joined by
    cross-coupled pairs give 48.8 to 50.6%. Run: output buffer block bench.
@@ -572,3 +588,15 @@ Sign-off run
    points, the pump fault's three reruns of the model bench and the whole loop's 24 to 27 CPU minutes a corner.
    Runs: clean-clone CI once to its end and twice to the end of its spec phase, the oscillator step at 1, 4, 5, 6
    and 7 ps on nine points at tt, and the loop's preset and first 250 ns on both solvers.
+
+``ci-time-out``
+   The clean-clone run of 4c9255c ended its spec phase in time-outs of the loop, noise and push benches at tt, at a
+   load of 14 to 15 on 8 cores, and the recorded CI of the next commit also found the pump fault unable to show
+   bandwidth_low because the row had no value without it. Runs that no locked row reads now leave CI: the vco bench
+   runs only its 48 trim runs (172.9 to 215.7 CPU s alone against 752 to 1436 s in CI, with every row figure the
+   same) and ``make vco-gains`` runs the 20 mV pairs and the vtune load. The unit tests build each model once a
+   session and test the driver's bridge against replayed registers (65 CPU s against 216). The model bench measures
+   its charge tables at seven widths over the same 1 ns reach and starts the spur's search from the charge table
+   (1014.7 against 1221.6 CPU s side by side at tt, every row figure the same but cold start, 0.01 us later, and the
+   spur, which lands nearer zero charge). The loop's time-out is 75 minutes. Runs: each bench by ``signoff sim`` at
+   the corners named, under other design runs.
