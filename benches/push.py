@@ -26,11 +26,14 @@ VREG_LOW = 1.30
 VREG_HIGH = 1.40
 VREG_NOMINAL = 1.35
 
-# Oscillating runs: frequency over the window after start-up. Reading on to 30 ns moved the DC figures by at most
-# 1.1% at the three corners.
-STEP = 1e-12
-SETTLE = 10e-9
-STOP = 20e-9
+# Oscillating runs at a fixed step, and frequency over whole cycles from settle to stop
+STEP = 2e-12
+RAIL_WINDOW = (10e-9, 20e-9)
+FORCED_WINDOW = (10e-9, 20e-9)
+
+# The noise bench reads vreg_pushing as it has always been measured, at 1 ps over 10 to 20 ns
+NOISE_STEP = 1e-12
+NOISE_WINDOW = (10e-9, 20e-9)
 
 # Rail ripple runs: one ripple period fitted from 50 ns. Fits that start earlier still carry the start-up (from
 # 20 ns the run around the LDO read 36% low at tt, and the run through it 4% low at ss_hot). Against two periods
@@ -175,13 +178,13 @@ cclkout clkout 0 200f
 """
 
 
-def oscillating(corner, name, body, runs, stop, save):
+def oscillating(corner, name, body, runs, stop, save, step=STEP):
     """One session, one transient a run; runs maps a label to the alter lines before it."""
     steps = []
     for label, alters in runs.items():
         data = corner.folder / f"{name}_{label}.dat"
         data.unlink(missing_ok=True)
-        steps.append("\n".join([*alters, f"tran {STEP:.0e} {stop:.4e} 0 {STEP:.0e}",
+        steps.append("\n".join([*alters, f"tran {step:.0e} {stop:.4e} 0 {step:.0e}",
                                 f"wrdata {data} {' '.join(save)}", "destroy all"]))
     text = f"""* Gaurel push: {name} at {corner.name}
 {body}
@@ -199,34 +202,41 @@ set wr_vecnames
     return {label: waveform.read_wrdata(corner.folder / f"{name}_{label}.dat", save) for label in runs}
 
 
-def tank_frequency(record, start=SETTLE):
+def tank_frequency(record, start):
     time, signals = record
     return window_frequency(time, signals["v(tank_p)"] - signals["v(tank_n)"], start)
 
 
 def rail_dc(corner, band, vtune):
     """Oscillator with its LDO at the rail 50 mV either side."""
+    settle, stop = RAIL_WINDOW
     runs = {"low": [f"alter vdd dc = {corner.vdd - RAIL_STEP:.4f}"],
             "high": [f"alter vdd dc = {corner.vdd + RAIL_STEP:.4f}"]}
-    records = oscillating(corner, "push_rail", common(corner, band, vtune, corner.vdd), runs, STOP,
+    records = oscillating(corner, "push_rail", common(corner, band, vtune, corner.vdd), runs, stop,
                           ["v(tank_p)", "v(tank_n)"])
-    return pushing(tank_frequency(records["low"]), tank_frequency(records["high"]),
+    return pushing(tank_frequency(records["low"], settle), tank_frequency(records["high"], settle),
                    corner.vdd - RAIL_STEP, corner.vdd + RAIL_STEP)
 
 
 def vreg_pushing(corner, band, vtune):
     """vreg from a bench source either side of nominal: the oscillator's own pushing from vreg and its average
     supply current and conductance."""
+    return forced_vreg(corner, band, vtune, NOISE_STEP, NOISE_WINDOW)
+
+
+def forced_vreg(corner, band, vtune, step, window):
+    settle, stop = window
     runs = {"vreg_low": [f"alter vvreg dc = {VREG_LOW}"],
             "vreg_high": [f"alter vvreg dc = {VREG_HIGH}"]}
     save = ["v(tank_p)", "v(tank_n)", "i(vvreg)"]
-    records = oscillating(corner, "push_vreg", common(corner, band, vtune, corner.vdd, VREG_NOMINAL), runs, STOP, save)
+    records = oscillating(corner, "push_vreg", common(corner, band, vtune, corner.vdd, VREG_NOMINAL), runs, stop, save,
+                          step)
     averages = {}
     for label, record in records.items():
         time, signals = record
-        averages[label] = waveform.average_power(time, signals["i(vvreg)"], 1.0, SETTLE, time[-1])
+        averages[label] = waveform.average_power(time, signals["i(vvreg)"], 1.0, settle, time[-1])
     return {
-        "kvreg": pushing(tank_frequency(records["vreg_low"]), tank_frequency(records["vreg_high"]),
+        "kvreg": pushing(tank_frequency(records["vreg_low"], settle), tank_frequency(records["vreg_high"], settle),
                          VREG_LOW, VREG_HIGH),
         "g_osc": (averages["vreg_high"] - averages["vreg_low"]) / (VREG_HIGH - VREG_LOW),
         "i_osc": (averages["vreg_high"] + averages["vreg_low"]) / 2,
@@ -235,11 +245,12 @@ def vreg_pushing(corner, band, vtune):
 
 def direct_dc(corner, band, vtune):
     """Rail steps with vreg held at nominal: the paths around the LDO at DC."""
+    settle, stop = FORCED_WINDOW
     runs = {"low": [f"alter vdd dc = {corner.vdd - RAIL_STEP:.4f}"],
             "high": [f"alter vdd dc = {corner.vdd + RAIL_STEP:.4f}"]}
-    records = oscillating(corner, "push_direct", common(corner, band, vtune, corner.vdd, VREG_NOMINAL), runs, STOP,
+    records = oscillating(corner, "push_direct", common(corner, band, vtune, corner.vdd, VREG_NOMINAL), runs, stop,
                           ["v(tank_p)", "v(tank_n)"])
-    return pushing(tank_frequency(records["low"]), tank_frequency(records["high"]),
+    return pushing(tank_frequency(records["low"], settle), tank_frequency(records["high"], settle),
                    corner.vdd - RAIL_STEP, corner.vdd + RAIL_STEP)
 
 
@@ -396,8 +407,8 @@ def signoff(corner, band, vtune):
         mark = lap(cpu, "ripple", mark)
 
         # DC steps of the rail and of the forced vreg
-        jobs = [pool.submit(function, corner, band, vtune)
-                for function in (vreg_pushing, direct_dc, rail_dc, idle_supply)]
+        jobs = [pool.submit(forced_vreg, corner, band, vtune, STEP, FORCED_WINDOW),
+                *(pool.submit(function, corner, band, vtune) for function in (direct_dc, rail_dc, idle_supply))]
         from_vreg, direct_step, dc, idle = (job.result() for job in jobs)
         load = from_vreg | idle
         mark = lap(cpu, "dc", mark)

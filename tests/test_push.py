@@ -157,7 +157,7 @@ class Oscillator:
 
 class Place:
     def __init__(self, fref, folder):
-        self.fref, self.folder, self.name = fref, folder, "tt"
+        self.fref, self.folder, self.name, self.vdd = fref, folder, "tt", 1.8
 
 
 @pytest.mark.parametrize("band", [0, 3, 7, 12, 15])
@@ -198,7 +198,7 @@ def test_preset_fails_on_a_dead_oscillator(monkeypatch, tmp_path):
 def stand_in_stages(monkeypatch, direct_step, around):
     ripples = {None: 1.1e6, push.VREG_NOMINAL: around}
     monkeypatch.setattr(push, "ripple", lambda corner, band, vtune, frequency, vreg_source=None: ripples[vreg_source])
-    monkeypatch.setattr(push, "vreg_pushing", lambda *_: {"kvreg": -26e6, "g_osc": 13e-3, "i_osc": 4.5e-3})
+    monkeypatch.setattr(push, "forced_vreg", lambda *_: {"kvreg": -26e6, "g_osc": 13e-3, "i_osc": 4.5e-3})
     monkeypatch.setattr(push, "direct_dc", lambda *_: direct_step)
     monkeypatch.setattr(push, "rail_dc", lambda *_: 0.49e6)
     monkeypatch.setattr(push, "idle_supply", lambda *_: {"g_dc": 1e-3, "i_dc": 2e-3})
@@ -239,6 +239,30 @@ def test_signoff_fails_when_a_stage_fails(monkeypatch):
     monkeypatch.setattr(push, "direct_dc", dead)
     with pytest.raises(push.Failure):
         push.signoff(None, 7, 0.8)
+
+
+# pushing from vreg as the noise bench reads it
+
+def test_vreg_pushing_keeps_its_runs(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(push, "run_deck", lambda corner, name, text: decks.append(text) or {})
+
+    def settled_tank(path, names):
+        # 5% off frequency until 10 ns, so a window that starts early shows
+        high = "vreg_high" in Path(path).name
+        time = np.arange(0.0, 20e-9 + 0.5e-12, 1e-12)
+        frequency = np.where(time < 10e-9, 1.05, 1.0) * (CARRIER + (2.6e6 if high else 0.0))
+        tank = 0.5 * np.sin(2 * math.pi * np.cumsum(frequency) * 1e-12)
+        current = np.full_like(time, -4.6e-3 if high else -4.0e-3)
+        return time, {"v(tank_p)": tank / 2, "v(tank_n)": -tank / 2, "i(vvreg)": current}
+
+    monkeypatch.setattr(push.waveform, "read_wrdata", settled_tank)
+    monkeypatch.setattr(push, "common", lambda *_: "* cells")
+    result = push.vreg_pushing(Place(100e6, tmp_path), 7, 0.8)
+    assert decks[0].count("tran 1e-12 2.0000e-08 0 1e-12") == 2
+    assert result["kvreg"] == pytest.approx(26e6, rel=1e-3)
+    assert result["g_osc"] == pytest.approx(6e-3)
+    assert result["i_osc"] == pytest.approx(4.3e-3)
 
 
 # inputs from ngspice
