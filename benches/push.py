@@ -26,18 +26,21 @@ VREG_LOW = 1.30
 VREG_HIGH = 1.40
 VREG_NOMINAL = 1.35
 
-# Oscillating runs at a fixed step, and frequency over whole cycles from settle to stop
+# Oscillating runs at a fixed step, and frequency over whole cycles from settle to stop. Against 10 to 20 ns at
+# 1 ps, these windows moved the DC figures by at most 1.1% at the three corners. Through the LDO the frequency
+# settles last, and a window from 8 ns read the DC pushing 4.7% low at ss_hot and 6% high at ff_cold.
 STEP = 2e-12
-RAIL_WINDOW = (10e-9, 20e-9)
-FORCED_WINDOW = (10e-9, 20e-9)
+RAIL_WINDOW = (10e-9, 18e-9)
+FORCED_WINDOW = (8e-9, 14e-9)
 
-# The noise bench reads vreg_pushing as it has always been measured, at 1 ps over 10 to 20 ns
-NOISE_STEP = 1e-12
-NOISE_WINDOW = (10e-9, 20e-9)
+# vreg_pushing, which the noise bench reads, and the transients of make push-transients stay as recorded
+RECORDED_STEP = 1e-12
+RECORDED_WINDOW = (10e-9, 20e-9)
 
 # Rail ripple runs: one ripple period fitted from 50 ns. Fits that start earlier still carry the start-up (from
-# 20 ns the run around the LDO read 36% low at tt, and the run through it 4% low at ss_hot). Against two periods
-# from 40 ns, the figures moved by at most 3% at the three corners.
+# 20 ns the run around the LDO read 36% low at tt, and the run through it 4% low at ss_hot; from 45 ns the run
+# around the LDO read 5% low at ff_cold). Against two periods from 40 ns, the figures moved by at most 3% at the
+# three corners.
 RIPPLE = 0.03
 RIPPLE_START = 50e-9
 RIPPLE_PERIODS = 1
@@ -221,7 +224,7 @@ def rail_dc(corner, band, vtune):
 def vreg_pushing(corner, band, vtune):
     """vreg from a bench source either side of nominal: the oscillator's own pushing from vreg and its average
     supply current and conductance."""
-    return forced_vreg(corner, band, vtune, NOISE_STEP, NOISE_WINDOW)
+    return forced_vreg(corner, band, vtune, RECORDED_STEP, RECORDED_WINDOW)
 
 
 def forced_vreg(corner, band, vtune, step, window):
@@ -350,7 +353,7 @@ set wr_vecnames
     return margins
 
 
-def ripple(corner, band, vtune, frequency, vreg_source=None):
+def ripple(corner, band, vtune, frequency, vreg_source=None, step=STEP):
     """Rail ripple through the LDO (or, with vreg from a bench source, through the paths around it); frequency per
     tank cycle fitted with a sine at the ripple frequency."""
     periods = RIPPLE_PERIODS
@@ -358,7 +361,7 @@ def ripple(corner, band, vtune, frequency, vreg_source=None):
     name = f"push_ripple_{frequency / 1e6:g}m".replace(".", "p") + ("_direct" if vreg_source is not None else "")
     supply = f"dc {corner.vdd} sin({corner.vdd} {RIPPLE} {frequency:.6e})"
     records = oscillating(corner, name, common(corner, band, vtune, supply, vreg_source), {"run": []}, stop,
-                          ["v(tank_p)", "v(tank_n)"])
+                          ["v(tank_p)", "v(tank_n)"], step)
     time, signals = records["run"]
     middles, frequencies = cycle_frequencies(time, signals["v(tank_p)"] - signals["v(tank_n)"])
     kept = middles >= RIPPLE_START
@@ -464,7 +467,7 @@ def main():
         # make push-transients reaches this through signoff sim, which passes the environment on
         if arguments.transients or os.environ.get("GAUREL_PUSH_TRANSIENTS") == "1":
             with ThreadPoolExecutor(max_workers=2) as pool:
-                runs = {label: pool.submit(ripple, corner, band, vtune, frequency)
+                runs = {label: pool.submit(ripple, corner, band, vtune, frequency, step=RECORDED_STEP)
                         for label, frequency in (("100k", 100e3), ("1m", 1e6))}
                 for label, run in runs.items():
                     print(f"f{label}_transient_mhz_per_v = {abs(run.result()) / 1e6:.4f}")

@@ -265,6 +265,24 @@ def test_vreg_pushing_keeps_its_runs(monkeypatch, tmp_path):
     assert result["i_osc"] == pytest.approx(4.3e-3)
 
 
+def test_transients_stay_at_one_picosecond(monkeypatch, capsys, tmp_path):
+    calls = []
+
+    def transient(corner, band, vtune, frequency, vreg_source=None, step=push.STEP):
+        calls.append((frequency, vreg_source, step))
+        return 1.5e6
+
+    monkeypatch.setattr(push, "Corner", lambda: Place(100e6, tmp_path))
+    monkeypatch.setattr(push, "yield_to_loop", lambda: None)
+    monkeypatch.setattr(push, "ripple", transient)
+    monkeypatch.setattr(sys, "argv", ["push.py", "--band", "7"])
+    monkeypatch.setenv("GAUREL_PUSH_TRANSIENTS", "1")
+    assert push.main() == 0
+    assert sorted(calls) == [(100e3, None, 1e-12), (1e6, None, 1e-12)]
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["f100k_transient_mhz_per_v"] == figures["f1m_transient_mhz_per_v"] == 1.5
+
+
 # inputs from ngspice
 
 def test_missing_figure_fails():
