@@ -33,7 +33,7 @@ STEP = 2e-12
 RAIL_WINDOW = (10e-9, 18e-9)
 FORCED_WINDOW = (8e-9, 14e-9)
 
-# vreg_pushing, which the noise bench reads, and the transients of make push-transients stay as recorded
+# vreg_pushing, which the noise bench reads, and the transients of make push-transients stay at 1 ps as recorded
 RECORDED_STEP = 1e-12
 RECORDED_WINDOW = (10e-9, 20e-9)
 
