@@ -566,8 +566,8 @@ Sign-off run
    With the reference sweep in the model bench and the pump's charge table, the clean-clone run of 2026-12-23 took
    43.3 minutes and 268 CPU minutes. The sweep's lock points read most of each reachable band's grid, so the model
    bench measures 100 to 117 oscillator points (14 to 17 CPU minutes a corner), and the pump fault reruns it at every
-   corner. A 2 ps step in the push bench halved its CPU time within 2% on every figure, but the plan fixes that bench
-   at 1 ps, so it was not kept. Oscillator runs started from a kick sized to the settled swing read within 0.5 MHz at
+   corner. A 2 ps step in the push bench halved its CPU time within 2% on every figure, but the plan then fixed that bench
+   at 1 ps, so it was not kept until the plan allowed it (push-cpu). Oscillator runs started from a kick sized to the settled swing read within 0.5 MHz at
    5.5 ns only where that swing came from the same point's own long run, so the 8 ns runs stay.
 
    Two steps then cut the simulators' own work. KLU factors the whole loop's matrix in 0.7 to 0.8 of Sparse's time
@@ -600,3 +600,10 @@ Sign-off run
    (1014.7 against 1221.6 CPU s side by side at tt, every row figure the same but cold start, 0.01 us later, and the
    spur, which lands nearer zero charge). The loop's time-out is 75 minutes. Runs: each bench by ``signoff sim`` at
    the corners named, under other design runs.
+
+``push-cpu``
+   The push bench took 840 to 973 CPU s a corner at a 1 ps step and timed out at tt and ss_hot under CI load. It now
+   steps a fixed 2 ps, as the plan allows, and reads DC frequency from 10 to 18 ns through the LDO and 8 to 14 ns on
+   a forced vreg. Side by side with the old code it took 389 to 514 CPU s, with every figure within 2%
+   (``direct_10m_mhz_per_v`` 1.97% lower at tt). The 10 MHz ripple runs still fit from 50 ns, because earlier fits
+   moved ``f10m`` and ``direct_10m`` by 2 to 5%. Runs: push bench at each corner, old and new code side by side.
