@@ -169,6 +169,11 @@ outside its 8% budget on the schematic, moved further from the trim's gain, and 
      - 8.3, 10.1
      - 10.2, 14.2
 
+Since then the vco bench in CI runs only its 48 trim runs (every band at 0.4, 0.8 and 1.2 V), in 4.1, 4.1 and
+4.8 CPU minutes in the clean-clone run of ffc3c30, with the same band frequencies. The 20 mV pairs, the local gain,
+the gate lag and the vtune capacitance come from ``make vco-gains``, which on 2026-12-24 gave the extracted figures
+of the table again (21.25, 11.26 and 47.10% departure, 4.33, 4.70 and 3.99 pF).
+
 The tank bench holds the extracted cell alone with its coil, vreg at 1.35 V and vtune at 0.4 V, and reads the
 highest band (row tank_high_extracted, at least 2.45 GHz): 2.651 GHz at tt, 2.531 GHz at ss_hot and
 2.772 GHz at ff_cold in the same sign-off run, against 2.667, 2.532 and 2.812 GHz for the schematic with its
@@ -176,7 +181,8 @@ wire loads before the drawing.
 
 The push bench holds the extracted VCO on the schematic LDO and bias, with the divider and buffer inputs on the same
 rail. The rows judge the magnitude of the output frequency's change per volt of the 1.8 V rail. The figures are from
-the clean-clone sign-off run of 2026-12-23 with every part in. DC and 10 MHz come from transients, and 100 kHz and
+the clean-clone sign-off run of 2026-12-24 (commit ffc3c30), whose oscillating runs step a fixed 2 ps (within 2% of
+1 ps on every figure at tt) and took 10.0, 9.5 and 9.7 CPU minutes. DC and 10 MHz come from transients, and 100 kHz and
 1 MHz are estimates, not bounds, from the LDO's ``.ac`` rail-to-vreg transfer times the VCO's pushing from vreg, plus
 the rail's direct paths. On an earlier design the 1 MHz transient at tt read 1.52 MHz/V where the estimate gave
 1.42. The bench runs only the band nearest 24 x fref and its neighbours to find its preset.
@@ -192,17 +198,17 @@ the rail's direct paths. On an earlier design the 1 MHz transient at tt read 1.5
    * - pushing at DC (MHz/V, at most 3, stretch 1.5)
      - 0.49
      - 0.41
-     - 0.44
+     - 0.45
    * - pushing at 100 kHz, estimate (MHz/V, at most 5)
      - 0.34
-     - 0.30
+     - 0.31
      - 0.40
    * - pushing at 1 MHz, estimate (MHz/V, at most 5)
-     - 0.65
+     - 0.64
      - 0.49
      - 0.78
    * - pushing at 10 MHz (MHz/V, at most 5)
-     - 1.11
+     - 1.10
      - 0.99
      - 0.93
    * - VCO pushing from vreg, preset band (MHz/V)
@@ -222,7 +228,8 @@ Noise
 
 ngspice has no periodic noise analysis, so the jitter is an estimate from simulated sensitivities and device noise,
 not a simulation of noise. The noise bench finds the band and vtune that put the extracted VCO on 2.4 GHz, kicks
-the tank with 24 charges of 20 fC at spread phases in one transient to get the impulse sensitivity, and runs
+the tank with 20 charges of 20 fC at spread phases in one transient, started from a balanced operating point
+with a 1.7 pC kick, to get the impulse sensitivity, and runs
 ``.noise`` at 12 points of the cycle with the tank's state held to get each device's noise current there. The phase
 noise of the free-running oscillator follows Hajimiri and Lee. The LDO's output noise (from ``.noise`` with the
 VCO's supply load) is turned into frequency noise by the VCO's pushing from vreg. The pump's on-state noise is
@@ -230,9 +237,9 @@ folded by its switching window (the 209 ps reset pulse), and the PFD receivers' 
 resistor's thermal noise are added. Each source is then shaped by the linear loop at the pump code that the trim
 would choose, and the sum is integrated from 10 kHz to 50 MHz (``model/noise_budget.py``).
 
-The figures below are from the noise bench at tt in the sign-off run of 2026-12-23 (extracted VCO, schematic
-for every other block). The loop there sits on band 7 at vtune 0.98 V, with 48.8 MHz/V, pump code 10 (885 uA), a
-crossover of 1.99 MHz and 55.6 degrees of margin.
+The figures below are from the noise bench at tt in the clean-clone sign-off run of 2026-12-24, commit ffc3c30
+(extracted VCO, schematic for every other block). The loop there sits on band 7 at vtune 0.930 V, with
+48.6 MHz/V, pump code 12 (881 uA), a crossover of 1.98 MHz and 55.8 degrees of margin.
 
 .. list-table::
    :header-rows: 1
@@ -241,31 +248,32 @@ crossover of 1.99 MHz and 55.6 degrees of margin.
    * - Source
      - jitter, 10 kHz to 50 MHz (ps rms)
      - share of the variance (%)
+   * - PFD receivers
+     - 0.147
+     - 55.5
    * - charge pump
-     - 0.109
-     - 65.1
+     - 0.110
+     - 30.9
    * - VCO (its devices, the coil, the divider and buffer inputs)
-     - 0.062
-     - 21.2
+     - 0.061
+     - 9.4
    * - filter resistor
      - 0.031
-     - 5.3
-   * - PFD receivers
-     - 0.029
-     - 4.6
-   * - LDO through the pushing from vreg (26.6 MHz/V)
+     - 2.5
+   * - LDO through the pushing from vreg (25.8 MHz/V)
      - 0.026
-     - 3.9
+     - 1.8
    * - total (row jitter, at most 1.5 ps, stretch 1.2 ps)
-     - 0.135
+     - 0.198
      -
 
-The free-running VCO with its LDO reaches -123.5 dBc/Hz at 1 MHz, against the plan's -115 dBc/Hz.
+The free-running VCO with its LDO reaches -123.6 dBc/Hz at 1 MHz, against the plan's -115 dBc/Hz.
 
 .. image:: phase_noise_tt.png
    :width: 500
 
-The pump dominates, through the sink mirror's 60/4 reference device, whose flicker the mirror ratio multiplies.
+The PFD's differential receivers, rebuilt for equal delay on slow and fast edges, now give the largest share.
+The pump follows, through the sink mirror's 60/4 reference device, whose flicker the mirror ratio multiplies.
 Not in the estimate: the reference's own noise, the dividers' noise, the frequency modulation from noise on the
 varactor diffusion levels and gate resistors, and the PFD's stages after each receiver's first inverter.
 
@@ -314,11 +322,11 @@ CI run of 2026-12-24 (model fitted to block runs on transistors, the VCO extract
    * - cold start to within 100 ppm, worst (us)
      - 45.5
      - 45.6
-     - 45.8
+     - 45.9
    * - reference spur (dBc)
-     - -88.6
-     - -84.6
-     - -87.5
+     - -88.1
+     - -87.4
+     - -87.9
    * - largest settled offset over the sweep (ps)
      - 1.15
      - 2.03
@@ -336,9 +344,9 @@ CI run of 2026-12-24 (model fitted to block runs on transistors, the VCO extract
      - yes, no (relocks at 1.480 V)
      - yes, yes
    * - CPU time of the bench (minutes)
-     - 25.6
-     - 22.5
-     - 28.3
+     - 19.6
+     - 18.0
+     - 22.2
 
 The highest crossover at ff_cold, 2.555 MHz at 101.50 MHz (band 11, code 15, 0.733 V), lies on the top code of the
 trim, where the local gain is above the chord that the trim reads; it stays listed in the pending list until the
@@ -353,11 +361,13 @@ lock point, until a pass reads nothing new), and takes the band, pump code and l
 The transistor loop starts on that band and code at the vtune that puts the tank on 24 x fref, with the reference
 edge 0.5 ns ahead of the divider's. The loop deck's 10 ps step reads the tank about 0.16% slow at tt, so the run's
 reference is set from the band's curve at that step, which puts the settled loop on the logic's own lock point
-(band 7, code 12, 0.933 V at tt, reference 99.84 MHz). It runs until the offset has settled and then 20 judged
-cycles, and fails if the offset's drift across them, from a straight-line fit, exceeds 1 ps. Because the filter
-zero's tail decays with at most R C1, the settled offset lies between the judged mean and the mean plus R C1 times
-its slope, and lock_offset judges the larger magnitude of the two (``offset_trend_end_ps``). The settling times are
-1.45 us at tt, 1.8 us at ss_hot and 1.5 us at ff_cold, from 2.4 us runs at the logic's lock points. The model then runs in manual mode from the same start, with vtune taken as the
+(band 7, code 12, 0.933 V at tt, reference 99.84 MHz). It settles for 1.1 us at tt, 1.2 us at ss_hot and
+1.15 us at ff_cold and then runs 20 judged cycles. By then the filter zero's decay is all that still moves, so we fit
+a decay at R C1 to the last 40 cycles, and the bench fails if what the fit leaves drifts by more than 1 ps across the
+judged cycles. The tail decays with at most R C1, so the settled offset lies between the judged mean and the mean
+plus R C1 times its slope, and the fitted decay's end lies beyond it. lock_offset judges the largest magnitude of
+the three (``offset_trend_end_ps`` and ``offset_tail_end_ps``). On earlier 1.65 to 2.5 us runs at tt and ss_hot cut at
+these times, the judged figure lay 1 to 4 ps beyond where the runs settled, always on the far side from zero. The model then runs in manual mode from the same start, with vtune taken as the
 mean over the last 3.5 ns before the first compared edge, and the two phase-error trajectories are compared.
 ``make loop`` runs the bench at tt and draws the lock transient and the step.
 
@@ -365,50 +375,54 @@ mean over the last 3.5 ns before the first compared edge, and the two phase-erro
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Loop bench, clean-clone sign-off run of 2026-12-23, commit a392fdf
+   * - Loop bench, clean-clone sign-off run of 2026-12-24, commit ffc3c30
      - tt
      - ss_hot
      - ff_cold
-   * - preset band and vtune (V)
-     - 7, 0.853
-     - 2, 0.532
-     - 14, 0.940
+   * - logic's band, pump code and lock point (V)
+     - 7, 12, 0.933
+     - 2, 10, 0.611
+     - 14, 15, 1.025
    * - output frequency error, last 20 cycles (ppm)
-     - 3.55
-     - 3.67
-     - 0.94
+     - 11.37
+     - 12.37
+     - 1.25
    * - reference-to-feedback spread, last 20 cycles (ps)
-     - 0.55
-     - 0.79
-     - 0.22
-   * - mean reference-to-feedback offset (ps)
-     - 3.12
-     - 11.31
-     - -8.05
-   * - drift of the offset across the judged cycles (ps)
-     - 0.70
-     - 0.83
-     - 0.16
-   * - settling within 5 ps of the final offset (us)
-     - 1.04
-     - 1.32
-     - 0.84
+     - 2.32
+     - 2.34
+     - 0.10
+   * - mean reference-to-feedback offset, last 20 cycles (ps)
+     - -0.95
+     - -4.44
+     - 0.76
+   * - judged offset, the largest of mean, trend's end and fitted tail's end (ps)
+     - 3.87
+     - 4.44
+     - 1.05
+   * - drift across the judged cycles, whole and about the fitted tail (ps)
+     - 2.55, 0.35
+     - 2.45, -0.29
+     - 0.06, -0.17
+   * - settling within 5 ps of the judged mean (us)
+     - 0.91
+     - 1.03
+     - 0.77
    * - undershoot of the 0.5 ns step (ps)
-     - 101
-     - 79
-     - 133
+     - 105
+     - 95
+     - 108
    * - model against the whole loop, largest difference (% of the start)
-     - 3.60
-     - 5.82
-     - 1.88
+     - 3.74
+     - 8.64
+     - 1.70
    * - power from the 1.8 V rail (mW)
-     - 23.0
-     - 20.2
-     - 27.3
+     - 24.5
+     - 21.2
+     - 29.5
    * - CPU time of the bench (minutes)
-     - 23.6
-     - 24.0
-     - 27.0
+     - 35.9
+     - 33.0
+     - 39.8
 
 Every column comes from that run. The model delivers the pump's measured charge per reference cycle, and the loop
 deck runs on KLU, which gave the same time points as Sparse in 0.7 to 0.8 of the time.

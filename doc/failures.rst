@@ -108,8 +108,8 @@ Loop
    15 on 8 cores. The tail then left is the filter zero's decay, so the bench now fits a decay at R C1 over the last
    40 cycles, judges the largest of the judged mean, the trend's end and the fitted decay's end, and needs what the
    fit leaves to drift by at most 1 ps across the judged cycles. It settles for 1.1 us at tt, 1.2 us at ss_hot and
-   1.15 us at ff_cold. On the 1.65 and 2.0 us runs of tt and ss_hot cut at those times, the fitted end lay 0.5 to 1 ps
-   beyond where the runs settled. With the other benches' design runs beside it (load 5 to 13) it took 39.3, 39.7
+   1.15 us at ff_cold. On 1.65 to 2.5 us runs of tt and ss_hot cut at those times, the judged figure lay 1 to 4 ps
+   beyond where the runs settled, the mean itself at ss_hot. With the other benches' design runs beside it (load 5 to 13) it took 39.3, 39.7
    and 46.4 CPU minutes at tt, ss_hot and ff_cold, so it is still over its share. Runs: loop bench at each corner.
 
 ``closing-dip``
@@ -598,8 +598,11 @@ Sign-off run
    session and test the driver's bridge against replayed registers (65 CPU s against 216). The model bench measures
    its charge tables at seven widths over the same 1 ns reach and starts the spur's search from the charge table
    (1014.7 against 1221.6 CPU s side by side at tt, every row figure the same but cold start, 0.01 us later, and the
-   spur, which lands nearer zero charge). The loop's time-out is 75 minutes. Runs: each bench by ``signoff sim`` at
-   the corners named, under other design runs.
+   spur, which lands nearer zero charge). The loop's time-out is 75 minutes, the push bench's 35, the model bench's 40
+   and the noise bench's 30, so that a loaded machine does not cut a run short. The clean-clone run of ffc3c30 then
+   ended SIGNOFF OPEN with every bench inside its time-out, in 51.8 minutes and about 297 CPU minutes, still over the
+   35 minutes and 200 CPU minutes (ci_time in the pending list). Runs: each bench by ``signoff sim`` at the corners
+   named, under other design runs, and clean-clone CI.
 
 ``push-cpu``
    The push bench took 840 to 973 CPU s a corner at a 1 ps step and timed out at tt and ss_hot under CI load. It now

@@ -19,28 +19,26 @@ Technique* (Wang and Bakkaloglu, IEEE RFIC Symposium 2007), Sections II and III.
 
 ## Results
 
-The model rows below (bandwidth, lock_offset_sweep, phase_margin, cold_start, reference_spur, local gain and the
-model bench's CPU time) come from the clean-clone CI run of commit 4c9255c on 2026-12-24. The loop rows come from
-`signoff sim signoff/gaurel.toml loop --corner C` at each corner on the sources of commit b573deb, at the logic's
-lock point (band 7, code 12, 0.933 V at tt; band 2, code 10, 0.611 V at ss_hot; band 14, code 15, 1.025 V at
-ff_cold), with other design runs loading the machine. Every other row comes from the sign-off run that `.ci/run`
-made on a clean clone on 2026-12-23 (commit a392fdf), before the PFD's receivers and the pump's drivers were
-rebuilt. The corners are
-tt (1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V, 110 C, resistors and capacitors high, 102 MHz) and ff_cold (ff,
-1.89 V, -40 C, low, 98 MHz). The VCO core is drawn, and every bench that holds it simulates its extracted layout (C
-only); every other block is a schematic of the SKY130 kit. Rows marked model come from the real-number model with
-the logic, fitted to block benches run on transistors at the same corner. The limits are the specification's.
+Every row below comes from the sign-off run that `.ci/run` made on a clean clone of commit ffc3c30 on 2026-12-24,
+except the largest vtune capacitance under it, which comes from `make vco-gains` (the vco bench with its 20 mV
+pairs and vtune load) on the same sources. The corners are tt (1.8 V, 25 C, 100 MHz), ss_hot (ss, 1.71 V, 110 C, resistors and capacitors high,
+102 MHz) and ff_cold (ff, 1.89 V, -40 C, low, 98 MHz). The VCO core is drawn, and every bench that holds it
+simulates its extracted layout (C only); every other block is a schematic of the SKY130 kit. Rows marked model come
+from the real-number model with the logic, fitted to block benches run on transistors at the same corner. The
+loop rows are judged at the lock point that the logic picks at each corner (band 7, code 12, 0.933 V at tt; band
+2, code 10, 0.611 V at ss_hot; band 14, code 15, 1.025 V at ff_cold). The limits are the specification's.
 bandwidth_high is not met at ff_cold (2.555 MHz against 2.5) and stands in `signoff/pending`, so the sign-off of
-`signoff/gaurel.toml` can at best read SIGNOFF OPEN; only SIGNOFF PASS is signed off. That clean-clone run of 4c9255c did not finish its spec phase within the benches' time-outs: the loop, noise and
-push benches at tt timed out under a load of 14 to 15 on 8 cores, so CI is not green on it (see ci_time in
-`signoff/pending`). The run of commit 284cf29 took 52.1 minutes in all, over the 35 minutes and the about 200 CPU
-minutes that CI must hold; the reasons stand in `signoff/pending` (ci_time).
+`signoff/gaurel.toml` can at best read SIGNOFF OPEN; only SIGNOFF PASS is signed off.
+That run ended SIGNOFF OPEN on `signoff/gaurel.toml` and SIGNOFF PASS on `signoff/gaurel_vco.toml`, with exit 0, in
+51.8 minutes and about 297 CPU minutes (spec phase 39.0 minutes, faults 12.2). That is over the 35 minutes and
+about 200 CPU minutes that CI must hold, and each bench's CPU time against its share stands in `signoff/pending`
+(ci_time).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 11.37 | 12.37 | 1.26 | loop, whole loop on transistors |
-| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 2.32 | 2.34 | 0.09 | loop, whole loop on transistors |
-| lock_offset: reference-to-feedback offset, last 20 cycles, or where its tail ends if larger (ps) | 20 | 3.87 | 4.44 | 1.20 | loop, whole loop on transistors |
+| lock_typical, lock: output frequency error over the last 20 reference cycles (ppm) | 100 | 11.37 | 12.37 | 1.25 | loop, whole loop on transistors |
+| lock_phase: reference-to-feedback spread, last 20 cycles (ps) | 5 | 2.32 | 2.34 | 0.10 | loop, whole loop on transistors |
+| lock_offset: reference-to-feedback offset, last 20 cycles, or where its tail ends if larger (ps) | 20 | 3.87 | 4.44 | 1.05 | loop, whole loop on transistors |
 | model_agreement: largest phase-step difference, model against the whole loop on transistors (%) | 20 | 3.74 | 8.64 | 1.70 | loop |
 | power from the 1.8 V rail (mW, judged at tt) | 36 | 24.5 | (21.2) | (29.5) | loop, whole loop on transistors |
 | tank_low: lowest frequency of the lowest band (GHz) | at most 2.35 | 2.200 | 2.094 | 2.323 | vco, extracted |
@@ -50,15 +48,15 @@ minutes that CI must hold; the reasons stand in `signoff/pending` (ci_time).
 | bandwidth_low, bandwidth_high: crossover after trim, 98 to 102 MHz in 50 kHz steps and band midpoints (MHz) | 1.5 to 2.5 | 1.944 to 2.251 | 1.670 to 2.161 | 1.900 to **2.555, not met** | model, pump gain from its measured charge |
 | lock_offset_sweep: largest settled offset over the sweep at the logic's band and code (ps) | 20 | 1.15 | 2.03 | 1.86 | model, pump and detector charge measured at the picked codes |
 | phase_margin, lowest (degrees) | at least 50 | 54.4 | 51.4 | 55.5 | model |
-| cold_start: reset to within 100 ppm, worst (us) | 50 | 45.5 | 45.6 | 45.8 | model with the logic |
-| reference_spur (dBc) | -42 | -88.6 | -84.6 | -87.5 | model bench, PFD, pump and filter on transistors |
-| pushing_dc (MHz/V) | 3 (stretch 1.5) | 0.49 | 0.41 | 0.44 | push, extracted VCO |
-| pushing_100k (MHz/V) | 5 | 0.34 | 0.30 | 0.40 | push, estimate from .ac |
-| pushing_1m (MHz/V) | 5 | 0.65 | 0.49 | 0.78 | push, estimate from .ac |
-| pushing_10m (MHz/V) | 5 | 1.11 | 0.99 | 0.93 | push, transient |
-| duty_cycle_corners (%) | 47 to 53 | 49.8 | 50.7 | 48.9 | duty, extracted VCO |
-| duty_cycle, 30 mismatch seeds at tt (%) | 47 to 53 | 48.8 to 50.8 | | | duty, extracted VCO |
-| jitter, 10 kHz to 50 MHz (ps rms, estimate) | 1.5 (stretch 1.2) | 0.150 | | | noise |
+| cold_start: reset to within 100 ppm, worst (us) | 50 | 45.5 | 45.6 | 45.9 | model with the logic |
+| reference_spur (dBc) | -42 | -88.1 | -87.4 | -87.9 | model bench, PFD, pump and filter on transistors |
+| pushing_dc (MHz/V) | 3 (stretch 1.5) | 0.49 | 0.41 | 0.45 | push, extracted VCO |
+| pushing_100k (MHz/V) | 5 | 0.34 | 0.31 | 0.40 | push, estimate from .ac |
+| pushing_1m (MHz/V) | 5 | 0.64 | 0.49 | 0.78 | push, estimate from .ac |
+| pushing_10m (MHz/V) | 5 | 1.10 | 0.99 | 0.93 | push, transient |
+| duty_cycle_corners (%) | 47 to 53 | 49.8 | 50.6 | 48.9 | duty, extracted VCO |
+| duty_cycle, 30 mismatch seeds at tt (%) | 47 to 53 | 48.80 to 50.81 | | | duty, extracted VCO |
+| jitter, 10 kHz to 50 MHz (ps rms, estimate) | 1.5 (stretch 1.2) | 0.198 | | | noise |
 | logic_bench, logic_calibration_failure, logic_reset | 0, 1, 0 | 0, 1, 0 | | | logic (no corner) |
 | logic_setup_slow, logic_hold_slow: worst slack at ss_100C_1v60, routed (ns) | at least 0 | 0.083, 0.349 | | | flow (no corner) |
 | logic_setup_fast, logic_hold_fast: worst slack at ff_n40C_1v95, routed (ns) | at least 0 | 0.996, 0.030 | | | flow (no corner) |
@@ -69,8 +67,8 @@ minutes that CI must hold; the reasons stand in `signoff/pending` (ci_time).
 The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity from charge kicks on
 the extracted VCO, `.noise` at the cycle's bias points, the LDO's noise through the pushing, and the pump's, PFD's
 and filter resistor's noise through the loop's linear response), not a periodic noise analysis. By source it is
-0.126 ps from the charge pump, 0.064 ps from the VCO, 0.033 ps from the filter resistor, 0.028 ps from the PFD
-receivers and 0.028 ps from the LDO. Pushing at 100 kHz and 1 MHz is an estimate, the LDO's .ac transfer from the
+0.147 ps from the PFD receivers, 0.110 ps from the charge pump, 0.061 ps from the VCO, 0.031 ps from the filter
+resistor and 0.026 ps from the LDO. Pushing at 100 kHz and 1 MHz is an estimate, the LDO's .ac transfer from the
 rail to vreg times the VCO's pushing from vreg plus the rail's direct paths, and at tt a 1 MHz transient once read
 1.52 MHz/V where the estimate gave 1.42 on an earlier design. `make push-transients` runs those ripples as
 transients; they have not been run on the present design.
@@ -103,13 +101,14 @@ Other figures of the same run:
 | VCO pushing from vreg, preset band (MHz/V) | 26.3 | 10.6 | 39.9 |
 | LDO loop phase margin at 0.5 and 6 mA (degrees) | 71.9, 68.0 | 70.5, 71.4 | 73.6, 65.4 |
 | band, code and vtune of the loop runs (V) | 7, 12, 0.933 | 2, 10, 0.611 | 14, 15, 1.025 |
-| settling within 5 ps of the judged offset (us) | 0.91 | 1.03 | 0.78 |
-| drift across the judged 20 cycles, whole and about the fitted tail (ps) | 2.55, 0.35 | 2.45, -0.29 | 0.06, -0.25 |
-| loop bench CPU time (minutes) | 39.3 | 39.7 | 46.4 |
-| vco bench CPU time (minutes) | 10.5 | 10.1 | 14.2 |
-| push bench CPU time (minutes) | 16.2 | 16.4 | 14.9 |
-| model bench CPU time (minutes) | 25.6 | 22.5 | 28.3 |
-| free-running phase noise at 1 MHz, VCO and LDO (dBc/Hz, estimate) | -123.4 | | |
+| settling within 5 ps of the judged offset (us) | 0.91 | 1.03 | 0.77 |
+| drift across the judged 20 cycles, whole and about the fitted tail (ps) | 2.55, 0.35 | 2.45, -0.29 | 0.06, -0.17 |
+| loop bench CPU time (minutes) | 35.9 | 33.0 | 39.8 |
+| vco bench CPU time (minutes) | 4.1 | 4.1 | 4.8 |
+| push bench CPU time (minutes) | 10.0 | 9.5 | 9.7 |
+| model bench CPU time (minutes) | 19.6 | 18.0 | 22.2 |
+| noise, duty (33 runs), logic, flow and driver CPU time (minutes) | 11.9, 8.1, 1.3, 4.9, 0.6 | | |
+| free-running phase noise at 1 MHz, VCO and LDO (dBc/Hz, estimate) | -123.6 | | |
 
 ![Tuning curves](doc/tuning_tt.png)
 
