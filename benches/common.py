@@ -146,12 +146,17 @@ cclkout clkout 0 200f
 .ic v(tank_p)={ic} v(tank_n)={-ic}"""
 
 
-def oscillator_runs(corner, points, step=2e-12, stop=12e-9, cycles=12, ic=0.05, tail=False, name="oscillator"):
-    """Oscillator transient at each (band, vtune), with the LDO, bias, coil and the tank's loads on transistors.
+def oscillator_runs(corner, points, step=2e-12, stop=12e-9, cycles=12, ic=0.05, tail=False, name="oscillator",
+                    start=None):
+    """Oscillator transient at each (band, vtune), with the LDO, bias, coil and the tank's loads on transistors,
+    from an .ic of ic across the tank or, given start, from the operating point with that source line instead.
 
     Returns one dict a point: the numerical frequency over the last cycles, the differential amplitude there and,
     with tail, the tail device's |Vds| and Vdsat over the same cycles. One ngspice session runs every point, so
     that the kit is read once."""
+    cells = oscillator_cells(corner, 'vtune vtune 0 0.8', ic)
+    if start is not None:
+        cells = cells.split(".ic ")[0] + start
     device = tail_device(corner.netlist.read_text()) if tail else None
     vectors = ["v(tank_p)", "v(tank_n)"] + ([f"{device}[vds]", f"{device}[vdsat]"] if tail else [])
     steps = []
@@ -162,7 +167,7 @@ def oscillator_runs(corner, points, step=2e-12, stop=12e-9, cycles=12, ic=0.05, 
     text = f"""* Gaurel oscillator at {corner.name}
 {corner.includes()}
 {controls(corner, 0)}
-{oscillator_cells(corner, 'vtune vtune 0 0.8', ic)}
+{cells}
 .save {' '.join(vectors)}
 .options method=trap
 .control

@@ -21,7 +21,7 @@ import pump  # noqa: E402
 import push  # noqa: E402
 import vco  # noqa: E402
 import waveform  # noqa: E402
-from common import (ROOT, Corner, Failure, controls, nearest_band, oscillator_cells,  # noqa: E402
+from common import (ROOT, Corner, Failure, controls, nearest_band, oscillator_cells, oscillator_runs,  # noqa: E402
                     run_deck, simulate, yield_to_loop)
 
 DIVIDE = 24
@@ -308,31 +308,9 @@ def settled_frequencies(corner, points, name):
 def settled_runs(corner, points, name):
     """Numerical frequency at each (band, vtune) over the last cycles of a run from the balanced start, at the vco
     bench's step, one ngspice session for every point."""
-    vectors = ["v(tank_p)", "v(tank_n)"]
-    paths = [corner.folder / f"{name}_{number:03d}.dat" for number in range(len(points))]
-    steps = []
-    for path, (band, vtune) in zip(paths, points):
-        path.unlink(missing_ok=True)
-        steps += [f"alter vband{bit} dc = {corner.vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
-        steps += [f"alter vtune dc = {vtune:.5f}", f"tran {vco.STEP:.3e} {SETTLED_STOP:.4e} 0 {vco.STEP:.3e}",
-                  f"wrdata {path} {' '.join(vectors)}", "destroy all"]
-    run_deck(corner, name, f"""* Gaurel noise: {name} at {corner.name}
-{corner.includes()}
-{oscillator_body(corner, 0, SEARCH_VTUNE)}
-{start_source(vco.STEP)}
-.save {' '.join(vectors)}
-.options method=trap
-.control
-set wr_vecnames
-{chr(10).join(steps)}
-.endc
-.end
-""")
-    found = []
-    for path in paths:
-        time, signals = waveform.read_wrdata(path, vectors)
-        found.append(waveform.frequency(time, signals["v(tank_p)"] - signals["v(tank_n)"], 0.0, SETTLED_CYCLES))
-    return found
+    runs = oscillator_runs(corner, points, vco.STEP, SETTLED_STOP, SETTLED_CYCLES, name=name,
+                           start=start_source(vco.STEP))
+    return [run["frequency"] for run in runs]
 
 
 def solve_quadratic(table, target):
